@@ -1,0 +1,233 @@
+from dataclasses import dataclass
+
+from swarf.draw import CONTACT, CONTACT_GATE_SPACE
+
+HEIGHT = 7.56
+MIDDLE = 3.78
+SUPPLIES = {"VSS": 0.0, "VDD": MIDDLE}
+
+# Lower half in um from the bottom edge; the upper half is its mirror about y = 3.78
+NMOS_BOTTOM = 0.59
+PMOS_TOP = 3.18
+POLY_BAR = (1.45, 1.76)
+METAL2_BAR = 1.605
+VIA1_PAD = (0.26, 0.30)
+
+
+@dataclass
+class Device:
+    kind: str
+    gate: str
+    w: float
+    l: float = 0.13
+
+
+@dataclass
+class String:
+    kind: str
+    x: float
+    tokens: str
+
+
+@dataclass
+class Contact:
+    x: float
+    net: str
+    bottom: float
+    top: float
+
+
+@dataclass
+class HalfLayout:
+    contacts: dict
+    left: float
+    right: float
+    gate: str
+
+
+def parse(tokens):
+    words = tokens.split()
+    if len(words) % 2 == 0 or len(words) < 3:
+        raise ValueError(f"string '{tokens}' must alternate diffusion and gate, starting and ending on a diffusion")
+    return words[0::2], words[1::2]
+
+
+def mirrored(y0, y1, upper):
+    if upper:
+        return HEIGHT - y1, HEIGHT - y0
+    return y0, y1
+
+
+def draw_string(drawing, devices, string, x0, upper):
+    diffusions, gates = parse(string.tokens)
+    for name in gates:
+        if name not in devices:
+            raise ValueError(f"string '{string.tokens}' names {name}, which the cell does not define")
+        if devices[name].kind != string.kind:
+            raise ValueError(f"{name} is {devices[name].kind}, but sits in a {string.kind} string")
+    widths = [devices[name].w for name in gates]
+    w_max = max(widths)
+    if string.kind == "nmos":
+        centre = NMOS_BOTTOM + 0.5 * w_max
+    else:
+        centre = PMOS_TOP - 0.5 * w_max
+    y = HEIGHT - centre if upper else centre
+    fingers = [(name, devices[name].gate, devices[name].w, devices[name].l) for name in gates]
+    bulk = "VSS" if string.kind == "nmos" else "VDD"
+    xs = drawing.string(string.kind, x0 + string.x, y, diffusions, fingers, bulk)
+
+    contacts = []
+    for index, (x, net) in enumerate(zip(xs, diffusions)):
+        w = min(widths[max(index - 1, 0):index + 1])
+        contacts.append(Contact(x, net, centre - 0.5 * w + 0.07, centre + 0.5 * w - 0.07))
+
+    # gate poly down or up to the shared bar
+    for index, name in enumerate(gates):
+        device = devices[name]
+        middle = 0.5 * (xs[index] + xs[index + 1])
+        if string.kind == "nmos":
+            span = (centre + 0.5 * device.w, POLY_BAR[1])
+        else:
+            span = (POLY_BAR[0], centre - 0.5 * device.w)
+        y0, y1 = mirrored(*span, upper)
+        drawing.rect("GatPoly", device.gate, middle - 0.5 * device.l, y0, middle + 0.5 * device.l, y1)
+    return contacts
+
+
+def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
+    """Draws the NMOS and PMOS strings of one half and wires each contact column."""
+    gates = {devices[name].gate for string in strings for name in parse(string.tokens)[1]}
+    if len(gates) != 1:
+        raise ValueError(f"a half shares one poly bar, but its gates are on {sorted(gates)}")
+    gate = gates.pop()
+
+    rows = {"nmos": [], "pmos": []}
+    for string in strings:
+        rows[string.kind] += draw_string(drawing, devices, string, x0, upper)
+    xs = [c.x for row in rows.values() for c in row]
+    left, right = min(xs), max(xs)
+
+    # poly bar and the gate contact beyond the last column
+    y0, y1 = mirrored(*POLY_BAR, upper)
+    drawing.rect("GatPoly", gate, left, y0, gate_pin_x + 0.15, y1)
+    y_contact = 0.5 * (y0 + y1)
+    drawing.poly_contact(gate, gate_pin_x, y_contact)
+
+    columns = {}
+    for kind, row in rows.items():
+        for contact in row:
+            columns.setdefault(round(contact.x, 3), {})[kind] = contact
+
+    bar_xs = []
+    for x, column in sorted(columns.items()):
+        nmos, pmos = column.get("nmos"), column.get("pmos")
+        spans = []
+        for contact, kind in ((nmos, "nmos"), (pmos, "pmos")):
+            if contact is None or contact.net not in SUPPLIES:
+                continue
+            rail = SUPPLIES[contact.net]
+            if (contact.net == "VSS") != (kind == "nmos"):
+                raise ValueError(f"{contact.net} on a {kind} contact at x = {x:.3f}")
+            spans.append((contact.net, min(contact.bottom, rail), max(contact.top, rail)))
+        signals = [c for c in (nmos, pmos) if c is not None and c.net not in SUPPLIES]
+        if len(signals) == 2:
+            if signals[0].net != signals[1].net:
+                raise ValueError(f"column at x = {x:.3f} joins {signals[0].net} below and {signals[1].net} above")
+            spans.append((nmos.net, nmos.bottom, pmos.top))
+            if nmos.net == bar_net:
+                bar_xs.append(x)
+        elif len(signals) == 1:
+            contact = signals[0]
+            if contact.net != bar_net:
+                raise ValueError(f"{contact.net} at x = {x:.3f} has no partner across the gap and is not the Metal2 bar's net")
+            spans.append((contact.net, min(contact.bottom, METAL2_BAR), max(contact.top, METAL2_BAR)))
+            bar_xs.append(x)
+        for net, b, t in spans:
+            y0, y1 = mirrored(b, t, upper)
+            drawing.rect("Metal1", net, x - 0.5 * CONTACT.width, y0, x + 0.5 * CONTACT.width, y1)
+
+    # Metal2 bar over the gap
+    y_bar = HEIGHT - METAL2_BAR if upper else METAL2_BAR
+    for x in bar_xs:
+        drawing.via("Via1", bar_net, x, y_bar, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+    return HalfLayout(
+        contacts={"bar": (min(bar_xs) if bar_xs else None, max(bar_xs) if bar_xs else None, y_bar),
+                  "gate": (gate_pin_x, y_contact)},
+        left=left, right=right, gate=gate,
+    )
+
+
+@dataclass
+class Capacitor:
+    name: str
+    gate: str
+    plate: str
+    w: float
+    fingers: int
+    l: float = 0.13
+
+
+# MOS capacitor in its own NWell, lower-half coordinates
+CAPACITOR_ACTIV = (1.10, 3.30)
+CAPACITOR_BAR = (0.62, 0.92)
+CAPACITOR_METAL2 = 2.20
+WELL_ENCLOSURE = 0.31
+POLY_EXTENSION = 0.18
+TAP_OFFSET = 0.66
+
+
+def draw_capacitor(drawing, capacitor, x0):
+    """Draws MC as two PMOS strings, below and above the VDD rail, on shared gate poly.
+
+    Returns the column xs, the plate's Metal2 bar heights and the gate contact.
+    """
+    bottom, top = CAPACITOR_ACTIV
+    if capacitor.w > top - bottom + 1e-9:
+        raise ValueError(f"{capacitor.name}: w = {capacitor.w} um is over the {top - bottom:.2f} um a half allows")
+    centre = top - 0.5 * capacitor.w
+    diffusions = [capacitor.plate] * (capacitor.fingers + 1)
+    fingers = [(capacitor.name, capacitor.gate, capacitor.w, capacitor.l)] * capacitor.fingers
+    xs = None
+    for upper in (False, True):
+        y = HEIGHT - centre if upper else centre
+        xs = drawing.string("pmos", x0, y, diffusions, fingers, capacitor.plate)
+
+    # gate poly through both halves, from the bar at the bottom
+    gate_top = HEIGHT - (centre - 0.5 * capacitor.w) + POLY_EXTENSION
+    for index in range(capacitor.fingers):
+        middle = 0.5 * (xs[index] + xs[index + 1])
+        drawing.rect(
+            "GatPoly", capacitor.gate,
+            middle - 0.5 * capacitor.l, CAPACITOR_BAR[0],
+            middle + 0.5 * capacitor.l, gate_top,
+        )
+    drawing.rect("GatPoly", capacitor.gate, xs[0], CAPACITOR_BAR[0], xs[-1], CAPACITOR_BAR[1])
+
+    # plate columns and their Metal2 bars
+    bars = (CAPACITOR_METAL2, HEIGHT - CAPACITOR_METAL2)
+    for x in xs:
+        for y0, y1 in ((centre - 0.5 * capacitor.w, top), (HEIGHT - top, HEIGHT - centre + 0.5 * capacitor.w)):
+            drawing.rect("Metal1", capacitor.plate, x - 0.5 * CONTACT.width, y0 + 0.07, x + 0.5 * CONTACT.width, y1 - 0.07)
+        for y in bars:
+            drawing.via("Via1", capacitor.plate, x, y, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+
+    # well tap on the plate, left of the first column
+    tap_x = xs[0] - TAP_OFFSET
+    for y0, y1 in ((centre - 0.5 * capacitor.w, top), (HEIGHT - top, HEIGHT - centre + 0.5 * capacitor.w)):
+        drawing.ntap(capacitor.plate, tap_x, y0, y1)
+        for y in bars:
+            if y0 < y < y1:
+                drawing.via("Via1", capacitor.plate, tap_x, y, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+    for y in bars:
+        drawing.rect("Metal2", capacitor.plate, tap_x - 0.13, y - 0.15, xs[-1] + 0.13, y + 0.15)
+    drawing.rect("Metal2", capacitor.plate, tap_x - 0.13, bars[0] - 0.15, tap_x + 0.13, bars[1] + 0.15)
+
+    # own well on the plate
+    well = (
+        tap_x - 0.15 - WELL_ENCLOSURE,
+        centre - 0.5 * capacitor.w - WELL_ENCLOSURE,
+        xs[-1] + 0.5 * CONTACT.width + 0.07 + WELL_ENCLOSURE,
+        HEIGHT - centre + 0.5 * capacitor.w + WELL_ENCLOSURE,
+    )
+    drawing.rect("NWell", capacitor.plate, *well)
+    return xs, bars, well

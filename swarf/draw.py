@@ -1,0 +1,79 @@
+import pya
+
+from c4m.pdk import ihpsg13g2
+from pdkmaster.design.layout._circuitlayouter import MOSFETInstSpec
+from pdkmaster.io.klayout import export2db
+from pdkmaster.technology import geometry
+
+TECH = ihpsg13g2.tech
+PRIMS = TECH.primitives
+MOS = {"nmos": PRIMS["sg13g2_lv_nmos"], "pmos": PRIMS["sg13g2_lv_pmos"]}
+CONTACT = PRIMS["Cont"]
+CONTACT_GATE_SPACE = MOS["nmos"].computed.min_contactgate_space
+
+
+class Drawing:
+    """PDKMaster circuit and layouter for the MOS parts and wiring of one cell."""
+
+    def __init__(self, name):
+        self.circuit = ihpsg13g2.cktfab.new_circuit(name=name)
+        self.layouter = ihpsg13g2.layoutfab.new_circuitlayouter(
+            circuit=self.circuit, boundary=None,
+        )
+        self.nets = {}
+        self.devices = {}
+
+    def net(self, name):
+        if name not in self.nets:
+            self.nets[name] = self.circuit.new_net(name=name, external=False)
+        return self.nets[name]
+
+    def string(self, kind, x, y, diffusions, gates, bulk):
+        """Draws a finger string whose first contact column is centred on (x, y).
+
+        diffusions holds one net per contact column, gates one (device, net, w, l)
+        per finger. Returns the x of each contact column.
+        """
+        if len(diffusions) != len(gates) + 1:
+            raise ValueError("a string needs one more diffusion than gates")
+        specs = []
+        columns = [x]
+        for index, (device, gate, w, l) in enumerate(gates):
+            finger = self.devices.get(device, 0)
+            self.devices[device] = finger + 1
+            mos = self.circuit.instantiate(
+                MOS[kind], name=f"{device}_{finger}", l=l, w=w,
+            )
+            self.net(diffusions[index]).childports += mos.ports["sourcedrain1"]
+            self.net(diffusions[index + 1]).childports += mos.ports["sourcedrain2"]
+            self.net(gate).childports += mos.ports["gate"]
+            self.net(bulk).childports += mos.ports["bulk"]
+            specs.append(MOSFETInstSpec(inst=mos, contact_left=CONTACT, contact_right=CONTACT))
+            columns.append(columns[-1] + CONTACT.width + 2 * CONTACT_GATE_SPACE + l)
+        layout = self.layouter.transistors_layout(trans_specs=specs)
+        self.layouter.place(layout, x=x, y=y)
+        return columns
+
+    def rect(self, layer, net, left, bottom, right, top):
+        shape = geometry.Rect(left=left, bottom=bottom, right=right, top=top)
+        self.layouter.add_wire(net=self.net(net), wire=PRIMS[layer], shape=shape)
+
+    def via(self, name, net, x, y, **params):
+        self.layouter.add_wire(net=self.net(net), wire=PRIMS[name], x=x, y=y, **params)
+
+    def poly_contact(self, net, x, y):
+        self.via("Cont", net, x, y, bottom=PRIMS["GatPoly"])
+
+    def ntap(self, net, x, bottom, top):
+        """n+ tap column of contacts on Activ from bottom to top, with its Metal1."""
+        self.via(
+            "Cont", net, x, 0.5 * (bottom + top),
+            bottom=PRIMS["Activ"], bottom_height=top - bottom, bottom_width=0.30,
+            bottom_well=PRIMS["NWell"], well_net=self.net(net),
+        )
+
+    def export(self, layout: pya.Layout, cell: pya.Cell):
+        export2db(
+            self.layouter.layout, pya_layout=layout, pya_cell=cell,
+            gds_layers=ihpsg13g2.gds_layers,
+        )

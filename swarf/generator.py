@@ -1,0 +1,164 @@
+from pathlib import Path
+
+import pya
+
+from swarf import cell as cells
+from swarf import cmos, lef, template
+from swarf.draw import CONTACT, Drawing
+
+ROOT = Path(__file__).resolve().parent.parent
+DBU = 0.001
+LABEL_LAYER = (8, 25)
+
+# The PCell's TRANS reaches 2.45 um left of the first emitter and 2.45 um right of
+# the last, with emitters 1.85 um apart.
+TRANS_REACH = 2.45
+EMITTER_PITCH = 1.85
+NPN_X = round(template.TRANS_TO_SIDE + TRANS_REACH, 3)
+NWELL_SPACE = 1.80  # NW.b1, a well on another net
+GATE_PIN_OFFSET = 0.60
+METAL2_HALF = 0.15
+
+
+class BuildError(Exception):
+    pass
+
+
+def floorplan(description):
+    """x positions of the columns, left to right: npn, capacitor, CMOS."""
+    nx = description.npn.nx
+    trans_right = NPN_X + TRANS_REACH + EMITTER_PITCH * (nx - 1)
+    tap_x = trans_right + template.TRANS_TO_NWELL + cmos.WELL_ENCLOSURE + 0.15
+    capacitor_x = tap_x + cmos.TAP_OFFSET
+    pitch = CONTACT.width + 2 * cmos.CONTACT_GATE_SPACE + description.capacitor.l
+    capacitor_right = capacitor_x + description.capacitor.fingers * pitch
+    well_right = capacitor_right + 0.5 * CONTACT.width + 0.07 + cmos.WELL_ENCLOSURE
+    vdd_well_x0 = round(well_right + NWELL_SPACE, 3)
+    cmos_x = vdd_well_x0 + cmos.WELL_ENCLOSURE + 0.15
+    return {
+        "npn_x": NPN_X, "capacitor_x": round(capacitor_x, 3),
+        "vdd_well_x0": vdd_well_x0, "cmos_x": round(cmos_x, 3),
+    }
+
+
+def metal2(drawing, net, x0, y0, x1, y1):
+    drawing.rect("Metal2", net, min(x0, x1) - METAL2_HALF, min(y0, y1) - METAL2_HALF,
+                 max(x0, x1) + METAL2_HALF, max(y0, y1) + METAL2_HALF)
+
+
+def via1(drawing, net, x, y):
+    drawing.via("Via1", net, x, y, bottom_width=cmos.VIA1_PAD[0], bottom_height=cmos.VIA1_PAD[1])
+
+
+def draw_cell(description, layout):
+    plan = floorplan(description)
+    top = layout.create_cell(description.name)
+    width = description.width
+
+    tmpl = template.draw_template(
+        layout, top, name=description.name, width=width, npn_x=plan["npn_x"],
+        nx=description.npn.nx, vdd_well_x0=plan["vdd_well_x0"],
+    )
+
+    drawing = Drawing(description.name)
+    npn = description.npn
+    gate_pin_x = None
+
+    # MOS capacitor between the npn and the CMOS rows
+    capacitor = description.capacitor
+    caps, bars, well = cmos.draw_capacitor(drawing, capacitor, plan["capacitor_x"])
+    if well[0] - tmpl.trans.right < template.TRANS_TO_NWELL - 1e-6:
+        raise BuildError(f"{capacitor.name}'s well lies {well[0] - tmpl.trans.right:.3f} um from TRANS")
+
+    # CMOS halves
+    right = max(
+        s.x + sum(CONTACT.width + 2 * cmos.CONTACT_GATE_SPACE + description.devices[g].l
+                  for g in cmos.parse(s.tokens)[1])
+        for s in description.lower + description.upper
+    )
+    gate_pin_x = round(plan["cmos_x"] + right + GATE_PIN_OFFSET, 3)
+    halves = {}
+    for upper, strings in ((False, description.lower), (True, description.upper)):
+        halves[upper] = cmos.draw_half(
+            drawing, description.devices, strings, plan["cmos_x"], upper, npn.emitter, gate_pin_x,
+        )
+    if gate_pin_x + 0.5 > width:
+        raise BuildError(f"the CMOS rows end at x = {gate_pin_x + 0.5:.2f} um, beyond the cell's {width} um")
+
+    # ROUTING
+    emitter = tmpl.emitter.box
+    base = tmpl.base.box
+    low, high = halves[False], halves[True]
+
+    # Y: emitter down to the lower bar, lower bar to upper bar
+    y_x = emitter.right - 0.3
+    low_bar_x0, low_bar_x1, low_bar_y = low.contacts["bar"]
+    high_bar_x0, high_bar_x1, high_bar_y = high.contacts["bar"]
+    metal2(drawing, npn.emitter, y_x, emitter.bottom + METAL2_HALF, y_x, low_bar_y)
+    metal2(drawing, npn.emitter, y_x, low_bar_y, low_bar_x1, low_bar_y)
+    metal2(drawing, npn.emitter, high_bar_x0, high_bar_y, max(high_bar_x1, low_bar_x1), high_bar_y)
+    metal2(drawing, npn.emitter, low_bar_x1, low_bar_y, low_bar_x1, high_bar_y)
+
+    # A: gate contacts of both halves
+    for half in (low, high):
+        x, y = half.contacts["gate"]
+        drawing.rect("Metal1", half.gate, x - 0.13, y - 0.25, x + 0.13, y + 0.25)
+        via1(drawing, half.gate, x, y)
+    (xa, ya0), (_, ya1) = low.contacts["gate"], high.contacts["gate"]
+    metal2(drawing, low.gate, xa, ya0, xa, ya1)
+
+    # QB: capacitor bar, bleeder column and base
+    qb = npn.base
+    qb_y = 0.5 * sum(cmos.CAPACITOR_BAR)
+    qb_column = plan["cmos_x"]
+    for x in (caps[0] + 0.255, caps[-1] - 0.255):
+        drawing.poly_contact(qb, x, qb_y)
+        drawing.rect("Metal1", qb, x - 0.13, qb_y - 0.18, x + 0.13, qb_y + 0.18)
+        via1(drawing, qb, x, qb_y)
+    base_x = base.left + 0.3
+    # Via1 low on the base bar, to keep M2.b from the emitter's Metal2
+    base_y = round(base.center().y - 0.02, 3)
+    via1(drawing, qb, base_x, base_y)
+    metal2(drawing, qb, base_x, base_y, base_x, qb_y)
+    metal2(drawing, qb, base_x, qb_y, qb_column, qb_y)
+    via1(drawing, qb, qb_column, cmos.NMOS_BOTTOM + 0.3)
+    metal2(drawing, qb, qb_column, qb_y, qb_column, cmos.NMOS_BOTTOM + 0.3)
+
+    # X: pre-driver column to the capacitor's upper bar
+    x_net = capacitor.plate
+    x_column = plan["cmos_x"]
+    via1(drawing, x_net, x_column, bars[1])
+    metal2(drawing, x_net, caps[-1], bars[1], x_column, bars[1])
+
+    drawing.export(layout, top)
+
+    # PINS AND LABELS
+    labels = layout.layer(*LABEL_LAYER)
+    top.shapes(labels).insert(pya.DText("VSS", pya.DTrans(pya.DVector(0.5 * width, 0.0))))
+    top.shapes(labels).insert(pya.DText("VDD", pya.DTrans(pya.DVector(width - 0.5, template.VDD_Y))))
+    top.shapes(labels).insert(pya.DText("A", pya.DTrans(pya.DVector(*low.contacts["gate"]))))
+    top.shapes(labels).insert(pya.DText("Y", pya.DTrans(pya.DVector(low_bar_x1, low_bar_y))))
+    return top, tmpl, plan
+
+
+def build_cell(name, root=ROOT):
+    """Draws one cell into build/gds/CELL.gds and build/lef/CELL.lef."""
+    description = cells.load(name, root / "cells")
+    layout = pya.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    top, tmpl, plan = draw_cell(description, layout)
+
+    gds = root / "build" / "gds" / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(gds), options)
+
+    lef_path = root / "build" / "lef" / f"{name}.lef"
+    lef_path.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_lef(
+        lef_path, layout, top, ports=description.ports,
+        directions=description.directions, command=f"swarf build {name}",
+    )
+    return description, layout, top, tmpl, plan, gds, lef_path
