@@ -14,10 +14,10 @@ Q1 VDD QB Y VSS npn13G2 le=900e-9 we=70.0n m=2
 MC X QB X X sg13_lv_pmos w=54u l=0.13u ng=12
 
 * bleeder pair; MBN also clamps QB to Y while A is high
-MBP QB A Y VDD sg13_lv_pmos w=0.3u l=2u
-MBN QB A Y VSS sg13_lv_nmos w=1u l=0.13u
+MBP QB A Y VDD sg13_lv_pmos w=0.15u l=1u
+MBN QB A Y VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pre-driver
-MPX X A VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-MNX X A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MPX X A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=5
+MNX X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ENDS

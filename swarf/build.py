@@ -5,6 +5,7 @@ import pya
 
 from swarf import cell as cells
 from swarf.generator import BuildError, build_cell
+from swarf.lef import write_site_lef
 
 
 def merge(gds_files, merged_path):
@@ -79,6 +80,16 @@ def report(root, description, tmpl, plan, top, layout, lef_path, keep_committed,
 
 
 def build_cells(names, root: Path, keep_committed=False):
+    # every description loads before anything is written
+    for name in names:
+        cells.load(name, root / "cells")
+
+    site = root / "build" / "lef" / "swarf_site.lef"
+    site.parent.mkdir(parents=True, exist_ok=True)
+    write_site_lef(site, "swarf build")
+    if not keep_committed:
+        shutil.copyfile(site, root / "lef" / "swarf_site.lef")
+
     built = []
     for name in names:
         built.append((name, build_cell(name, root)))

@@ -63,4 +63,12 @@ def load(name, folder=CELLS):
         raise CellError(f"{path}: defines no CELL = CellDescription(...)")
     if description.name != name:
         raise CellError(f"{path}: CELL is named '{description.name}', not '{name}'")
+    for string in description.lower + description.upper:
+        for device in string.tokens.split()[1::2]:
+            if device == "_":
+                continue
+            if device not in description.devices:
+                raise CellError(f"{path}: string '{string.tokens}' names {device}, which devices does not define")
+            if description.devices[device].kind != string.kind:
+                raise CellError(f"{path}: {device} is {description.devices[device].kind} but sits in a {string.kind} string")
     return description

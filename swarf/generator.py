@@ -134,7 +134,9 @@ def draw_cell(description, layout):
 
     # PINS AND LABELS
     labels = layout.layer(*LABEL_LAYER)
-    top.shapes(labels).insert(pya.DText("VSS", pya.DTrans(pya.DVector(0.5 * width, 0.0))))
+    # both VSS rails carry a label, since only the row above joins them
+    for y in (0.0, template.HEIGHT):
+        top.shapes(labels).insert(pya.DText("VSS", pya.DTrans(pya.DVector(0.5 * width, y))))
     top.shapes(labels).insert(pya.DText("VDD", pya.DTrans(pya.DVector(width - 0.5, template.VDD_Y))))
     top.shapes(labels).insert(pya.DText("A", pya.DTrans(pya.DVector(*low.contacts["gate"]))))
     top.shapes(labels).insert(pya.DText("Y", pya.DTrans(pya.DVector(low_bar_x1, low_bar_y))))
