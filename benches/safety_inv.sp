@@ -1,0 +1,92 @@
+sw_bnd_inv_x8 device safety of Q1
+
+* PARAMETERS
+.param cload = 0.5p
+.param nx = 2
+.param slew = 20p
+.param period = 2n
+.param ramp = {slew / 0.6}
+.param start = 100p
+
+* FIXTURE
+* A falls first, so every falling edge of Y follows a rising edge one half period earlier.
+* The slew is the 20% to 80% time of a straight ramp.
+vsupply vdd 0 {vdd}
+vin a 0 pwl(0 {vdd} {start} {vdd} {start + ramp} 0
++ {start + period / 2} 0 {start + period / 2 + ramp} {vdd}
++ {start + period} {vdd} {start + period + ramp} 0
++ {start + 1.5 * period} 0 {start + 1.5 * period + ramp} {vdd})
+xdut y a vdd 0 sw_bnd_inv_x8
+vload y load 0
+cy load 0 {cload}
+
+* Q1 COPY
+* Every terminal of Q1 sits on a net we observe (VDD, QB, Y, VSS), so a copy driven by the same
+* voltages carries Q1's currents without loading the cell. nx must equal m of Q1 in the schematic.
+ebase base_copy 0 xdut.qb 0 1
+eemitter y_copy 0 y 0 1
+vcollector vdd collector_copy 0
+vemitter emitter_copy y_copy 0
+xq1copy collector_copy base_copy emitter_copy 0 npn13G2 Nx={nx}
+bemitter_ma collector_ma 0 v = 1000 * i(vcollector) / {nx}
+
+* OBSERVATIONS
+* vce_peak                VDD - Y
+* veb_reverse_peak        Y - QB
+* ic_peak_per_emitter_ma  collector current of the copy over Nx, both edges
+* q1_share_pct            emitter charge of the copy over the load charge, from the start of A's
+*                         second fall until Y crosses VDD/2
+.control
+let vce_worst = 0
+let veb_worst = 0
+let ic_worst = 0
+let share_least = 1000
+
+* SWEEP
+* The 2 ns period is T_min. The 6 ns period lets Y settle at 1 pF and above, where the
+* T_min run under-reads the reverse VEB; the share is taken from it, since at 2 pF and a
+* slow input Y may not reach VDD/2 within T_min.
+foreach period_value 2n 6n
+  foreach slew_value 20p 100p 400p
+    alterparam period = $period_value
+    alterparam slew = $slew_value
+    reset
+    let stop = 2 * $period_value + 100p
+    tran 1p $&stop 0 2p
+
+    let vce = v(vdd) - v(y)
+    if vecmax(vce) > vce_worst
+      let vce_worst = vecmax(vce)
+    end
+    let veb = v(y) - v(xdut.qb)
+    if vecmax(veb) > veb_worst
+      let veb_worst = vecmax(veb)
+    end
+    if vecmax(v(collector_ma)) > ic_worst
+      let ic_worst = vecmax(v(collector_ma))
+    end
+
+    if $period_value = 6n
+      meas tran supply find v(vdd) at=0
+      let half = supply / 2
+      let top = 0.99 * supply
+      meas tran edge when v(a)=$&top fall=2
+      meas tran crossing when v(y)=$&half rise=1 td=$&edge
+      meas tran emitter_charge integ i(vemitter) from=$&edge to=$&crossing
+      meas tran load_charge integ i(vload) from=$&edge to=$&crossing
+      let share = 100 * emitter_charge / load_charge
+      if share < share_least
+        let share_least = share
+      end
+    end
+  end
+end
+
+* FIGURES
+echo "vce_peak = $&vce_worst"
+echo "veb_reverse_peak = $&veb_worst"
+echo "ic_peak_per_emitter_ma = $&ic_worst"
+echo "q1_share_pct = $&share_least"
+.endc
+
+.end

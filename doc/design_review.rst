@@ -1,0 +1,102 @@
+Design review table
+===================
+
+This table follows the findings of the plan's design review, one row each, and the cases of a second reading of the plan. Each row gives the failing case in short, its severity, our fix, and the test or run that covers it. A row marked *pending* has a matching row in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 30 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 1
+     - A MOS coupling capacitor with its body on a supply couples only through its overlap, and Q1 never turns on.
+     - high
+     - MC has only X and QB on its plates. It is a PMOS in its own NWell on X with its gate on QB, drawn so in the layout and written so in cells/sw_bnd_inv_x8.cdl.
+     - signoff lvs matches MC device by device in every whole run. The transient sizing of MC (`swarf size`), the Q1 share row and the body rule of `swarf lvs` are not built.
+     - built (device), pending (sizing, share row, body rule)
+   * - 2
+     - With the emitter centre at y = 3.33 um the npn13G2 substrate ring breaks Act.b against the lower ptap.
+     - high
+     - Emitter centre at y = 3.55 um, pSD filling the bipolar column between ring and ptaps, never inside TRANS.
+     - The kit DRC of signoff run on sw_bnd_inv_x8. tests/test_template.py checks the origin, the TRANS extent and that no pSD lies inside TRANS. Template slices with Nx of 1, 2 and 4 were clean in the kit's full deck while the template was drawn; that run is not part of CI, and no template slice is kept in tests/cases yet.
+     - built (cell), pending (slice case)
+   * - 3
+     - When X falls, MC kicks QB about 1 V below Y while Y is still high, past the npn13G2's 1.0 V minimum BVEBO.
+     - high
+     - An NMOS gated by A clamps QB to Y as soon as A rises (MBN), so the falling edge does not rest on a delay of X. See case 2 of the second reading.
+     - The device-safety bench and its row on peak reverse VEB at every corner are not built.
+     - pending
+   * - 4
+     - The standby budget was twice a mean leakage that the kit's own sg13g2_nand2_2 exceeds in its worst state.
+     - high
+     - The budget is twice the worst input state of the nearest kit cell, scaled by drive.
+     - `swarf qa leakage` and its tests are not built.
+     - pending
+   * - 5
+     - A disabled three-state buffer leaks through MC with the bus high and X held at VSS.
+     - medium
+     - X follows Y while EN = 0.
+     - sw_bnd_tbuf_x8 and its leakage states are not built.
+     - pending
+   * - 6
+     - The VCE row of 1.30 V lay below the fast corner's 1.32 V supply.
+     - medium
+     - The row is 1.35 V, BVCEO minimum less 0.05 V.
+     - The device-safety bench is not built.
+     - pending
+   * - 7
+     - With the bleeder's contact on QB removed, the device classification still passes.
+     - medium
+     - A rule in `swarf lvs` asks for a DC path from every npn13G2 base to its emitter.
+     - `swarf lvs` and the fault bleeder_contact_removed are not built.
+     - pending
+   * - 8
+     - CI would run the kit DRC three times, and commands running side by side would empty each other's report.
+     - medium
+     - CI runs one whole `signoff run`. swarf reads a fresh report.json or runs a named variant in its own folder.
+     - .ci/run runs signoff once, and doc/ci_budget.rst keeps the measured stage times. `swarf drc` and `swarf lvs`, which read the report, are not built.
+     - built (CI), pending (readers)
+   * - 9
+     - With Nx = 1 the peak collector current reaches 4.1 to 4.7 mA per emitter at 2 pF.
+     - low
+     - Each cell's Nx is chosen for the largest characterisation load. sw_bnd_inv_x8 has Nx = 2 for now.
+     - `swarf size` and the collector-current row are not built.
+     - pending
+   * - 10
+     - An NMOS bleeder gated by VDD leaves QB 0.1 to 0.4 V below a high Y, and the first edge after the operating point under-reads VEB.
+     - high
+     - The bleeder is a pair that conducts at both levels, a long PMOS gated by A and the clamping NMOS. Benches measure each fall after a rise at T_min.
+     - signoff lvs matches both devices. The bench with a preceding edge is not built.
+     - built (devices), pending (bench)
+   * - 11
+     - The clock-tree step takes sw_bnd_clkbuf_x16 as its buffer, and port buffers cut our drivers off the pins.
+     - high
+     - DONT_USE_CELLS, CTS_BUF_LIST of kit buffers, do-not-touch cells and nets in PRE_FLOORPLAN_TCL.
+     - The block and its instance count test are not built.
+     - pending
+   * - 12
+     - A site LEF read after a cell LEF makes detailed placement fail with DPL-0036.
+     - medium
+     - The site LEF comes first in every LEF list. signoff/swarf.toml lists lef/swarf_site.lef first.
+     - The block run is not built.
+     - pending
+   * - 13
+     - The flow's GDS merge superimposes same-named static subcells from different cell files.
+     - medium
+     - Every subcell that the generator makes starts with its cell's name. `swarf build` merges every cell GDS as the flow does and refuses a cell that then differs from its own file.
+     - tests/test_build.py checks the prefix, merges every built cell, and plants two files with a subcell named "sub", which the merge refuses.
+     - built
+   * - 14
+     - Extracted net pieces (NET__*) and fingers would flip MC's classification.
+     - medium
+     - Fold the pieces and merge fingers before pairing.
+     - `swarf lvs` and its cases are not built.
+     - pending
