@@ -2,31 +2,34 @@ from swarf.cell import Capacitor, CellDescription, Device, Npn, String
 
 CELL = CellDescription(
     name="sw_bnd_inv_x8",
-    sites=52,
+    sites=56,
     ports=["Y", "A", "VDD", "VSS"],
     pins={"A": "A", "Y": "Y"},
 
     npn=Npn("Q1", nx=2, collector="VDD", base="QB", emitter="Y"),
-    capacitor=Capacitor("MC", gate="QB", plate="X", w=2.2, fingers=11),
+    # 24 fingers of 2.25 um give the schematic's 54 um
+    capacitor=Capacitor("MC", gate="QB", plate="X", w=2.25, fingers=12),
     devices={
         "MN": Device("nmos", gate="A", w=0.74),
         "MP": Device("pmos", gate="A", w=1.12),
-        "MBN": Device("nmos", gate="A", w=0.74),
-        "MBP": Device("pmos", gate="A", w=0.30, l=2.0),
-        "MNX": Device("nmos", gate="A", w=0.50),
-        "MPX": Device("pmos", gate="A", w=0.75),
+        "MBN": Device("nmos", gate="A", w=0.50),
+        "MBP": Device("pmos", gate="A", w=0.15, l=1.0),
+        "MNX": Device("nmos", gate="A", w=0.30),
+        "MPX": Device("pmos", gate="A", w=0.98),
     },
 
     # bleeder pair and half the output stage
     lower=[
         String("nmos", 0.0, "QB MBN Y"),
         String("pmos", 0.0, "QB MBP Y"),
-        String("nmos", 2.89, "Y MN VSS MN Y MN VSS MN Y"),
-        String("pmos", 2.89, "Y MP VDD MP Y MP VDD MP Y"),
+        String("nmos", 2.04, "Y MN VSS MN Y MN VSS MN Y"),
+        String("pmos", 2.04, "Y MP VDD MP Y MP VDD MP Y"),
     ],
     # pre-driver and the other half
     upper=[
-        String("nmos", 0.0, "X MNX VSS MN Y MN VSS MN Y MN VSS"),
-        String("pmos", 0.0, "X MPX VDD MP Y MP VDD MP Y MP VDD"),
+        String("nmos", 0.51, "X MNX VSS"),
+        String("nmos", 4.08, "VSS MN Y MN VSS MN Y MN VSS"),
+        String("pmos", 0.0, "VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD"
+                            " MP Y MP VDD MP Y MP VDD"),
     ],
 )

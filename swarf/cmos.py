@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from swarf.draw import CONTACT, CONTACT_GATE_SPACE
+from swarf.draw import CONTACT, CONTACT_GATE_SPACE, DOGBONE_PAD
 
 HEIGHT = 7.56
 MIDDLE = 3.78
@@ -12,6 +12,8 @@ PMOS_TOP = 3.18
 POLY_BAR = (1.45, 1.76)
 METAL2_BAR = 1.605
 VIA1_PAD = (0.26, 0.30)
+PSD_ROW = (1.90, 3.48)
+PSD_REACH = 0.30
 
 
 @dataclass
@@ -43,6 +45,7 @@ class HalfLayout:
     left: float
     right: float
     gate: str
+    nets: dict
 
 
 def parse(tokens):
@@ -74,11 +77,17 @@ def draw_string(drawing, devices, string, x0, upper):
     y = HEIGHT - centre if upper else centre
     fingers = [(name, devices[name].gate, devices[name].w, devices[name].l) for name in gates]
     bulk = "VSS" if string.kind == "nmos" else "VDD"
-    xs = drawing.string(string.kind, x0 + string.x, y, diffusions, fingers, bulk)
+    narrow = w_max < DOGBONE_PAD
+    if narrow:
+        if len(fingers) != 1:
+            raise ValueError(f"string '{string.tokens}': a finger under {DOGBONE_PAD} um stands alone")
+        xs = drawing.dogbone(string.kind, x0 + string.x, y, diffusions, fingers[0], bulk)
+    else:
+        xs = drawing.string(string.kind, x0 + string.x, y, diffusions, fingers, bulk)
 
     contacts = []
     for index, (x, net) in enumerate(zip(xs, diffusions)):
-        w = min(widths[max(index - 1, 0):index + 1])
+        w = DOGBONE_PAD if narrow else min(widths[max(index - 1, 0):index + 1])
         contacts.append(Contact(x, net, centre - 0.5 * w + 0.07, centre + 0.5 * w - 0.07))
 
     # gate poly down or up to the shared bar
@@ -107,6 +116,12 @@ def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
     xs = [c.x for row in rows.values() for c in row]
     left, right = min(xs), max(xs)
 
+    # one pSD over the whole PMOS row, so that strings and dogbone pads never leave pSD.b gaps
+    if rows["pmos"]:
+        p_xs = [c.x for c in rows["pmos"]]
+        y0, y1 = mirrored(*PSD_ROW, upper)
+        drawing.marker("pSD", min(p_xs) - PSD_REACH, y0, max(p_xs) + PSD_REACH, y1)
+
     # poly bar and the gate contact beyond the last column
     y0, y1 = mirrored(*POLY_BAR, upper)
     drawing.rect("GatPoly", gate, left, y0, gate_pin_x + 0.15, y1)
@@ -118,7 +133,9 @@ def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
         for contact in row:
             columns.setdefault(round(contact.x, 3), {})[kind] = contact
 
-    bar_xs = []
+    # Strips: supplies to their rails, a signal through the gap where both rows carry it,
+    # and a stub into the gap where one row does
+    gap = {}
     for x, column in sorted(columns.items()):
         nmos, pmos = column.get("nmos"), column.get("pmos")
         spans = []
@@ -134,26 +151,36 @@ def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
             if signals[0].net != signals[1].net:
                 raise ValueError(f"column at x = {x:.3f} joins {signals[0].net} below and {signals[1].net} above")
             spans.append((nmos.net, nmos.bottom, pmos.top))
-            if nmos.net == bar_net:
-                bar_xs.append(x)
         elif len(signals) == 1:
             contact = signals[0]
-            if contact.net != bar_net:
-                raise ValueError(f"{contact.net} at x = {x:.3f} has no partner across the gap and is not the Metal2 bar's net")
             spans.append((contact.net, min(contact.bottom, METAL2_BAR), max(contact.top, METAL2_BAR)))
-            bar_xs.append(x)
+        if signals:
+            gap.setdefault(signals[0].net, []).append(x)
         for net, b, t in spans:
             y0, y1 = mirrored(b, t, upper)
             drawing.rect("Metal1", net, x - 0.5 * CONTACT.width, y0, x + 0.5 * CONTACT.width, y1)
 
-    # Metal2 bar over the gap
-    y_bar = HEIGHT - METAL2_BAR if upper else METAL2_BAR
-    for x in bar_xs:
-        drawing.via("Via1", bar_net, x, y_bar, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+    # Metal2 bar over the gap for the bar's net, Metal1 across the gap for any other
+    y_gap = HEIGHT - METAL2_BAR if upper else METAL2_BAR
+    for net, net_xs in gap.items():
+        if net == bar_net:
+            for x in net_xs:
+                drawing.via("Via1", bar_net, x, y_gap, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+            continue
+        if len(net_xs) < 2:
+            continue
+        lo, hi = min(net_xs), max(net_xs)
+        crossing = [x for other, xs_ in gap.items() if other != net for x in xs_ if lo < x < hi]
+        if crossing or lo < gate_pin_x < hi:
+            raise ValueError(f"{net} cannot cross the gap from x = {lo:.3f} to {hi:.3f}: another net's strip lies between")
+        y0, y1 = y_gap - 0.5 * VIA1_PAD[1], y_gap + 0.5 * VIA1_PAD[1]
+        drawing.rect("Metal1", net, lo - 0.5 * CONTACT.width, y0, hi + 0.5 * CONTACT.width, y1)
+
+    bar_xs = gap.get(bar_net, [])
     return HalfLayout(
-        contacts={"bar": (min(bar_xs) if bar_xs else None, max(bar_xs) if bar_xs else None, y_bar),
+        contacts={"bar": (min(bar_xs) if bar_xs else None, max(bar_xs) if bar_xs else None, y_gap),
                   "gate": (gate_pin_x, y_contact)},
-        left=left, right=right, gate=gate,
+        left=left, right=right, gate=gate, nets=gap,
     )
 
 
@@ -168,8 +195,8 @@ class Capacitor:
 
 
 # MOS capacitor in its own NWell, lower-half coordinates
-CAPACITOR_ACTIV = (1.10, 3.30)
-CAPACITOR_BAR = (0.62, 0.92)
+CAPACITOR_ACTIV = (1.05, 3.30)
+CAPACITOR_BAR = (0.57, 0.87)
 CAPACITOR_METAL2 = 2.20
 WELL_ENCLOSURE = 0.31
 POLY_EXTENSION = 0.18

@@ -10,6 +10,8 @@ PRIMS = TECH.primitives
 MOS = {"nmos": PRIMS["sg13g2_lv_nmos"], "pmos": PRIMS["sg13g2_lv_pmos"]}
 CONTACT = PRIMS["Cont"]
 CONTACT_GATE_SPACE = MOS["nmos"].computed.min_contactgate_space
+DOGBONE_PAD = 0.30
+DOGBONE_REACH = 0.23
 
 
 class Drawing:
@@ -54,9 +56,40 @@ class Drawing:
         self.layouter.place(layout, x=x, y=y)
         return columns
 
+    def dogbone(self, kind, x, y, diffusions, finger, bulk):
+        """One finger narrower than a contact, with contact pads wider than its channel.
+
+        The contacts sit DOGBONE_REACH past the gate edge, so that the pads keep
+        Gat.d from the poly. Returns the x of both contacts.
+        """
+        device, gate, w, l = finger
+        if w >= DOGBONE_PAD:
+            raise ValueError(f"{device}: w = {w} um takes a plain string")
+        index = self.devices.get(device, 0)
+        self.devices[device] = index + 1
+        mos = self.circuit.instantiate(MOS[kind], name=f"{device}_{index}", l=l, w=w)
+        self.net(diffusions[0]).childports += mos.ports["sourcedrain1"]
+        self.net(diffusions[1]).childports += mos.ports["sourcedrain2"]
+        self.net(gate).childports += mos.ports["gate"]
+        self.net(bulk).childports += mos.ports["bulk"]
+        pitch = l + 2 * DOGBONE_REACH
+        self.layouter.place(mos, x=x + 0.5 * pitch, y=y, sd_width=DOGBONE_REACH + 0.5 * DOGBONE_PAD)
+        implant = () if kind == "nmos" else (PRIMS["pSD"],)
+        for net, xc in ((diffusions[0], x), (diffusions[1], x + pitch)):
+            self.via(
+                "Cont", net, xc, y, bottom=PRIMS["Activ"],
+                bottom_width=DOGBONE_PAD, bottom_height=DOGBONE_PAD,
+                bottom_implant=implant,
+            )
+        return [x, x + pitch]
+
     def rect(self, layer, net, left, bottom, right, top):
         shape = geometry.Rect(left=left, bottom=bottom, right=right, top=top)
         self.layouter.add_wire(net=self.net(net), wire=PRIMS[layer], shape=shape)
+
+    def marker(self, layer, left, bottom, right, top):
+        shape = geometry.Rect(left=left, bottom=bottom, right=right, top=top)
+        self.layouter.layout.add_shape(layer=PRIMS[layer], net=None, shape=shape)
 
     def via(self, name, net, x, y, **params):
         self.layouter.add_wire(net=self.net(net), wire=PRIMS[name], x=x, y=y, **params)

@@ -96,7 +96,7 @@ def draw_cell(description, layout):
     high_bar_x0, high_bar_x1, high_bar_y = high.contacts["bar"]
     metal2(drawing, npn.emitter, y_x, emitter.bottom + METAL2_HALF, y_x, low_bar_y)
     metal2(drawing, npn.emitter, y_x, low_bar_y, low_bar_x1, low_bar_y)
-    metal2(drawing, npn.emitter, high_bar_x0, high_bar_y, max(high_bar_x1, low_bar_x1), high_bar_y)
+    metal2(drawing, npn.emitter, min(high_bar_x0, low_bar_x1), high_bar_y, max(high_bar_x1, low_bar_x1), high_bar_y)
     metal2(drawing, npn.emitter, low_bar_x1, low_bar_y, low_bar_x1, high_bar_y)
 
     # A: gate contacts of both halves
@@ -110,7 +110,9 @@ def draw_cell(description, layout):
     # QB: capacitor bar, bleeder column and base
     qb = npn.base
     qb_y = 0.5 * sum(cmos.CAPACITOR_BAR)
-    qb_column = plan["cmos_x"]
+    if qb not in low.nets:
+        raise BuildError(f"the lower rows have no {qb} column to join the base")
+    qb_column = min(low.nets[qb])
     for x in (caps[0] + 0.255, caps[-1] - 0.255):
         drawing.poly_contact(qb, x, qb_y)
         drawing.rect("Metal1", qb, x - 0.13, qb_y - 0.18, x + 0.13, qb_y + 0.18)
@@ -126,7 +128,9 @@ def draw_cell(description, layout):
 
     # X: pre-driver column to the capacitor's upper bar
     x_net = capacitor.plate
-    x_column = plan["cmos_x"]
+    if x_net not in high.nets:
+        raise BuildError(f"the upper rows have no {x_net} column to join {capacitor.name}")
+    x_column = min(high.nets[x_net])
     via1(drawing, x_net, x_column, bars[1])
     metal2(drawing, x_net, caps[-1], bars[1], x_column, bars[1])
 
