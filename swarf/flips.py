@@ -1,0 +1,562 @@
+import os
+import shlex
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as pya
+import klayout.rdb as rdb
+
+HEIGHT = 7.56  # our double row
+ROW_HEIGHT = 3.78  # one kit row
+# Arrangements keep beyond the 20 um reach of LU.a and LU.b, so that a tap in
+# one arrangement never serves another.
+GAP = 21.0
+TOP_CELL = "swarf_flips"
+KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_fill_1", "sg13g2_buf_16")
+FILLER = "sg13g2_fill_1"
+BOUNDARY = (189, 4)
+MAX_WORKERS = 4  # the klayout binary segfaulted with 8 at once
+
+# R0, MX, MY, R180 as KLayout's fixpoint transformations
+ORIENTATIONS = {"R0": pya.Trans.R0, "MX": pya.Trans.M0, "MY": pya.Trans.M90, "R180": pya.Trans.R180}
+
+VIOLATIONS_SEEN = "Violations were detected"
+TABLE_FAILED = "generated an exception"
+
+
+class FlipsError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FlipsError("PDK_ROOT is not set, so the kit's cells and DRC deck cannot be found")
+    return Path(root) / "ihp-sg13g2"
+
+
+def kit_gds():
+    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+def kit_deck():
+    return kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+
+
+# ARRANGEMENTS
+
+@dataclass
+class Placement:
+    cell: str
+    orientation: str
+    box: pya.DBox  # the cell's boundary where it lands, in um
+
+
+@dataclass
+class Arrangement:
+    name: str
+    placements: list
+
+    @property
+    def extent(self):
+        box = pya.DBox()
+        for placement in self.placements:
+            box += placement.box
+        return box
+
+
+def planned(names):
+    """Names of every arrangement, in the order they are laid."""
+    plan = []
+    for a in names:
+        for b in names:
+            for side in ("right", "top"):
+                for a_orientation in ORIENTATIONS:
+                    for b_orientation in ORIENTATIONS:
+                        plan.append(pair_name(a, a_orientation, b, b_orientation, side))
+    for name in names:
+        for orientation in ORIENTATIONS:
+            plan.append(kit_name(name, orientation))
+    return plan
+
+
+def pair_name(a, a_orientation, b, b_orientation, side):
+    where = "to the right of" if side == "right" else "on top of"
+    return f"{b} {b_orientation} {where} {a} {a_orientation}"
+
+
+def kit_name(name, orientation):
+    return f"{name} {orientation} among kit rows"
+
+
+def side_rows(rotation):
+    """Kit cells of one side row, from our cell's edge outwards."""
+    return KIT_CELLS[rotation:] + KIT_CELLS[:rotation]
+
+
+def fill_row(width, widths):
+    """Kit cells in turn, then fillers, to cover width exactly."""
+    row, used = [], 0.0
+    for name in KIT_CELLS * int(width // sum(widths.values()) + 1):
+        if used + widths[name] > width + 1e-6:
+            break
+        row.append(name)
+        used += widths[name]
+    while used < width - 1e-6:
+        row.append(FILLER)
+        used += widths[FILLER]
+    if abs(used - width) > 1e-6:
+        raise FlipsError(f"kit rows cannot fill {width:.3f} um with {FILLER}")
+    return row
+
+
+# LAYOUT
+
+class Canvas:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(TOP_CELL)
+        self.boundaries = {}
+
+    def read(self, path, names, height):
+        """Reads the named cells of one GDS, each with its boundary checked."""
+        source = pya.Layout()
+        source.read(str(path))
+        if abs(source.dbu - self.layout.dbu) > 1e-12:
+            raise FlipsError(f"{path} has a database unit of {source.dbu} um, not {self.layout.dbu} um")
+        for name in names:
+            cell = source.cell(name)
+            if cell is None:
+                raise FlipsError(f"{path} holds no cell {name}")
+            self.boundaries[name] = boundary(source, cell, height, path)
+        self.layout.read(str(path))
+        for cell in list(self.layout.top_cells()):
+            if cell.name != TOP_CELL and cell.name not in self.boundaries:
+                self.layout.prune_cell(cell.cell_index(), -1)
+
+    def width(self, name):
+        return self.boundaries[name].width() * self.layout.dbu
+
+    def place(self, name, orientation, x, y):
+        """Places a cell so that its boundary's lower left corner lands on (x, y) um."""
+        flip = ORIENTATIONS[orientation]
+        box = self.boundaries[name].transformed(flip)
+        target = pya.DPoint(x, y).to_itype(self.layout.dbu)
+        trans = pya.Trans(target - box.p1) * flip
+        self.top.insert(pya.CellInstArray(self.layout.cell(name).cell_index(), trans))
+        landed = self.boundaries[name].transformed(trans).to_dtype(self.layout.dbu)
+        return Placement(name, orientation, landed)
+
+    def write(self, path):
+        tops = [cell.name for cell in self.layout.top_cells()]
+        if tops != [TOP_CELL]:
+            raise FlipsError(f"the array layout has top cells {', '.join(tops)}")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def boundary(layout, cell, height, path):
+    index = layout.find_layer(*BOUNDARY)
+    shapes = [] if index is None else list(cell.shapes(index).each())
+    if len(shapes) != 1 or not shapes[0].is_box():
+        raise FlipsError(f"{path}: {cell.name} has no single boundary box on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    box = shapes[0].box
+    expected = round(height / layout.dbu)
+    if box.left != 0 or box.bottom != 0 or box.height() != expected:
+        raise FlipsError(f"{path}: {cell.name}'s boundary is {box.to_dtype(layout.dbu)}, "
+                         f"not 0,0 to width,{height}")
+    return box
+
+
+def lay_pair(canvas, a, a_orientation, b, b_orientation, side, x, y):
+    first = canvas.place(a, a_orientation, x, y)
+    if side == "right":
+        second = canvas.place(b, b_orientation, x + canvas.width(a), y)
+    else:
+        second = canvas.place(b, b_orientation, x, y + HEIGHT)
+    name = pair_name(a, a_orientation, b, b_orientation, side)
+    return Arrangement(name, [first, second])
+
+
+def lay_kit_rows(canvas, name, orientation, x, y):
+    """Kit rows two high on both sides of our cell, one row above and one below.
+
+    Each side row starts at our edge with another kit cell, so every kit cell
+    meets our cell's side once per orientation."""
+    widths = {kit: canvas.width(kit) for kit in KIT_CELLS}
+    side = sum(widths.values())
+    placements = [canvas.place(name, orientation, x + side, y)]
+
+    # rows beside
+    rotation = 0
+    for edge, outwards in ((x + side, -1), (x + side + canvas.width(name), 1)):
+        for bottom, row_orientation in ((y, "R0"), (y + ROW_HEIGHT, "MX")):
+            cursor = edge
+            for kit in side_rows(rotation):
+                left = cursor if outwards > 0 else cursor - widths[kit]
+                placements.append(canvas.place(kit, row_orientation, left, bottom))
+                cursor += outwards * widths[kit]
+            rotation += 1
+
+    # rows above and below
+    total = 2 * side + canvas.width(name)
+    for bottom, row_orientation in ((y + HEIGHT, "R0"), (y - ROW_HEIGHT, "MX")):
+        cursor = x
+        for kit in fill_row(total, widths):
+            placements.append(canvas.place(kit, row_orientation, cursor, bottom))
+            cursor += widths[kit]
+    return Arrangement(kit_name(name, orientation), placements)
+
+
+def lay_arrays(names, cell_files, kit_file, gds_path):
+    """Lays every arrangement it can, returns (arrangements, problems)."""
+    canvas = Canvas()
+    problems = []
+    ready = set()
+    for name in names:
+        path = cell_files[name]
+        if not path.is_file():
+            problems.append(f"{name}: no cell GDS at {path} (run swarf build {name})")
+            continue
+        try:
+            canvas.read(path, [name], HEIGHT)
+        except (FlipsError, RuntimeError) as error:
+            problems.append(f"{name}: {error}")
+            continue
+        ready.add(name)
+
+    # an unset kit is reported by the caller
+    kit_ready = False
+    if kit_file is not None and not kit_file.is_file():
+        problems.append(f"kit cells: no kit GDS at {kit_file}")
+    elif kit_file is not None:
+        try:
+            canvas.read(kit_file, KIT_CELLS, ROW_HEIGHT)
+            kit_ready = True
+        except (FlipsError, RuntimeError) as error:
+            problems.append(f"kit cells: {error}")
+
+    arrangements = []
+    y = 0.0
+    for a in names:
+        for b in names:
+            if not {a, b} <= ready:
+                continue
+            for side in ("right", "top"):
+                x = 0.0
+                for a_orientation in ORIENTATIONS:
+                    for b_orientation in ORIENTATIONS:
+                        arrangement = lay_pair(canvas, a, a_orientation, b, b_orientation, side, x, y)
+                        arrangements.append(arrangement)
+                        x = arrangement.extent.right + GAP
+                y = max(item.extent.top for item in arrangements) + GAP
+    if kit_ready:
+        for name in names:
+            if name not in ready:
+                continue
+            x = 0.0
+            for orientation in ORIENTATIONS:
+                try:
+                    arrangement = lay_kit_rows(canvas, name, orientation, x, y + ROW_HEIGHT)
+                except FlipsError as error:
+                    problems.append(f"{kit_name(name, orientation)}: {error}")
+                    continue
+                arrangements.append(arrangement)
+                x = arrangement.extent.right + GAP
+            y = max(item.extent.top for item in arrangements) + GAP
+
+    if arrangements:
+        canvas.write(gds_path)
+    return arrangements, problems
+
+
+# KIT DRC
+
+@dataclass
+class DrcRun:
+    command: list
+    folder: Path
+    log: Path
+    seconds: float
+    exit_code: int
+
+
+def workers():
+    return max(1, min(MAX_WORKERS, os.cpu_count() or 1))
+
+
+def run_kit_drc(gds_path, folder):
+    """Runs the kit's DRC deck once on the array, density rules left out."""
+    deck = kit_deck()
+    if not deck.is_file():
+        raise FlipsError(f"no kit DRC deck at {deck}")
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    command = [
+        python, str(deck), f"--path={gds_path}", f"--topcell={TOP_CELL}",
+        f"--run_dir={folder}", "--no_density", f"--mp={workers()}",
+    ]
+
+    # Stale databases from an earlier run would be counted again.
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.lyrdb"):
+        old.unlink()
+
+    log = folder / "swarf_flips_drc.log"
+    start = time.monotonic()
+    with open(log, "w") as output:
+        try:
+            finished = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        except OSError as error:
+            raise FlipsError(f"the kit DRC did not start: {error}") from error
+    return DrcRun(command, folder, log, time.monotonic() - start, finished.returncode)
+
+
+def judge_run(run):
+    """The kit's runner exits 1 both on violations and on failures, and it
+    only logs a rule table whose klayout process crashed, so its log decides."""
+    text = run.log.read_text(errors="replace")
+    failed = [line.strip() for line in text.splitlines() if TABLE_FAILED in line]
+    if failed:
+        raise FlipsError("the kit DRC lost rule tables: " + "; ".join(failed))
+    if run.exit_code != 0 and VIOLATIONS_SEEN not in text:
+        tail = " | ".join(line.strip() for line in text.splitlines()[-5:] if line.strip()) or "no output"
+        raise FlipsError(f"the kit DRC exited {run.exit_code}: {tail}")
+    databases = sorted(run.folder.glob("*.lyrdb"))
+    if not databases:
+        raise FlipsError(f"the kit DRC wrote no .lyrdb in {run.folder}")
+    return databases
+
+
+# RESULT DATABASES
+
+@dataclass
+class Tally:
+    counts: dict  # rule to items
+    markers: dict  # rule to [(cell, centre in the top cell or None, centre in its own cell)]
+    categories: int
+
+    @property
+    def total(self):
+        return sum(self.counts.values())
+
+
+def count_items(paths, top=TOP_CELL):
+    counts, markers, categories = {}, {}, 0
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise FlipsError(f"{path}: no such result database")
+        check_categories(path)
+        database = rdb.ReportDatabase("")
+        try:
+            database.load(str(path))
+        except RuntimeError as error:
+            raise FlipsError(f"{path}: unreadable result database: {error}") from error
+        categories += sum(1 for _ in database.each_category())
+        for item in database.each_item():
+            category = database.category_by_id(item.category_id())
+            if category is None:
+                raise FlipsError(f"{path}: an item names category {item.category_id()}, which is not defined")
+            rule = category.path().strip("'")
+            counts[rule] = counts.get(rule, 0) + 1
+            markers.setdefault(rule, []).append(marker(database, item, top))
+    return Tally(counts, markers, categories)
+
+
+def check_categories(path):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise FlipsError(f"{path}: unreadable result database: {error}") from error
+    if root.tag != "report-database" or root.find("categories") is None:
+        raise FlipsError(f"{path}: no categories section, so its rules cannot be read")
+
+
+def marker(database, item, top):
+    centre = None
+    for value in item.each_value():
+        geometry = value_box(value)
+        if geometry is not None:
+            centre = geometry.center()
+            break
+    cell = database.cell_by_id(item.cell_id())
+    name = cell.name() if cell is not None else "?"
+    if centre is None or cell is None:
+        return name, None, centre
+    return name, to_top(database, cell, centre, top), centre
+
+
+def value_box(value):
+    if value.is_box():
+        return value.box()
+    if value.is_polygon():
+        return value.polygon().bbox()
+    if value.is_edge_pair():
+        return value.edge_pair().bbox()
+    if value.is_edge():
+        return value.edge().bbox()
+    if value.is_path():
+        return value.path().bbox()
+    return None
+
+
+def to_top(database, cell, point, top):
+    """Follows the first reference upwards, so a marker in a subcell gets one place in the array."""
+    for _ in range(32):
+        if cell.name() == top:
+            return point
+        references = list(cell.each_reference())
+        if not references:
+            return None
+        point = references[0].trans * point
+        cell = database.cell_by_id(references[0].parent_cell_id)
+        if cell is None:
+            return None
+    return None
+
+
+class Locator:
+    """Finds the arrangement around a point through a coarse grid of buckets,
+    because a library's array holds thousands of arrangements."""
+
+    BUCKET = 50.0
+
+    def __init__(self, arrangements):
+        self.arrangements = arrangements
+        self.buckets = {}
+        for index, arrangement in enumerate(arrangements):
+            box = arrangement.extent.enlarged(GAP / 2, GAP / 2)
+            for column in range(self.key(box.left), self.key(box.right) + 1):
+                for row in range(self.key(box.bottom), self.key(box.top) + 1):
+                    self.buckets.setdefault((column, row), []).append(index)
+
+    def key(self, value):
+        return int(value // self.BUCKET)
+
+    def __call__(self, point):
+        """Index of the arrangement around a point in the top cell, or None."""
+        if point is None:
+            return None
+        for index in self.buckets.get((self.key(point.x), self.key(point.y)), []):
+            if self.arrangements[index].extent.enlarged(GAP / 2, GAP / 2).contains(point):
+                return index
+        return None
+
+
+# REPORT
+
+def relative(path, root):
+    try:
+        return str(Path(path).resolve().relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
+def write_report(root, names, kit_file, gds_path, arrangements, not_run, problems, run, tally):
+    lines = [
+        "swarf qa flips",
+        "",
+        f"cells        {', '.join(names) or 'none'}",
+        f"kit cells    {', '.join(KIT_CELLS)}, from {kit_file or 'no kit'}",
+        f"layout       {relative(gds_path, root)}, top cell {TOP_CELL}, {len(arrangements)} arrangements "
+        f"{GAP:.0f} um apart",
+    ]
+    if run is not None:
+        lines += [
+            f"kit DRC      {shlex.join(run.command)}",
+            f"run folder   {relative(run.folder, root)}",
+            f"DRC time     {run.seconds:.0f} s with {workers()} workers, exit {run.exit_code}",
+        ]
+    lines.append("")
+
+    if tally is not None:
+        lines += [
+            "Density rules are left out, and every other item counts.",
+            f"{tally.categories} rule categories read.",
+            "",
+            f"{'rule':<24} {'items':>6} {'arrangements':>13}  first marker",
+        ]
+        locate = Locator(arrangements)
+        for rule in sorted(tally.counts):
+            places = [(locate(point), cell, point, local) for cell, point, local in tally.markers[rule]]
+            hit = {index for index, *_ in places if index is not None}
+            first = min(places, key=marker_order)
+            lines.append(f"{rule:<24} {tally.counts[rule]:>6} {len(hit):>13}  {describe(first, arrangements)}")
+        lines += [f"{'total':<24} {tally.total:>6}", ""]
+
+    lines.append(f"not run      {not_run} arrangements")
+    for problem in problems:
+        lines.append(f"  {problem}")
+    lines += ["", f"{'arrangement':<68} first cell's lower left (um)"]
+    for arrangement in arrangements:
+        corner = arrangement.placements[0].box
+        lines.append(f"  {arrangement.name:<66} {corner.left:9.2f} {corner.bottom:9.2f}")
+    lines.append("")
+
+    path = Path(root) / "build" / "reports" / "flips.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def marker_order(place):
+    """First by arrangement in the order laid, markers outside any last."""
+    index, _, point, local = place
+    spot = point if point is not None else local
+    return (index is None, index or 0, (spot.y, spot.x) if spot is not None else (0, 0))
+
+
+def describe(place, arrangements):
+    index, cell, point, local = place
+    if point is not None:
+        where = arrangements[index].name if index is not None else "outside every arrangement"
+        return f"({point.x:.3f}, {point.y:.3f}) in {where}"
+    if local is not None:
+        return f"({local.x:.3f}, {local.y:.3f}) in cell {cell}"
+    return f"no geometry, cell {cell}"
+
+
+# COMMAND
+
+def run_flips(names, root, run_dir=None):
+    root = Path(root)
+    run_dir = Path(run_dir).resolve() if run_dir else root / "build" / "flips"
+    gds_path = run_dir / f"{TOP_CELL}.gds"
+    cell_files = {name: root / "build" / "gds" / f"{name}.gds" for name in names}
+
+    problems = []
+    if not names:
+        problems.append(f"no cells listed in {root / 'cells'}")
+    plan = planned(names)
+    try:
+        kit_file = kit_gds()
+    except FlipsError as error:
+        problems.append(str(error))
+        kit_file = None
+    arrangements, laying = lay_arrays(names, cell_files, kit_file, gds_path)
+    problems += laying
+
+    run, tally = None, None
+    if arrangements:
+        try:
+            run = run_kit_drc(gds_path, run_dir / "drc")
+            tally = count_items(judge_run(run))
+        except FlipsError as error:
+            problems.append(str(error))
+
+    checked = len(arrangements) if tally is not None else 0
+    not_run = len(plan) - checked
+    if problems:
+        not_run = max(not_run, 1)
+    write_report(root, names, kit_file, gds_path, arrangements, not_run, problems, run, tally)
+
+    # No count is printed for a DRC that did not run, so that it never reads as zero.
+    if tally is not None:
+        print(f"kit_drc_violations = {tally.total}")
+    print(f"arrays_not_run = {not_run}")
+    return 1 if problems else 0

@@ -1,0 +1,341 @@
+import klayout.db as pya
+import klayout.rdb as rdb
+import pytest
+
+from swarf import cli, flips
+
+KIT_WIDTHS = {"sg13g2_nand2_1": 1.92, "sg13g2_dfrbpq_1": 12.96, "sg13g2_fill_1": 0.48, "sg13g2_buf_16": 12.0}
+MARKER = (8, 0)
+
+
+# SMALL LAYOUTS
+
+def write_cell(path, name, width, height=flips.HEIGHT):
+    """A boundary and one Metal1 box near the top left corner, so a flip shows."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(*flips.BOUNDARY)).insert(pya.DBox(0, 0, width, height))
+    cell.shapes(layout.layer(*MARKER)).insert(pya.DBox(0.10, height - 0.40, 0.30, height - 0.10))
+    layout.write(str(path))
+    return path
+
+
+def write_kit(path):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    for name, width in KIT_WIDTHS.items():
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(*flips.BOUNDARY)).insert(pya.DBox(0, 0, width, flips.ROW_HEIGHT))
+    layout.create_cell("sg13g2_inv_1").shapes(layout.layer(*flips.BOUNDARY)).insert(pya.DBox(0, 0, 0.96, 3.78))
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture
+def two_cells(tmp_path):
+    files = {
+        "sw_bnd_a": write_cell(tmp_path / "sw_bnd_a.gds", "sw_bnd_a", 1.44),
+        "sw_bnd_b": write_cell(tmp_path / "sw_bnd_b.gds", "sw_bnd_b", 2.88),
+    }
+    return files, write_kit(tmp_path / "kit.gds"), tmp_path / "flips" / "arrays.gds"
+
+
+def arrangement(arrangements, name):
+    found = [item for item in arrangements if item.name == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def instances(gds_path):
+    layout = pya.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    return layout, top, [(instance.cell.name, instance.trans) for instance in top.each_inst()]
+
+
+def landed(layout, placed, name, orientation, width):
+    """Boundaries of a cell's instances in one orientation, as read back from the GDS."""
+    boundary = pya.DBox(0, 0, width, flips.HEIGHT)
+    return [boundary.transformed(trans.to_dtype(layout.dbu)) for cell, trans in placed
+            if cell == name and trans.rot == flips.ORIENTATIONS[orientation].rot]
+
+
+def markers_in(layout, top, box):
+    region = pya.Region(top.begin_shapes_rec(layout.find_layer(*MARKER)))
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (region & pya.Region(box.to_itype(layout.dbu))).each()]
+
+
+# ARRANGEMENTS
+
+def test_two_cells_give_every_ordered_pair_and_flip(two_cells):
+    files, kit, gds = two_cells
+    arrangements, problems = flips.lay_arrays(list(files), files, kit, gds)
+    assert problems == []
+    # 4 ordered pairs, 16 flip pairs, 2 sides, and 4 kit arrangements per cell
+    assert len(arrangements) == 4 * 16 * 2 + 2 * 4 == len(flips.planned(list(files)))
+    assert len({item.name for item in arrangements}) == len(arrangements)
+
+
+def test_one_cell_gives_36_arrangements(two_cells):
+    files, kit, gds = two_cells
+    arrangements, problems = flips.lay_arrays(["sw_bnd_a"], files, kit, gds)
+    assert problems == []
+    assert len(arrangements) == 16 * 2 + 4 == len(flips.planned(["sw_bnd_a"]))
+
+
+def test_one_top_cell_keeps_the_cells_by_reference(two_cells):
+    files, kit, gds = two_cells
+    arrangements, _ = flips.lay_arrays(list(files), files, kit, gds)
+    layout, top, placed = instances(gds)
+    assert [cell.name for cell in layout.top_cells()] == [flips.TOP_CELL]
+    assert top.shapes(layout.find_layer(*MARKER)).is_empty()
+    assert len(placed) == sum(len(item.placements) for item in arrangements)
+    assert layout.cell("sg13g2_inv_1") is None
+
+
+def test_mx_on_top_shares_the_top_edge(two_cells):
+    files, kit, gds = two_cells
+    arrangements, _ = flips.lay_arrays(list(files), files, kit, gds)
+    item = arrangement(arrangements, "sw_bnd_b MX on top of sw_bnd_a R0")
+    below, above = item.placements
+    assert (below.cell, below.orientation, above.cell, above.orientation) == ("sw_bnd_a", "R0", "sw_bnd_b", "MX")
+    assert above.box.bottom == pytest.approx(below.box.top)
+    assert above.box.left == pytest.approx(below.box.left)
+    assert above.box.height() == pytest.approx(flips.HEIGHT)
+
+    # Both markers sit at the shared edge, 0.10 um from it on either side.
+    layout, top, placed = instances(gds)
+    assert above.box in landed(layout, placed, "sw_bnd_b", "MX", 2.88)
+    edge = below.box.top
+    found = markers_in(layout, top, pya.DBox(below.box.left, edge - 0.5, below.box.left + 0.5, edge + 0.5))
+    spans = sorted((box.bottom, box.top) for box in found)
+    assert [value for span in spans for value in span] == pytest.approx(
+        [edge - 0.40, edge - 0.10, edge + 0.10, edge + 0.40])
+
+
+def test_my_to_the_right_shares_the_side_edge(two_cells):
+    files, kit, gds = two_cells
+    arrangements, _ = flips.lay_arrays(list(files), files, kit, gds)
+    item = arrangement(arrangements, "sw_bnd_b MY to the right of sw_bnd_a R0")
+    left, right = item.placements
+    assert (right.cell, right.orientation) == ("sw_bnd_b", "MY")
+    assert right.box.left == pytest.approx(left.box.right)
+    assert (right.box.bottom, right.box.top) == pytest.approx((left.box.bottom, left.box.top))
+    assert right.box.width() == pytest.approx(2.88)
+
+    # The mirrored marker lands at b's right edge, 0.10 um in.
+    layout, top, placed = instances(gds)
+    assert right.box in landed(layout, placed, "sw_bnd_b", "MY", 2.88)
+    found = markers_in(layout, top, right.box)
+    assert len(found) == 1
+    assert (found[0].left, found[0].right) == pytest.approx((right.box.right - 0.30, right.box.right - 0.10))
+
+
+def test_only_top_to_top_stacking_brings_the_review_case_within_gat_b(tmp_path):
+    """GatPoly 0.08 um from the top edge and 0.20 um from the bottom edge, centred across the cell."""
+    path = write_cell(tmp_path / "sw_bnd_a.gds", "sw_bnd_a", 1.44)
+    layout = pya.Layout()
+    layout.read(str(path))
+    shapes = layout.top_cell().shapes(layout.layer(5, 0))
+    shapes.insert(pya.DBox(0.62, flips.HEIGHT - 0.21, 0.82, flips.HEIGHT - 0.08))
+    shapes.insert(pya.DBox(0.62, 0.20, 0.82, 0.33))
+    layout.write(str(path))
+    arrangements, _ = flips.lay_arrays(["sw_bnd_a"], {"sw_bnd_a": path}, write_kit(tmp_path / "kit.gds"),
+                                       tmp_path / "arrays.gds")
+
+    laid = pya.Layout()
+    laid.read(str(tmp_path / "arrays.gds"))
+    poly = pya.Region(laid.top_cell().begin_shapes_rec(laid.find_layer(5, 0)))
+    close = poly.space_check(180)
+    hit = sorted(item.name for item in arrangements
+                 if not close.interacting(pya.Region(item.extent.to_itype(laid.dbu))).is_empty())
+    assert hit == [f"sw_bnd_a {b} on top of sw_bnd_a {a}" for b in ("MX", "R180") for a in ("MY", "R0")]
+
+
+def test_kit_rows_tile_the_arrangement(two_cells):
+    files, kit, gds = two_cells
+    arrangements, _ = flips.lay_arrays(["sw_bnd_a"], files, kit, gds)
+    for orientation in flips.ORIENTATIONS:
+        item = arrangement(arrangements, f"sw_bnd_a {orientation} among kit rows")
+        ours = item.placements[0]
+        assert (ours.cell, ours.orientation) == ("sw_bnd_a", orientation)
+        area = sum(placement.box.area() for placement in item.placements)
+        assert area == pytest.approx(item.extent.area())
+        assert item.extent.height() == pytest.approx(flips.HEIGHT + 2 * flips.ROW_HEIGHT)
+        assert ours.box.bottom == pytest.approx(item.extent.bottom + flips.ROW_HEIGHT)
+
+        # kit rows meet our VDD at 3.78 um
+        beside = [p for p in item.placements[1:] if p.box.bottom == pytest.approx(ours.box.bottom)]
+        stacked = [p for p in item.placements[1:] if p.box.bottom == pytest.approx(ours.box.bottom + flips.ROW_HEIGHT)]
+        assert {p.orientation for p in beside} == {"R0"} and {p.orientation for p in stacked} == {"MX"}
+        assert len(beside) == len(stacked) == 2 * len(flips.KIT_CELLS)
+        neighbours = {p.cell for p in beside + stacked if p.box.right == pytest.approx(ours.box.left)
+                      or p.box.left == pytest.approx(ours.box.right)}
+        assert neighbours == set(flips.KIT_CELLS)
+
+
+def test_arrangements_keep_apart(two_cells):
+    files, kit, gds = two_cells
+    arrangements, _ = flips.lay_arrays(list(files), files, kit, gds)
+    boxes = [item.extent for item in arrangements]
+    for index, box in enumerate(boxes):
+        grown = box.enlarged(flips.GAP / 2 - 0.01, flips.GAP / 2 - 0.01)
+        assert not any(grown.overlaps(other.enlarged(flips.GAP / 2 - 0.01, flips.GAP / 2 - 0.01))
+                       for other in boxes[index + 1:])
+
+
+def test_a_boundary_off_the_origin_is_not_laid(tmp_path):
+    path = tmp_path / "sw_bnd_a.gds"
+    layout = pya.Layout()
+    cell = layout.create_cell("sw_bnd_a")
+    cell.shapes(layout.layer(*flips.BOUNDARY)).insert(pya.DBox(0, 0, 1.44, 3.78))
+    layout.write(str(path))
+    arrangements, problems = flips.lay_arrays(["sw_bnd_a"], {"sw_bnd_a": path}, write_kit(tmp_path / "kit.gds"),
+                                              tmp_path / "arrays.gds")
+    assert arrangements == []
+    assert "not 0,0 to width,7.56" in problems[0]
+
+
+# RESULT DATABASES
+
+def write_database(path, counts, cell="swarf_flips"):
+    database = rdb.ReportDatabase("flips")
+    database.top_cell_name = cell
+    top = database.create_cell(cell)
+    for rule, count in counts:
+        category = database.create_category(rule)
+        for index in range(count):
+            item = database.create_item(top.rdb_id(), category.rdb_id())
+            item.add_value(pya.DBox(index, 0, index + 0.1, 0.1))
+    database.save(str(path))
+    return path
+
+
+@pytest.mark.parametrize("order", [[("Gat.b", 3), ("M1.b", 1)], [("M1.b", 1), ("Gat.b", 3)]])
+def test_unequal_categories_add_up_in_either_order(tmp_path, order):
+    tally = flips.count_items([write_database(tmp_path / "one.lyrdb", order)])
+    assert tally.counts == {"Gat.b": 3, "M1.b": 1}
+    assert tally.total == 4
+
+
+def test_databases_add_up_in_either_order(tmp_path):
+    first = write_database(tmp_path / "first.lyrdb", [("Gat.b", 3), ("Cnt.f", 0)])
+    second = write_database(tmp_path / "second.lyrdb", [("M1.b", 2), ("Gat.b", 1)])
+    for paths in ([first, second], [second, first]):
+        tally = flips.count_items(paths)
+        assert tally.counts == {"Gat.b": 4, "M1.b": 2}
+        assert tally.total == 6
+        assert tally.categories == 4
+
+
+def test_an_empty_database_counts_zero(tmp_path):
+    tally = flips.count_items([write_database(tmp_path / "empty.lyrdb", [])])
+    assert tally.total == 0
+    assert tally.counts == {}
+
+
+def test_a_garbled_database_fails(tmp_path):
+    path = write_database(tmp_path / "garbled.lyrdb", [("Gat.b", 2)])
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(flips.FlipsError, match="unreadable result database"):
+        flips.count_items([path])
+
+
+def test_a_missing_database_fails(tmp_path):
+    with pytest.raises(flips.FlipsError, match="no such result database"):
+        flips.count_items([tmp_path / "missing.lyrdb"])
+
+
+def test_a_database_without_categories_fails(tmp_path):
+    path = tmp_path / "bare.lyrdb"
+    path.write_text('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <items/>\n</report-database>\n')
+    with pytest.raises(flips.FlipsError, match="no categories section"):
+        flips.count_items([path])
+
+
+def test_a_marker_in_a_subcell_lands_in_the_top_cell(tmp_path):
+    database = rdb.ReportDatabase("flips")
+    top = database.create_cell(flips.TOP_CELL)
+    sub = database.create_cell("sw_bnd_a")
+    sub.add_reference(rdb.RdbReference(pya.DCplxTrans(100.0, 20.0), top.rdb_id()))
+    category = database.create_category("Gat.b")
+    item = database.create_item(sub.rdb_id(), category.rdb_id())
+    item.add_value(pya.DBox(1, 1, 3, 3))
+    path = tmp_path / "sub.lyrdb"
+    database.save(str(path))
+
+    tally = flips.count_items([path])
+    cell, point, local = tally.markers["Gat.b"][0]
+    assert cell == "sw_bnd_a"
+    assert (point.x, point.y) == pytest.approx((102.0, 22.0))
+    assert (local.x, local.y) == pytest.approx((2.0, 2.0))
+
+
+# KIT RUNNER VERDICT
+
+def finished_run(tmp_path, exit_code, log, databases=1):
+    folder = tmp_path / "drc"
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    for index in range(databases):
+        write_database(folder / f"table{index}.lyrdb", [])
+    return flips.DrcRun(["run_drc.py"], folder, folder / "run.log", 1.0, exit_code)
+
+
+def test_the_kit_verdict_on_violations_is_a_run(tmp_path):
+    run = finished_run(tmp_path, 1, "ERROR | --- KLayout DRC Check Failed: Violations were detected in the layout.\n")
+    assert len(flips.judge_run(run)) == 1
+
+
+def test_a_lost_rule_table_is_not_a_run(tmp_path):
+    run = finished_run(tmp_path, 0, "ERROR | metal1 generated an exception: Command 'klayout' died with SIGSEGV\n")
+    with pytest.raises(flips.FlipsError, match="lost rule tables"):
+        flips.judge_run(run)
+
+
+def test_another_non_zero_exit_is_not_a_run(tmp_path):
+    run = finished_run(tmp_path, 1, "ERROR | KLayout is not found. Please make sure it is installed.\n")
+    with pytest.raises(flips.FlipsError, match="exited 1"):
+        flips.judge_run(run)
+
+
+def test_no_database_is_not_a_run(tmp_path):
+    run = finished_run(tmp_path, 0, "INFO | done\n", databases=0)
+    with pytest.raises(flips.FlipsError, match="wrote no .lyrdb"):
+        flips.judge_run(run)
+
+
+# COMMAND
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+
+    def no_kit_drc(*args):
+        raise AssertionError("the kit DRC must not run in our own tests")
+
+    monkeypatch.setattr(flips, "run_kit_drc", no_kit_drc)
+    return tmp_path
+
+
+def test_a_missing_cell_gds_fails(project, capsys):
+    assert cli.main(["qa", "flips", "--cells", "sw_bnd_a"]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["arrays_not_run = 36"]
+    report = (project / "build" / "reports" / "flips.txt").read_text()
+    assert "sw_bnd_a: no cell GDS" in report
+
+
+def test_no_cells_fails(project, capsys):
+    assert cli.main(["qa", "flips"]) == 1
+    assert capsys.readouterr().out.splitlines() == ["arrays_not_run = 1"]
+
+
+def test_an_unset_kit_fails(project, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    assert cli.main(["qa", "flips", "--cells", "sw_bnd_a"]) == 1
+    assert capsys.readouterr().out.splitlines() == ["arrays_not_run = 36"]
+    assert "PDK_ROOT is not set" in (project / "build" / "reports" / "flips.txt").read_text()
