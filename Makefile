@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 BUILD_FLAGS ?=
 
-.PHONY: all install build extract signoff test clean
+.PHONY: all install build extract qa signoff test clean
 
 all: signoff
 
@@ -21,7 +21,13 @@ build: install
 extract: build
 	signoff extract signoff/swarf.toml
 
-signoff: extract
+# The kit DRC on the flipped arrays stands in for a signoff bench, which signoff cannot run.
+qa: build
+	$(BIN)/swarf qa flips > build/reports/flips_figures.txt
+	cat build/reports/flips_figures.txt
+	grep -qx "kit_drc_violations = 0" build/reports/flips_figures.txt
+
+signoff: extract qa
 	signoff run signoff/swarf.toml
 
 test: install

@@ -41,6 +41,10 @@ let vce_worst = 0
 let veb_worst = 0
 let ic_worst = 0
 let share_least = 1000
+let runs = 0
+let finished = 0
+let share_runs = 0
+let shares = 0
 
 * SWEEP
 * The 2 ns period is T_min. The 6 ns period lets Y settle at 1 pF and above, where the
@@ -52,8 +56,13 @@ foreach period_value 2n 6n
     alterparam slew = $slew_value
     reset
     let stop = 2 * $period_value + 100p
+    let runs = runs + 1
     tran 1p $&stop 0 2p
+    if vecmax(time) > 0.999 * stop
+      let finished = finished + 1
+    end
 
+    * peaks
     let vce = v(vdd) - v(y)
     if vecmax(vce) > vce_worst
       let vce_worst = vecmax(vce)
@@ -66,27 +75,49 @@ foreach period_value 2n 6n
       let ic_worst = vecmax(v(collector_ma))
     end
 
+    * share of the second rising edge
+    * The measures print "name = value", which signoff would read as figures, so they go to
+    * measures.txt in the run folder. A failed measure still reports on the console, and keeps
+    * the -1 set here, so no share is taken from it.
     if $period_value = 6n
-      meas tran supply find v(vdd) at=0
-      let half = supply / 2
-      let top = 0.99 * supply
-      meas tran edge when v(a)=$&top fall=2
-      meas tran crossing when v(y)=$&half rise=1 td=$&edge
-      meas tran emitter_charge integ i(vemitter) from=$&edge to=$&crossing
-      meas tran load_charge integ i(vload) from=$&edge to=$&crossing
-      let share = 100 * emitter_charge / load_charge
-      if share < share_least
-        let share_least = share
+      let share_runs = share_runs + 1
+      let half = v(vdd)[0] / 2
+      let top = 0.99 * v(vdd)[0]
+      let edge = -1
+      let crossing = -1
+      meas tran edge when v(a)=$&top fall=2 >> measures.txt
+      if edge > 0
+        meas tran crossing when v(y)=$&half rise=1 td=$&edge >> measures.txt
+      end
+      if crossing > edge & edge > 0
+        meas tran emitter_charge integ i(vemitter) from=$&edge to=$&crossing >> measures.txt
+        meas tran load_charge integ i(vload) from=$&edge to=$&crossing >> measures.txt
+        let share = 100 * emitter_charge / load_charge
+        let shares = shares + 1
+        if share < share_least
+          let share_least = share
+        end
       end
     end
   end
 end
 
 * FIGURES
-echo "vce_peak = $&vce_worst"
-echo "veb_reverse_peak = $&veb_worst"
-echo "ic_peak_per_emitter_ma = $&ic_worst"
-echo "q1_share_pct = $&share_least"
+* A figure is printed only when every run behind it finished, and the share only when every
+* 6 ns run gave one. Otherwise the starting values or the worst of fewer runs would print,
+* where a missing figure voids the point in signoff.
+if finished = runs
+  echo "vce_peak = $&vce_worst"
+  echo "veb_reverse_peak = $&veb_worst"
+  echo "ic_peak_per_emitter_ma = $&ic_worst"
+else
+  echo "no peaks: $&finished of $&runs transients reached their stop time"
+end
+if shares = share_runs & shares > 0
+  echo "q1_share_pct = $&share_least"
+else
+  echo "no q1_share_pct: Y crossed VDD/2 in $&shares of $&share_runs runs at 6 ns"
+end
 .endc
 
 .end

@@ -100,3 +100,38 @@ Findings of the first review
      - Fold the pieces and merge fingers before pairing.
      - `swarf lvs` and its cases are not built.
      - pending
+
+Cases of the second reading
+---------------------------
+
+A second reading of the plan, with no simulation, found four cases. The decks in tests/cases/review hold the shortest runs of cases 1 and 2 at typ, on the schematic: plan_circuit.cdl is the plan's driver before this reading (bleeders with fixed gates, X falling 112 ps after A at a 100 ps slew), and cell_probe.cdl is our schematic with 0 V sources at Q1's collector and emitter. Each deck runs one rising edge of Y and then one falling edge. We ran them with the kit's .spiceinit beside them, PDK=ihp-sg13g2, and `ngspice -b`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30 6
+
+   * - #
+     - Case
+     - Run and fix
+     - Row that keeps it
+     - State
+   * - 1
+     - At a light load, MN pulls Y down while a delayed X still holds QB up through MC, so Q1 conducts into MN. The collector-current row looked only at the largest load.
+     - At 10 fF and a 20 ps input slew, Q1's peak collector current on the falling edge is 1.22 mA in plan_circuit.cdl and 0.16 mA in our schematic, with a peak forward VBE of 0.86 V and 0.69 V. We fixed it with MBN, which A drives as it drives MN, so it clamps QB to Y as soon as A rises.
+     - ic_peak_per_emitter in signoff/swarf.toml, the worst of both edges over loads from 10 fF to 2 pF and slews from 20 to 400 ps.
+     - fixed
+   * - 2
+     - A delay on X alone stops protecting Q1 at heavy load. At 2 pF, Y has hardly fallen when X falls, so the reverse VEB passes the 0.90 V row. The row named no load.
+     - At 2 pF and a 400 ps slew, with Y settled high before the fall, the peak reverse VEB is 1.12 V in plan_circuit.cdl and 0.72 V in our schematic. The same fix holds. A 2 ns period under-reads the reverse VEB from 1 pF up, because Y has not reached VDD when it falls, so the bench also runs a settled 6 ns period.
+     - veb_reverse_peak in signoff/swarf.toml, over the same grid.
+     - fixed
+   * - 3
+     - No bench covers a disabled sw_bnd_tbuf_x8 while another driver moves the bus, or enabling it onto a bus at the opposite level. QB and the pre-driver node lag, and most of 1.2 V can appear as reverse VEB on a rising bus edge.
+     - The cell is not built. The rule is kept with it: fast bus edges both ways while disabled, and enabling to each level from the opposite bus level, under the same VEB, VCE and current limits.
+     - plan:cell:sw_bnd_tbuf_x8 in signoff/pending.
+     - not built yet
+   * - 4
+     - signoff lays our cells only upright and mirrored left to right, so top edges never meet top edges. Only the flipped arrays of `swarf qa abut` would catch GatPoly 0.08 um from a top edge, and CI did not run them.
+     - `swarf qa flips` lays every pair of our cells and each cell beside stacked kit cells in R0, MX, MY and R180 and runs the kit's DRC on the arrays.
+     - flip_kit_drc and flip_arrays_not_run in signoff/swarf.toml, run in every whole signoff run.
+     - fixed
