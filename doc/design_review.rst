@@ -133,5 +133,5 @@ A second reading of the plan, with no simulation, found four cases. The decks in
    * - 4
      - signoff lays our cells only upright and mirrored left to right, so top edges never meet top edges. Only the flipped arrays of `swarf qa abut` would catch GatPoly 0.08 um from a top edge, and CI did not run them.
      - `swarf qa flips` lays every pair of our cells and each cell beside stacked kit cells in R0, MX, MY and R180 and runs the kit's DRC on the arrays.
-     - flip_kit_drc and flip_arrays_not_run in signoff/swarf.toml, run in every whole signoff run.
-     - fixed
+     - flip_kit_drc in signoff/swarf.toml. signoff voids a bench command that reads no netlist, so the row stays open as a 'tool:' row in signoff/pending, and `make qa` in .ci/run fails CI on any kit DRC item in the arrays.
+     - fixed in CI, tool row open

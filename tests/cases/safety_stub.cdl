@@ -1,4 +1,4 @@
-* Stand-in for sw_bnd_inv_x8 with ideal waveforms, for the tests of benches/safety_inv.sp
+* Stand-in for sw_bnd_inv_x8 with ideal waveforms, for the tests of the safety bench
 
 * The bench's period and slew pick the run, 0 to 5 in the order of its sweep. The test sets
 * stub_extreme, the run that holds the greatest VCE, reverse VEB and forward VBE on the

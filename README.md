@@ -33,7 +33,8 @@ The tests:
 |---|---|
 | `swarf build CELL` or `swarf build all` | build/gds/CELL.gds, build/cells.gds, build/lef/CELL.lef copied to lef/CELL.lef, lef/swarf_site.lef, build/reports/build_CELL.txt |
 | `swarf build all --keep-committed` | the same, but leaves lef/ as committed, so that signoff's rebuilt check compares it with the fresh LEF |
+| `swarf qa flips` | the kit DRC on every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180: build/flips/, build/reports/flips.txt |
 | `signoff extract signoff/swarf.toml` | build/extracted/CELL.spice |
 | `signoff run signoff/swarf.toml` | build/signoff/swarf/report.json |
 
-CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts, runs `make test`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending.
+CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts, runs `make test` and `make qa`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending. `make qa` runs `swarf qa flips` and fails on any kit DRC item. It stands in for a signoff bench, because signoff's abutment check never lays our cells upside down and signoff voids a bench command that reads no netlist (both are 'tool:' rows in signoff/pending).
