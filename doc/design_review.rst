@@ -20,8 +20,8 @@ Findings of the first review
      - A MOS coupling capacitor with its body on a supply couples only through its overlap, and Q1 never turns on.
      - high
      - MC has only X and QB on its plates. It is a PMOS in its own NWell on X with its gate on QB, drawn so in the layout and written so in cells/sw_bnd_inv_x8.cdl.
-     - signoff lvs matches MC device by device in every whole run. The transient sizing of MC (`swarf size`), the Q1 share row and the body rule of `swarf lvs` are not built.
-     - built (device), pending (sizing, share row, body rule)
+     - signoff lvs matches MC device by device in every whole run. The row q1_share runs the safety bench on the extracted netlist and is not met (signoff/pending gives the figures). The transient sizing of MC (`swarf size`) and the body rule of `swarf lvs` are not built.
+     - built (device, share row), pending (share not met, sizing, body rule)
    * - 2
      - With the emitter centre at y = 3.33 um the npn13G2 substrate ring breaks Act.b against the lower ptap.
      - high
@@ -32,8 +32,8 @@ Findings of the first review
      - When X falls, MC kicks QB about 1 V below Y while Y is still high, past the npn13G2's 1.0 V minimum BVEBO.
      - high
      - An NMOS gated by A clamps QB to Y as soon as A rises (MBN), so the falling edge does not rest on a delay of X. See case 2 of the second reading.
-     - The device-safety bench and its row on peak reverse VEB at every corner are not built.
-     - pending
+     - veb_reverse_peak, run by benches/safety_inv.sp on the extracted netlist at typ and slow in every whole signoff run, met at every load. The fast corner belongs to the second release.
+     - built
    * - 4
      - The standby budget was twice a mean leakage that the kit's own sg13g2_nand2_2 exceeds in its worst state.
      - high
@@ -50,8 +50,8 @@ Findings of the first review
      - The VCE row of 1.30 V lay below the fast corner's 1.32 V supply.
      - medium
      - The row is 1.35 V, BVCEO minimum less 0.05 V.
-     - The device-safety bench is not built.
-     - pending
+     - vce_peak at typ and slow, met at every load. The fast corner, where the row has 0.03 V of margin, belongs to the second release.
+     - built
    * - 7
      - With the bleeder's contact on QB removed, the device classification still passes.
      - medium
@@ -68,14 +68,14 @@ Findings of the first review
      - With Nx = 1 the peak collector current reaches 4.1 to 4.7 mA per emitter at 2 pF.
      - low
      - Each cell's Nx is chosen for the largest characterisation load. sw_bnd_inv_x8 has Nx = 2 for now.
-     - `swarf size` and the collector-current row are not built.
-     - pending
+     - ic_peak_per_emitter, the worst of both edges over loads up to 2 pF, met at typ and slow. `swarf size`, which chooses Nx, is not built.
+     - built (row), pending (size report)
    * - 10
      - An NMOS bleeder gated by VDD leaves QB 0.1 to 0.4 V below a high Y, and the first edge after the operating point under-reads VEB.
      - high
      - The bleeder is a pair that conducts at both levels, a long PMOS gated by A and the clamping NMOS. Benches measure each fall after a rise at T_min.
-     - signoff lvs matches both devices. The bench with a preceding edge is not built.
-     - built (devices), pending (bench)
+     - signoff lvs matches both devices. benches/safety_inv.sp measures every fall after a rise, at T_min and at a settled 6 ns period. tests/test_safety_bench.py checks that the deck keeps the worst run in either order and prints no figure from a failed run.
+     - built
    * - 11
      - The clock-tree step takes sw_bnd_clkbuf_x16 as its buffer, and port buffers cut our drivers off the pins.
      - high
