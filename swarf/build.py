@@ -40,7 +40,7 @@ def merge(gds_files, merged_path):
     return layout
 
 
-def report(root, description, tmpl, plan, top, layout, lef_path, keep_committed, merged):
+def report(root, description, tmpl, plan, top, layout, keep_committed, merged):
     area = description.width * 7.56
     subcells = sorted(layout.cell(i).name for i in top.each_child_cell())
     fingers = {}
@@ -104,6 +104,6 @@ def build_cells(names, root: Path, keep_committed=False):
     for name, (description, layout, top, tmpl, plan, gds, lef_path) in built:
         if not keep_committed:
             shutil.copyfile(lef_path, root / "lef" / f"{name}.lef")
-        path = report(root, description, tmpl, plan, top, layout, lef_path, keep_committed, len(gds_files))
+        path = report(root, description, tmpl, plan, top, layout, keep_committed, len(gds_files))
         print(f"{name}: {gds.relative_to(root)}, {path.relative_to(root)}")
     return 0

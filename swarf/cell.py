@@ -28,7 +28,6 @@ class CellDescription:
     name: str
     sites: int
     ports: list
-    pins: dict
     npn: Npn
     capacitor: Capacitor
     devices: dict

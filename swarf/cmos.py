@@ -42,8 +42,6 @@ class Contact:
 @dataclass
 class HalfLayout:
     contacts: dict
-    left: float
-    right: float
     gate: str
     nets: dict
 
@@ -113,8 +111,7 @@ def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
     rows = {"nmos": [], "pmos": []}
     for string in strings:
         rows[string.kind] += draw_string(drawing, devices, string, x0, upper)
-    xs = [c.x for row in rows.values() for c in row]
-    left, right = min(xs), max(xs)
+    left = min(c.x for row in rows.values() for c in row)
 
     # one pSD over the whole PMOS row, so that strings and dogbone pads never leave pSD.b gaps
     if rows["pmos"]:
@@ -180,7 +177,7 @@ def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
     return HalfLayout(
         contacts={"bar": (min(bar_xs) if bar_xs else None, max(bar_xs) if bar_xs else None, y_gap),
                   "gate": (gate_pin_x, y_contact)},
-        left=left, right=right, gate=gate, nets=gap,
+        gate=gate, nets=gap,
     )
 
 
