@@ -137,3 +137,15 @@ def test_cell_too_narrow_fails(project, capsys):
     path.write_text(text.replace(f"sites={sites}", f"sites={sites - 1}", 1))
     assert cli.main(["build", CELL]) == 1
     assert "beyond the cell" in capsys.readouterr().err
+
+
+def test_every_well_keeps_clear_of_trans(built):
+    layout = pya.Layout()
+    layout.read(str(built / "build" / "gds" / f"{CELL}.gds"))
+    top = layout.top_cell()
+    trans = pya.Region(top.begin_shapes_rec(layout.layer(26, 0)))
+    wells = pya.Region(top.begin_shapes_rec(layout.layer(31, 0))).merged()
+    assert not trans.is_empty()
+    assert wells.count() == 2  # the VDD well and MC's well on X
+    assert wells.separation_check(trans, 1210).is_empty()
+    assert not wells.separation_check(trans, 1215).is_empty()
