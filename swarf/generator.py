@@ -166,5 +166,6 @@ def build_cell(name, root=ROOT):
     lef.write_lef(
         lef_path, layout, top, ports=description.ports,
         directions=description.directions, command=f"swarf build {name}",
+        keep_out=tmpl.column,
     )
     return description, layout, top, tmpl, plan, gds, lef_path

@@ -73,7 +73,28 @@ def write_site_lef(path, command):
     write_lines(path, lines)
 
 
-def write_lef(path, layout, cell, *, ports, directions, command):
+def split_pins(nets, ports, keep_out, dbu):
+    """Pin and obstruction metal per layer. A signal pin is its Metal1 outside keep_out,
+    so that the router reaches it on the kit's pin layer and never in the bipolar column;
+    supply pins keep all their metal, rails and bridge alike."""
+    column = pya.Region(keep_out.to_itype(dbu)) if keep_out is not None else pya.Region()
+    pins = {port: {} for port in ports}
+    obstructions = {}
+    for name, per_layer in nets.items():
+        for layer_name, _ in METALS:
+            region = per_layer.get(layer_name, pya.Region())
+            if name in SUPPLY_USE and name in ports:
+                pin = region
+            elif name in ports and layer_name == "Metal1":
+                pin = region - column
+            else:
+                pin = pya.Region()
+            pins.get(name, {})[layer_name] = pin
+            obstructions.setdefault(layer_name, pya.Region()).insert(region - pin if name in ports else region)
+    return pins, obstructions
+
+
+def write_lef(path, layout, cell, *, ports, directions, command, keep_out=None):
     dbu = layout.dbu
     bbox = cell.dbbox_per_layer(layout.layer(189, 4)) if layout.find_layer(189, 4) is not None else None
     if bbox is None or bbox.empty():
@@ -82,6 +103,10 @@ def write_lef(path, layout, cell, *, ports, directions, command):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise LefError(f"{cell.name}: no labelled metal for {', '.join(missing)}")
+    pins, obstructions = split_pins(nets, ports, keep_out, dbu)
+    empty = [port for port in ports if all(region.is_empty() for region in pins[port].values())]
+    if empty:
+        raise LefError(f"{cell.name}: no pin metal outside the bipolar column for {', '.join(empty)}")
 
     lines = header(command) + [
         f"MACRO {cell.name}",
@@ -100,7 +125,7 @@ def write_lef(path, layout, cell, *, ports, directions, command):
             lines += [f"    DIRECTION {directions[port]} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
         for layer_name, _ in METALS:
-            region = nets[port].get(layer_name, pya.Region())
+            region = pins[port][layer_name]
             if region.is_empty():
                 continue
             lines.append(f"      LAYER {layer_name} ;")
@@ -109,10 +134,7 @@ def write_lef(path, layout, cell, *, ports, directions, command):
 
     lines.append("  OBS")
     for layer_name, _ in METALS:
-        region = pya.Region()
-        for name, per_layer in nets.items():
-            if name not in ports:
-                region += per_layer.get(layer_name, pya.Region())
+        region = obstructions.get(layer_name, pya.Region())
         if region.is_empty():
             continue
         lines.append(f"    LAYER {layer_name} ;")

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -149,3 +150,29 @@ def test_every_well_keeps_clear_of_trans(built):
     assert wells.count() == 2  # the VDD well and MC's well on X
     assert wells.separation_check(trans, 1210).is_empty()
     assert not wells.separation_check(trans, 1215).is_empty()
+
+
+def pin_layers(lef_text, pin):
+    block = re.search(rf"  PIN {pin}\n(.*?)\n  END {pin}\n", lef_text, re.S).group(1)
+    layers, current = {}, None
+    for line in block.splitlines():
+        if line.strip().startswith("LAYER"):
+            current = line.split()[1]
+        elif line.strip().startswith("RECT"):
+            layers.setdefault(current, []).append(tuple(float(v) for v in line.split()[1:5]))
+    return layers
+
+
+def test_signal_pins_stay_on_metal1_outside_the_bipolar_column(built):
+    text = (built / "lef" / f"{CELL}.lef").read_text()
+    layout = pya.Layout()
+    layout.read(str(built / "build" / "gds" / f"{CELL}.gds"))
+    top = layout.top_cell()
+    psd_ring = pya.Region(layout.cell(f"{CELL}_npn13G2").begin_shapes_rec(layout.layer(14, 0))).bbox()
+    column_right = (psd_ring.right + next(top.each_inst()).trans.disp.x) * layout.dbu
+    for pin in ("A", "Y"):
+        layers = pin_layers(text, pin)
+        assert set(layers) == {"Metal1"}
+        assert min(rect[0] for rect in layers["Metal1"]) >= column_right
+    width = float(re.search(r"SIZE ([\d.]+) BY", text).group(1))
+    assert (0.0, 3.56, width, 4.0) in pin_layers(text, "VDD")["Metal3"]

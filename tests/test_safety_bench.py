@@ -10,7 +10,7 @@ REPO = Path(__file__).resolve().parent.parent
 DECK = REPO / "benches" / "safety_inv.sp"
 STUB = REPO / "tests" / "cases" / "safety_stub.cdl"
 SCHEMATIC = REPO / "cells" / "sw_bnd_inv_x8.cdl"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 VDD = 1.2
 
 FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_pct"}
