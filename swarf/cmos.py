@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from swarf.draw import CONTACT, CONTACT_GATE_SPACE, DOGBONE_PAD
+from swarf.draw import CONTACT, DOGBONE_PAD, VIA1_PAD, finger_pitch
 
 HEIGHT = 7.56
 MIDDLE = 3.78
@@ -11,7 +11,6 @@ NMOS_BOTTOM = 0.59
 PMOS_TOP = 3.18
 POLY_BAR = (1.45, 1.76)
 METAL2_BAR = 1.605
-VIA1_PAD = (0.26, 0.30)
 PSD_ROW = (1.90, 3.48)
 PSD_REACH = 0.30
 
@@ -57,6 +56,13 @@ def mirrored(y0, y1, upper):
     if upper:
         return HEIGHT - y1, HEIGHT - y0
     return y0, y1
+
+
+def string_length(devices, string):
+    """Distance from a string's first contact column to its last."""
+    gates = parse(string.tokens)[1]
+    narrow = max(devices[name].w for name in gates) < DOGBONE_PAD
+    return sum(finger_pitch(devices[name].l, narrow) for name in gates)
 
 
 def draw_string(drawing, devices, string, x0, upper):
@@ -162,7 +168,7 @@ def draw_half(drawing, devices, strings, x0, upper, bar_net, gate_pin_x):
     for net, net_xs in gap.items():
         if net == bar_net:
             for x in net_xs:
-                drawing.via("Via1", bar_net, x, y_gap, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+                drawing.via1(bar_net, x, y_gap)
             continue
         if len(net_xs) < 2:
             continue
@@ -233,7 +239,7 @@ def draw_capacitor(drawing, capacitor, x0):
         for y0, y1 in ((centre - 0.5 * capacitor.w, top), (HEIGHT - top, HEIGHT - centre + 0.5 * capacitor.w)):
             drawing.rect("Metal1", capacitor.plate, x - 0.5 * CONTACT.width, y0 + 0.07, x + 0.5 * CONTACT.width, y1 - 0.07)
         for y in bars:
-            drawing.via("Via1", capacitor.plate, x, y, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+            drawing.via1(capacitor.plate, x, y)
 
     # well tap on the plate, left of the first column
     tap_x = xs[0] - TAP_OFFSET
@@ -241,7 +247,7 @@ def draw_capacitor(drawing, capacitor, x0):
         drawing.ntap(capacitor.plate, tap_x, y0, y1)
         for y in bars:
             if y0 < y < y1:
-                drawing.via("Via1", capacitor.plate, tap_x, y, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
+                drawing.via1(capacitor.plate, tap_x, y)
     for y in bars:
         drawing.rect("Metal2", capacitor.plate, tap_x - 0.13, y - 0.15, xs[-1] + 0.13, y + 0.15)
     drawing.rect("Metal2", capacitor.plate, tap_x - 0.13, bars[0] - 0.15, tap_x + 0.13, bars[1] + 0.15)

@@ -12,6 +12,14 @@ CONTACT = PRIMS["Cont"]
 CONTACT_GATE_SPACE = MOS["nmos"].computed.min_contactgate_space
 DOGBONE_PAD = 0.30
 DOGBONE_REACH = 0.23
+VIA1_PAD = (0.26, 0.30)
+
+
+def finger_pitch(l, narrow=False):
+    """Distance between the contact columns on either side of one finger."""
+    if narrow:
+        return l + 2 * DOGBONE_REACH
+    return CONTACT.width + 2 * CONTACT_GATE_SPACE + l
 
 
 class Drawing:
@@ -51,7 +59,7 @@ class Drawing:
             self.net(gate).childports += mos.ports["gate"]
             self.net(bulk).childports += mos.ports["bulk"]
             specs.append(MOSFETInstSpec(inst=mos, contact_left=CONTACT, contact_right=CONTACT))
-            columns.append(columns[-1] + CONTACT.width + 2 * CONTACT_GATE_SPACE + l)
+            columns.append(columns[-1] + finger_pitch(l))
         layout = self.layouter.transistors_layout(trans_specs=specs)
         self.layouter.place(layout, x=x, y=y)
         return columns
@@ -72,7 +80,7 @@ class Drawing:
         self.net(diffusions[1]).childports += mos.ports["sourcedrain2"]
         self.net(gate).childports += mos.ports["gate"]
         self.net(bulk).childports += mos.ports["bulk"]
-        pitch = l + 2 * DOGBONE_REACH
+        pitch = finger_pitch(l, narrow=True)
         self.layouter.place(mos, x=x + 0.5 * pitch, y=y, sd_width=DOGBONE_REACH + 0.5 * DOGBONE_PAD)
         implant = () if kind == "nmos" else (PRIMS["pSD"],)
         for net, xc in ((diffusions[0], x), (diffusions[1], x + pitch)):
@@ -93,6 +101,9 @@ class Drawing:
 
     def via(self, name, net, x, y, **params):
         self.layouter.add_wire(net=self.net(net), wire=PRIMS[name], x=x, y=y, **params)
+
+    def via1(self, net, x, y):
+        self.via("Via1", net, x, y, bottom_width=VIA1_PAD[0], bottom_height=VIA1_PAD[1])
 
     def poly_contact(self, net, x, y):
         self.via("Cont", net, x, y, bottom=PRIMS["GatPoly"])

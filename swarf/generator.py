@@ -4,17 +4,12 @@ import pya
 
 from swarf import cell as cells
 from swarf import cmos, lef, template
-from swarf.draw import CONTACT, Drawing
+from swarf.draw import CONTACT, Drawing, finger_pitch
 
 ROOT = Path(__file__).resolve().parent.parent
 DBU = 0.001
 LABEL_LAYER = (8, 25)
 
-# The PCell's TRANS reaches 2.45 um left of the first emitter and 2.45 um right of
-# the last, with emitters 1.85 um apart.
-TRANS_REACH = 2.45
-EMITTER_PITCH = 1.85
-NPN_X = round(template.TRANS_TO_SIDE + TRANS_REACH, 3)
 NWELL_SPACE = 1.80  # NW.b1, a well on another net
 GATE_PIN_OFFSET = 0.60
 METAL2_HALF = 0.15
@@ -26,17 +21,17 @@ class BuildError(Exception):
 
 def floorplan(description):
     """x positions of the columns, left to right: npn, capacitor, CMOS."""
-    nx = description.npn.nx
-    trans_right = NPN_X + TRANS_REACH + EMITTER_PITCH * (nx - 1)
+    trans = template.npn_trans(description.npn.nx)
+    npn_x = round(template.TRANS_TO_SIDE - trans.left, 3)
+    trans_right = npn_x + trans.right
     tap_x = trans_right + template.TRANS_TO_NWELL + cmos.WELL_ENCLOSURE + 0.15
     capacitor_x = tap_x + cmos.TAP_OFFSET
-    pitch = CONTACT.width + 2 * cmos.CONTACT_GATE_SPACE + description.capacitor.l
-    capacitor_right = capacitor_x + description.capacitor.fingers * pitch
+    capacitor_right = capacitor_x + description.capacitor.fingers * finger_pitch(description.capacitor.l)
     well_right = capacitor_right + 0.5 * CONTACT.width + 0.07 + cmos.WELL_ENCLOSURE
     vdd_well_x0 = round(well_right + NWELL_SPACE, 3)
     cmos_x = vdd_well_x0 + cmos.WELL_ENCLOSURE + 0.15
     return {
-        "npn_x": NPN_X, "capacitor_x": round(capacitor_x, 3),
+        "npn_x": npn_x, "capacitor_x": round(capacitor_x, 3),
         "vdd_well_x0": vdd_well_x0, "cmos_x": round(cmos_x, 3),
     }
 
@@ -44,10 +39,6 @@ def floorplan(description):
 def metal2(drawing, net, x0, y0, x1, y1):
     drawing.rect("Metal2", net, min(x0, x1) - METAL2_HALF, min(y0, y1) - METAL2_HALF,
                  max(x0, x1) + METAL2_HALF, max(y0, y1) + METAL2_HALF)
-
-
-def via1(drawing, net, x, y):
-    drawing.via("Via1", net, x, y, bottom_width=cmos.VIA1_PAD[0], bottom_height=cmos.VIA1_PAD[1])
 
 
 def draw_cell(description, layout):
@@ -62,7 +53,6 @@ def draw_cell(description, layout):
 
     drawing = Drawing(description.name)
     npn = description.npn
-    gate_pin_x = None
 
     # MOS capacitor between the npn and the CMOS rows
     capacitor = description.capacitor
@@ -71,11 +61,7 @@ def draw_cell(description, layout):
         raise BuildError(f"{capacitor.name}'s well lies {well[0] - tmpl.trans.right:.3f} um from TRANS")
 
     # CMOS halves
-    right = max(
-        s.x + sum(CONTACT.width + 2 * cmos.CONTACT_GATE_SPACE + description.devices[g].l
-                  for g in cmos.parse(s.tokens)[1])
-        for s in description.lower + description.upper
-    )
+    right = max(s.x + cmos.string_length(description.devices, s) for s in description.lower + description.upper)
     gate_pin_x = round(plan["cmos_x"] + right + GATE_PIN_OFFSET, 3)
     halves = {}
     for upper, strings in ((False, description.lower), (True, description.upper)):
@@ -103,7 +89,7 @@ def draw_cell(description, layout):
     for half in (low, high):
         x, y = half.contacts["gate"]
         drawing.rect("Metal1", half.gate, x - 0.13, y - 0.25, x + 0.13, y + 0.25)
-        via1(drawing, half.gate, x, y)
+        drawing.via1(half.gate, x, y)
     (xa, ya0), (_, ya1) = low.contacts["gate"], high.contacts["gate"]
     metal2(drawing, low.gate, xa, ya0, xa, ya1)
 
@@ -113,17 +99,18 @@ def draw_cell(description, layout):
     if qb not in low.nets:
         raise BuildError(f"the lower rows have no {qb} column to join the base")
     qb_column = min(low.nets[qb])
-    for x in (caps[0] + 0.255, caps[-1] - 0.255):
+    # gate contacts over the first and last fingers
+    for x in (0.5 * (caps[0] + caps[1]), 0.5 * (caps[-2] + caps[-1])):
         drawing.poly_contact(qb, x, qb_y)
         drawing.rect("Metal1", qb, x - 0.13, qb_y - 0.18, x + 0.13, qb_y + 0.18)
-        via1(drawing, qb, x, qb_y)
+        drawing.via1(qb, x, qb_y)
     base_x = base.left + 0.3
     # Via1 low on the base bar, to keep M2.b from the emitter's Metal2
     base_y = round(base.center().y - 0.02, 3)
-    via1(drawing, qb, base_x, base_y)
+    drawing.via1(qb, base_x, base_y)
     metal2(drawing, qb, base_x, base_y, base_x, qb_y)
     metal2(drawing, qb, base_x, qb_y, qb_column, qb_y)
-    via1(drawing, qb, qb_column, cmos.NMOS_BOTTOM + 0.3)
+    drawing.via1(qb, qb_column, cmos.NMOS_BOTTOM + 0.3)
     metal2(drawing, qb, qb_column, qb_y, qb_column, cmos.NMOS_BOTTOM + 0.3)
 
     # X: pre-driver column to the capacitor's upper bar
@@ -131,7 +118,7 @@ def draw_cell(description, layout):
     if x_net not in high.nets:
         raise BuildError(f"the upper rows have no {x_net} column to join {capacitor.name}")
     x_column = min(high.nets[x_net])
-    via1(drawing, x_net, x_column, bars[1])
+    drawing.via1(x_net, x_column, bars[1])
     metal2(drawing, x_net, caps[-1], bars[1], x_column, bars[1])
 
     drawing.export(layout, top)

@@ -89,8 +89,9 @@ def split_pins(nets, ports, keep_out, dbu):
                 pin = region - column
             else:
                 pin = pya.Region()
-            pins.get(name, {})[layer_name] = pin
-            obstructions.setdefault(layer_name, pya.Region()).insert(region - pin if name in ports else region)
+            if name in ports:
+                pins[name][layer_name] = pin
+            obstructions.setdefault(layer_name, pya.Region()).insert(region - pin)
     return pins, obstructions
 
 

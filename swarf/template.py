@@ -174,6 +174,12 @@ def _npn_variant(dbu, nx):
     return scratch, static, geometry
 
 
+def npn_trans(nx, dbu=0.001):
+    """TRANS of an npn13G2 of nx emitters about its origin, measured from the PCell."""
+    _scratch, _variant, npn = _npn_variant(dbu, nx)
+    return npn["trans"]
+
+
 def _via_row(left, y, count):
     pitch = VIA_SIZE + VIA_SPACE
     return [pya.DBox(left + i * pitch, y - VIA_SIZE / 2, left + i * pitch + VIA_SIZE, y + VIA_SIZE / 2)
