@@ -1,11 +1,13 @@
 import shutil
+import sys
 from pathlib import Path
 
 import pya
 
 from swarf import cell as cells
-from swarf.generator import BuildError, build_cell
+from swarf.generator import BuildError, build_cell, check_width, floorplan
 from swarf.lef import write_site_lef
+from swarf.project import Outputs
 
 
 def merge(gds_files, merged_path):
@@ -32,15 +34,17 @@ def merge(gds_files, merged_path):
             theirs_index = layout.find_layer(info)
             theirs = pya.Region() if theirs_index is None else pya.Region(merged_cell.begin_shapes_rec(theirs_index))
             if not (mine ^ theirs).is_empty():
-                mismatches.append(f"{top.name} differs from {path.name} on {info}")
+                mismatches.append(f"{top.name} differs from its own GDS on {info}")
     if mismatches:
         raise BuildError("merged GDS: " + "; ".join(mismatches))
     merged_path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(merged_path))
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(merged_path), options)
     return layout
 
 
-def report(root, description, tmpl, plan, top, layout, keep_committed, merged):
+def report(description, tmpl, plan, top, layout, keep_committed, merged):
     area = description.width * 7.56
     subcells = sorted(layout.cell(i).name for i in top.each_child_cell())
     fingers = {}
@@ -61,49 +65,77 @@ def report(root, description, tmpl, plan, top, layout, keep_committed, merged):
         "device      kind  fingers  w (um)  l (um)",
     ]
     for name, device in description.devices.items():
-        lines.append(f"{name:<11} {device.kind:<5} {fingers.get(name, 0):>7}  {device.w:6.2f}  {device.l:6.2f}")
+        lines.append(f"{name:<11} {device.kind:<5} {fingers[name]:>7}  {device.w:6.2f}  {device.l:6.2f}")
     lines += [
         "",
         f"subcells    {', '.join(subcells)}",
         f"GDS         build/gds/{description.name}.gds",
-        f"merged      build/cells.gds, {merged} cells, each equal to its own file",
+        f"merged      build/cells.gds, {merged.summary}",
         f"LEF         build/lef/{description.name}.lef"
         + ("" if keep_committed else f", copied to lef/{description.name}.lef"),
         "",
         "Not run here: the kit's DRC, LVS and abutment, which signoff run makes.",
         "",
     ]
-    path = root / "build" / "reports" / f"build_{description.name}.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return "\n".join(lines)
+
+
+class Merged:
+    """Which listed cells went into build/cells.gds, and from which build."""
+
+    def __init__(self, listed, built, earlier):
+        self.listed, self.built, self.earlier = listed, built, earlier
+        self.left_out = [name for name in listed if name not in built and name not in earlier]
+
+    @property
+    def summary(self):
+        parts = [f"{len(self.built) + len(self.earlier)} of {len(self.listed)} listed cells, "
+                 "each equal to its own file"]
+        if self.earlier:
+            parts.append(f"from earlier builds: {', '.join(self.earlier)}")
+        if self.left_out:
+            parts.append(f"left out, not built yet: {', '.join(self.left_out)}")
+        return "; ".join(parts)
 
 
 def build_cells(names, root: Path, keep_committed=False):
-    # every description loads before anything is written
-    for name in names:
-        cells.load(name, root / "cells")
+    # every description loads and fits its width before anything is drawn
+    descriptions = [cells.load(name, root / "cells") for name in names]
+    for description in descriptions:
+        check_width(description, floorplan(description))
 
-    site = root / "build" / "lef" / "swarf_site.lef"
-    site.parent.mkdir(parents=True, exist_ok=True)
-    write_site_lef(site, "swarf build")
-    if not keep_committed:
-        shutil.copyfile(site, root / "lef" / "swarf_site.lef")
-
-    built = []
-    for name in names:
-        built.append((name, build_cell(name, root)))
-
-    listed = cells.listed(root / "cells")
-    gds_files = [root / "build" / "gds" / f"{name}.gds" for name in listed]
-    missing = [path.name for path in gds_files if not path.is_file()]
-    if missing:
-        raise BuildError(f"cannot merge build/cells.gds: not built yet: {', '.join(missing)}")
-    merge(gds_files, root / "build" / "cells.gds")
-
-    for name, (description, layout, top, tmpl, plan, gds, lef_path) in built:
+    # Every output is staged beside its place and renamed only once all are written,
+    # so that an interrupted build leaves the last one whole. Reports go last.
+    with Outputs() as outputs:
+        site = outputs.path(root / "build" / "lef" / "swarf_site.lef")
+        write_site_lef(site, "swarf build")
         if not keep_committed:
-            shutil.copyfile(lef_path, root / "lef" / f"{name}.lef")
-        path = report(root, description, tmpl, plan, top, layout, keep_committed, len(gds_files))
-        print(f"{name}: {gds.relative_to(root)}, {path.relative_to(root)}")
+            shutil.copyfile(site, outputs.path(root / "lef" / "swarf_site.lef"))
+
+        built = {}
+        for description in descriptions:
+            name = description.name
+            layout, top, tmpl, plan, gds, lef_path = build_cell(description, outputs, root)
+            if not keep_committed:
+                shutil.copyfile(lef_path, outputs.path(root / "lef" / f"{name}.lef"))
+            built[name] = (description, layout, top, tmpl, plan, gds)
+            print(f"build: {name} drawn", file=sys.stderr)
+
+        listed = cells.listed(root / "cells")
+        earlier = [name for name in listed if name not in built and (root / "build" / "gds" / f"{name}.gds").is_file()]
+        merged = Merged(listed, list(built), earlier)
+        gds_files = [built[name][-1] if name in built else root / "build" / "gds" / f"{name}.gds"
+                     for name in listed if name not in merged.left_out]
+        merge(gds_files, outputs.path(root / "build" / "cells.gds"))
+
+        reports = {}
+        for name, (description, layout, top, tmpl, plan, _) in built.items():
+            reports[name] = root / "build" / "reports" / f"build_{name}.txt"
+            text = report(description, tmpl, plan, top, layout, keep_committed, merged)
+            outputs.path(reports[name], last=True).write_text(text)
+        outputs.commit()
+
+    print(f"build: merged build/cells.gds, {merged.summary}", file=sys.stderr)
+    for name, path in reports.items():
+        print(f"{name}: build/gds/{name}.gds, {path.relative_to(root)}")
     return 0

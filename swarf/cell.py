@@ -1,16 +1,23 @@
 import importlib.util
+import re
 from dataclasses import dataclass, field
+from numbers import Real
 from pathlib import Path
 
-from swarf.cmos import Capacitor, Device, String
+from swarf.cmos import CAPACITOR_ACTIV, Capacitor, Device, String, parse
+from swarf.draw import DOGBONE_PAD, MOS, TECH
+from swarf.project import SwarfError
 
 __all__ = ["CellDescription", "Capacitor", "Device", "Npn", "String", "CellError", "load", "listed"]
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 SITE_WIDTH = 0.48
+NAME = re.compile(r"sw_bnd_[a-z0-9_]+")
+KINDS = ("nmos", "pmos")
+NX_RANGE = (1, 10)  # the npn13G2 PCell's Nx
 
 
-class CellError(Exception):
+class CellError(SwarfError):
     pass
 
 
@@ -40,34 +47,115 @@ class CellDescription:
         return round(self.sites * SITE_WIDTH, 3)
 
 
+def check_name(name):
+    if not NAME.fullmatch(name or ""):
+        raise CellError(f"'{name}' is not a cell name: a cell is named sw_bnd_ and then "
+                        "lower-case letters, digits and underscores, after its file in cells/")
+
+
 def listed(folder=CELLS):
-    return sorted(path.stem for path in Path(folder).glob("sw_bnd_*.py"))
+    """Every description in cells/, family name or not, so that a stray file is refused rather than passed over."""
+    return sorted(path.stem for path in Path(folder).glob("*.py"))
 
 
 def load(name, folder=CELLS):
+    check_name(name)
     path = Path(folder) / f"{name}.py"
+    where = f"cells/{path.name}"
     if not path.is_file():
         known = ", ".join(listed(folder)) or "none"
-        raise CellError(f"unknown cell '{name}': there is no {path.name} in {folder} (cells: {known})")
+        raise CellError(f"unknown cell '{name}': there is no {where} (cells: {known})")
     spec = importlib.util.spec_from_file_location(f"swarf_cell_{name}", path)
     module = importlib.util.module_from_spec(spec)
     try:
         spec.loader.exec_module(module)
     except SyntaxError as error:
-        raise CellError(f"{path}:{error.lineno}: syntax error in the cell description: {error.msg}") from error
+        raise CellError(f"{where}:{error.lineno}: syntax error in the cell description: {error.msg}") from error
     except Exception as error:
-        raise CellError(f"{path}: the cell description fails to load: {error}") from error
+        raise CellError(f"{where}: the cell description fails to load: {error}") from error
     description = getattr(module, "CELL", None)
     if not isinstance(description, CellDescription):
-        raise CellError(f"{path}: defines no CELL = CellDescription(...)")
+        raise CellError(f"{where}: defines no CELL = CellDescription(...)")
     if description.name != name:
-        raise CellError(f"{path}: CELL is named '{description.name}', not '{name}'")
-    for string in description.lower + description.upper:
-        for device in string.tokens.split()[1::2]:
-            if device == "_":
-                continue
-            if device not in description.devices:
-                raise CellError(f"{path}: string '{string.tokens}' names {device}, which devices does not define")
-            if description.devices[device].kind != string.kind:
-                raise CellError(f"{path}: {device} is {description.devices[device].kind} but sits in a {string.kind} string")
+        raise CellError(f"{where}: CELL is named '{description.name}', not '{name}' as its file")
+    validate(description, where)
     return description
+
+
+# DESCRIPTION VALUES
+
+def technology_limits():
+    """Least width and length of a MOS, and the grid, from the technology, with the kit rule of each."""
+    return {
+        "w": (MOS["nmos"].computed.min_w, "width", "Act.a"),
+        "l": (MOS["nmos"].computed.min_l, "length", "Gat.a"),
+        "grid": TECH.grid,
+    }
+
+
+def check_size(where, device, field_name, value, limits, most=None):
+    least, what, rule = limits[field_name]
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise CellError(f"{where}: {device} {field_name} = {value!r} is not a number in um")
+    if value <= 0:
+        raise CellError(f"{where}: {device} {field_name} = {value} um is not positive; "
+                        f"the least {what} is {least} um ({rule})")
+    if value < least - 1e-9:
+        raise CellError(f"{where}: {device} {field_name} = {value} um is below the least {what}, {least} um ({rule})")
+    if most is not None and value > most[0] + 1e-9:
+        raise CellError(f"{where}: {device} {field_name} = {value} um is above the most {what}, {most[0]} um ({most[1]})")
+    grid = limits["grid"]
+    if abs(value / grid - round(value / grid)) > 1e-6:
+        raise CellError(f"{where}: {device} {field_name} = {value} um is off the {grid} um manufacturing grid")
+
+
+def check_count(where, item, field_name, value, least, most, reason):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise CellError(f"{where}: {item} {field_name} = {value!r} is not a whole number")
+    if not least <= value <= (most if most is not None else value):
+        bound = f"{least} to {most}" if most is not None else f"at least {least}"
+        raise CellError(f"{where}: {item} {field_name} = {value}, where {reason} takes {bound}")
+
+
+def validate(description, where):
+    """Refuses every value that the drawing cannot take, before anything is drawn."""
+    limits = technology_limits()
+    check_count(where, description.name, "sites", description.sites, 1, None, "a cell")
+    npn = description.npn
+    check_count(where, npn.name, "nx", npn.nx, *NX_RANGE, "the npn13G2 PCell")
+
+    capacitor = description.capacitor
+    check_count(where, capacitor.name, "fingers", capacitor.fingers, 1, None, "each half of the capacitor")
+    half = round(CAPACITOR_ACTIV[1] - CAPACITOR_ACTIV[0], 3)
+    check_size(where, capacitor.name, "w", capacitor.w, limits, most=(half, "the Activ of one half of the capacitor"))
+    check_size(where, capacitor.name, "l", capacitor.l, limits)
+
+    for name, device in description.devices.items():
+        if device.kind not in KINDS:
+            raise CellError(f"{where}: {name} is of kind '{device.kind}', not one of {', '.join(KINDS)}")
+        check_size(where, name, "w", device.w, limits)
+        check_size(where, name, "l", device.l, limits)
+
+    used = set()
+    for string in description.lower + description.upper:
+        if string.kind not in KINDS:
+            raise CellError(f"{where}: string '{string.tokens}' is of kind '{string.kind}', not one of {', '.join(KINDS)}")
+        try:
+            gates = parse(string.tokens)[1]
+        except ValueError as error:
+            raise CellError(f"{where}: {error}") from error
+        for device in gates:
+            if device not in description.devices:
+                raise CellError(f"{where}: string '{string.tokens}' names {device}, which devices does not define")
+            if description.devices[device].kind != string.kind:
+                raise CellError(f"{where}: {device} is {description.devices[device].kind} but sits in a {string.kind} string")
+        # a string whose widest finger is narrower than a contact pad is drawn as a dogbone
+        if len(gates) > 1 and max(description.devices[device].w for device in gates) < DOGBONE_PAD:
+            raise CellError(f"{where}: string '{string.tokens}' has {len(gates)} fingers under {DOGBONE_PAD} um, "
+                            "and such a finger stands alone in its string")
+        used.update(gates)
+
+    unused = [name for name in description.devices if name not in used]
+    if unused:
+        raise CellError(f"{where}: {', '.join(unused)} stand{'s' if len(unused) == 1 else ''} in devices "
+                        "but in no string")

@@ -2,26 +2,30 @@ import argparse
 import sys
 from pathlib import Path
 
-ROOT = Path.cwd()
+from swarf.project import SwarfError, find_root, shown
 
 
-def build_command(args):
+def build_command(args, root):
     from swarf import cell as cells
+    from swarf import kit
     from swarf.build import build_cells
     from swarf.generator import BuildError
 
-    names = cells.listed(ROOT / "cells") if args.cell == "all" else [args.cell]
+    kit.check(kit.PCELLS, kit.PCELL_API)
+    names = cells.listed(root / "cells") if args.cell == "all" else [args.cell]
     if not names:
-        raise BuildError(f"no cell descriptions in {ROOT / 'cells'}")
-    return build_cells(names, ROOT, keep_committed=args.keep_committed)
+        raise BuildError("no cell descriptions in cells/")
+    return build_cells(names, root, keep_committed=args.keep_committed)
 
 
-def flips_command(args):
+def flips_command(args, root):
     from swarf import cell as cells
     from swarf.flips import run_flips
 
-    names = args.cells.split(",") if args.cells else cells.listed(ROOT / "cells")
-    return run_flips(names, ROOT, run_dir=args.run_dir)
+    names = args.cells.split(",") if args.cells is not None else cells.listed(root / "cells")
+    for name in names:
+        cells.check_name(name)
+    return run_flips(names, root, run_dir=args.run_dir)
 
 
 def main(argv=None):
@@ -40,17 +44,19 @@ def main(argv=None):
     flips.add_argument("--run-dir", type=Path, help="folder for the array GDS and the DRC run (default: build/flips)")
     args = parser.parse_args(argv)
 
-    if args.command == "qa":
-        return flips_command(args)
-
-    from swarf.cell import CellError
-    from swarf.generator import BuildError
-    from swarf.lef import LefError
+    name = "swarf build" if args.command == "build" else f"swarf qa {args.check}"
+    root = None
     try:
-        return build_command(args)
-    except (CellError, BuildError, LefError, ValueError) as error:
-        print(f"swarf build: {error}", file=sys.stderr)
-        return 1
+        root = find_root()
+        if args.command == "qa":
+            return flips_command(args, root)
+        return build_command(args, root)
+    except (SwarfError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+    except OSError as error:
+        where = shown(error.filename, root) if error.filename and root else error.filename
+        print(f"{name}: {error.strerror or error}" + (f": {where}" if where else ""), file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

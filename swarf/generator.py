@@ -1,26 +1,26 @@
-from pathlib import Path
+import math
 
 import pya
 
-from swarf import cell as cells
 from swarf import cmos, lef, template
 from swarf.draw import CONTACT, Drawing, finger_pitch
+from swarf.project import SwarfError
 
-ROOT = Path(__file__).resolve().parent.parent
 DBU = 0.001
 LABEL_LAYER = (8, 25)
 
 NWELL_SPACE = 1.80  # NW.b1, a well on another net
 GATE_PIN_OFFSET = 0.60
+GATE_PIN_REACH = 0.50  # from the gate contact to the cell's right edge
 METAL2_HALF = 0.15
 
 
-class BuildError(Exception):
+class BuildError(SwarfError):
     pass
 
 
 def floorplan(description):
-    """x positions of the columns, left to right: npn, capacitor, CMOS."""
+    """x positions of the columns, left to right: npn, capacitor, CMOS, and the gate pin at the right."""
     trans = template.npn_trans(description.npn.nx)
     npn_x = round(template.TRANS_TO_SIDE - trans.left, 3)
     trans_right = npn_x + trans.right
@@ -29,11 +29,24 @@ def floorplan(description):
     capacitor_right = capacitor_x + description.capacitor.fingers * finger_pitch(description.capacitor.l)
     well_right = capacitor_right + 0.5 * CONTACT.width + 0.07 + cmos.WELL_ENCLOSURE
     vdd_well_x0 = round(well_right + NWELL_SPACE, 3)
-    cmos_x = vdd_well_x0 + cmos.WELL_ENCLOSURE + 0.15
+    cmos_x = round(vdd_well_x0 + cmos.WELL_ENCLOSURE + 0.15, 3)
+    right = max(s.x + cmos.string_length(description.devices, s) for s in description.lower + description.upper)
+    gate_pin_x = round(cmos_x + right + GATE_PIN_OFFSET, 3)
     return {
         "npn_x": npn_x, "capacitor_x": round(capacitor_x, 3),
-        "vdd_well_x0": vdd_well_x0, "cmos_x": round(cmos_x, 3),
+        "vdd_well_x0": vdd_well_x0, "cmos_x": cmos_x, "gate_pin_x": gate_pin_x,
+        "right": max(trans_right + template.TRANS_TO_SIDE, gate_pin_x + GATE_PIN_REACH),
     }
+
+
+def check_width(description, plan):
+    """Refuses a cell narrower than its columns before anything is drawn."""
+    needed = math.ceil(plan["right"] / template.SITE_WIDTH - 1e-6)
+    if description.sites < needed:
+        raise BuildError(
+            f"{description.name} is too narrow: {description.sites} sites ({description.width:.2f} um), "
+            f"where its npn column, capacitor and CMOS rows need {needed} sites "
+            f"({needed * template.SITE_WIDTH:.2f} um)")
 
 
 def metal2(drawing, net, x0, y0, x1, y1):
@@ -43,6 +56,7 @@ def metal2(drawing, net, x0, y0, x1, y1):
 
 def draw_cell(description, layout):
     plan = floorplan(description)
+    check_width(description, plan)
     top = layout.create_cell(description.name)
     width = description.width
 
@@ -61,15 +75,11 @@ def draw_cell(description, layout):
         raise BuildError(f"{capacitor.name}'s well lies {well[0] - tmpl.trans.right:.3f} um from TRANS")
 
     # CMOS halves
-    right = max(s.x + cmos.string_length(description.devices, s) for s in description.lower + description.upper)
-    gate_pin_x = round(plan["cmos_x"] + right + GATE_PIN_OFFSET, 3)
     halves = {}
     for upper, strings in ((False, description.lower), (True, description.upper)):
         halves[upper] = cmos.draw_half(
-            drawing, description.devices, strings, plan["cmos_x"], upper, npn.emitter, gate_pin_x,
+            drawing, description.devices, strings, plan["cmos_x"], upper, npn.emitter, plan["gate_pin_x"],
         )
-    if gate_pin_x + 0.5 > width:
-        raise BuildError(f"the CMOS rows end at x = {gate_pin_x + 0.5:.2f} um, beyond the cell's {width} um")
 
     # ROUTING
     emitter = tmpl.emitter.box
@@ -134,25 +144,24 @@ def draw_cell(description, layout):
     return top, tmpl, plan
 
 
-def build_cell(name, root=ROOT):
-    """Draws one cell into build/gds/CELL.gds and build/lef/CELL.lef."""
-    description = cells.load(name, root / "cells")
+def build_cell(description, outputs, root):
+    """Draws one cell and stages build/gds/CELL.gds and build/lef/CELL.lef in outputs."""
+    name = description.name
     layout = pya.Layout()
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
     top, tmpl, plan = draw_cell(description, layout)
 
-    gds = root / "build" / "gds" / f"{name}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds = outputs.path(root / "build" / "gds" / f"{name}.gds")
     options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
     options.write_context_info = False
     layout.write(str(gds), options)
 
-    lef_path = root / "build" / "lef" / f"{name}.lef"
-    lef_path.parent.mkdir(parents=True, exist_ok=True)
+    lef_path = outputs.path(root / "build" / "lef" / f"{name}.lef")
     lef.write_lef(
         lef_path, layout, top, ports=description.ports,
         directions=description.directions, command=f"swarf build {name}",
         keep_out=tmpl.column,
     )
-    return description, layout, top, tmpl, plan, gds, lef_path
+    return layout, top, tmpl, plan, gds, lef_path

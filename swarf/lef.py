@@ -1,5 +1,7 @@
 import pya
 
+from swarf.project import SwarfError
+
 SITE = "SwarfDoubleSite"
 SITE_WIDTH = 0.48
 SITE_HEIGHT = 7.56
@@ -9,7 +11,7 @@ LABEL_LAYER = (8, 25)
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 
 
-class LefError(Exception):
+class LefError(SwarfError):
     pass
 
 

@@ -1,10 +1,11 @@
 import math
-import os
 import sys
 import tempfile
 from dataclasses import dataclass
 
 import pya
+
+from swarf import kit
 
 # CELL FRAME
 SITE_WIDTH = 0.48  # CoreSite width
@@ -92,13 +93,10 @@ def _kit_library():
     library = pya.Library.library_by_name(KIT_LIBRARY)
     if library is not None:
         return library
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's PCells cannot be loaded")
-    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
-    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
-        if path not in sys.path:
-            sys.path.append(path)
+    folder = kit.check(kit.PCELLS, kit.PCELL_API)
+    for path in (folder / kit.PCELLS).parent, folder / kit.PCELL_API:
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
 
     # The library writes preprocessed PCell sources under fixed names in the
     # temporary folder and deletes them again, so two builds importing it at once

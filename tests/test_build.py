@@ -1,3 +1,5 @@
+import errno
+import os
 import re
 import shutil
 from pathlib import Path
@@ -5,35 +7,76 @@ from pathlib import Path
 import pya
 import pytest
 
-from swarf import cli
+from swarf import cli, lef, project
+from swarf import kit as pdk
 from swarf.build import merge
 from swarf.generator import BuildError
 
 REPO = Path(__file__).resolve().parent.parent
 CELL = "sw_bnd_inv_x8"
 
+def new_project(root):
+    shutil.copytree(REPO / "cells", root / "cells")
+    (root / "signoff").mkdir()
+    shutil.copyfile(REPO / "signoff" / "swarf.toml", root / "signoff" / "swarf.toml")
+    (root / "lef").mkdir()
+    return root
+
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
-    shutil.copytree(REPO / "cells", tmp_path / "cells")
-    (tmp_path / "lef").mkdir()
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    return tmp_path
+def project_root(tmp_path, monkeypatch, kit):
+    root = new_project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    return root
+
+
+@pytest.fixture
+def refusing(tmp_path, monkeypatch):
+    """A project beside a kit of empty folders, for refusals that come before anything is drawn."""
+    root = new_project(tmp_path / "project")
+    stub = tmp_path / "stub" / "ihp-sg13g2"
+    for part in (pdk.PCELLS, pdk.PCELL_API):
+        (stub / part).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(stub.parent))
+    monkeypatch.chdir(root)
+    return root
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("built")
-    shutil.copytree(REPO / "cells", root / "cells")
-    (root / "lef").mkdir()
-    saved = cli.ROOT
-    cli.ROOT = root
-    try:
+def built(tmp_path_factory, kit):
+    root = new_project(tmp_path_factory.mktemp("built"))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(root)
         assert cli.main(["build", "all"]) == 0
-    finally:
-        cli.ROOT = saved
     return root
+
+
+@pytest.fixture
+def rebuilt(built, project_root):
+    """A project with the outputs of a build in place, to be built again."""
+    shutil.copytree(built / "build", project_root / "build")
+    shutil.copytree(built / "lef", project_root / "lef", dirs_exist_ok=True)
+    return project_root
+
+
+def outputs(root):
+    """Every file under build/ and lef/, by path, with its bytes."""
+    return {path.relative_to(root): path.read_bytes()
+            for folder in ("build", "lef") for path in sorted((root / folder).rglob("*")) if path.is_file()}
+
+
+def error_line(capsys):
+    """The one error line, among the progress lines that came before it."""
+    lines = [line for line in capsys.readouterr().err.splitlines() if not line.startswith("build: ")]
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+def description(root, old, new):
+    path = root / "cells" / f"{CELL}.py"
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, 1))
 
 
 # BUILD OUTPUTS
@@ -63,11 +106,11 @@ def test_subcells_carry_the_cell_name(built):
     assert all(name.startswith(CELL + "_") for name in children)
 
 
-def test_keep_committed_leaves_lef_alone(project):
-    (project / "lef" / f"{CELL}.lef").write_text("committed\n")
+def test_keep_committed_leaves_lef_alone(project_root):
+    (project_root / "lef" / f"{CELL}.lef").write_text("committed\n")
     assert cli.main(["build", CELL, "--keep-committed"]) == 0
-    assert (project / "lef" / f"{CELL}.lef").read_text() == "committed\n"
-    assert (project / "build" / "lef" / f"{CELL}.lef").is_file()
+    assert (project_root / "lef" / f"{CELL}.lef").read_text() == "committed\n"
+    assert (project_root / "build" / "lef" / f"{CELL}.lef").is_file()
 
 
 # MERGE AS THE FLOW DOES (design review finding 13)
@@ -100,44 +143,248 @@ def test_merge_refuses_same_named_subcells(tmp_path):
     assert not (tmp_path / "merged.gds").exists()
 
 
-# BAD INPUT
+# CELL NAMES
 
-def test_unknown_cell_fails(project, capsys):
+@pytest.mark.parametrize("name", ["../x", "../swarf/cli", "", "sw_bnd_Inv_x8", "cells/sw_bnd_inv_x8"])
+def test_a_name_outside_the_family_is_refused_before_reading(refusing, capsys, name):
+    # a description beside cells/ that the old lookup would have read and built
+    (refusing / "x.py").write_text((refusing / "cells" / f"{CELL}.py").read_text()
+                                       .replace(f'name="{CELL}"', 'name="../x"'))
+    assert cli.main(["build", name]) == 1
+    error = capsys.readouterr().err
+    assert error == (f"swarf build: '{name}' is not a cell name: a cell is named sw_bnd_ and then "
+                     "lower-case letters, digits and underscores, after its file in cells/\n")
+    assert not (refusing / "build").exists()
+    assert sorted(path.name for path in refusing.iterdir()) == ["cells", "lef", "signoff", "x.py"]
+
+
+def test_unknown_cell_fails(refusing, capsys):
     assert cli.main(["build", "sw_bnd_nokit_x1"]) == 1
     error = capsys.readouterr().err
-    assert "unknown cell 'sw_bnd_nokit_x1'" in error
-    assert not (project / "build").exists()
+    assert "unknown cell 'sw_bnd_nokit_x1': there is no cells/sw_bnd_nokit_x1.py" in error
+    assert not (refusing / "build").exists()
 
 
-def test_description_with_syntax_error_fails(project, capsys):
-    path = project / "cells" / f"{CELL}.py"
-    path.write_text(path.read_text().replace("CELL = CellDescription(", "CELL = CellDescription((", 1))
+def test_a_description_named_unlike_its_file_is_refused(refusing, capsys):
+    shutil.copyfile(refusing / "cells" / f"{CELL}.py", refusing / "cells" / "sw_bnd_inv_x9.py")
+    assert cli.main(["build", "sw_bnd_inv_x9"]) == 1
+    assert f"CELL is named '{CELL}', not 'sw_bnd_inv_x9'" in capsys.readouterr().err
+    assert not (refusing / "build").exists()
+
+
+def test_description_with_syntax_error_fails(refusing, capsys):
+    description(refusing, "CELL = CellDescription(", "CELL = CellDescription((")
     assert cli.main(["build", CELL]) == 1
     error = capsys.readouterr().err
     assert f"{CELL}.py" in error and "syntax error" in error
 
 
-def test_description_without_cell_fails(project, capsys):
-    (project / "cells" / f"{CELL}.py").write_text("NAME = 'sw_bnd_inv_x8'\n")
+def test_description_without_cell_fails(refusing, capsys):
+    (refusing / "cells" / f"{CELL}.py").write_text("NAME = 'sw_bnd_inv_x8'\n")
     assert cli.main(["build", CELL]) == 1
     assert "defines no CELL" in capsys.readouterr().err
 
 
-def test_description_naming_an_undefined_device_fails(project, capsys):
-    path = project / "cells" / f"{CELL}.py"
-    path.write_text(path.read_text().replace('"QB MBN Y"', '"QB MZZ Y"', 1))
+def test_description_naming_an_undefined_device_fails(refusing, capsys):
+    description(refusing, '"QB MBN Y"', '"QB MZZ Y"')
     assert cli.main(["build", CELL]) == 1
     assert "MZZ" in capsys.readouterr().err
-    assert not (project / "build" / "gds" / f"{CELL}.gds").exists()
+    assert not (refusing / "build" / "gds" / f"{CELL}.gds").exists()
 
 
-def test_cell_too_narrow_fails(project, capsys):
-    path = project / "cells" / f"{CELL}.py"
-    text = path.read_text()
-    sites = int(text.split("sites=")[1].split(",")[0])
-    path.write_text(text.replace(f"sites={sites}", f"sites={sites - 1}", 1))
+# DESCRIPTION VALUES
+
+MN = '"MN": Device("nmos", gate="A", w=0.74)'
+MC = "w=2.25, fingers=12"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (MN, MN.replace("w=0.74", "w=0"), "MN w = 0 um is not positive; the least width is 0.15 um (Act.a)"),
+    (MN, MN.replace("w=0.74", "w=-0.74"), "MN w = -0.74 um is not positive; the least width is 0.15 um (Act.a)"),
+    (MN, MN.replace("w=0.74", "w=0.145"), "MN w = 0.145 um is below the least width, 0.15 um (Act.a)"),
+    (MN, MN.replace("w=0.74", "w=0.74, l=0"), "MN l = 0 um is not positive; the least length is 0.13 um (Gat.a)"),
+    (MN, MN.replace("w=0.74", "w=0.74, l=-0.13"),
+     "MN l = -0.13 um is not positive; the least length is 0.13 um (Gat.a)"),
+    (MN, MN.replace("w=0.74", "w=0.74, l=0.125"), "MN l = 0.125 um is below the least length, 0.13 um (Gat.a)"),
+    (MN, MN.replace("w=0.74", "w=0.742"), "MN w = 0.742 um is off the 0.005 um manufacturing grid"),
+    (MN, MN.replace("w=0.74", 'w="0.74"'), "MN w = '0.74' is not a number in um"),
+    (MC, "w=0, fingers=12", "MC w = 0 um is not positive; the least width is 0.15 um (Act.a)"),
+    (MC, "w=-2.25, fingers=12", "MC w = -2.25 um is not positive; the least width is 0.15 um (Act.a)"),
+    (MC, "w=0.145, fingers=12", "MC w = 0.145 um is below the least width, 0.15 um (Act.a)"),
+    (MC, "w=2.255, fingers=12",
+     "MC w = 2.255 um is above the most width, 2.25 um (the Activ of one half of the capacitor)"),
+    (MC, "w=2.25, fingers=0", "MC fingers = 0, where each half of the capacitor takes at least 1"),
+    (MC, "w=2.25, fingers=-2", "MC fingers = -2, where each half of the capacitor takes at least 1"),
+    ("nx=2", "nx=0", "Q1 nx = 0, where the npn13G2 PCell takes 1 to 10"),
+    ("nx=2", "nx=11", "Q1 nx = 11, where the npn13G2 PCell takes 1 to 10"),
+    ("sites=56", "sites=0", "sw_bnd_inv_x8 sites = 0, where a cell takes at least 1"),
+    ('"MNX": Device("nmos", gate="A", w=0.30),',
+     '"MNX": Device("nmos", gate="A", w=0.30),\n        "MZZ": Device("nmos", gate="A", w=0.30),',
+     "MZZ stands in devices but in no string"),
+])
+def test_a_value_the_drawing_cannot_take_is_refused_by_name(refusing, capsys, old, new, message):
+    description(refusing, old, new)
     assert cli.main(["build", CELL]) == 1
-    assert "beyond the cell" in capsys.readouterr().err
+    assert capsys.readouterr().err == f"swarf build: cells/{CELL}.py: {message}\n"
+    assert not (refusing / "build").exists()
+
+
+def test_least_values_are_drawn(project_root, capsys):
+    description(project_root, MN, MN.replace("w=0.74", "w=0.74, l=0.13"))
+    description(project_root, '"MNX": Device("nmos", gate="A", w=0.30)', '"MNX": Device("nmos", gate="A", w=0.15)')
+    assert cli.main(["build", CELL, "--keep-committed"]) == 0, capsys.readouterr().err
+
+
+@pytest.mark.parametrize("sites", [55, 10])
+def test_a_cell_too_narrow_says_how_many_sites_it_needs(project_root, capsys, sites):
+    description(project_root, "sites=56", f"sites={sites}")
+    assert cli.main(["build", CELL]) == 1
+    assert capsys.readouterr().err == (
+        f"swarf build: {CELL} is too narrow: {sites} sites ({sites * 0.48:.2f} um), where its npn column, "
+        "capacitor and CMOS rows need 56 sites (26.88 um)\n")
+    assert not (project_root / "build").exists()
+
+
+# THE KIT
+
+@pytest.mark.parametrize("value, message", [
+    (None, "PDK_ROOT is not set, so the kit ihp-sg13g2 cannot be found (set it to the folder that holds ihp-sg13g2)"),
+    ("", "PDK_ROOT is empty, so the kit ihp-sg13g2 cannot be found (set it to the folder that holds ihp-sg13g2)"),
+    ("nokit", "PDK_ROOT={root}/nokit holds no ihp-sg13g2: there is no folder {root}/nokit/ihp-sg13g2"),
+])
+def test_a_missing_kit_is_one_line(refusing, capsys, monkeypatch, value, message):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        if value:
+            (refusing.parent / value).mkdir()
+            value = str(refusing.parent / value)
+        monkeypatch.setenv("PDK_ROOT", value)
+    assert cli.main(["build", CELL]) == 1
+    assert capsys.readouterr().err == f"swarf build: {message.format(root=refusing.parent)}\n"
+    assert not (refusing / "build").exists()
+
+
+def test_a_kit_without_its_pcells_names_the_part(refusing, capsys, monkeypatch):
+    (refusing.parent / "nokit" / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(refusing.parent / "nokit"))
+    assert cli.main(["build", CELL]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert "lacks libs.tech/klayout/python/sg13g2_pycell_lib" in error
+
+
+# WRITES
+
+def test_an_interrupted_build_leaves_the_last_one_whole(rebuilt, monkeypatch):
+    before = outputs(rebuilt)
+    assert before
+    written = []
+
+    def half_then_interrupt(path, lines):
+        text = "\n".join(lines)
+        Path(path).write_text(text[:len(text) // 2])
+        written.append(path)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(lef, "write_lines", half_then_interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        cli.main(["build", CELL])
+    assert written
+    assert outputs(rebuilt) == before
+
+
+def test_a_failed_merge_leaves_the_last_build_whole(rebuilt, monkeypatch, capsys):
+    before = outputs(rebuilt)
+
+    def refuse(gds_files, merged_path):
+        Path(merged_path).write_bytes(b"half a GDS")
+        raise BuildError("merged GDS: planted refusal")
+
+    monkeypatch.setattr("swarf.build.merge", refuse)
+    assert cli.main(["build", CELL]) == 1
+    assert error_line(capsys) == "swarf build: merged GDS: planted refusal"
+    assert outputs(rebuilt) == before
+
+
+def test_a_read_only_report_folder_is_one_line(rebuilt, monkeypatch, capsys):
+    # Root ignores a folder's mode bits, so the test raises what a read-only mount gives.
+    before = outputs(rebuilt)
+    reports = rebuilt / "build" / "reports"
+    real_open = open
+
+    def read_only(path, *args, **kwargs):
+        if Path(path).parent == reports:
+            raise OSError(errno.EROFS, os.strerror(errno.EROFS), str(path))
+        return real_open(path, *args, **kwargs)
+
+    monkeypatch.setattr(project, "open", read_only, raising=False)
+    assert cli.main(["build", CELL]) == 1
+    assert error_line(capsys) == f"swarf build: Read-only file system: build/reports/build_{CELL}.txt"
+    assert outputs(rebuilt) == before
+
+
+def test_staged_outputs_replace_whole_files_only(tmp_path):
+    old = tmp_path / "out.txt"
+    old.write_text("old\n")
+    with pytest.raises(RuntimeError):
+        with project.Outputs() as staged:
+            staged.path(old).write_text("half")
+            raise RuntimeError("interrupted")
+    assert old.read_text() == "old\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["out.txt"]
+
+
+def test_a_report_goes_last_and_never_beside_other_outputs(tmp_path, monkeypatch):
+    report, gds = tmp_path / "report.txt", tmp_path / "cell.gds"
+    report.write_text("old report\n")
+    gds.write_text("old gds\n")
+    seen = []
+    real_replace = os.replace
+
+    def watch(source, target):
+        seen.append((Path(target).name, report.exists()))
+        real_replace(source, target)
+
+    monkeypatch.setattr(os, "replace", watch)
+    with project.Outputs() as staged:
+        staged.path(report, last=True).write_text("new report\n")
+        staged.path(gds).write_text("new gds\n")
+        staged.commit()
+    assert seen == [("cell.gds", False), ("report.txt", False)]
+    assert report.read_text() == "new report\n" and gds.read_text() == "new gds\n"
+
+
+def test_one_cell_builds_while_another_is_not_built_yet(project_root, capsys):
+    other = project_root / "cells" / "sw_bnd_inv_x9.py"
+    other.write_text((project_root / "cells" / f"{CELL}.py").read_text().replace(f'name="{CELL}"', 'name="sw_bnd_inv_x9"'))
+    assert cli.main(["build", CELL]) == 0
+    printed = capsys.readouterr()
+    summary = "1 of 2 listed cells, each equal to its own file; left out, not built yet: sw_bnd_inv_x9"
+    assert f"build: merged build/cells.gds, {summary}" in printed.err
+    assert f"merged      build/cells.gds, {summary}" in (project_root / "build" / "reports" / f"build_{CELL}.txt").read_text()
+    merged = pya.Layout()
+    merged.read(str(project_root / "build" / "cells.gds"))
+    assert [cell.name for cell in merged.top_cells()] == [CELL]
+
+
+# PROJECT ROOT
+
+def test_a_sub_folder_builds_at_the_root(project_root, monkeypatch):
+    monkeypatch.chdir(project_root / "cells")
+    assert cli.main(["build", CELL, "--keep-committed"]) == 0
+    assert (project_root / "build" / "gds" / f"{CELL}.gds").is_file()
+    assert not (project_root / "cells" / "build").exists()
+
+
+def test_outside_a_project_nothing_is_written(tmp_path, monkeypatch, capsys):
+    elsewhere = tmp_path / "elsewhere"
+    (elsewhere / "cells").mkdir(parents=True)
+    monkeypatch.chdir(elsewhere)
+    assert cli.main(["build", CELL]) == 1
+    assert capsys.readouterr().err == (f"swarf build: no swarf project at or above {elsewhere.resolve()}: "
+                                       "no folder there holds signoff/swarf.toml\n")
+    assert sorted(path.name for path in elsewhere.iterdir()) == ["cells"]
 
 
 def test_every_well_keeps_clear_of_trans(built):

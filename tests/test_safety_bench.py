@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -6,11 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from swarf import kit as pdk
+
 REPO = Path(__file__).resolve().parent.parent
 DECK = REPO / "benches" / "safety_inv.sp"
 STUB = REPO / "tests" / "cases" / "safety_stub.cdl"
 SCHEMATIC = REPO / "cells" / "sw_bnd_inv_x8.cdl"
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 VDD = 1.2
 
 FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_pct"}
@@ -29,6 +29,14 @@ REVERSE = 0.7
 
 # RUNNING THE DECK
 
+def ngspice_kit():
+    """The kit's ngspice folder, read where a test needs it, so that a missing kit fails that test with its reason."""
+    try:
+        return pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI) / "libs.tech" / "ngspice"
+    except pdk.KitError as error:
+        pytest.fail(str(error), pytrace=False)
+
+
 def simulate(folder, cell, params=None, runs=None, probes="", mos=False):
     """Run the deck at typ with the kit's models, vdd and the cell after its title line, as signoff
     composes it. Returns the figures, ngspice's exit code and its console text."""
@@ -45,15 +53,16 @@ def simulate(folder, cell, params=None, runs=None, probes="", mos=False):
         body, found = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", body)
         header += [f".param {name} = {value}"] * (not found)
 
-    models = KIT / "models"
+    kit = ngspice_kit()
+    models = kit / "models"
     header = [f".lib {models}/cornerMOSlv.lib mos_tt"] * mos + [
         f".lib {models}/cornerHBT.lib hbt_typ", ".temp 25", f".param vdd = {VDD}", *header, f".include {cell}"]
 
     # one thread, and the kit's compiled MOS models
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n"
-        f"osdi '{KIT}/osdi/psp103.osdi'\n"
-        f"osdi '{KIT}/osdi/psp103_nqs.osdi'\n")
+        f"osdi '{kit}/osdi/psp103.osdi'\n"
+        f"osdi '{kit}/osdi/psp103_nqs.osdi'\n")
     (folder / "run.sp").write_text("\n".join([title, *header, body]))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False)
     console = done.stdout + done.stderr

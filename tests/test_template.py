@@ -13,6 +13,8 @@ NPN_X = 3.90  # TRANS exactly 1.45 um from the left edge
 NX = 2
 WELL_X0 = 9.41  # exactly 1.21 um from TRANS
 
+pytestmark = pytest.mark.usefixtures("kit")
+
 
 def draw(name=NAME, width=WIDTH, npn_x=NPN_X, nx=NX, vdd_well_x0=WELL_X0):
     layout = pya.Layout()

@@ -1,0 +1,89 @@
+import os
+import secrets
+from pathlib import Path
+
+MARKER = Path("signoff") / "swarf.toml"
+
+
+class SwarfError(Exception):
+    pass
+
+
+class ProjectError(SwarfError):
+    pass
+
+
+def find_root(start=None):
+    """The nearest folder at or above start that holds signoff/swarf.toml and cells/."""
+    start = Path(start or Path.cwd()).resolve()
+    for folder in (start, *start.parents):
+        if (folder / MARKER).is_file():
+            if not (folder / "cells").is_dir():
+                raise ProjectError(f"{folder} holds {MARKER} but no cells/ folder")
+            return folder
+    raise ProjectError(f"no swarf project at or above {start}: no folder there holds {MARKER}")
+
+
+def shown(path, root):
+    """A path relative to the project root where it lies inside it."""
+    try:
+        return str(Path(path).resolve().relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
+# STAGED WRITES
+
+class Outputs:
+    """Files written under temporary names beside their places and renamed into place together.
+
+    Each temporary name keeps the file's suffix, because KLayout picks the format
+    from it. Files marked last are the reports: commit removes the old ones first
+    and renames the new ones after everything else, so a report never stands
+    beside outputs of another build.
+    """
+
+    def __init__(self):
+        self.staged = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is not None:
+            self.discard()
+        return False
+
+    def path(self, final, last=False):
+        final = Path(final)
+        final.parent.mkdir(parents=True, exist_ok=True)
+        temporary = final.with_name(f".{final.stem}.{os.getpid()}.{secrets.token_hex(4)}{final.suffix}")
+        # An empty file now, so that an unwritable folder fails here, under the name of the output.
+        try:
+            open(temporary, "xb").close()
+        except OSError as error:
+            raise OSError(error.errno, error.strerror, str(final)) from error
+        self.staged.append((temporary, final, last))
+        return temporary
+
+    def commit(self):
+        for _, final, last in self.staged:
+            if last:
+                final.unlink(missing_ok=True)
+        for pass_last in (False, True):
+            for temporary, final, last in self.staged:
+                if last == pass_last:
+                    os.replace(temporary, final)
+        self.staged = []
+
+    def discard(self):
+        for temporary, _, _ in self.staged:
+            temporary.unlink(missing_ok=True)
+        self.staged = []
+
+
+def write_text(path, text):
+    """One text file, whole or not at all."""
+    with Outputs() as outputs:
+        outputs.path(path).write_text(text)
+        outputs.commit()
