@@ -10,6 +10,9 @@ from pathlib import Path
 import klayout.db as pya
 import klayout.rdb as rdb
 
+from swarf import kit
+from swarf.project import Outputs, SwarfError, shown, write_text
+
 HEIGHT = 7.56  # our double row
 ROW_HEIGHT = 3.78  # one kit row
 # Arrangements keep beyond the 20 um reach of LU.a and LU.b, so that a tap in
@@ -20,6 +23,8 @@ KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_fill_1", "sg13g2_buf_1
 FILLER = "sg13g2_fill_1"
 BOUNDARY = (189, 4)
 MAX_WORKERS = 4  # the klayout binary segfaulted with 8 at once
+POLL_SECONDS = 2
+PROGRESS_STEP = 10  # rule tables between progress lines
 
 # R0, MX, MY, R180 as KLayout's fixpoint transformations
 ORIENTATIONS = {"R0": pya.Trans.R0, "MX": pya.Trans.M0, "MY": pya.Trans.M90, "R180": pya.Trans.R180}
@@ -28,23 +33,12 @@ VIOLATIONS_SEEN = "Violations were detected"
 TABLE_FAILED = "generated an exception"
 
 
-class FlipsError(Exception):
+class FlipsError(SwarfError):
     pass
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FlipsError("PDK_ROOT is not set, so the kit's cells and DRC deck cannot be found")
-    return Path(root) / "ihp-sg13g2"
-
-
-def kit_gds():
-    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-
-
-def kit_deck():
-    return kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+def progress(line):
+    print(f"flips: {line}", file=sys.stderr, flush=True)
 
 
 # ARRANGEMENTS
@@ -156,8 +150,9 @@ class Canvas:
         tops = [cell.name for cell in self.layout.top_cells()]
         if tops != [TOP_CELL]:
             raise FlipsError(f"the array layout has top cells {', '.join(tops)}")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        with Outputs() as outputs:
+            self.layout.write(str(outputs.path(path)))
+            outputs.commit()
 
 
 def boundary(layout, cell, height, path):
@@ -188,7 +183,7 @@ def lay_kit_rows(canvas, name, orientation, x, y):
 
     Each side row starts at our edge with another kit cell, so every kit cell
     meets our cell's side once per orientation."""
-    widths = {kit: canvas.width(kit) for kit in KIT_CELLS}
+    widths = {kit_cell: canvas.width(kit_cell) for kit_cell in KIT_CELLS}
     side = sum(widths.values())
     placements = [canvas.place(name, orientation, x + side, y)]
 
@@ -197,19 +192,19 @@ def lay_kit_rows(canvas, name, orientation, x, y):
     for edge, outwards in ((x + side, -1), (x + side + canvas.width(name), 1)):
         for bottom, row_orientation in ((y, "R0"), (y + ROW_HEIGHT, "MX")):
             cursor = edge
-            for kit in side_rows(rotation):
-                left = cursor if outwards > 0 else cursor - widths[kit]
-                placements.append(canvas.place(kit, row_orientation, left, bottom))
-                cursor += outwards * widths[kit]
+            for kit_cell in side_rows(rotation):
+                left = cursor if outwards > 0 else cursor - widths[kit_cell]
+                placements.append(canvas.place(kit_cell, row_orientation, left, bottom))
+                cursor += outwards * widths[kit_cell]
             rotation += 1
 
     # rows above and below
     total = 2 * side + canvas.width(name)
     for bottom, row_orientation in ((y + HEIGHT, "R0"), (y - ROW_HEIGHT, "MX")):
         cursor = x
-        for kit in fill_row(total, widths):
-            placements.append(canvas.place(kit, row_orientation, cursor, bottom))
-            cursor += widths[kit]
+        for kit_cell in fill_row(total, widths):
+            placements.append(canvas.place(kit_cell, row_orientation, cursor, bottom))
+            cursor += widths[kit_cell]
     return Arrangement(kit_name(name, orientation), placements)
 
 
@@ -230,17 +225,17 @@ def lay_arrays(names, cell_files, kit_file, gds_path):
             continue
         ready.add(name)
 
-    # an unset kit is reported by the caller
     kit_ready = False
-    if kit_file is not None and not kit_file.is_file():
+    if not kit_file.is_file():
         problems.append(f"kit cells: no kit GDS at {kit_file}")
-    elif kit_file is not None:
+    else:
         try:
             canvas.read(kit_file, KIT_CELLS, ROW_HEIGHT)
             kit_ready = True
         except (FlipsError, RuntimeError) as error:
             problems.append(f"kit cells: {error}")
 
+    total = len(planned(names))
     arrangements = []
     y = 0.0
     for a in names:
@@ -255,6 +250,7 @@ def lay_arrays(names, cell_files, kit_file, gds_path):
                         arrangements.append(arrangement)
                         x = arrangement.extent.right + GAP
                 y = max(item.extent.top for item in arrangements) + GAP
+            progress(f"{len(arrangements)} of {total} arrangements laid")
     if kit_ready:
         for name in names:
             if name not in ready:
@@ -269,6 +265,7 @@ def lay_arrays(names, cell_files, kit_file, gds_path):
                 arrangements.append(arrangement)
                 x = arrangement.extent.right + GAP
             y = max(item.extent.top for item in arrangements) + GAP
+            progress(f"{len(arrangements)} of {total} arrangements laid")
 
     if arrangements:
         canvas.write(gds_path)
@@ -290,30 +287,46 @@ def workers():
     return max(1, min(MAX_WORKERS, os.cpu_count() or 1))
 
 
-def run_kit_drc(gds_path, folder):
+def rule_tables(folder):
+    """How many rule tables the kit's runner starts with the options below: one for each
+    deck of the main tables and one for its extra rules, as its own table list reads them."""
+    decks = folder / kit.DRC_DECKS
+    return sum(len(list((decks / part).glob("*.drc"))) for part in ("feol", "beol", "forbidden", "geometry", "pin")) + 1
+
+
+def run_kit_drc(gds_path, folder, kit_folder):
     """Runs the kit's DRC deck once on the array, density rules left out."""
-    deck = kit_deck()
-    if not deck.is_file():
-        raise FlipsError(f"no kit DRC deck at {deck}")
     python = os.environ.get("PYTHON_EXE") or sys.executable
     command = [
-        python, str(deck), f"--path={gds_path}", f"--topcell={TOP_CELL}",
+        python, str(kit_folder / kit.DRC_RUNNER), f"--path={gds_path}", f"--topcell={TOP_CELL}",
         f"--run_dir={folder}", "--no_density", f"--mp={workers()}",
     ]
-
-    # Stale databases from an earlier run would be counted again.
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.lyrdb"):
-        old.unlink()
+    tables = rule_tables(kit_folder)
+    progress(f"kit DRC on {gds_path.name} with {workers()} workers, {tables} rule tables")
 
+    # Each table leaves its own database until the runner merges them at the end,
+    # so their count tells how far the run is.
     log = folder / "swarf_flips_drc.log"
     start = time.monotonic()
+    shown_done = 0
     with open(log, "w") as output:
         try:
-            finished = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+            process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
         except OSError as error:
             raise FlipsError(f"the kit DRC did not start: {error}") from error
-    return DrcRun(command, folder, log, time.monotonic() - start, finished.returncode)
+        while True:
+            try:
+                process.wait(timeout=POLL_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                done = sum(1 for path in folder.glob("*.lyrdb") if not path.stem.endswith("_full"))
+                if done >= shown_done + PROGRESS_STEP:
+                    shown_done = done - done % PROGRESS_STEP
+                    progress(f"kit DRC, {shown_done} of {tables} rule tables done")
+    seconds = time.monotonic() - start
+    progress(f"kit DRC finished in {seconds:.0f} s, exit {process.returncode}")
+    return DrcRun(command, folder, log, seconds, process.returncode)
 
 
 def judge_run(run):
@@ -450,26 +463,19 @@ class Locator:
 
 # REPORT
 
-def relative(path, root):
-    try:
-        return str(Path(path).resolve().relative_to(Path(root).resolve()))
-    except ValueError:
-        return str(path)
-
-
 def write_report(root, names, kit_file, gds_path, arrangements, not_run, problems, run, tally):
     lines = [
         "swarf qa flips",
         "",
         f"cells        {', '.join(names) or 'none'}",
-        f"kit cells    {', '.join(KIT_CELLS)}, from {kit_file or 'no kit'}",
-        f"layout       {relative(gds_path, root)}, top cell {TOP_CELL}, {len(arrangements)} arrangements "
+        f"kit cells    {', '.join(KIT_CELLS)}, from {kit_file or 'no kit, see below'}",
+        f"layout       {shown(gds_path, root)}, top cell {TOP_CELL}, {len(arrangements)} arrangements "
         f"{GAP:.0f} um apart",
     ]
     if run is not None:
         lines += [
             f"kit DRC      {shlex.join(run.command)}",
-            f"run folder   {relative(run.folder, root)}",
+            f"run folder   {shown(run.folder, root)}",
             f"DRC time     {run.seconds:.0f} s with {workers()} workers, exit {run.exit_code}",
         ]
     lines.append("")
@@ -498,10 +504,7 @@ def write_report(root, names, kit_file, gds_path, arrangements, not_run, problem
         lines.append(f"  {arrangement.name:<66} {corner.left:9.2f} {corner.bottom:9.2f}")
     lines.append("")
 
-    path = Path(root) / "build" / "reports" / "flips.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    write_text(report_path(root), "\n".join(lines))
 
 
 def marker_order(place):
@@ -523,37 +526,51 @@ def describe(place, arrangements):
 
 # COMMAND
 
+def report_path(root):
+    return Path(root) / "build" / "reports" / "flips.txt"
+
+
+def clear_earlier(root, gds_path, drc_folder):
+    """Removes the arrays, result databases and report of an earlier run, so that
+    a run that fails never leaves a passing one in their place."""
+    for path in (gds_path, report_path(root), *drc_folder.glob("*.lyrdb")):
+        path.unlink(missing_ok=True)
+
+
 def run_flips(names, root, run_dir=None):
     root = Path(root)
     run_dir = Path(run_dir).resolve() if run_dir else root / "build" / "flips"
     gds_path = run_dir / f"{TOP_CELL}.gds"
     cell_files = {name: root / "build" / "gds" / f"{name}.gds" for name in names}
+    clear_earlier(root, gds_path, run_dir / "drc")
 
     problems = []
     if not names:
-        problems.append(f"no cells listed in {root / 'cells'}")
+        problems.append("no cells listed in cells/")
     plan = planned(names)
+    arrangements, run, tally, kit_file = [], None, None, None
     try:
-        kit_file = kit_gds()
-    except FlipsError as error:
+        kit_folder = kit.check(kit.STDCELL_GDS, kit.DRC_RUNNER)
+    except kit.KitError as error:
         problems.append(str(error))
-        kit_file = None
-    arrangements, laying = lay_arrays(names, cell_files, kit_file, gds_path)
-    problems += laying
-
-    run, tally = None, None
-    if arrangements:
-        try:
-            run = run_kit_drc(gds_path, run_dir / "drc")
-            tally = count_items(judge_run(run))
-        except FlipsError as error:
-            problems.append(str(error))
+    else:
+        kit_file = kit_folder / kit.STDCELL_GDS
+        arrangements, laying = lay_arrays(names, cell_files, kit_file, gds_path)
+        problems += laying
+        if arrangements:
+            try:
+                run = run_kit_drc(gds_path, run_dir / "drc", kit_folder)
+                tally = count_items(judge_run(run))
+            except FlipsError as error:
+                problems.append(str(error))
 
     checked = len(arrangements) if tally is not None else 0
     not_run = len(plan) - checked
     if problems:
         not_run = max(not_run, 1)
     write_report(root, names, kit_file, gds_path, arrangements, not_run, problems, run, tally)
+    for problem in problems:
+        print(f"swarf qa flips: {problem}", file=sys.stderr)
 
     # No count is printed for a DRC that did not run, so that it never reads as zero.
     if tally is not None:

@@ -185,16 +185,32 @@ def test_arrangements_keep_apart(two_cells):
                        for other in boxes[index + 1:])
 
 
-def test_a_boundary_off_the_origin_is_not_laid(tmp_path):
+@pytest.mark.parametrize("box", [(0.48, 0, 1.92, 7.56), (0, -0.42, 1.44, 7.14)], ids=["right", "down"])
+def test_a_boundary_off_the_origin_is_not_laid(tmp_path, box):
     path = tmp_path / "sw_bnd_a.gds"
     layout = pya.Layout()
     cell = layout.create_cell("sw_bnd_a")
-    cell.shapes(layout.layer(*flips.BOUNDARY)).insert(pya.DBox(0, 0, 1.44, 3.78))
+    cell.shapes(layout.layer(*flips.BOUNDARY)).insert(pya.DBox(*box))
     layout.write(str(path))
     arrangements, problems = flips.lay_arrays(["sw_bnd_a"], {"sw_bnd_a": path}, write_kit(tmp_path / "kit.gds"),
                                               tmp_path / "arrays.gds")
     assert arrangements == []
+    assert problems == [f"sw_bnd_a: {path}: sw_bnd_a's boundary is {pya.DBox(*box)}, not 0,0 to width,7.56"]
+
+
+def test_a_boundary_of_one_kit_row_is_not_laid(tmp_path):
+    path = write_cell(tmp_path / "sw_bnd_a.gds", "sw_bnd_a", 1.44, height=flips.ROW_HEIGHT)
+    arrangements, problems = flips.lay_arrays(["sw_bnd_a"], {"sw_bnd_a": path}, write_kit(tmp_path / "kit.gds"),
+                                              tmp_path / "arrays.gds")
+    assert arrangements == []
     assert "not 0,0 to width,7.56" in problems[0]
+
+
+def test_laying_reports_its_progress(two_cells, capsys):
+    files, kit, gds = two_cells
+    flips.lay_arrays(list(files), files, kit, gds)
+    assert capsys.readouterr().err.splitlines() == [
+        f"flips: {count} of 136 arrangements laid" for count in (32, 64, 96, 128, 132, 136)]
 
 
 # RESULT DATABASES
@@ -310,32 +326,101 @@ def test_no_database_is_not_a_run(tmp_path):
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    (tmp_path / "cells").mkdir()
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    """A project with no cells built, and a kit of stub cells whose DRC must never run."""
+    root = tmp_path / "project"
+    (root / "cells").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    (root / "signoff" / "swarf.toml").write_text("")
+    kit = tmp_path / "kit" / "ihp-sg13g2"
+    gds = kit / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+    runner = kit / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    for path in (gds, runner):
+        path.parent.mkdir(parents=True)
+    write_kit(gds)
+    runner.write_text("raise SystemExit('the kit DRC must not run in our own tests')\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit.parent))
+    monkeypatch.chdir(root)
 
     def no_kit_drc(*args):
         raise AssertionError("the kit DRC must not run in our own tests")
 
     monkeypatch.setattr(flips, "run_kit_drc", no_kit_drc)
-    return tmp_path
+    return root
+
+
+def earlier_pass(root):
+    """What a passing run leaves: the arrays, a result database and the report."""
+    left = [root / "build" / "flips" / "swarf_flips.gds", root / "build" / "flips" / "drc" / "swarf_flips_full.lyrdb",
+            root / "build" / "reports" / "flips.txt"]
+    for path in left:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    write_cell(left[0], flips.TOP_CELL, 1.44)
+    write_database(left[1], [])
+    left[2].write_text("total 0\nnot run      0 arrangements\n")
+    return left
 
 
 def test_a_missing_cell_gds_fails(project, capsys):
     assert cli.main(["qa", "flips", "--cells", "sw_bnd_a"]) == 1
-    printed = capsys.readouterr().out.splitlines()
-    assert printed == ["arrays_not_run = 36"]
-    report = (project / "build" / "reports" / "flips.txt").read_text()
-    assert "sw_bnd_a: no cell GDS" in report
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["arrays_not_run = 36"]
+    reason = f"sw_bnd_a: no cell GDS at {project / 'build' / 'gds' / 'sw_bnd_a.gds'} (run swarf build sw_bnd_a)"
+    assert printed.err.splitlines()[-1] == f"swarf qa flips: {reason}"
+    assert reason in (project / "build" / "reports" / "flips.txt").read_text()
 
 
 def test_no_cells_fails(project, capsys):
     assert cli.main(["qa", "flips"]) == 1
-    assert capsys.readouterr().out.splitlines() == ["arrays_not_run = 1"]
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["arrays_not_run = 1"]
+    assert printed.err.splitlines() == ["swarf qa flips: no cells listed in cells/"]
 
 
-def test_an_unset_kit_fails(project, capsys, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
+@pytest.mark.parametrize("value", [None, "nokit"])
+def test_a_missing_kit_is_printed_and_leaves_no_earlier_pass(project, capsys, monkeypatch, value):
+    left = earlier_pass(project)
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT")
+        reason = "PDK_ROOT is not set, so the kit ihp-sg13g2 cannot be found (set it to the folder that holds ihp-sg13g2)"
+    else:
+        (project.parent / value).mkdir()
+        monkeypatch.setenv("PDK_ROOT", str(project.parent / value))
+        reason = f"PDK_ROOT={project.parent / value} holds no ihp-sg13g2: there is no folder {project.parent / value / 'ihp-sg13g2'}"
     assert cli.main(["qa", "flips", "--cells", "sw_bnd_a"]) == 1
-    assert capsys.readouterr().out.splitlines() == ["arrays_not_run = 36"]
-    assert "PDK_ROOT is not set" in (project / "build" / "reports" / "flips.txt").read_text()
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["arrays_not_run = 36"]
+    assert printed.err.splitlines() == [f"swarf qa flips: {reason}"]
+    assert not left[0].exists() and not left[1].exists()
+    report = left[2].read_text()
+    assert reason in report and "not run      36 arrangements" in report
+
+
+def test_a_missing_cell_leaves_no_earlier_pass(project, capsys):
+    left = earlier_pass(project)
+    assert cli.main(["qa", "flips", "--cells", "sw_bnd_a"]) == 1
+    assert not left[0].exists() and not left[1].exists()
+    assert "not run      36 arrangements" in left[2].read_text()
+
+
+@pytest.mark.parametrize("cells", ["../x", "", "sw_bnd_a,../../etc/x"])
+def test_a_name_outside_the_family_is_refused_before_reading(project, capsys, cells):
+    left = earlier_pass(project)
+    assert cli.main(["qa", "flips", "--cells", cells]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith("swarf qa flips: '") and "is not a cell name" in printed.err
+    assert all(path.exists() for path in left)
+
+
+def test_a_sub_folder_reports_at_the_root(project, capsys, monkeypatch):
+    monkeypatch.chdir(project / "cells")
+    assert cli.main(["qa", "flips", "--cells", "sw_bnd_a"]) == 1
+    assert (project / "build" / "reports" / "flips.txt").is_file()
+    assert not (project / "cells" / "build").exists()
+
+
+def test_outside_a_project_nothing_is_written(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["qa", "flips"]) == 1
+    assert capsys.readouterr().err.startswith("swarf qa flips: no swarf project at or above")
+    assert not (tmp_path / "build").exists()
