@@ -10,27 +10,35 @@ all: signoff
 install: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
+	@echo "install: python venv in $(VENV)"
 	$(PYTHON) -m venv $(VENV)
+	@echo "install: pip"
 	$(BIN)/pip install --quiet --upgrade pip
+	@echo "install: swarf with PDKMaster, the kit's technology, KLayout and pytest"
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
 build: install
+	@echo "build: every cell in cells/"
 	$(BIN)/swarf build all $(BUILD_FLAGS)
 
 extract: build
+	@echo "extract: signoff extract"
 	signoff extract signoff/swarf.toml
 
-# The kit DRC on the flipped arrays stands in for a signoff bench, which signoff cannot run.
+# The kit DRC on the flipped arrays gates here, because signoff voids a bench that reads no netlist.
 qa: build
+	@echo "qa: swarf qa flips"
 	$(BIN)/swarf qa flips > build/reports/flips_figures.txt
 	cat build/reports/flips_figures.txt
 	grep -qx "kit_drc_violations = 0" build/reports/flips_figures.txt
 
 signoff: extract qa
+	@echo "signoff: signoff run"
 	signoff run signoff/swarf.toml
 
 test: install
+	@echo "test: pytest"
 	$(BIN)/python -m pytest -q tests
 
 clean:
