@@ -1,0 +1,140 @@
+Design of the sw_bnd cells
+==========================
+
+The sw_bnd cells are BiNMOS drivers on IHP SG13G2 for clock spines and long bus wires, where block teams need more drive than sg13g2_stdcell gives. All of them share one double-height frame, and sw_bnd_inv_x8 is the first cell built on it.
+
+Template
+--------
+
+Every cell is 7.56 um tall, two stacked kit rows of 3.78 um, so it abuts sg13g2_stdcell rows above and below. It stands on its own site, SwarfDoubleSite, which is as tall as the cell and 0.48 um wide like the kit's CoreSite. The site is declared in lef/swarf_site.lef, which every LEF list names before any cell LEF. sw_bnd_inv_x8 is 56 sites wide.
+
+- VSS runs on Metal1 rails 0.44 um wide along the top and bottom edges, each over a contacted ptap, as in the kit's own cells.
+- VDD runs on a Metal1 rail of the same width along the middle, over a contacted ntap. The VDD NWell around it holds the PMOS of both rows and merges with the kit's wells above and below.
+- The NMOS sit near the VSS rails and the PMOS in the NWell, and the upper half mirrors the lower one.
+
+The npn13G2 forms a bipolar column at the left end of the cell, with its emitter centre at y = 3.55 um. The kit does not allow the device to be flattened or changed. Its substrate ring cannot merge with the ptaps within the kit's rules, so pSD fills the column between the ring and both ptaps and never enters TRANS. TRANS keeps these distances, and the generator refuses a floorplan that breaks one of them.
+
+- 1.45 um from the left and right edges, because a neighbour's NWell may reach past the abutting edge.
+- 0.82 um from the top and bottom edges, because the kit draws NMOS Activ close to its VSS edge.
+- 1.21 um from every NWell in the cell, the VDD well and MC's well alike (npnG2.d).
+
+Wherever the npn13G2 sits, its emitter's Metal1 pad lies across the middle of the cell. The middle rail therefore stops on both sides of the column, and a Metal3 strip along the middle, across the full width, carries VDD over it. Via1 and Via2 stacks join the strip to both Metal1 pieces and to the collector bar.
+
+The signal pins are Metal1 outside the bipolar column, so the router never reaches into it, and the LEF marks the rest of the metal as an obstruction. VDD and VSS keep their rails and the Metal3 strip as pins. Both VSS rails carry a label, because they are joined only outside the cell.
+
+Driver circuit
+--------------
+
+The circuit follows "A new BiCMOS circuit for driving large capacitive loads", sections 3 and 4. SG13G2 gives us no vertical pnp, so we port it as BiNMOS. The pre-driver, MPX and MNX, inverts A onto node X, which rises whenever Y must rise. X couples charge through MC into QB, the base of Q1, and Q1 with its collector on VDD drives the first part of the rising edge of Y. An emitter follower alone stops about one VBE short of VDD, so MP carries Y to the rail, and MN pulls Y down.
+
+MC has only X and QB on its plates. It sees less than a threshold voltage, and with its body on a supply it would couple through its overlap alone, so Q1 would never turn on. MC is therefore a PMOS in its own NWell with its gate on QB and its drain, source and well on X. That well keeps 1.8 um from the VDD well (NW.b1).
+
+The bleeder returns QB to Y, never to VSS, so that the emitter-base junction never sees the whole supply in reverse. The npn13G2's minimum BVEBO is 1.0 V. The bleeder is a pair that conducts at both levels. MBP, a long PMOS, conducts while A is low. MBN conducts while A is high, and since A drives it together with MN, it clamps QB to Y as soon as A rises. The falling edge thus never rests on a delay of X.
+
+====  =========  ======================================
+Port  Direction  Function
+====  =========  ======================================
+A     input      gates of the pre-driver, MP, MN and the bleeder pair
+Y     output     Y = !A, design load 0.5 pF
+VDD   power      middle rail and Metal3 strip
+VSS   ground     top and bottom rails
+====  =========  ======================================
+
+The sizes below are those of the schematic, with L = 0.13 um where no length is given.
+
+======  ============  ========================  ================================  =======================
+Device  Kit device    Terminals                 Size                              Role
+======  ============  ========================  ================================  =======================
+Q1      npn13G2       C VDD, B QB, E Y          Nx = 2 of 0.07 by 0.9 um          pull-up boost
+MC      sg13_lv_pmos  G QB, D, S and well X     24 fingers of 2.25 um, 54 um      coupling capacitor C1
+MBP     sg13_lv_pmos  QB to Y, G A              0.15 um, L = 1 um                 bleeder while A is low
+MBN     sg13_lv_nmos  QB to Y, G A              0.5 um                            bleeder and clamp
+MP      sg13_lv_pmos  Y to VDD, G A             8.96 um in 8 fingers              full swing
+MN      sg13_lv_nmos  Y to VSS, G A             5.92 um in 8 fingers              pull-down
+MPX     sg13_lv_pmos  X to VDD, G A             7.8 um                            pre-driver
+MNX     sg13_lv_nmos  X to VSS, G A             0.3 um                            pre-driver
+======  ============  ========================  ================================  =======================
+
+Supply and corners
+------------------
+
+Q1's VCE reaches VDD whenever Y is low, and its base sits behind the bleeder, close to an open base. We therefore run the cells from the core supply and keep every corner below the npn13G2's minimum BVCEO of 1.4 V. For the same reason the 1.5 V corners of sg13g2_stdcell are not used.
+
+======  =======  ======  ===========
+Corner  Process  VDD     Temperature
+======  =======  ======  ===========
+typ     tt       1.20 V  25 C
+slow    ss       1.08 V  125 C
+======  =======  ======  ===========
+
+Building a cell
+---------------
+
+`swarf build CELL`, or `swarf build all`, draws a cell from its description in cells/CELL.py. The description names Q1 with its Nx and terminals, MC with its finger width and count, and every MOS with its kind, gate and finger size. Finger strings such as "Y MN VSS MN Y" set the order of diffusions and gates in each half and read like the schematic. The generator lays the columns from left to right, first the npn13G2, then MC in its own well, then the CMOS rows, and it routes Y, A, QB and X on Metal1 and Metal2.
+
+- PDKMaster 0.12.1 with the c4m-pdk-ihpsg13g2 0.1.3 technology draws the MOS finger strings, contacts, taps and wiring, and pdkmaster-io-klayout exports them to KLayout.
+- The npn13G2 is the kit's KLayout PCell from the SG13_dev library, placed whole as a static subcell named after its cell.
+- KLayout assembles these parts with the template's rails, taps, wells and Metal3 strip, and with the pin labels.
+- No part is drawn with a kit MOS PCell. c4m-flexcell comes with PDKMaster, but its factory makes single rows with VSS at the bottom and VDD at the top, so we do not use it.
+
+We write the schematic, cells/CELL.cdl, by hand and apart from the layout, so that LVS compares two independent sources. Every subcell carries its cell's name as a prefix, because the flow's GDS merge superimposes static cells of the same name from different files. The build merges every cell into build/cells.gds as the flow does and refuses a cell that then differs from its own file. It also writes the cell LEF, the site LEF and a build report.
+
+Checks
+------
+
+What signoff judges
+~~~~~~~~~~~~~~~~~~~
+
+`signoff run signoff/swarf.toml` is the sign-off, and only a run whose last line is SIGNOFF PASS signs a cell off. signoff runs the kit's DRC on each cell, lays it beside a list of sg13g2_stdcell cells, and runs LVS against the schematic with the npn13G2 emitter counts compared. It also checks the LEF, simulates the extracted netlist against the Verilog in ngspice at both corners, compares the committed LEF with a fresh build, and makes sure no cell equals a kit cell. Liberty and the routed block join once they exist. swarf never reimplements or rejudges any of these checks.
+
+Our own figures enter as benches with specification rows, and our faults as entries that must turn a passing item into a failing one. The fault npn_nx_changed alters Q1's emitter count and must fail LVS. The safety bench runs on the extracted netlist at both corners, over loads from 10 fF to 2 pF, input slews of 20, 100 and 400 ps, and periods of 2 and 6 ns, with every falling edge after a rising one.
+
+===================  ==================================  ===================================
+Row                  Limit                               Basis
+===================  ==================================  ===================================
+vce_peak             at most 1.35 V                      minimum BVCEO less 0.05 V
+veb_reverse_peak     at most 0.90 V                      minimum BVEBO less 0.1 V
+ic_peak_per_emitter  at most 3.5 mA                      the kit's maximum for one emitter
+q1_share             at least 10% at the design load     the npn must do measurable work
+===================  ==================================  ===================================
+
+The swarf checks
+~~~~~~~~~~~~~~~~
+
+swarf adds four checks that the kit lacks. Only the flips check is built so far.
+
+- The double-height deck, `swarf drc`, is a KLayout deck of our own for the merged GDS and for arrays of abutted cells. SW.RAIL.1 to SW.RAIL.3 keep VSS on the outer rails, VDD on the middle rail joined across the cell, and other nets off the rail bands. SW.NPN.1 to SW.NPN.4 measure TRANS against the cell edges, every NWell and ntap, and every tap contact. SW.TAP.1 bounds the distance from each diffusion to its tap across double rows, which signoff's abutment check leaves out. Until the deck exists, the generator's limits and the template tests guard the TRANS distances.
+- The LVS device checks, `swarf lvs`, classify every MOS in the extracted netlist and in the schematic. A MOS whose drain, source and body form one net other than a supply, with its gate on another net, is a coupling capacitor, and any other MOS is a switch. Net pieces are folded back and fingers merged before the two sides are paired device by device. Each coupling capacitor must join a pre-driver node to an npn13G2 base, and every base needs a DC path through a switch or resistor to its emitter.
+- The standby leakage check, `swarf qa leakage`, solves an operating point on the extracted netlist for every static input state at both corners. The worst state must stay within twice the worst state of the nearest kit cell, scaled by drive, since the kit's cell_leakage_power is a mean over states.
+- The flips check, `swarf qa flips`, covers flipped abutment. signoff lays a double-height cell only upright and mirrored left to right, while the placer puts our cells in R0 and MX on alternate double rows. The check lays every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180, and runs the kit's DRC deck on the arrays.
+
+`make qa` runs the flips check and fails on any kit DRC item or any arrangement that could not run, and it is the gate for flipped abutment. signoff voids a command bench that never reads a netlist, so the specification row flip_kit_drc stays open with its 'tool:' row in signoff/pending, and the deck's rows will take the same form.
+
+Special cases
+-------------
+
+- In a routed block, the kit's power grid draws a Metal1 followpin across every row boundary, which would short Q1's emitter to VDD. The block flow must remove that followpin over each bipolar column.
+- sw_bnd_tbuf_x8 will follow "Digital ternary BiCMOS electronic circuits with high impedance output state", section 4. While EN is 0, an NMOS ties QB to Y and X follows Y, so Q1 stays off and MC holds no voltage whatever another driver puts on the bus.
+
+Built and pending
+-----------------
+
+signoff/pending is the one list of what is not yet built or met, each row with its reason, and it is authoritative over this summary. No release is cut while it holds a row.
+
+==========================  =======================================  ============================================
+Group                       Built                                    Pending
+==========================  =======================================  ============================================
+Cells                       sw_bnd_inv_x8, with layout, schematic,   the other cells of groups 1 to 4
+                            LEF and Verilog
+Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic       Liberty, its arcs and the routed block
+                            and the rebuilt LEF in signoff
+Figures                     vce_peak, veb_reverse_peak and           q1_share
+                            ic_peak_per_emitter, met at both
+                            corners
+Commands                    `swarf build`, `swarf qa flips`          the other swarf commands, which check,
+                                                                     size, characterise and document the cells
+Faults                      npn_nx_changed                           middle_rail_vss, bleeder_contact_removed
+Where signoff cannot serve  `make qa` on the flipped arrays          the 'tool:' rows for flipped abutment
+==========================  =======================================  ============================================
+
+On the extracted netlist the safety bench gives Q1 2.41% of the charge at typ and 3.34% at slow, at the design load, where the schematic gave 13.4%. A study of the extracted netlist puts most of the loss on QB. It cannot rise above VDD, and C1 is small beside the load that Q1's junctions and the wiring put on it. The sizing study of `swarf size` comes next. It redraws the cell with QB wired short beside the base, MC up to 14 um2 and Nx chosen from the collector-current row, and it records each attempt after extraction.
