@@ -284,7 +284,9 @@ class DrcRun:
 
 
 def workers():
-    return max(1, min(MAX_WORKERS, os.cpu_count() or 1))
+    # the cores this process may run on, which taskset and CI's limits narrow
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+    return max(1, min(MAX_WORKERS, cores))
 
 
 def rule_tables(folder):

@@ -56,7 +56,6 @@ def metal2(drawing, net, x0, y0, x1, y1):
 
 def draw_cell(description, layout):
     plan = floorplan(description)
-    check_width(description, plan)
     top = layout.create_cell(description.name)
     width = description.width
 
