@@ -3,8 +3,8 @@ CI budget
 
 The plan asks CI to end within 60 minutes on a 2-core machine. We measured each stage of .ci/run, which prints its own stage times, in a fresh clone of main with an empty HOME and a copy of shared/ beside it, on this 8-core machine:
 
-- 8 cores: commit 1cba5fd, `HOME=$(mktemp -d) CI=true bash .ci/run`.
-- 2 cores: commit 38f7303, the same command under `taskset -c 0,1`, so that `nproc` and every tool see two cores.
+- 8 cores: commit 1557700, `HOME=$(mktemp -d) CI=true bash .ci/run`.
+- 2 cores: commit 1557700, the same command under `taskset -c 0,1`, so that `nproc`, the flips workers and every tool see two cores.
 
 Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
 
@@ -19,13 +19,13 @@ Stages
      - Measured on 2 cores
      - Measured on 8 cores
    * - install
-     - 5 min
-     - 47 s
-     - 46 s
-   * - build and extract (plan: 10 cells)
      - 3 min
+     - 51 s
+     - 52 s
+   * - build and extract (plan: 10 cells)
+     - 2 min
      - 7 s
-     - 7 s
+     - 8 s
    * - characterise (plan: 10 cells at 2 corners)
      - 12 min
      - not built
@@ -34,31 +34,52 @@ Stages
      - 5 min
      - not built
      - not built
-   * - own tests (63 tests)
-     - 5 min
-     - 16 s
-     - 17 s
+   * - own tests (113 tests)
+     - 3 min
+     - 19 s
+     - 21 s
    * - `make qa`, the kit DRC on the flipped arrays
-     - not in the plan
-     - 143 s
-     - 70 s
+     - 8 min
+     - 141 s
+     - 75 s
    * - signoff run, faults included
      - 25 min
-     - 564 s
-     - 145 s
+     - 226 s
+     - 79 s
    * - whole run
      - 60 min
-     - 777 s
-     - 285 s
+     - 444 s
+     - 235 s
+
+In the 2-core run, `make qa` spent 131 s in the kit DRC with 2 workers. At commit a481d70 it started 4 workers on the same two cores, because the worker count did not yet follow the cores that taskset leaves, and took 132 s.
 
 Checks inside the signoff run
 -----------------------------
 
-signoff runs its checks side by side, so their times overlap. On 2 cores the kit DRC took 70 s on sw_bnd_inv_x8, abutment 93 s, logic 78 s and the fault npn_nx_changed 10 s. The spec group took 552 s. It holds the safety bench, ten simulations of about a minute each, and the flips bench, which runs the kit DRC on the arrays once per corner before signoff voids its figures (a 'tool:' row in signoff/pending).
+signoff runs its checks side by side, so their times overlap. In the 2-core run the kit DRC took 58 s on sw_bnd_inv_x8, abutment 69 s, logic 46 s and the fault npn_nx_changed 6 s. The spec group took 218 s, nearly all of it the safety bench, ten simulations at two corners.
+
+The flips bench
+---------------
+
+Until commit 1f29fb3, signoff/swarf.toml held a command bench that ran `swarf qa flips` at each corner, and signoff voided its figures because the command reads no netlist. We removed the bench and kept the spec row flip_kit_drc with its 'tool:' row in signoff/pending, and `make qa` stays the gate. To measure the time saved, we ran .ci/run at commit e7fe5c0, with the bench, and at commit a481d70, without it, at the same time in two fresh clones, each under `taskset` on two cores of its own (0 and 1, 2 and 3). The two runs shared the machine's memory and disk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - signoff stage
+     - spec group inside it
+   * - e7fe5c0, with the flips bench
+     - 503 s
+     - 496 s
+   * - a481d70, without it
+     - 225 s
+     - 217 s
+
+The bench cost 278 s of the 2-core signoff stage, the kit DRC of `make qa` run twice more. Both runs ended with SIGNOFF OPEN and exit 0.
 
 Where the budget is at risk
 ---------------------------
 
-- The plan expected 26 s of kit DRC per cell on 2 cores. sw_bnd_inv_x8 took 70 s, so ten cells of this size would take about 12 minutes of the signoff stage.
+- The plan expected 26 s of kit DRC per cell on 2 cores. sw_bnd_inv_x8 took 58 s, so ten cells of this size would take about 10 minutes of the signoff stage.
 - `swarf qa flips` lays every ordered pair of cells in 16 orientation pairs on two sides, so its arrays grow with the square of the cell count, 36 arrangements for one cell and 3240 for ten. In a run outside CI with three renamed copies of sw_bnd_inv_x8 (300 arrangements), its DRC took 175 s on 8 cores. Growing linearly from there, ten cells would need about 20 minutes on 8 cores and more on 2. That is an estimate, not a run, and the arrays will need pruning of mirror-image arrangements before the family grows.
-- The flips bench inside signoff repeats the DRC of `make qa` twice on 2 cores for no figure. It goes once signoff can run a bench that reads no netlist.

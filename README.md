@@ -2,6 +2,8 @@
 
 swarf is a set of sign-off decks and QA programs for double-height BiNMOS driver cells on IHP SG13G2. The kit checks single-height CMOS cells well, but it has no check that a double-height cell keeps its rails in order, that its npn13G2 keeps clear of whatever abuts it, that a MOS used as a coupling capacitor is recognised as one, or that a driver's standby current stays within budget. swarf adds those checks and proves them on a family of our own cells, the sw_bnd cells, which block teams use to drive clock spines and long bus wires harder than sg13g2_stdcell does.
 
+Our design note, doc/design.rst, describes the template, the driver circuit, the checks, and what is built and what is pending. The design review findings and where each is handled are in doc/design_review.rst.
+
 ## Design
 
 Every cell is two kit rows tall (7.56 um) on its own site, SwarfDoubleSite (0.48 by 7.56 um, lef/swarf_site.lef). VSS runs on Metal1 along the top and bottom edges over ptaps, and VDD along the middle over an ntap and the shared NWell, so the cell abuts kit rows above and below. The middle rail is broken over the bipolar column, where the npn13G2's emitter pad lies across it, and a Metal3 bridge carries VDD over the column. The npn13G2 sits at the left with its emitter centre at y = 3.55 um, in a column filled with pSD between its substrate ring and the ptaps. Its TRANS layer keeps 1.45 um from the side edges and 1.21 um from every NWell.
@@ -12,10 +14,20 @@ The driver circuit follows "A new BiCMOS circuit for driving large capacitive lo
 
 - PDKMaster 0.12.1 on c4m-pdk-ihpsg13g2 0.1.3 draws the MOS finger strings, contacts, taps and wiring, and pdkmaster-io-klayout exports them into the cell.
 - The npn13G2 is the kit's KLayout PCell (library SG13_dev), placed unflattened as a static subcell named after its cell.
-- c4m-flexcell 0.4.7 is installed with PDKMaster, but its factory is not used. Its IHP canvas makes single rows 5.31 um tall on a 0.8 um grid with 1.12 um rails, VSS at the bottom and VDD at the top, so it cannot make our VSS-VDD-VSS double row on the 0.48 um grid. The plan also records a probe in which flexcell's transistor Activ merged into the tap with the kit's 0.44 um rails and LVS failed. We read the canvas but did not repeat that probe.
+- c4m-flexcell 0.4.7 is installed with PDKMaster, but its factory is not used. Its IHP canvas makes single rows 5.31 um tall on a 0.8 um grid with 1.12 um rails, VSS at the bottom and VDD at the top, so it cannot make our VSS-VDD-VSS double row on the 0.48 um grid. An earlier probe, which we did not repeat, found flexcell's transistor Activ merged into the tap with the kit's 0.44 um rails, and LVS failed.
 - No part is drawn with a kit MOS PCell.
 
-The cells, their views and the checks are described in the plan. The design review findings and where each is handled are in doc/design_review.rst.
+## Before you start
+
+| Need | What for |
+|---|---|
+| python3 3.11 or newer | `make install` makes .venv with it (set PYTHON for another interpreter) |
+| access to PyPI | `make install` fetches PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, pdkmaster-io-klayout, klayout, gdstk, numpy and pytest at the versions that pyproject.toml pins |
+| PDK_ROOT, the folder that holds ihp-sg13g2 | every swarf command and `make test`: the npn13G2 PCell, the kit's cells, DRC deck and ngspice models |
+| `signoff` on PATH, with Magic, Netgen, KLayout and ngspice | `make all` and CI; .ci/run stops at once when one of them is missing |
+| make and patch | the Makefile, and signoff's faults; .ci/run installs them from Debian's packages where they are missing |
+
+swarf itself lives in .venv/bin after `make install`, so call it as `.venv/bin/swarf` or put .venv/bin on PATH. It finds the project from the folder it is run in or any folder below the project's root (the folder holding signoff/swarf.toml), and refuses to run anywhere else.
 
 ## Commands
 
@@ -27,7 +39,14 @@ The tests:
 
     make test
 
-`make all` needs `signoff`, the sign-off command installed on the machine at /usr/local/bin/signoff, with the IHP SG13G2 kit under $PDK_ROOT and the Magic, Netgen, KLayout and ngspice that it calls. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every figure not yet met and every cell, check and fault of the plan not yet built.
+| Command | Time on 8 cores | Run that measured it |
+|---|---|---|
+| `make all` in a fresh clone, install included | 218 s | commit 1557700, empty HOME, ended SIGNOFF OPEN with exit 0 |
+| `make test` after it | 17 s | the same clone, 113 tests passed |
+
+On 2 cores every stage takes longer, the kit DRC most of all. doc/ci_budget.rst gives the times of both.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` comes with exit 0, and means that every check that failed stands in signoff/pending. That list holds every figure not yet met and every cell, check and fault of the design not yet built, each with its reason, so OPEN is the normal result while the family is being built and is never a sign-off. `SIGNOFF FAIL` (exit 1) is a failure that signoff/pending does not hold, and `SIGNOFF ERROR` (exit 2) a configuration that signoff cannot read.
 
 | Command | Writes |
 |---|---|
@@ -37,4 +56,10 @@ The tests:
 | `signoff extract signoff/swarf.toml` | build/extracted/CELL.spice |
 | `signoff run signoff/swarf.toml` | build/signoff/swarf/report.json |
 
-CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts, runs `make test` and `make qa`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending. `make qa` runs `swarf qa flips` and fails on any kit DRC item. It stands in for a signoff bench, because signoff's abutment check never lays our cells upside down and signoff voids a bench command that reads no netlist (both are 'tool:' rows in signoff/pending).
+`swarf build` writes every output under a temporary name beside its place and renames them all once the last is written, with the reports last, so an interrupted or failed build leaves the previous one whole. `swarf build CELL` merges into build/cells.gds the cells already built and names those that are not built yet. `swarf qa flips` removes the arrays, result databases and report of its previous run before it starts, so a run that fails never leaves a passing one behind.
+
+A command that cannot run prints one line saying why and exits 1. A cell name outside the family (sw_bnd_ followed by lower-case letters, digits and underscores) and a description value that the drawing cannot take are refused before anything is read or drawn, and a missing kit names PDK_ROOT, the path it tried and what is missing there. `swarf qa flips` also prints its figures on standard output, `kit_drc_violations` only when the kit DRC ran and `arrays_not_run` always.
+
+## CI
+
+CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts, runs `make test` and `make qa`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending. `make qa` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. The specification row flip_kit_drc therefore stands in signoff without a bench, and both are 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
