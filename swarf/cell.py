@@ -7,14 +7,13 @@ from pathlib import Path
 from swarf.cmos import CAPACITOR_ACTIV, Capacitor, Device, String, parse
 from swarf.draw import DOGBONE_PAD, MOS, TECH
 from swarf.project import SwarfError
+from swarf.template import NX_RANGE, SITE_WIDTH
 
 __all__ = ["CellDescription", "Capacitor", "Device", "Npn", "String", "CellError", "load", "listed"]
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-SITE_WIDTH = 0.48
 NAME = re.compile(r"sw_bnd_[a-z0-9_]+")
 KINDS = ("nmos", "pmos")
-NX_RANGE = (1, 10)  # the npn13G2 PCell's Nx
 
 
 class CellError(SwarfError):
@@ -112,7 +111,7 @@ def check_size(where, device, field_name, value, limits, most=None):
 def check_count(where, item, field_name, value, least, most, reason):
     if isinstance(value, bool) or not isinstance(value, int):
         raise CellError(f"{where}: {item} {field_name} = {value!r} is not a whole number")
-    if not least <= value <= (most if most is not None else value):
+    if value < least or (most is not None and value > most):
         bound = f"{least} to {most}" if most is not None else f"at least {least}"
         raise CellError(f"{where}: {item} {field_name} = {value}, where {reason} takes {bound}")
 

@@ -67,11 +67,6 @@ def string_length(devices, string):
 
 def draw_string(drawing, devices, string, x0, upper):
     diffusions, gates = parse(string.tokens)
-    for name in gates:
-        if name not in devices:
-            raise ValueError(f"string '{string.tokens}' names {name}, which the cell does not define")
-        if devices[name].kind != string.kind:
-            raise ValueError(f"{name} is {devices[name].kind}, but sits in a {string.kind} string")
     widths = [devices[name].w for name in gates]
     w_max = max(widths)
     if string.kind == "nmos":
@@ -83,8 +78,6 @@ def draw_string(drawing, devices, string, x0, upper):
     bulk = "VSS" if string.kind == "nmos" else "VDD"
     narrow = w_max < DOGBONE_PAD
     if narrow:
-        if len(fingers) != 1:
-            raise ValueError(f"string '{string.tokens}': a finger under {DOGBONE_PAD} um stands alone")
         xs = drawing.dogbone(string.kind, x0 + string.x, y, diffusions, fingers[0], bulk)
     else:
         xs = drawing.string(string.kind, x0 + string.x, y, diffusions, fingers, bulk)

@@ -20,6 +20,7 @@ NPN_Y = 3.55  # emitter centre, design review finding 2
 TRANS_TO_SIDE = 1.45  # npnG2.d plus the kit's 0.24 um NWell overhang
 TRANS_TO_ROW_EDGE = 0.82  # npnG2.d against the kit's NMOS Activ
 TRANS_TO_NWELL = 1.21  # npnG2.d
+NX_RANGE = (1, 10)  # the npn13G2 PCell's Nx
 
 # TAPS AND WELL
 TAP_HALF_HEIGHT = 0.15
@@ -207,8 +208,8 @@ def draw_template(layout: pya.Layout, cell: pya.Cell, *, name: str, width: float
     for label, value in (("npn_x", npn_x), ("vdd_well_x0", vdd_well_x0)):
         if not _on_grid(value, GRID):
             raise ValueError(f"{label} = {value} is off the {GRID} um grid")
-    if not 1 <= nx <= 10:
-        raise ValueError(f"npn13G2 takes 1 to 10 emitters, not {nx}")
+    if not NX_RANGE[0] <= nx <= NX_RANGE[1]:
+        raise ValueError(f"npn13G2 takes {NX_RANGE[0]} to {NX_RANGE[1]} emitters, not {nx}")
     npn_name = f"{name}_npn13G2"
     if layout.has_cell(npn_name):
         raise ValueError(f"layout already holds {npn_name}")
