@@ -4,6 +4,7 @@ CELL = CellDescription(
     name="sw_bnd_inv_x8",
     sites=56,
     ports=["Y", "A", "VDD", "VSS"],
+    design_load=0.5,
 
     npn=Npn("Q1", nx=2, collector="VDD", base="QB", emitter="Y"),
     # 24 fingers of 2.25 um give the schematic's 54 um

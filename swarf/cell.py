@@ -34,6 +34,7 @@ class CellDescription:
     name: str
     sites: int
     ports: list
+    design_load: float  # pF
     npn: Npn
     capacitor: Capacitor
     devices: dict
@@ -120,6 +121,9 @@ def validate(description, where):
     """Refuses every value that the drawing cannot take, before anything is drawn."""
     limits = technology_limits()
     check_count(where, description.name, "sites", description.sites, 1, None, "a cell")
+    load = description.design_load
+    if isinstance(load, bool) or not isinstance(load, Real) or load <= 0:
+        raise CellError(f"{where}: {description.name} design_load = {load!r} is not a positive load in pF")
     npn = description.npn
     check_count(where, npn.name, "nx", npn.nx, *NX_RANGE, "the npn13G2 PCell")
 
