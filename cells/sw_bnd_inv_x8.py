@@ -2,13 +2,13 @@ from swarf.cell import Capacitor, CellDescription, Device, Npn, String
 
 CELL = CellDescription(
     name="sw_bnd_inv_x8",
-    sites=56,
+    sites=69,
     ports=["Y", "A", "VDD", "VSS"],
     design_load=0.5,
 
     npn=Npn("Q1", nx=2, collector="VDD", base="QB", emitter="Y"),
-    # 24 fingers of 2.25 um give the schematic's 54 um
-    capacitor=Capacitor("MC", gate="QB", plate="X", w=2.25, fingers=12),
+    # 48 fingers of 2.25 um give the schematic's 108 um
+    capacitor=Capacitor("MC", gate="QB", plate="X", w=2.25, fingers=24),
     devices={
         "MN": Device("nmos", gate="A", w=0.74),
         "MP": Device("pmos", gate="A", w=1.12),
