@@ -3,16 +3,18 @@ import math
 import pya
 
 from swarf import cmos, lef, template
-from swarf.draw import CONTACT, Drawing, finger_pitch
+from swarf.draw import CONTACT, VIA1_PAD, Drawing, finger_pitch
 from swarf.project import SwarfError
 
 DBU = 0.001
 LABEL_LAYER = (8, 25)
 
-NWELL_SPACE = 1.80  # NW.b1, a well on another net
+# The kit's VDD well reaches 0.24 um past its cell's side, and MC's well on X keeps NW.b1 from it
+X_WELL_TO_SIDE = 1.80 + 0.24
 GATE_PIN_OFFSET = 0.60
 GATE_PIN_REACH = 0.50  # from the gate contact to the cell's right edge
 METAL2_HALF = 0.15
+QB_HALF = 0.10
 
 
 class BuildError(SwarfError):
@@ -20,22 +22,23 @@ class BuildError(SwarfError):
 
 
 def floorplan(description):
-    """x positions of the columns, left to right: npn, capacitor, CMOS, and the gate pin at the right."""
+    """x positions of the columns, left to right: capacitor, npn, CMOS, and the gate pin at the right."""
     trans = template.npn_trans(description.npn.nx)
-    npn_x = round(template.TRANS_TO_SIDE - trans.left, 3)
-    trans_right = npn_x + trans.right
-    tap_x = trans_right + template.TRANS_TO_NWELL + cmos.WELL_ENCLOSURE + 0.15
+    capacitor = description.capacitor
+    tap_x = X_WELL_TO_SIDE + cmos.WELL_ENCLOSURE + 0.15
     capacitor_x = tap_x + cmos.TAP_OFFSET
-    capacitor_right = capacitor_x + description.capacitor.fingers * finger_pitch(description.capacitor.l)
+    capacitor_right = capacitor_x + capacitor.fingers * finger_pitch(capacitor.l)
     well_right = capacitor_right + 0.5 * CONTACT.width + 0.07 + cmos.WELL_ENCLOSURE
-    vdd_well_x0 = round(well_right + NWELL_SPACE, 3)
+    npn_x = round(well_right + template.TRANS_TO_NWELL - trans.left, 3)
+    trans_right = npn_x + trans.right
+    vdd_well_x0 = round(trans_right + template.TRANS_TO_NWELL, 3)
     cmos_x = round(vdd_well_x0 + cmos.WELL_ENCLOSURE + 0.15, 3)
     right = max(s.x + cmos.string_length(description.devices, s) for s in description.lower + description.upper)
     gate_pin_x = round(cmos_x + right + GATE_PIN_OFFSET, 3)
     return {
         "npn_x": npn_x, "capacitor_x": round(capacitor_x, 3),
         "vdd_well_x0": vdd_well_x0, "cmos_x": cmos_x, "gate_pin_x": gate_pin_x,
-        "right": max(trans_right + template.TRANS_TO_SIDE, gate_pin_x + GATE_PIN_REACH),
+        "right": gate_pin_x + GATE_PIN_REACH,
     }
 
 
@@ -67,11 +70,11 @@ def draw_cell(description, layout):
     drawing = Drawing(description.name)
     npn = description.npn
 
-    # MOS capacitor between the npn and the CMOS rows
+    # MOS capacitor left of the npn
     capacitor = description.capacitor
     caps, bars, well = cmos.draw_capacitor(drawing, capacitor, plan["capacitor_x"])
-    if well[0] - tmpl.trans.right < template.TRANS_TO_NWELL - 1e-6:
-        raise BuildError(f"{capacitor.name}'s well lies {well[0] - tmpl.trans.right:.3f} um from TRANS")
+    if tmpl.trans.left - well[2] < template.TRANS_TO_NWELL - 1e-6:
+        raise BuildError(f"{capacitor.name}'s well lies {tmpl.trans.left - well[2]:.3f} um from TRANS")
 
     # CMOS halves
     halves = {}
@@ -102,25 +105,20 @@ def draw_cell(description, layout):
     (xa, ya0), (_, ya1) = low.contacts["gate"], high.contacts["gate"]
     metal2(drawing, low.gate, xa, ya0, xa, ya1)
 
-    # QB: capacitor bar, bleeder column and base
+    # QB: capacitor gate, base and bleeder on Metal1
+    # The wire leaves the base bar at its own height on both sides and drops to the
+    # capacitor's poly bar right of its last plate column.
     qb = npn.base
     qb_y = 0.5 * sum(cmos.CAPACITOR_BAR)
     if qb not in low.nets:
         raise BuildError(f"the lower rows have no {qb} column to join the base")
     qb_column = min(low.nets[qb])
-    # gate contacts over the first and last fingers
-    for x in (0.5 * (caps[0] + caps[1]), 0.5 * (caps[-2] + caps[-1])):
-        drawing.poly_contact(qb, x, qb_y)
-        drawing.rect("Metal1", qb, x - 0.13, qb_y - 0.18, x + 0.13, qb_y + 0.18)
-        drawing.via1(qb, x, qb_y)
-    base_x = base.left + 0.3
-    # Via1 low on the base bar, to keep M2.b from the emitter's Metal2
-    base_y = round(base.center().y - 0.02, 3)
-    drawing.via1(qb, base_x, base_y)
-    metal2(drawing, qb, base_x, base_y, base_x, qb_y)
-    metal2(drawing, qb, base_x, qb_y, qb_column, qb_y)
-    drawing.via1(qb, qb_column, cmos.NMOS_BOTTOM + 0.3)
-    metal2(drawing, qb, qb_column, qb_y, qb_column, cmos.NMOS_BOTTOM + 0.3)
+    gate_x = 0.5 * (caps[-2] + caps[-1])
+    drawing.poly_contact(qb, gate_x, qb_y)
+    drop_x = caps[-1] + 0.5 * VIA1_PAD[0] + template.M1_SPACE + QB_HALF
+    drawing.rect("Metal1", qb, gate_x - 0.13, qb_y - 0.18, drop_x + QB_HALF, qb_y + 0.18)
+    drawing.rect("Metal1", qb, drop_x - QB_HALF, qb_y, drop_x + QB_HALF, base.top)
+    drawing.rect("Metal1", qb, drop_x - QB_HALF, base.bottom, qb_column, base.top)
 
     # X: pre-driver column to the capacitor's upper bar
     x_net = capacitor.plate
