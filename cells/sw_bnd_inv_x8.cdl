@@ -18,6 +18,6 @@ MBP QB A Y VDD sg13_lv_pmos w=0.15u l=1u
 MBN QB A Y VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pre-driver
-MPX X A VDD VDD sg13_lv_pmos w=7.8u l=0.13u ng=6
+MPX X A VDD VDD sg13_lv_pmos w=15.68u l=0.13u ng=14
 MNX X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ENDS

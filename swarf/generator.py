@@ -88,14 +88,18 @@ def draw_cell(description, layout):
     base = tmpl.base.box
     low, high = halves[False], halves[True]
 
-    # Y: emitter down to the lower bar, lower bar to upper bar
+    # Y: emitter down to the lower bar, and up to the upper bar where that half drives Y
     y_x = emitter.right - 0.3
     low_bar_x0, low_bar_x1, low_bar_y = low.contacts["bar"]
-    high_bar_x0, high_bar_x1, high_bar_y = high.contacts["bar"]
+    if low_bar_x0 is None:
+        raise BuildError(f"the lower rows have no {npn.emitter} column to join the emitter")
     metal2(drawing, npn.emitter, y_x, emitter.bottom + METAL2_HALF, y_x, low_bar_y)
     metal2(drawing, npn.emitter, y_x, low_bar_y, low_bar_x1, low_bar_y)
-    metal2(drawing, npn.emitter, min(high_bar_x0, low_bar_x1), high_bar_y, max(high_bar_x1, low_bar_x1), high_bar_y)
-    metal2(drawing, npn.emitter, low_bar_x1, low_bar_y, low_bar_x1, high_bar_y)
+    high_bar_x0, high_bar_x1, high_bar_y = high.contacts["bar"]
+    if high_bar_x0 is not None:
+        metal2(drawing, npn.emitter, min(high_bar_x0, low_bar_x1), high_bar_y,
+               max(high_bar_x1, low_bar_x1), high_bar_y)
+        metal2(drawing, npn.emitter, low_bar_x1, low_bar_y, low_bar_x1, high_bar_y)
 
     # A: gate contacts of both halves
     for half in (low, high):
