@@ -23,8 +23,10 @@ build: install
 	$(BIN)/swarf build all $(BUILD_FLAGS)
 
 extract: build
-	@echo "extract: signoff extract"
-	signoff extract signoff/swarf.toml
+	@echo "extract: signoff extract, Magic's netlist"
+	signoff extract signoff/swarf.toml -D wells=
+	@echo "extract: swarf wells"
+	$(BIN)/swarf wells all
 
 # The kit DRC on the flipped arrays gates here, because signoff voids a bench that reads no netlist.
 qa: build

@@ -28,6 +28,25 @@ def flips_command(args, root):
     return run_flips(names, root, run_dir=args.run_dir)
 
 
+def wells_command(args, root):
+    from swarf import cell as cells
+    from swarf.wells import SWING, WellError, write_extracted_wells
+
+    names = cells.listed(root / "cells") if args.cell == "all" else [args.cell]
+    if not names:
+        raise WellError("no cell descriptions in cells/")
+    for name in names:
+        cells.check_name(name)
+    for name in names:
+        written, report, capacitors = write_extracted_wells(name, root)
+        print(f"{name}: {shown(written, root)}, {shown(report, root)}")
+        for capacitor in capacitors:
+            print(f"{name}: NWell on {capacitor.net}, {capacitor.area:.2f} um2, {capacitor.perimeter:.2f} um, "
+                  f"{capacitor.capacitance * 1e15:.2f} fF over 0 to {SWING} V in the netlist, "
+                  f"{capacitor.zero_bias * 1e15:.2f} fF at 0 V")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="swarf")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,14 +61,18 @@ def main(argv=None):
     flips = checks.add_parser("flips", help="the kit DRC on abutment arrays in R0, MX, MY and R180")
     flips.add_argument("--cells", help="comma-separated cell names (default: every cell in cells/)")
     flips.add_argument("--run-dir", type=Path, help="folder for the array GDS and the DRC run (default: build/flips)")
+    wells = commands.add_parser("wells", help="the extracted netlist with the junction of each NWell off the supplies")
+    wells.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
     args = parser.parse_args(argv)
 
-    name = "swarf build" if args.command == "build" else f"swarf qa {args.check}"
+    name = f"swarf qa {args.check}" if args.command == "qa" else f"swarf {args.command}"
     root = None
     try:
         root = find_root()
         if args.command == "qa":
             return flips_command(args, root)
+        if args.command == "wells":
+            return wells_command(args, root)
         return build_command(args, root)
     except (SwarfError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)

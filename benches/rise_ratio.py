@@ -1,0 +1,355 @@
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from swarf import kit as pdk
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "swarf.limits.toml"
+VARIABLES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CLOAD"]
+
+# STIMULUS
+# The slew is the 20% to 80% time of a straight ramp, as in benches/safety_inv.sp.
+SLEW = 50e-12
+RAMP = SLEW / 0.6
+START = 100e-12
+STEP = 1e-12
+MAX_STEP = 5e-12
+
+# Edges are 3 ns per pF of load apart, and at least 2 ns. At 2 pF and slow, 6 ns moved the rise
+# ratio by 0.002% against 8 ns, where 4 ns moved it by 0.1%.
+SPACING_PER_FARAD = 3e-9 / 1e-12
+LEAST_SPACING = 2e-9
+
+# NETS
+NPN = "npn13g2"
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
+SUPPLIES = {"vdd", "vss"}
+TOP_NETS = {"a": "a", "vdd": "vdd", "vss": "0"}
+PORTS = {"y", *TOP_NETS}
+
+# NUMBERS
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
+FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
+
+# A failed measure also prints errors of its own and of the measures that use its value.
+FOLLOW_ON = re.compile(r"(?i)^\s*error: (measure\s|&\w+: no such variable|rhs .* invalid)")
+MEASURES = ["run_end", "fall_with", "fall_without", "rise_with", "rise_without", "y_half_with",
+            "emitter_charge", "load_charge"]
+
+DECK = """\
+{cell} rise and fall with and without Q1
+
+.include {header}
+.include with_q1.spice
+.include without_q1.spice
+
+* FIXTURE
+* A starts high and settled, then falls, rises and falls, {spacing_ns:g} ns apart, so that the
+* measured fall follows a rise and the measured rise follows a fall.
+vsupply vdd 0 {vdd}
+vin a 0 pwl(0 {vdd} {first} {vdd} {first_end} 0 {second} 0 {second_end} {vdd} {third} {vdd} {third_end} 0)
+xwith {with_nets} {cell}
+xwithout {without_nets} {cell}_without_q1
+vload y_with load_with 0
+cload_with load_with 0 {cload}
+cload_without y_without 0 {cload}
+
+* Q1 COPY
+* Each terminal of the copy follows the voltage of Q1's net in xwith, so the copy carries Q1's
+* currents without loading the cell.
+{copy}
+
+.control
+tran {step} {stop} 0 {max_step}
+let run_end = time[length(time) - 1]
+echo "run_end = $&run_end"
+
+* delays
+meas tran fall_with trig v(a) val={half} rise=1 td={second} targ v(y_with) val={half} fall=1 td={second}
+meas tran fall_without trig v(a) val={half} rise=1 td={second} targ v(y_without) val={half} fall=1 td={second}
+meas tran rise_with trig v(a) val={half} fall=1 td={third} targ v(y_with) val={half} rise=1 td={third}
+meas tran rise_without trig v(a) val={half} fall=1 td={third} targ v(y_without) val={half} rise=1 td={third}
+
+* charge to half VDD
+meas tran y_half_with when v(y_with)={half} rise=1 td={third}
+meas tran emitter_charge integ i(vq1_emitter) from={third} to=$&y_half_with
+meas tran load_charge integ i(vload) from={third} to=$&y_half_with
+.endc
+
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: list
+    npn: str
+    lines: list
+
+
+# INPUTS
+
+def from_signoff():
+    missing = [name for name in VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run under signoff, or give --netlist")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
+    vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    return Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]), folder, vdd, os.environ["SIGNOFF_CLOAD"]
+
+
+def standalone(arguments, kit):
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    if arguments.corner not in corners:
+        raise BenchError(f"no corner {arguments.corner} in {LIMITS.name}, only {', '.join(corners)}")
+    corner = corners[arguments.corner]
+
+    # models by section, as in signoff's header
+    models = kit / pdk.NGSPICE_MODELS
+    folder = Path(arguments.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".temp {corner['temp']}",
+        f".param vdd = {corner['vdd']}"]) + "\n")
+    return Path(arguments.netlist), header, folder, float(corner["vdd"]), arguments.cload
+
+
+def number(text, name):
+    """A SPICE value such as 1.2, 0.5p or 70f."""
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip().lower())
+    if not match:
+        raise BenchError(f"{name} = {text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+# NETLIST
+
+def read_cell(path):
+    """The one flat subcircuit of a netlist, with its one npn13g2, continuation lines joined."""
+    if not path.is_file():
+        raise BenchError(f"no netlist at {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+
+    starts = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(starts) != 1:
+        raise BenchError(f"{path} holds {len(starts)} subcircuits, not one flat cell")
+    devices = [line for line in lines if line and line[0] not in "*.$"]
+    npns = [line for line in devices if NPN in line.lower().split()]
+    if len(npns) != 1:
+        raise BenchError(f"{path} has {len(npns)} {NPN} lines, where the bench needs one")
+    name, *ports = starts[0].split()[1:]
+    ports = [port.lower() for port in ports]
+    if set(ports) != PORTS:
+        raise BenchError(f"{path}: the ports are {' '.join(ports)}, where the bench drives Y, A, VDD and VSS")
+    return Cell(name, ports, npns[0], lines)
+
+
+def without_q1(cell):
+    """The subcircuit's lines under a new name, without Q1."""
+    lines = []
+    for line in cell.lines:
+        if line == cell.npn:
+            continue
+        if re.match(r"(?i)\.(subckt|ends)\b", line):
+            line = re.sub(r"(?i)^(\.\w+\s+)\S+", rf"\g<1>{cell.name}_without_q1", line)
+        lines.append(line)
+    return lines
+
+
+def instance_nets(cell, y):
+    nets = dict(TOP_NETS, y=y)
+    return " ".join(nets[port] for port in cell.ports)
+
+
+def q1_copy(cell):
+    """A copy of Q1 whose terminals follow Q1's nets in xwith, with a 0 V source in its emitter."""
+    name, *tokens = cell.npn.split()
+    nodes = tokens[:[token.lower() for token in tokens].index(NPN)]
+    if len(nodes) != 4:
+        raise BenchError(f"{name} has {len(nodes)} terminals, where {NPN} has four")
+    ports = dict(TOP_NETS, y="y_with")
+    followed = [ports[node.lower()] if node.lower() in cell.ports else f"xwith.{node}" for node in nodes]
+    roles = ["collector", "base", "emitter", "substrate"]
+    copy = [f"eq1_{role} q1_{role} 0 {net} 0 1" for role, net in zip(roles, followed)]
+    copy.append("vq1_emitter q1_emitter_probe q1_emitter 0")
+    copy.append(" ".join(["xq1_copy q1_collector q1_base q1_emitter_probe q1_substrate", *tokens[len(nodes):]]))
+    return "\n".join(copy)
+
+
+# COUPLING CAPACITOR
+
+def coupled(cell, coupling, kit):
+    """The cell with every MOS capacitor of MC replaced by one linear capacitor or one cap_cmim."""
+    kind, _, value = coupling.partition(":")
+    if kind not in ("ideal", "cmim"):
+        raise BenchError(f"--coupling {coupling}: the kind is ideal or cmim")
+    farads = number(value, "--coupling")
+    pairs, kept = set(), []
+    for line in cell.lines:
+        tokens = line.lower().split()
+        if len(tokens) > 5 and MOS.fullmatch(tokens[5]):
+            drain, gate, source, body = tokens[1:5]
+            if drain == source == body and drain not in SUPPLIES and gate != drain:
+                pairs.add((gate, drain))
+                continue
+        kept.append(line)
+    if len(pairs) != 1:
+        raise BenchError(f"--coupling: the netlist has MOS capacitors on {len(pairs)} pairs of nets, where MC has one")
+
+    # gate on the top plate
+    (gate, plate), = pairs
+    if kind == "ideal":
+        device = f"ccoupling {gate} {plate} {value}"
+    else:
+        side = cmim_side(farads, kit)
+        device = f"xcoupling {gate} {plate} cap_cmim w={side:.4g}u l={side:.4g}u"
+    ends = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    return dataclasses.replace(cell, lines=kept[:ends] + [device] + kept[ends:])
+
+
+def cmim_side(farads, kit):
+    """The side in um of a square cap_cmim of that capacitance, from the kit's typical area and edge figures."""
+    models = kit / pdk.NGSPICE_MODELS
+    area = re.search(r"(?ms)^\.LIB cap_typ$.*?^\.param cap_carea = (\S+)$", (models / "cornerCAP.lib").read_text())
+    edge = re.search(r"(?m)^\.model cmim_core C .*\bCJSW=(\S+?)\)?\s*$", (models / "capacitors_mod.lib").read_text())
+    if not area or not edge:
+        raise BenchError(f"no cap_carea in cap_typ or no CJSW of cmim_core in {models}")
+
+    # area * side^2 + edge * 4 * side = farads, per um2 and per um
+    area, edge = float(area[1]), float(edge[1])
+    return (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * farads)) / (2 * area)
+
+
+# SIMULATION
+
+def picoseconds(seconds):
+    return f"{seconds * 1e12:.6g}p"
+
+
+def simulate(folder, deck, kit):
+    osdi = kit / pdk.NGSPICE_OSDI
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\n")
+    (folder / "rise_ratio.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "rise_ratio.sp"], cwd=folder, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    log = folder / "rise_ratio.log"
+    log.write_text(done.stdout + done.stderr)
+
+    # errors first, then failed or missing measures
+    console = (done.stdout + done.stderr).splitlines()
+    errors = [line.strip() for line in console if ERROR.search(line) and not FOLLOW_ON.search(line)]
+    failed = [match[1] for match in map(FAILED.match, console) if match]
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}: {errors[0] if errors else 'no message'} (see {log})")
+    if errors:
+        raise BenchError(f"ngspice: {errors[0]} (see {log})")
+    if failed:
+        raise BenchError(f"the measures {', '.join(failed)} failed (see {log})")
+    values = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", done.stdout):
+        values.setdefault(name.lower(), float(value))
+    missing = [name for name in MEASURES if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)} (see {log})")
+    return values
+
+
+def run(arguments):
+    try:
+        kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
+    except pdk.KitError as error:
+        raise BenchError(str(error)) from None
+    netlist, header, folder, vdd, cload = standalone(arguments, kit) if arguments.netlist else from_signoff()
+    farads = number(cload, "--cload" if arguments.netlist else "SIGNOFF_CLOAD")
+
+    # both copies of the cell
+    cell = read_cell(netlist)
+    if arguments.coupling:
+        cell = coupled(cell, arguments.coupling, kit)
+    (folder / "with_q1.spice").write_text("\n".join(cell.lines) + "\n")
+    (folder / "without_q1.spice").write_text("\n".join(without_q1(cell)) + "\n")
+
+    # edges and the end of the run
+    # The run ends half a spacing after the measured rise, well past Y's crossing of VDD/2.
+    spacing = max(LEAST_SPACING, SPACING_PER_FARAD * farads)
+    edges = [START + index * spacing for index in range(3)]
+    times = {}
+    for name, edge in zip(["first", "second", "third"], edges):
+        times[name], times[f"{name}_end"] = picoseconds(edge), picoseconds(edge + RAMP)
+    stop = edges[2] + spacing / 2
+
+    deck = DECK.format(
+        cell=cell.name, header=header.resolve(), spacing_ns=spacing * 1e9, vdd=vdd, half=vdd / 2, cload=cload,
+        with_nets=instance_nets(cell, "y_with"), without_nets=instance_nets(cell, "y_without"), copy=q1_copy(cell),
+        step=picoseconds(STEP), stop=picoseconds(stop), max_step=picoseconds(MAX_STEP), **times)
+    values = simulate(folder, deck, kit)
+    if values["run_end"] < stop * 0.9999:
+        raise BenchError(f"the transient stopped at {values['run_end'] * 1e9:.4g} ns of {stop * 1e9:.4g} ns")
+
+    return {
+        "rise_ratio": values["rise_with"] / values["rise_without"],
+        "fall_ratio": values["fall_with"] / values["fall_without"],
+        "q1_share_pct": 100 * values["emitter_charge"] / values["load_charge"],
+        "rise_with_q1_ps": values["rise_with"] * 1e12,
+        "rise_without_q1_ps": values["rise_without"] * 1e12,
+        "fall_with_q1_ps": values["fall_with"] * 1e12,
+        "fall_without_q1_ps": values["fall_without"] * 1e12,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Rise and fall delay of a cell with and without Q1, as signoff's "
+                                                 "bench rise, or on a netlist of one's own with --netlist")
+    parser.add_argument("--netlist", help="run without signoff, on this netlist")
+    parser.add_argument("--corner", help="a corner of signoff/swarf.limits.toml, with --netlist (typ)")
+    parser.add_argument("--cload", help="load on Y, with --netlist (1p)")
+    parser.add_argument("--folder", help="folder to work in, with --netlist (build/rise_ratio)")
+    parser.add_argument("--coupling", help="ideal:70f or cmim:70f in place of MC's MOS capacitors")
+    arguments = parser.parse_args()
+
+    # the sizing study's options, or signoff's variables
+    standalone_options = ["corner", "cload", "folder"]
+    if not arguments.netlist and any(getattr(arguments, option) for option in standalone_options):
+        sys.exit("rise_ratio: --corner, --cload and --folder need --netlist")
+    arguments.corner = arguments.corner or "typ"
+    arguments.cload = arguments.cload or "1p"
+    arguments.folder = arguments.folder or "build/rise_ratio"
+
+    try:
+        figures = run(arguments)
+    except (BenchError, OSError) as error:
+        sys.exit(f"rise_ratio: {' '.join(str(error).split())}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
