@@ -48,7 +48,7 @@ def check_width(description, plan):
     if description.sites < needed:
         raise BuildError(
             f"{description.name} is too narrow: {description.sites} sites ({description.width:.2f} um), "
-            f"where its npn column, capacitor and CMOS rows need {needed} sites "
+            f"where its capacitor, npn column and CMOS rows need {needed} sites "
             f"({needed * template.SITE_WIDTH:.2f} um)")
 
 

@@ -195,7 +195,7 @@ def test_description_naming_an_undefined_device_fails(refusing, capsys):
 # DESCRIPTION VALUES
 
 MN = '"MN": Device("nmos", gate="A", w=0.74)'
-MC = "w=2.25, fingers=12"
+MC = "w=2.25, fingers=24"
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -208,16 +208,16 @@ MC = "w=2.25, fingers=12"
     (MN, MN.replace("w=0.74", "w=0.74, l=0.125"), "MN l = 0.125 um is below the least length, 0.13 um (Gat.a)"),
     (MN, MN.replace("w=0.74", "w=0.742"), "MN w = 0.742 um is off the 0.005 um manufacturing grid"),
     (MN, MN.replace("w=0.74", 'w="0.74"'), "MN w = '0.74' is not a number in um"),
-    (MC, "w=0, fingers=12", "MC w = 0 um is not positive; the least width is 0.15 um (Act.a)"),
-    (MC, "w=-2.25, fingers=12", "MC w = -2.25 um is not positive; the least width is 0.15 um (Act.a)"),
-    (MC, "w=0.145, fingers=12", "MC w = 0.145 um is below the least width, 0.15 um (Act.a)"),
-    (MC, "w=2.255, fingers=12",
+    (MC, "w=0, fingers=24", "MC w = 0 um is not positive; the least width is 0.15 um (Act.a)"),
+    (MC, "w=-2.25, fingers=24", "MC w = -2.25 um is not positive; the least width is 0.15 um (Act.a)"),
+    (MC, "w=0.145, fingers=24", "MC w = 0.145 um is below the least width, 0.15 um (Act.a)"),
+    (MC, "w=2.255, fingers=24",
      "MC w = 2.255 um is above the most width, 2.25 um (the Activ of one half of the capacitor)"),
     (MC, "w=2.25, fingers=0", "MC fingers = 0, where each half of the capacitor takes at least 1"),
     (MC, "w=2.25, fingers=-2", "MC fingers = -2, where each half of the capacitor takes at least 1"),
     ("nx=2", "nx=0", "Q1 nx = 0, where the npn13G2 PCell takes 1 to 10"),
     ("nx=2", "nx=11", "Q1 nx = 11, where the npn13G2 PCell takes 1 to 10"),
-    ("sites=56", "sites=0", "sw_bnd_inv_x8 sites = 0, where a cell takes at least 1"),
+    ("sites=71", "sites=0", "sw_bnd_inv_x8 sites = 0, where a cell takes at least 1"),
     ('"MNX": Device("nmos", gate="A", w=0.30),',
      '"MNX": Device("nmos", gate="A", w=0.30),\n        "MZZ": Device("nmos", gate="A", w=0.30),',
      "MZZ stands in devices but in no string"),
@@ -235,13 +235,13 @@ def test_least_values_are_drawn(project_root, capsys):
     assert cli.main(["build", CELL, "--keep-committed"]) == 0, capsys.readouterr().err
 
 
-@pytest.mark.parametrize("sites", [55, 10])
+@pytest.mark.parametrize("sites", [70, 10])
 def test_a_cell_too_narrow_says_how_many_sites_it_needs(project_root, capsys, sites):
-    description(project_root, "sites=56", f"sites={sites}")
+    description(project_root, "sites=71", f"sites={sites}")
     assert cli.main(["build", CELL]) == 1
     assert capsys.readouterr().err == (
-        f"swarf build: {CELL} is too narrow: {sites} sites ({sites * 0.48:.2f} um), where its npn column, "
-        "capacitor and CMOS rows need 56 sites (26.88 um)\n")
+        f"swarf build: {CELL} is too narrow: {sites} sites ({sites * 0.48:.2f} um), where its capacitor, npn column "
+        "and CMOS rows need 71 sites (34.08 um)\n")
     assert not (project_root / "build").exists()
 
 
