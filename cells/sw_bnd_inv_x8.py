@@ -5,6 +5,7 @@ CELL = CellDescription(
     sites=71,
     ports=["Y", "A", "VDD", "VSS"],
     design_load=0.5,
+    nearest="sg13g2_inv_8",
 
     npn=Npn("Q1", nx=2, collector="VDD", base="QB", emitter="Y"),
     # 48 fingers of 2.25 um give the schematic's 108 um

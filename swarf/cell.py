@@ -13,6 +13,7 @@ __all__ = ["CellDescription", "Capacitor", "Device", "Npn", "String", "CellError
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 NAME = re.compile(r"sw_bnd_[a-z0-9_]+")
+KIT_CELL = re.compile(r"sg13g2_[a-z0-9_]+")
 KINDS = ("nmos", "pmos")
 
 
@@ -35,6 +36,7 @@ class CellDescription:
     sites: int
     ports: list
     design_load: float  # pF
+    nearest: str  # the nearest sg13g2_stdcell cell
     npn: Npn
     capacitor: Capacitor
     devices: dict
@@ -124,6 +126,8 @@ def validate(description, where):
     load = description.design_load
     if isinstance(load, bool) or not isinstance(load, Real) or load <= 0:
         raise CellError(f"{where}: {description.name} design_load = {load!r} is not a positive load in pF")
+    if not isinstance(description.nearest, str) or not KIT_CELL.fullmatch(description.nearest):
+        raise CellError(f"{where}: {description.name} nearest = {description.nearest!r} is not an sg13g2_stdcell cell name")
     npn = description.npn
     check_count(where, npn.name, "nx", npn.nx, *NX_RANGE, "the npn13G2 PCell")
 

@@ -47,6 +47,12 @@ def wells_command(args, root):
     return 0
 
 
+def size_command(args, root):
+    from swarf.size import size_cell
+
+    return size_cell(args.cell, root)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="swarf")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -63,6 +69,8 @@ def main(argv=None):
     flips.add_argument("--run-dir", type=Path, help="folder for the array GDS and the DRC run (default: build/flips)")
     wells = commands.add_parser("wells", help="the extracted netlist with the junction of each NWell off the supplies")
     wells.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
+    size = commands.add_parser("size", help="the paper's sizing of C1 and the bleeder, with the kit's npn13G2")
+    size.add_argument("cell", help="cell name")
     args = parser.parse_args(argv)
 
     name = f"swarf qa {args.check}" if args.command == "qa" else f"swarf {args.command}"
@@ -73,6 +81,8 @@ def main(argv=None):
             return flips_command(args, root)
         if args.command == "wells":
             return wells_command(args, root)
+        if args.command == "size":
+            return size_command(args, root)
         return build_command(args, root)
     except (SwarfError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)

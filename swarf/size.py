@@ -1,0 +1,879 @@
+import itertools
+import math
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from swarf import cell as cells
+from swarf import kit
+from swarf.project import Outputs, SwarfError, shown
+from swarf.wells import spice_number, well_capacitors
+
+PAPER = '"A new BiCMOS circuit for driving large capacitive loads", section 4'
+PLAN = '"swarf architecture", section "Sizing method"'
+
+# EQUATIONS
+T_MIN = 2e-9  # shortest period, 500 MHz
+SWING_KEPT = 0.9  # C1 decays to 10% between edges, equation (5)
+PAPER_DECAY = 2.2  # time constants to 10% in equation (1)
+TRUE_DECAY = math.log(10)
+
+# NGSPICE RUNS
+VBE_SWEEP = (0.5, 1.2, 0.001)  # V
+# An octave apart, because ngspice 45 gives a single point for "ac lin 2".
+GAIN_FREQUENCIES = (10e9, 20e9)
+SLOPE_TOLERANCE = 0.01
+TRANSIT_RISE_LIMIT = 0.01
+RAMP = 1e-9
+RAMP_STEP = 2e-12
+DECK = "size.sp"
+CELL_DECK = "cell.sp"
+CHARGE_FILE = "mc_charge.txt"
+CONSOLE_FILE = "ngspice.log"
+
+# KIT DEVICES
+SUPPLIES = ("vdd", "vss")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+NPN_MODEL = "npn13g2"
+# The operating-point variables are read through these names inside the kit's subcircuits.
+NPN_DEVICE = "qnpn13g2"
+NPN_CARD = "npn13g2_nx_vbic"
+NPN_VARIABLES = ("gm", "cbe", "cbex", "cbc", "cbcx", "cbep")
+CARD_VARIABLES = ("tf", "cbeo", "cbco", "xtf", "itf")
+BLEEDER_VARIABLES = ("cjs", "cjd", "css", "cdd", "cgsol", "cgdol")
+
+# our own nodes, clear of every net that Magic names
+GATE_PROBE = "swarf_mc_gate"
+COPY_BASE = "swarf_copy_base"
+COPY_DRIVE = "swarf_copy_drive"
+
+
+class SizeError(SwarfError):
+    pass
+
+
+# EXTRACTED NETLIST
+
+@dataclass
+class Mos:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    params: dict
+
+    @property
+    def coupling(self):
+        """Drain, source and body on one net that is not a supply, and the gate on another."""
+        plate = self.drain.lower()
+        return (plate == self.source.lower() == self.body.lower() and plate not in SUPPLIES
+                and self.gate.lower() != plate)
+
+
+@dataclass
+class Npn:
+    name: str
+    collector: str
+    base: str
+    emitter: str
+    nx: int
+
+
+@dataclass
+class Netlist:
+    path: Path
+    where: str
+    name: str
+    ports: list
+    body: list
+    mos: list
+    npn: Npn
+    capacitors: list
+
+
+def logical_lines(path, where):
+    """Lines with their continuations joined, each with the number of its first line."""
+    lines = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise SizeError(f"{where}:{number}: a continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def device_line(words, where):
+    """Nodes, model and parameters of an X line, the parameters last."""
+    positional = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
+    settings = words[1 + len(positional):]
+    if len(positional) < 2 or any("=" not in word for word in settings):
+        raise SizeError(f"{where}: cannot read the device line '{' '.join(words)}'")
+    params = {key.lower(): value for key, value in (word.split("=", 1) for word in settings)}
+    return positional[:-1], positional[-1].lower(), params
+
+
+def read_netlist(path, cell, root):
+    where = shown(path, root)
+    subckt = None
+    ports, body, mos, npns, capacitors = [], [], [], [], []
+    for number, line in logical_lines(path, where):
+        at = f"{where}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+
+        # subcircuit frame
+        if head == ".subckt" and subckt is None and len(words) > 1:
+            subckt, ports = words[1], words[2:]
+            continue
+        if head == ".ends" and subckt is not None:
+            break
+        if subckt is None:
+            raise SizeError(f"{at}: '{line.strip()}' stands outside the subcircuit")
+
+        # devices and capacitors
+        if head.startswith("x"):
+            nodes, model, params = device_line(words, at)
+            if model in MOS_MODELS and len(nodes) == 4:
+                mos.append(Mos(words[0], *nodes, model, params))
+            elif model == NPN_MODEL and len(nodes) == 4:
+                if not re.fullmatch(r"\d+", params.get("nx", "")):
+                    raise SizeError(f"{at}: the npn13G2 line gives no whole nx")
+                npns.append(Npn(words[0], *nodes[:3], int(params["nx"])))
+            else:
+                raise SizeError(f"{at}: a device of model {model} on {len(nodes)} nodes is neither a MOS "
+                                "of the kit nor an npn13G2")
+        elif head.startswith("c") and len(words) == 4 and spice_number(words[3]) is not None:
+            capacitors.append((words[1], words[2], spice_number(words[3])))
+        else:
+            raise SizeError(f"{at}: cannot read '{line.strip()}'")
+        body.append(line)
+    else:
+        raise SizeError(f"{where}: no complete .subckt ... .ends")
+
+    if subckt.lower() != cell.lower():
+        raise SizeError(f"{where}: the subcircuit is {subckt}, not {cell}")
+    if len(npns) != 1:
+        raise SizeError(f"{where}: {len(npns)} npn13G2 devices, where the size report takes one")
+    return Netlist(path, where, subckt, ports, body, mos, npns[0], capacitors)
+
+
+def extracted_netlist(root, cell):
+    """Our netlist with the well junctions where it exists, Magic's otherwise."""
+    for folder in ("extracted_wells", "extracted"):
+        path = root / "build" / folder / f"{cell}.spice"
+        if path.is_file():
+            return path
+    raise SizeError(f"no extracted netlist of {cell}: neither build/extracted_wells/{cell}.spice "
+                    f"nor build/extracted/{cell}.spice exists (signoff extract makes it)")
+
+
+# CIRCUIT ROLES
+
+@dataclass
+class Roles:
+    base: str
+    drive: str
+    couplers: list
+    bleeders: list
+    wiring: dict
+    coupled_wiring: float
+
+
+def roles(netlist, description):
+    """QB, the pre-driver node, MC's devices, the bleeder and the wiring on QB."""
+    where = netlist.where
+    npn = netlist.npn
+    if npn.base.lower() != description.npn.base.lower():
+        raise SizeError(f"{where}: the npn13G2 base is on {net_name(npn.base)}, where the description puts it "
+                        f"on {description.npn.base}")
+    if npn.nx != description.npn.nx:
+        raise SizeError(f"{where}: the npn13G2 has nx = {npn.nx}, where the description gives {description.npn.nx}")
+    base = npn.base.lower()
+
+    # MC
+    couplers = [device for device in netlist.mos
+                if device.coupling and base in (device.gate.lower(), device.drain.lower())]
+    if not couplers:
+        raise SizeError(f"{where}: no MC, since no MOS has drain, source and body on one net off the supplies "
+                        f"and its gate on another, with {net_name(npn.base)} on one of the two")
+    drives = {(device.drain if device.gate.lower() == base else device.gate).lower() for device in couplers}
+    if len(drives) != 1:
+        raise SizeError(f"{where}: MC's devices join {net_name(npn.base)} to "
+                        f"{', '.join(map(net_name, sorted(drives)))}, not to one net")
+    drive = drives.pop()
+    check_gate_area(description, couplers, where)
+
+    # bleeder
+    bleeders = [device for device in netlist.mos
+                if not device.coupling and base in (device.drain.lower(), device.source.lower())]
+    if not bleeders:
+        raise SizeError(f"{where}: no MOS has its drain or source on {net_name(npn.base)}, so the bleeder "
+                        "cannot be found")
+
+    # wiring
+    wiring = {}
+    coupled = 0.0
+    for a, b, farads in netlist.capacitors:
+        ends = (a.lower(), b.lower())
+        if base not in ends or ends[0] == ends[1]:
+            continue
+        other = ends[1] if ends[0] == base else ends[0]
+        if other == drive:
+            coupled += farads
+        else:
+            wiring[other] = wiring.get(other, 0.0) + farads
+    return Roles(base, drive, couplers, bleeders, wiring, coupled)
+
+
+def drawn_gate_area(description):
+    """MC's gate in um2: fingers per half, two halves, w by l."""
+    capacitor = description.capacitor
+    return capacitor.fingers * 2 * capacitor.w * capacitor.l
+
+
+def check_gate_area(description, couplers, where):
+    extracted = 0.0
+    for device in couplers:
+        sizes = [spice_number(device.params.get(name, default)) for name, default in (("w", ""), ("l", ""), ("m", "1"))]
+        if None in sizes:
+            raise SizeError(f"{where}: {device.name} gives no w, l and m to measure MC's gate by")
+        extracted += math.prod(sizes) * 1e12
+    drawn = drawn_gate_area(description)
+    if abs(extracted - drawn) > 0.02 * drawn:
+        raise SizeError(f"{where}: MC's devices hold {extracted:.2f} um2 of gate, where the description draws "
+                        f"{drawn:.2f} um2, so the netlist is not of this cell as described")
+
+
+# CORNERS
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    hbt: str
+    vdd: float
+    temp: float
+
+
+def read_corners(root):
+    where = "signoff/swarf.limits.toml"
+    try:
+        limits = tomllib.loads((root / where).read_text())
+    except FileNotFoundError:
+        raise SizeError(f"no {where}, so the corners are unknown") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{where}: {error}") from None
+    corners = []
+    for entry in limits.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SizeError(f"{where}: a corner lacks {', '.join(missing)}")
+        # typical HBT models wherever the corner names no other
+        corners.append(Corner(entry["name"], entry["process"], entry.get("hbt", "typ"),
+                              float(entry["vdd"]), float(entry["temp"])))
+    if not corners:
+        raise SizeError(f"{where} names no corner")
+    return corners
+
+
+# DECKS
+
+@dataclass
+class Inputs:
+    names: list
+    states: list
+
+
+def cell_inputs(netlist, description):
+    if {port.lower() for port in description.ports} != {port.lower() for port in netlist.ports}:
+        raise SizeError(f"{netlist.where}: the subcircuit's ports {' '.join(netlist.ports)} are not the "
+                        f"description's {' '.join(description.ports)}")
+    names = [port for port in description.ports if description.directions.get(port) == "INPUT"]
+    return Inputs(names, list(itertools.product((0, 1), repeat=len(names))))
+
+
+def sweep_points():
+    start, stop, step = VBE_SWEEP
+    return [f"{start + index * step:.3f}" for index in range(round((stop - start) / step) + 1)]
+
+
+def port_node(port, description):
+    if port.lower() in SUPPLIES:
+        return "0" if port.lower() == "vss" else "vdd"
+    role = "in" if description.directions.get(port) == "INPUT" else "out"
+    return f"{role}_{port.lower()}"
+
+
+def rewired(netlist, roles):
+    """The cell with MC's gates on a node of their own, joined to their net through a 0 V source."""
+    names = {device.name for device in roles.couplers}
+    gate = roles.couplers[0].gate
+    lines = [f".subckt {netlist.name} {' '.join(netlist.ports)}"]
+    for line in netlist.body:
+        words = line.split()
+        if words[0] in names:
+            words[2] = GATE_PROBE
+        lines.append(" ".join(words))
+    return [*lines, f"vmcgate {gate} {GATE_PROBE} 0", f".ends {netlist.name}"]
+
+
+def mc_copy(roles):
+    """MC's devices alone, with QB's side on COPY_BASE and the pre-driver's on COPY_DRIVE."""
+    rename = {roles.base: COPY_BASE, roles.drive: COPY_DRIVE}
+    lines = []
+    for device in roles.couplers:
+        nodes = [rename[node.lower()] for node in (device.drain, device.gate, device.source, device.body)]
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"xcopy_{device.name} {' '.join(nodes)} {device.model} {params}")
+    return lines
+
+
+def echo(tag, *values):
+    """A let for each value and one echo line that prints them all after the tag."""
+    lets = [f"let {name} = {expression}" for name, expression in values]
+    return [*lets, f"echo {tag} " + " ".join(f"$&{name}" for name, _ in values)]
+
+
+def corner_libraries(corner, models):
+    return [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+            f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+            f".temp {corner.temp:g}"]
+
+
+def cell_circuit(title, corner, description, netlist, roles, inputs, models):
+    lines = [
+        title,
+        *corner_libraries(corner, models),
+        "",
+        "* MC ALONE",
+        f"vcopybase {COPY_BASE} 0 0",
+        f"vcopydrive {COPY_DRIVE} 0 pwl(0 0 {RAMP:g} {corner.vdd:g})",
+        *mc_copy(roles),
+        "",
+        "* CELL",
+        *rewired(netlist, roles),
+        f"vsupply vdd 0 {corner.vdd:g}",
+        *[f"v{name.lower()} in_{name.lower()} 0 0" for name in inputs.names],
+        "xcell " + " ".join(port_node(port, description) for port in netlist.ports) + f" {netlist.name}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main_deck(title, corner, description, netlist, roles, inputs, models):
+    npn = f"@q.xnpn.{NPN_DEVICE}"
+    card = f"@xnpn:{NPN_CARD}"
+    lines = [
+        title,
+        *corner_libraries(corner, models),
+        "",
+        "* NPN ALONE",
+        f"vcollector npn_collector 0 {corner.vdd / 2:g}",
+        "vbase npn_base 0 0 ac 1",
+        f"xnpn npn_collector npn_base 0 0 npn13G2 Nx={description.npn.nx}",
+        "",
+        ".control",
+        "",
+        "* NPN SWEEP",
+        f"foreach vbe {' '.join(sweep_points())}",
+        "  alter vbase dc = $vbe",
+        "  op",
+        *["  " + line for line in echo("npn $vbe", ("ic", "-i(vcollector)"), ("ib", "-i(vbase)"),
+                                       *[(name, f"{npn}[{name}]") for name in NPN_VARIABLES])],
+        f"  ac oct 1 {GAIN_FREQUENCIES[0]:g} {GAIN_FREQUENCIES[1]:g}",
+        *["  " + line for line in echo("gain $vbe", ("h21", "mag(i(vcollector) / i(vbase))"))],
+        "  destroy all",
+        "end",
+        *echo("card", *[(name, f"{card}[{name}]") for name in CARD_VARIABLES]),
+        "",
+        # The cell comes in only now, because with it in the circuit every point of the
+        # sweep solved its fifty MOS as well, and a corner took minutes instead of seconds.
+        "* MC CHARGE",
+        f"source {CELL_DECK}",
+        f"tran {RAMP_STEP:g} {RAMP:g} 0 {RAMP_STEP:g}",
+        f"wrdata {CHARGE_FILE} v({COPY_DRIVE}) i(vcopybase)",
+        "destroy all",
+        "",
+        "* STATIC STATES",
+    ]
+    for index, state in enumerate(inputs.states):
+        for name, level in zip(inputs.names, state):
+            lines.append(f"alter v{name.lower()} dc = {level * corner.vdd:g}")
+        lines.append("op")
+        lines += echo(f"state {index}", ("leak", "i(v.xcell.vmcgate)"), ("base", f"v(xcell.{roles.base})"),
+                      ("emitter", f"v({port_node(netlist.npn.emitter, description)})"))
+        for device in roles.bleeders:
+            variable = f"@n.xcell.{device.name.lower()}.n{device.model}"
+            lines += echo(f"bleeder {index} {device.name}",
+                          *[(name, f"{variable}[{name}]") for name in BLEEDER_VARIABLES])
+        lines.append("destroy all")
+    lines += ["echo finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def run_ngspice(folder, decks, kit_folder, corner, root):
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit_folder / "osdi"
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\n")
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+    (folder / CHARGE_FILE).unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise SizeError("ngspice is not on PATH") from None
+    console = done.stdout + done.stderr
+    (folder / CONSOLE_FILE).write_text(console)
+    errors = [line.strip() for line in console.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors or "finished" not in console.split():
+        reason = errors[0] if errors else f"exit code {done.returncode} and no finished line"
+        console_path = shown(folder / CONSOLE_FILE, root)
+        raise SizeError(f"ngspice failed at {corner.name}: {reason} (console in {console_path})")
+    return console
+
+
+def tagged(console, tag, corner, fields):
+    rows = []
+    for line in console.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            rows.append((words[1:len(words) - fields], [float(word) for word in words[len(words) - fields:]]))
+        except ValueError:
+            raise SizeError(f"ngspice at {corner.name} printed '{line.strip()}', where {tag} takes "
+                            f"{fields} numbers") from None
+    if not rows:
+        raise SizeError(f"ngspice at {corner.name} printed no {tag} line")
+    return rows
+
+
+# NPN13G2 AT PEAK FT
+
+@dataclass
+class DesignPoint:
+    ft: float
+    current: float
+    vbe: float
+    beta: float
+    tau: float
+    c_be: float
+    c_bc: float
+    xtf: float
+    itf: float
+
+
+def design_point(console, corner):
+    npn = {keys[0]: values for keys, values in tagged(console, "npn", corner, 2 + len(NPN_VARIABLES))}
+    gain = {keys[0]: values for keys, values in tagged(console, "gain", corner, len(GAIN_FREQUENCIES))}
+    points = sweep_points()
+    missing = [vbe for vbe in points if vbe not in npn or vbe not in gain]
+    if missing:
+        raise SizeError(f"ngspice at {corner.name} gave no operating point or gain at VBE = {missing[0]} V")
+
+    # fT at the higher frequency
+    ft = np.array([GAIN_FREQUENCIES[1] * gain[vbe][1] for vbe in points])
+    peak = int(np.argmax(ft))
+    if peak in (0, len(points) - 1):
+        raise SizeError(f"no fT peak inside the VBE sweep at {corner.name}: fT is highest at its end, "
+                        f"{points[peak]} V")
+    vbe = points[peak]
+    lower = GAIN_FREQUENCIES[0] * gain[vbe][0]
+    if abs(lower / ft[peak] - 1) > SLOPE_TOLERANCE:
+        raise SizeError(f"at {corner.name} f |h21| is {lower / 1e9:.0f} GHz at {GAIN_FREQUENCIES[0] / 1e9:g} GHz "
+                        f"and {ft[peak] / 1e9:.0f} GHz at {GAIN_FREQUENCIES[1] / 1e9:g} GHz, so h21 does not "
+                        "fall at 20 dB per decade at the peak")
+
+    # junctions without the diffusion part
+    ic, ib, gm, cbe, cbex, cbc, cbcx, cbep = npn[vbe]
+    cards = tagged(console, "card", corner, len(CARD_VARIABLES))
+    if len(cards) != 1:
+        raise SizeError(f"ngspice at {corner.name} printed {len(cards)} card lines, not one")
+    tf, cbeo, cbco, xtf, itf = cards[0][1]
+    point = DesignPoint(ft=ft[peak], current=ic, vbe=float(vbe), beta=ic / ib if ib > 0 else 0.0, tau=tf,
+                        c_be=cbe + cbex - tf * gm + cbeo, c_bc=cbc + cbcx + cbep + cbco, xtf=xtf, itf=itf)
+    if min(ic, point.beta, tf, point.c_be, point.c_bc) <= 0:
+        raise SizeError(f"at {corner.name} the peak fT point gives I_C = {ic:g} A, I_B = {ib:g} A, "
+                        f"tau_F = {tf:g} s, C_BE = {point.c_be:g} F and C_BC = {point.c_bc:g} F, "
+                        "which cannot size C1")
+
+    # The forward current reaches up to twice I_C at high injection, so the rise is bounded there.
+    rise = xtf * (2 * ic / (2 * ic + itf)) ** 2
+    if rise > TRANSIT_RISE_LIMIT:
+        raise SizeError(f"at {corner.name} the model's transit time rises by {rise:.1%} at twice the design "
+                        "current, so its TF is not the transit time there")
+    return point
+
+
+# MC AND QB
+
+def mc_capacitance(folder, corner, swing):
+    """Charge into QB's side of MC over the pre-driver's swing, from the ramp."""
+    path = folder / CHARGE_FILE
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SizeError(f"ngspice at {corner.name} left no readable {CHARGE_FILE}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 10:
+        raise SizeError(f"{path}: {data.shape[1]} columns and {len(data)} rows, where the ramp gives 4 and more")
+    time, drive, current = data[:, 0], data[:, 1], data[:, 3]
+    if drive[-1] < swing or np.any(np.diff(drive) < 0):
+        raise SizeError(f"at {corner.name} the ramp on MC does not rise steadily to {swing:.3f} V")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    capacitance = np.interp(swing, drive, charge) / swing
+    if capacitance <= 0:
+        raise SizeError(f"at {corner.name} MC moved {capacitance * swing:g} C onto QB, not a positive charge")
+    return capacitance
+
+
+@dataclass
+class State:
+    levels: dict
+    leakage: float
+    base: float
+    emitter: float
+
+
+def static_states(console, corner, inputs, roles):
+    rows = {int(keys[0]): values for keys, values in tagged(console, "state", corner, 3)}
+    if sorted(rows) != list(range(len(inputs.states))):
+        raise SizeError(f"ngspice at {corner.name} solved {len(rows)} of {len(inputs.states)} static states")
+    states = [State(dict(zip(inputs.names, levels)), *rows[index]) for index, levels in enumerate(inputs.states)]
+
+    # the state before a rising edge
+    low = min(range(len(states)), key=lambda index: states[index].emitter)
+    if states[low].emitter > 0.1 * corner.vdd:
+        raise SizeError(f"at {corner.name} no static state holds the npn's emitter low")
+
+    # bleeder at QB in that state
+    devices = {device.name: device for device in roles.bleeders}
+    bleeders = {}
+    for keys, (cjs, cjd, css, cdd, cgsol, cgdol) in tagged(console, "bleeder", corner, len(BLEEDER_VARIABLES)):
+        if int(keys[0]) != low or keys[1] not in devices:
+            continue
+        device = devices[keys[1]]
+        junction = gate = 0.0
+        if device.source.lower() == roles.base:
+            junction, gate = junction + cjs, gate + css + cgsol
+        if device.drain.lower() == roles.base:
+            junction, gate = junction + cjd, gate + cdd + cgdol
+        bleeders[device.name] = (junction, gate)
+    if len(bleeders) != len(devices):
+        raise SizeError(f"ngspice at {corner.name} gave the capacitance of {len(bleeders)} of "
+                        f"{len(devices)} bleeder devices")
+    return states, low, bleeders
+
+
+# EQUATIONS (1), (4) AND (5)
+
+@dataclass
+class Sizing:
+    q_ba: float
+    q_xs: float
+    q_cb: float
+    q_load: float
+    q_in: float
+    c1: float
+    shortcut: float
+    r_paper: float
+    r_corrected: float
+
+
+def sizing(point, vdd, load):
+    if point.vbe >= vdd:
+        raise SizeError(f"VBE at the design current, {point.vbe:.3f} V, leaves C1 no swing below VDD = {vdd:g} V")
+    q_ba = point.tau * point.current + point.c_be * point.vbe
+    q_xs = 0.0
+    q_cb = point.c_bc * point.vbe
+    q_load = load * vdd / point.beta
+    q_in = q_ba + q_xs + q_cb + q_load
+    c1 = q_in / (SWING_KEPT * (vdd - point.vbe))
+    return Sizing(q_ba=q_ba, q_xs=q_xs, q_cb=q_cb, q_load=q_load, q_in=q_in, c1=c1, shortcut=load / point.beta,
+                  r_paper=(T_MIN / 2) / (PAPER_DECAY * c1),
+                  r_corrected=(T_MIN / 2) / (TRUE_DECAY * (c1 + point.c_be + point.c_bc)))
+
+
+# ONE CORNER
+
+@dataclass
+class CornerResult:
+    corner: Corner
+    point: DesignPoint
+    sizing: Sizing
+    mc: float
+    states: list
+    low: int
+    bleeders: dict
+    rest: float
+    swing_mc: float
+    swing_c1: float
+
+
+def run_corner(corner, cell, description, netlist, roles, inputs, kit_folder, root):
+    title = f"swarf size {cell} {corner.name}"
+    models = kit_folder / "models"
+    decks = {DECK: main_deck(title, corner, description, netlist, roles, inputs, models),
+             CELL_DECK: cell_circuit(title, corner, description, netlist, roles, inputs, models)}
+    folder = root / "build" / "size" / cell / corner.name
+    console = run_ngspice(folder, decks, kit_folder, corner, root)
+    point = design_point(console, corner)
+    mc = mc_capacitance(folder, corner, corner.vdd - point.vbe)
+    states, low, bleeders = static_states(console, corner, inputs, roles)
+    result = sizing(point, corner.vdd, description.design_load * 1e-12)
+
+    # QB's own load against the coupling
+    rest = sum(roles.wiring.values()) + point.c_be + point.c_bc + sum(sum(pair) for pair in bleeders.values())
+
+    def swing(coupling):
+        coupling += roles.coupled_wiring
+        return corner.vdd * coupling / (coupling + rest)
+
+    return CornerResult(corner, point, result, mc, states, low, bleeders, rest, swing(mc), swing(result.c1))
+
+
+# REPORT
+
+def table(header, rows):
+    """A reStructuredText simple table."""
+    rows = [header, *rows]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [rule, line(rows[0]), rule, *map(line, rows[1:]), rule]
+
+
+def section(title):
+    return ["", title, "-" * len(title), ""]
+
+
+def net_name(net):
+    return net.upper()
+
+
+def state_name(state):
+    return ", ".join(f"{name} = {level}" for name, level in state.levels.items())
+
+
+def mos_name(device, base):
+    kind = "NMOS" if "nmos" in device.model else "PMOS"
+    other = device.source if device.drain.lower() == base else device.drain
+    return f"{device.name} ({kind}, QB to {net_name(other)})"
+
+
+def report(cell, description, netlist, roles, results, well):
+    first = results[0]
+    corners = [result.corner.name for result in results]
+    capacitor = description.capacitor
+    drive = net_name(roles.drive)
+    itf_ratio = min(result.point.itf / result.point.current for result in results)
+    if netlist.path.parent.name == "extracted_wells":
+        read = f"We read {netlist.where}, Magic's netlist with the junctions of the NWells off the supplies."
+    else:
+        read = f"We read {netlist.where}, Magic's netlist, because build/extracted_wells/{cell}.spice does not exist."
+
+    def row(label, value, digits):
+        return [label, *[f"{value(result):.{digits}f}" for result in results]]
+
+    title = f"Sizing of {cell}"
+    lines = [
+        f".. generated by swarf size {cell}",
+        "",
+        title,
+        "=" * len(title),
+        "",
+        f"We size the coupling capacitor C1 and the bleeder of {cell} by equations (1), (4) and (5) of {PAPER}. "
+        f"The cell has Nx = {description.npn.nx} and a design load of {description.design_load:g} pF. Every "
+        "figure of the npn13G2, of MC and of QB's load comes from ngspice runs of the kit's models, one run per "
+        f"corner, whose decks stay in build/size/{cell}/. {read}",
+    ]
+
+    # NPN13G2
+    start, stop, step = VBE_SWEEP
+    lines += section("npn13G2 at peak fT")
+    lines += [
+        f"We sweep VBE from {start:g} to {stop:g} V in {step * 1e3:g} mV steps with VCE at VDD/2 and the "
+        "model's self-heating on. At each point an AC run gives the short-circuit current gain h21, and fT is "
+        f"{GAIN_FREQUENCIES[1] / 1e9:g} GHz times abs(h21) at that frequency. At the peak the same product at "
+        f"{GAIN_FREQUENCIES[0] / 1e9:g} GHz agrees within {SLOPE_TOLERANCE:.0%}, so h21 falls at 20 dB per "
+        "decade there. The design current is the collector current at the highest fT, and beta is I_C / I_B "
+        "at that point.",
+        "",
+        "tau_F is the model's TF at the corner temperature. The model raises its transit time with current by "
+        f"XTF (I_F / (I_F + ITF))^2, with XTF = {first.point.xtf:g} and ITF = {first.point.itf:g} A, at least "
+        f"{int(itf_ratio // 10 * 10)} times the design current. Even with I_F at twice I_C this stays below "
+        f"{TRANSIT_RISE_LIMIT:.0%}, so TF holds at the design current. C_BE is the operating point's internal "
+        "base-emitter capacitance less its diffusion part tau_F g_m, plus the model's fixed overlap CBEO. "
+        "C_BC is the sum of the internal, external and parasitic base-collector capacitances and the fixed "
+        "overlap CBCO.",
+        "",
+        *table(["Corner", *corners], [
+            ["Models (MOS, HBT)", *[f"{result.corner.process}, {result.corner.hbt}" for result in results]],
+            row("VDD (V)", lambda result: result.corner.vdd, 2),
+            row("Temperature (C)", lambda result: result.corner.temp, 0),
+            row("Peak fT (GHz)", lambda result: result.point.ft / 1e9, 0),
+            row("Design current I_C (mA)", lambda result: result.point.current * 1e3, 3),
+            row("VBE (V)", lambda result: result.point.vbe, 3),
+            row("Beta", lambda result: result.point.beta, 0),
+            row("tau_F (ps)", lambda result: result.point.tau * 1e12, 4),
+            row("C_BE (fF)", lambda result: result.point.c_be * 1e15, 3),
+            row("C_BC (fF)", lambda result: result.point.c_bc * 1e15, 3),
+        ]),
+    ]
+
+    # EQUATIONS (4) AND (5)
+    lines += section("Coupling charge and C1")
+    lines += [
+        "Equation (4) gives the charge that C1 must deliver, Q_in = (Q_ba + Q_xs + Q_cb) + C_L VDD / beta, "
+        "with C_L the design load. We take Q_ba as tau_F I_C plus C_BE VBE. C_BE at the design bias is the "
+        "largest along the base's rise, so this term errs toward a larger C1. Q_xs is zero, because the "
+        "collector sits on VDD and the base never rises above it, so Q1 never saturates. Q_cb is C_BC times "
+        "the base swing, which runs from QB = Y = 0 to VBE. Equation (5) then gives "
+        f"C1 = Q_in / ({SWING_KEPT:g} (VDD - VBE)), with the kit's VBE in place of 0.7 V. The paper's shortcut "
+        "C_L / beta stands beside it. It leaves out the junction charge, which dominates Q_in here.",
+        "",
+        *table(["Corner", *corners], [
+            row("Q_ba (fC)", lambda result: result.sizing.q_ba * 1e15, 3),
+            row("Q_xs (fC)", lambda result: result.sizing.q_xs * 1e15, 0),
+            row("Q_cb (fC)", lambda result: result.sizing.q_cb * 1e15, 3),
+            row("C_L VDD / beta (fC)", lambda result: result.sizing.q_load * 1e15, 3),
+            row("Q_in (fC)", lambda result: result.sizing.q_in * 1e15, 3),
+            row("C1 by equation (5) (fF)", lambda result: result.sizing.c1 * 1e15, 2),
+            row("C_L / beta (fF)", lambda result: result.sizing.shortcut * 1e15, 2),
+        ]),
+        "",
+        f"The cell uses neither value. It keeps its MOS capacitor {capacitor.name}, {capacitor.fingers} fingers "
+        f"in each of two halves, each finger {capacitor.w:g} by {capacitor.l:g} um, which gives "
+        f"{drawn_gate_area(description):.2f} um2 of drawn gate. Its size comes from transient benches of the "
+        f"real devices ({PLAN}), and its capacitance over the swing stands in the table of QB's capacitance.",
+    ]
+
+    # EQUATION (1)
+    lines += section("Bleeder")
+    lines += [
+        f"Equation (1) bounds the bleeder, R_max = (T_min / 2) / ({PAPER_DECAY:g} C1), so that C1 decays to 10% "
+        f"within half the shortest period, T_min = {T_MIN * 1e9:g} ns. The bleeder discharges C1 + C_BE + C_BC, "
+        f"and a decay to 10% takes ln 10 = {TRUE_DECAY:.2f} time constants, so the corrected bound is "
+        f"(T_min / 2) / ({TRUE_DECAY:.2f} (C1 + C_BE + C_BC)). Both take C1 from equation (5). The cell's "
+        "bleeder is a pair of MOS switches from QB to Y, which the same benches size.",
+        "",
+        *table(["Corner", *corners], [
+            row("R_max by equation (1) (kohm)", lambda result: result.sizing.r_paper / 1e3, 2),
+            row("Corrected bound (kohm)", lambda result: result.sizing.r_corrected / 1e3, 2),
+        ]),
+    ]
+
+    # QB
+    lines += section("QB's capacitance")
+    lines += [
+        f"We read QB's load in the static state {state_name(first.states[first.low])}, the state before a rising "
+        "edge, with the output and QB low. The wiring comes from the netlist's capacitors. The bleeder's "
+        "junctions (cjs or cjd) and its gate and channel capacitance at QB (css or cdd with the overlap cgsol "
+        "or cgdol) come from the operating point of the kit's MOS models. Q1's junctions are C_BE and C_BC "
+        f"above. The wiring from QB to {drive} couples as {capacitor.name} does, so we count it with the "
+        "coupling.",
+        "",
+        *table(["Wiring from QB to", "fF"],
+               [*[[net_name(net), f"{farads * 1e15:.3f}"] for net, farads in sorted(roles.wiring.items())],
+                [drive, f"{roles.coupled_wiring * 1e15:.3f}"]]),
+        "",
+        f"We measure {capacitor.name} on its devices from the netlist, with QB held at 0 V and {drive} ramped "
+        "from 0 V, as the charge into QB over a swing of VDD - VBE. The swing that QB can reach is "
+        f"VDD (C_c + C_w) / (C_c + C_w + C_QB), with C_c the coupling capacitor, C_w the wiring to {drive} and "
+        "C_QB the rest of QB's capacitance.",
+        "",
+        *table(["Corner", *corners], [
+            *[[f"{mos_name(device, roles.base)} junction (fF)",
+               *[f"{result.bleeders[device.name][0] * 1e15:.3f}" for result in results]]
+              for device in roles.bleeders],
+            *[[f"{mos_name(device, roles.base)} gate and channel (fF)",
+               *[f"{result.bleeders[device.name][1] * 1e15:.3f}" for result in results]]
+              for device in roles.bleeders],
+            row(f"C_QB, {drive} excluded (fF)", lambda result: result.rest * 1e15, 2),
+            row(f"{capacitor.name} over VDD - VBE (fF)", lambda result: result.mc * 1e15, 2),
+            row(f"Swing of QB with {capacitor.name} (V)", lambda result: result.swing_mc, 3),
+            row("Swing of QB with C1 by equation (5) (V)", lambda result: result.swing_c1, 3),
+        ]),
+    ]
+
+    # LEAKAGE
+    gate = net_name(roles.couplers[0].gate)
+    lines += section(f"{capacitor.name}'s gate leakage")
+    lines += [
+        f"An operating point of the extracted netlist, with {capacitor.name}'s gates joined to {gate} through "
+        f"a 0 V source, gives the gate current in each static state. A positive current flows from {gate} into "
+        "the gates.",
+        "",
+        *table(["State", *[f"{name} (pA)" for name in corners]],
+               [[state_name(state), *[f"{result.states[index].leakage * 1e12:.3g}" for result in results]]
+                for index, state in enumerate(first.states)]),
+    ]
+
+    # WELL
+    well_net = net_name(well.net)
+    carried = ("The netlist we read carries it as a capacitor to VSS."
+               if netlist.path.parent.name == "extracted_wells" else "Magic's netlist leaves it out.")
+    lines += section(f"{capacitor.name}'s well junction")
+    lines += [
+        f"{capacitor.name}'s NWell on {well_net} meets the substrate in a junction. {carried} swarf wells sizes "
+        "it from the well's area and perimeter in the GDS and the kit's junction data, and gives its source as "
+        f"{well.capacitance_source}. It loads {well_net}, so it enters none of QB's figures above.",
+        "",
+        *table(["Net", "Area (um2)", "Perimeter (um)", "Capacitance (fF)"],
+               [[well_net, f"{well.area:.3f}", f"{well.perimeter:.3f}", f"{well.capacitance * 1e15:.3f}"]]),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+
+def mc_well(root, cell, roles):
+    plate = roles.couplers[0].body.lower()
+    capacitors = well_capacitors(root / "build" / "gds" / f"{cell}.gds",
+                                 root / "build" / "extracted" / f"{cell}.spice", cell)
+    found = [capacitor for capacitor in capacitors if capacitor.net.lower() == plate]
+    if len(found) != 1:
+        raise SizeError(f"swarf wells gives {len(found)} NWells on {net_name(plate)}, MC's well net, not one")
+    return found[0]
+
+
+def size_cell(cell, root):
+    root = Path(root)
+    description = cells.load(cell, root / "cells")
+    netlist = read_netlist(extracted_netlist(root, cell), cell, root)
+    cell_roles = roles(netlist, description)
+    inputs = cell_inputs(netlist, description)
+    corners = read_corners(root)
+    kit_folder = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI) / "libs.tech" / "ngspice"
+
+    # one ngspice process of one thread per corner
+    workers = min(len(corners), len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = [pool.submit(run_corner, corner, cell, description, netlist, cell_roles, inputs, kit_folder, root)
+                for corner in corners]
+        results = [job.result() for job in jobs]
+
+    well = mc_well(root, cell, cell_roles)
+    path = root / "doc" / "sizing" / f"{cell}.rst"
+    with Outputs() as outputs:
+        outputs.path(path).write_text(report(cell, description, netlist, cell_roles, results, well))
+        outputs.commit()
+    print(f"{cell}: {shown(path, root)}")
+    return 0
