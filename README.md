@@ -53,13 +53,18 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 | `swarf build CELL` or `swarf build all` | build/gds/CELL.gds, build/cells.gds, build/lef/CELL.lef copied to lef/CELL.lef, lef/swarf_site.lef, build/reports/build_CELL.txt |
 | `swarf build all --keep-committed` | the same, but leaves lef/ as committed, so that signoff's rebuilt check compares it with the fresh LEF |
 | `swarf qa flips` | the kit DRC on every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180: build/flips/, build/reports/flips.txt |
-| `signoff extract signoff/swarf.toml` | build/extracted/CELL.spice |
+| `signoff extract signoff/swarf.toml -D wells=` | build/extracted/CELL.spice, Magic's netlist |
+| `swarf wells CELL` or `swarf wells all` | build/extracted_wells/CELL.spice, Magic's netlist with a capacitor for the junction of each NWell off the supplies, and build/reports/wells_CELL.txt |
+| `make extract` | both of the above, for every cell |
+| `swarf size CELL` | doc/sizing/CELL.rst, the paper's sizing with the kit's npn13G2, QB's load and MC from the extracted netlist, and the cell beside its nearest kit cell |
 | `signoff run signoff/swarf.toml` | build/signoff/swarf/report.json |
 
 `swarf build` writes every output under a temporary name beside its place and renames them all once the last is written, with the reports last, so an interrupted or failed build leaves the previous one whole. `swarf build CELL` merges into build/cells.gds the cells already built and names those that are not built yet. `swarf qa flips` removes the arrays, result databases and report of its previous run before it starts, so a run that fails never leaves a passing one behind.
 
 A command that cannot run prints one line saying why and exits 1. A cell name outside the family (sw_bnd_ followed by lower-case letters, digits and underscores) and a description value that the drawing cannot take are refused before anything is read or drawn, and a missing kit names PDK_ROOT, the path it tried and what is missing there. `swarf qa flips` also prints its figures on standard output, `kit_drc_violations` only when the kit DRC ran and `arrays_not_run` always.
 
+Magic's extraction rules for the kit carry no capacitance from an NWell to the substrate, so the junction of MC's well on X would be missing from every bench. signoff therefore signs off on the netlist that `swarf wells` writes, through `extracted` in signoff/swarf.toml, and the benches run on it. `signoff extract` with `-D wells=` writes Magic's own netlist, which `swarf wells` reads. Without it, signoff copies our netlist back into build/extracted, and `swarf wells` refuses to add the wells twice.
+
 ## CI
 
-CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts, runs `make test` and `make qa`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending. `make qa` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. The specification row flip_kit_drc therefore stands in signoff without a bench, and both are 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
+CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts with `make extract`, runs `make test` and `make qa`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending. `make qa` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. The specification row flip_kit_drc therefore stands in signoff without a bench, and both are 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
