@@ -6,17 +6,19 @@ The sw_bnd cells are BiNMOS drivers on IHP SG13G2 for clock spines and long bus 
 Template
 --------
 
-Every cell is 7.56 um tall, two stacked kit rows of 3.78 um, so it abuts sg13g2_stdcell rows above and below. It stands on its own site, SwarfDoubleSite, which is as tall as the cell and 0.48 um wide like the kit's CoreSite. The site is declared in lef/swarf_site.lef, which every LEF list names before any cell LEF. sw_bnd_inv_x8 is 56 sites wide.
+Every cell is 7.56 um tall, two stacked kit rows of 3.78 um, so it abuts sg13g2_stdcell rows above and below. It stands on its own site, SwarfDoubleSite, which is as tall as the cell and 0.48 um wide like the kit's CoreSite. The site is declared in lef/swarf_site.lef, which every LEF list names before any cell LEF. sw_bnd_inv_x8 is 71 sites wide.
 
 - VSS runs on Metal1 rails 0.44 um wide along the top and bottom edges, each over a contacted ptap, as in the kit's own cells.
 - VDD runs on a Metal1 rail of the same width along the middle, over a contacted ntap. The VDD NWell around it holds the PMOS of both rows and merges with the kit's wells above and below.
 - The NMOS sit near the VSS rails and the PMOS in the NWell, and the upper half mirrors the lower one.
 
-The npn13G2 forms a bipolar column at the left end of the cell, with its emitter centre at y = 3.55 um. The kit does not allow the device to be flattened or changed. Its substrate ring cannot merge with the ptaps within the kit's rules, so pSD fills the column between the ring and both ptaps and never enters TRANS. TRANS keeps these distances, and the generator refuses a floorplan that breaks one of them.
+The npn13G2 forms a bipolar column with its emitter centre at y = 3.55 um. The kit does not allow the device to be flattened or changed. Its substrate ring cannot merge with the ptaps within the kit's rules, so pSD fills the column between the ring and both ptaps and never enters TRANS. TRANS keeps these distances, and the generator refuses a floorplan that breaks one of them.
 
 - 1.45 um from the left and right edges, because a neighbour's NWell may reach past the abutting edge.
 - 0.82 um from the top and bottom edges, because the kit draws NMOS Activ close to its VSS edge.
 - 1.21 um from every NWell in the cell, the VDD well and MC's well alike (npnG2.d).
+
+MC's well on X keeps 2.04 um from the left edge, 1.80 um from a neighbour's VDD well (NW.b1) plus the 0.24 um by which the kit's wells reach past a cell's side.
 
 Wherever the npn13G2 sits, its emitter's Metal1 pad lies across the middle of the cell. The middle rail therefore stops on both sides of the column, and a Metal3 strip along the middle, across the full width, carries VDD over it. Via1 and Via2 stacks join the strip to both Metal1 pieces and to the collector bar.
 
@@ -46,12 +48,12 @@ The sizes below are those of the schematic, with L = 0.13 um where no length is 
 Device  Kit device    Terminals                 Size                              Role
 ======  ============  ========================  ================================  =======================
 Q1      npn13G2       C VDD, B QB, E Y          Nx = 2 of 0.07 by 0.9 um          pull-up boost
-MC      sg13_lv_pmos  G QB, D, S and well X     24 fingers of 2.25 um, 54 um      coupling capacitor C1
+MC      sg13_lv_pmos  G QB, D, S and well X     48 fingers of 2.25 um, 108 um     coupling capacitor C1
 MBP     sg13_lv_pmos  QB to Y, G A              0.15 um, L = 1 um                 bleeder while A is low
 MBN     sg13_lv_nmos  QB to Y, G A              0.5 um                            bleeder and clamp
 MP      sg13_lv_pmos  Y to VDD, G A             8.96 um in 8 fingers              full swing
 MN      sg13_lv_nmos  Y to VSS, G A             5.92 um in 8 fingers              pull-down
-MPX     sg13_lv_pmos  X to VDD, G A             7.8 um                            pre-driver
+MPX     sg13_lv_pmos  X to VDD, G A             15.68 um in 14 fingers            pre-driver
 MNX     sg13_lv_nmos  X to VSS, G A             0.3 um                            pre-driver
 ======  ============  ========================  ================================  =======================
 
@@ -70,7 +72,7 @@ slow    ss       1.08 V  125 C
 Building a cell
 ---------------
 
-`swarf build CELL`, or `swarf build all`, draws a cell from its description in cells/CELL.py. The description names Q1 with its Nx and terminals, MC with its finger width and count, and every MOS with its kind, gate and finger size. Finger strings such as "Y MN VSS MN Y" set the order of diffusions and gates in each half and read like the schematic. The generator lays the columns from left to right, first the npn13G2, then MC in its own well, then the CMOS rows, and it routes Y, A, QB and X on Metal1 and Metal2.
+`swarf build CELL`, or `swarf build all`, draws a cell from its description in cells/CELL.py. The description names Q1 with its Nx and terminals, MC with its finger width and count, and every MOS with its kind, gate and finger size. Finger strings such as "Y MN VSS MN Y" set the order of diffusions and gates in each half and read like the schematic. The generator lays the columns from left to right, first MC in its own well, then the npn13G2, then the CMOS rows with the bleeder pair at their left end. It routes QB on Metal1 alone, from MC's poly bar through the base bar to the bleeder, and Y, A and X on Metal1 and Metal2. X crosses the bipolar column on Metal2 above the collector bar.
 
 - PDKMaster 0.12.1 with the c4m-pdk-ihpsg13g2 0.1.3 technology draws the MOS finger strings, contacts, taps and wiring, and pdkmaster-io-klayout exports them to KLayout.
 - The npn13G2 is the kit's KLayout PCell from the SG13_dev library, placed whole as a static subcell named after its cell.
@@ -96,7 +98,10 @@ vce_peak             at most 1.35 V                      minimum BVCEO less 0.05
 veb_reverse_peak     at most 0.90 V                      minimum BVEBO less 0.1 V
 ic_peak_per_emitter  at most 3.5 mA                      the kit's maximum for one emitter
 q1_share             at least 10% at the design load     the npn must do measurable work
+npn_rise_ratio       at most 0.85 at 1 and 2 pF          the npn must shorten the rise
 ===================  ==================================  ===================================
+
+The bench rise runs the extracted netlist and a copy without Q1 side by side, with a 50 ps input, and divides the 50% rise with Q1 by the rise without it. 2 pF is four times the design load.
 
 The swarf checks
 ~~~~~~~~~~~~~~~~
@@ -128,13 +133,21 @@ Cells                       sw_bnd_inv_x8, with layout, schematic,   the other c
                             LEF and Verilog
 Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic       Liberty, its arcs and the routed block
                             and the rebuilt LEF in signoff
-Figures                     vce_peak, veb_reverse_peak and           q1_share
-                            ic_peak_per_emitter, met at both
-                            corners
-Commands                    `swarf build`, `swarf qa flips`          the other swarf commands, which check,
-                                                                     size, characterise and document the cells
+Figures                     every row of the table above, met at
+                            both corners
+Commands                    `swarf build`, `swarf qa flips`,         the other swarf commands, which check,
+                            `swarf wells`, `swarf size`              characterise and document the cells
 Faults                      npn_nx_changed                           middle_rail_vss, bleeder_contact_removed
 Where signoff cannot serve  `make qa` on the flipped arrays          the 'tool:' rows for flipped abutment
 ==========================  =======================================  ============================================
 
-On the extracted netlist the safety bench gives Q1 2.41% of the charge at typ and 3.34% at slow, at the design load, where the schematic gave 13.4%. A study of the extracted netlist puts most of the loss on QB. It cannot rise above VDD, and C1 is small beside the load that Q1's junctions and the wiring put on it. The sizing study of `swarf size` comes next. It redraws the cell with QB wired short beside the base, MC up to 14 um2 and Nx chosen from the collector-current row, and it records each attempt after extraction.
+Sizing after extraction
+-----------------------
+
+The first layout gave Q1 2.41% of the charge at the design load after extraction, where the schematic gave 13.4%. QB cannot rise above VDD, and C1 was small beside the load that Q1's junctions and the wiring put on QB. `swarf size` writes the paper's sizing with the kit's npn13G2 into doc/sizing/sw_bnd_inv_x8.rst, with QB's load and MC's capacitance read from the extracted netlist. Three attempts followed, each drawn, extracted and measured, and each recorded in doc/sizing/sw_bnd_inv_x8/.
+
+- Attempt 1 doubled MC to 48 fingers, 14.04 um2 of gate, the most the plan allows.
+- Attempt 2 moved MC left of the npn13G2 and wired QB short on Metal1, with the bleeder beside the npn column.
+- Attempt 3 doubled the pre-driver PMOS, because the junction of MC's well slows X. It met every row at both corners and is the cell on main.
+
+Magic's extraction rules for the kit give no capacitance from an NWell to the substrate. `swarf wells` adds one capacitor from each NWell off the supplies to VSS, sized from the well's drawn area and perimeter with the kit's junction figures for the isolbox's outer junction, the only NWell junction the kit models. signoff signs off on that netlist through its `extracted` setting, and every bench runs on it. The kit has no figure for a plain NWell, whose junction may be shallower than the isolbox's, so the value is an estimate.

@@ -20,8 +20,8 @@ Findings of the first review
      - A MOS coupling capacitor with its body on a supply couples only through its overlap, and Q1 never turns on.
      - high
      - MC has only X and QB on its plates. It is a PMOS in its own NWell on X with its gate on QB, drawn so in the layout and written so in cells/sw_bnd_inv_x8.cdl.
-     - signoff lvs matches MC device by device in every whole run. The row q1_share runs the safety bench on the extracted netlist and is not met (signoff/pending gives the figures). The transient sizing of MC (`swarf size`) and the body rule of `swarf lvs` are not built.
-     - built (device, share row), pending (share not met, sizing, body rule)
+     - signoff lvs matches MC device by device in every whole run. The row q1_share runs the safety bench on the extracted netlist with MC's well junction and is met at typ and slow since the third sizing attempt (doc/sizing/sw_bnd_inv_x8/attempt_3.rst). `swarf size` measures MC's capacitance over its swing on its extracted devices. The body rule of `swarf lvs` is not built.
+     - built (device, share row, sizing), pending (body rule)
    * - 2
      - With the emitter centre at y = 3.33 um the npn13G2 substrate ring breaks Act.b against the lower ptap.
      - high
@@ -32,7 +32,7 @@ Findings of the first review
      - When X falls, MC kicks QB about 1 V below Y while Y is still high, past the npn13G2's 1.0 V minimum BVEBO.
      - high
      - An NMOS gated by A clamps QB to Y as soon as A rises (MBN), so the falling edge does not rest on a delay of X. See case 2 of the second reading.
-     - veb_reverse_peak, run by benches/safety_inv.sp on the extracted netlist at typ and slow in every whole signoff run, met at every load. The fast corner belongs to the second release.
+     - veb_reverse_peak, run by benches/safety_inv.sp on the extracted netlist at typ and slow in every whole signoff run, met at every load by each of the three sizing attempts. `swarf size` gives the coupled swing of QB that the kick follows from. The fast corner belongs to the second release.
      - built
    * - 4
      - The standby budget was twice a mean leakage that the kit's own sg13g2_nand2_2 exceeds in its worst state.
@@ -50,7 +50,7 @@ Findings of the first review
      - The VCE row of 1.30 V lay below the fast corner's 1.32 V supply.
      - medium
      - The row is 1.35 V, BVCEO minimum less 0.05 V.
-     - vce_peak at typ and slow, met at every load. The fast corner, where the row has 0.03 V of margin, belongs to the second release.
+     - vce_peak at typ and slow in every whole signoff run, met at every load by each of the three sizing attempts. The fast corner, where the row has 0.03 V of margin, belongs to the second release.
      - built
    * - 7
      - With the bleeder's contact on QB removed, the device classification still passes.
@@ -67,14 +67,14 @@ Findings of the first review
    * - 9
      - With Nx = 1 the peak collector current reaches 4.1 to 4.7 mA per emitter at 2 pF.
      - low
-     - Each cell's Nx is chosen for the largest characterisation load. sw_bnd_inv_x8 has Nx = 2 for now.
-     - ic_peak_per_emitter, the worst of both edges over loads up to 2 pF, met at typ and slow. `swarf size`, which chooses Nx, is not built.
-     - built (row), pending (size report)
+     - Each cell's Nx is chosen for the largest characterisation load. sw_bnd_inv_x8 keeps Nx = 2.
+     - ic_peak_per_emitter, the worst of both edges over loads up to 2 pF, in every whole signoff run. The third sizing attempt, drawn again with Nx = 1, reached 3.885 mA at typ and 2 pF, and with Nx = 2 it meets the row at both corners (doc/sizing/sw_bnd_inv_x8/attempt_3.rst).
+     - built
    * - 10
      - An NMOS bleeder gated by VDD leaves QB 0.1 to 0.4 V below a high Y, and the first edge after the operating point under-reads VEB.
      - high
      - The bleeder is a pair that conducts at both levels, a long PMOS gated by A and the clamping NMOS. Benches measure each fall after a rise at T_min.
-     - signoff lvs matches both devices. benches/safety_inv.sp measures every fall after a rise, at T_min and at a settled 6 ns period. tests/test_safety_bench.py checks that the deck keeps the worst run in either order and prints no figure from a failed run.
+     - signoff lvs matches both devices. benches/safety_inv.sp measures every fall after a rise, at T_min and at a settled 6 ns period, and benches/rise_ratio.py measures each edge after the opposite one. tests/test_safety_bench.py checks that the deck keeps the worst run in either order and prints no figure from a failed run. `swarf size` gives equation (1) for the bleeder beside the value corrected for C_BE and C_BC and 2.30 time constants.
      - built
    * - 11
      - The clock-tree step takes sw_bnd_clkbuf_x16 as its buffer, and port buffers cut our drivers off the pins.
@@ -100,6 +100,34 @@ Findings of the first review
      - Fold the pieces and merge fingers before pairing.
      - `swarf lvs` and its cases are not built.
      - pending
+
+Findings of the second review round
+-----------------------------------
+
+The second review round read the changed plan against the first measured cell. Its findings 15, 17 and 18 belong to the bleeder fault, the double-height deck and the simulation budget, and come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 30 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 16
+     - `swarf size` writes doc/sizing/CELL.rst, and the study would have kept its three attempts in the same file, so every run of the command would overwrite them.
+     - medium
+     - Each attempt has its own file, doc/sizing/sw_bnd_inv_x8/attempt_1.rst to attempt_3.rst, and the generated report stays apart.
+     - tests/test_size.py runs `swarf size` and checks that it writes the report alone and leaves the attempt files as they were.
+     - built
+   * - 19
+     - The rise ratio on the extracted netlist compared with the schematic's differs by what the study measures, so any tolerance that passes correct code also passes the fall ratio.
+     - medium
+     - A second deck, written apart, on the same extracted netlist.
+     - tests/test_rise_ratio.py compares the bench's rise ratio at 1 pF and typ with a plain .meas deck on the extracted netlist and its copy without Q1, within 1%, and asserts that the fall ratio is 1.00 within 0.01.
+     - built
 
 Cases of the second reading
 ---------------------------
