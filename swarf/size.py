@@ -12,7 +12,8 @@ import numpy as np
 
 from swarf import cell as cells
 from swarf import kit
-from swarf.project import Outputs, SwarfError, shown
+from swarf.project import MARKER, Outputs, SwarfError, shown
+from swarf.template import HEIGHT
 from swarf.wells import spice_number, well_capacitors
 
 PAPER = '"A new BiCMOS circuit for driving large capacitive loads", section 4'
@@ -36,6 +37,27 @@ DECK = "size.sp"
 CELL_DECK = "cell.sp"
 CHARGE_FILE = "mc_charge.txt"
 CONSOLE_FILE = "ngspice.log"
+
+# INPUT BENCH
+INPUT_SLEW = 50e-12  # 20% to 80%
+INPUT_RAMP = INPUT_SLEW / 0.6
+INPUT_START = 100e-12
+INPUT_SPACING = 4e-9
+# At slow our X settles through the small pre-driver NMOS, and the last quarter of a 2 ns window
+# still held 0.11% of A's charge. The window runs 3 ns, and that share must stay below INPUT_SETTLED.
+INPUT_WINDOW = 3e-9
+INPUT_SETTLED = 1e-3
+INPUT_STEP = 1e-12
+INPUT_MAX_STEP = 2e-12
+INPUT_DECK = "input.sp"
+INPUT_FILE = "input_charge.txt"
+BENCH_CELLS = ("ours", "kit")
+
+# KIT CELLS
+STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+STDCELL_LIBERTY = "libs.ref/sg13g2_stdcell/lib"
+LIBERTY_UNITS = {"ff": 1e-15, "pf": 1e-12}
+LIBERTY_TOKEN = re.compile(r'"[^"]*"|[{}]')
 
 # KIT DEVICES
 SUPPLIES = ("vdd", "vss")
@@ -288,6 +310,182 @@ def read_corners(root):
     return corners
 
 
+# KIT CELL
+
+@dataclass
+class Liberty:
+    library: str
+    area: float
+    rise: float
+    fall: float
+
+
+@dataclass
+class KitCell:
+    name: str
+    lef_area: float
+    liberty: dict
+    netlist: Path
+    ports: list
+
+
+def lef_area(kit_root, name):
+    """The SIZE of a kit cell's MACRO in um2."""
+    path = kit_root / STDCELL_LEF
+    text = path.read_text(errors="replace")
+    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", text, re.M | re.S)
+    if macro is None:
+        raise SizeError(f"the kit has no cell {name}: its LEF {path} holds no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
+    if size is None:
+        raise SizeError(f"{path}: MACRO {name} gives no SIZE")
+    try:
+        return float(size[1]) * float(size[2])
+    except ValueError:
+        raise SizeError(f"{path}: MACRO {name} has SIZE {size[1]} BY {size[2]}, not two numbers") from None
+
+
+def liberty_group(text, kind, name):
+    """The body of the first group kind (name), nested groups included, or None."""
+    header = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    if header is None:
+        return None
+    depth = 1
+    for token in LIBERTY_TOKEN.finditer(text, header.end()):
+        if token[0] == "{":
+            depth += 1
+        elif token[0] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[header.end():token.start()]
+    return None
+
+
+def own_text(body):
+    """A group's body without its nested groups."""
+    own, depth, last = [], 0, 0
+    for token in LIBERTY_TOKEN.finditer(body):
+        if token[0] == "{":
+            if depth == 0:
+                own.append(body[last:token.start()])
+            depth += 1
+        elif token[0] == "}":
+            depth -= 1
+            if depth == 0:
+                last = token.end()
+    own.append(body[last:])
+    return "".join(own)
+
+
+def liberty_attribute(body, name, where):
+    """A number of the group itself, outside its nested groups."""
+    found = re.search(rf"\b{name}\s*:\s*([^;]+);", own_text(body))
+    if found is None:
+        raise SizeError(f"{where} gives no {name}")
+    try:
+        return float(found[1].strip().strip('"'))
+    except ValueError:
+        raise SizeError(f"{where} gives {name} : {found[1].strip()}, not a number") from None
+
+
+def liberty_file(kit_root, corner):
+    """The kit's Liberty at the corner's name, VDD and temperature, as the kit names its files."""
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    temperature = f"{corner.temp:g}".replace("-", "m")
+    path = kit_root / STDCELL_LIBERTY / f"sg13g2_stdcell_{corner.name}_{volts}V_{temperature}C.lib"
+    if not path.is_file():
+        raise SizeError(f"the kit has no Liberty for the corner {corner.name} at {corner.vdd:g} V and "
+                        f"{corner.temp:g} C: there is no {path}")
+    return path
+
+
+def read_liberty(kit_root, corner, name, pin):
+    path = liberty_file(kit_root, corner)
+    library = path.stem
+    body = liberty_group(path.read_text(errors="replace"), "library", library)
+    if body is None:
+        raise SizeError(f"{path} holds no complete library ({library})")
+
+    # units and conditions
+    for attribute, value in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+        found = liberty_attribute(body, attribute, f"the kit's Liberty {library}")
+        if abs(found - value) > 1e-6:
+            raise SizeError(f"the kit's Liberty {library} gives {attribute} {found:g}, where the corner "
+                            f"{corner.name} takes {value:g}")
+    unit = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", own_text(body))
+    if unit is None or unit[2].lower() not in LIBERTY_UNITS:
+        raise SizeError(f"the kit's Liberty {library} gives no capacitive_load_unit in ff or pf")
+    farads = float(unit[1]) * LIBERTY_UNITS[unit[2].lower()]
+
+    # cell and pin
+    cell = liberty_group(body, "cell", name)
+    if cell is None:
+        raise SizeError(f"the kit's Liberty {library} has no cell {name}")
+    pins = liberty_group(cell, "pin", pin)
+    if pins is None:
+        raise SizeError(f"the kit's Liberty {library} has no pin {pin} in the cell {name}")
+    where = f"the kit's Liberty {library}, pin {pin} of {name},"
+    return Liberty(library, liberty_attribute(cell, "area", f"the kit's Liberty {library}, cell {name},"),
+                   liberty_attribute(pins, "rise_capacitance", where) * farads,
+                   liberty_attribute(pins, "fall_capacitance", where) * farads)
+
+
+def kit_netlist(root, cell, name, kit_root):
+    """Magic's netlist of the kit cell, extracted again when missing or older than the kit's GDS."""
+    path = root / "build" / "extracted" / f"{name}.spice"
+    gds = kit_root / kit.STDCELL_GDS
+    if not path.is_file():
+        reason = "is missing"
+    elif path.stat().st_mtime < gds.stat().st_mtime:
+        reason = "is older than the kit's GDS"
+    else:
+        return path
+    print(f"{cell}: {shown(path, root)} {reason}, so signoff extract makes it")
+    command = ["signoff", "extract", str(MARKER), name, "-D", "wells="]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise SizeError("signoff is not on PATH, so the kit cell cannot be extracted") from None
+    if done.returncode != 0 or not path.is_file() or path.stat().st_mtime < gds.stat().st_mtime:
+        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        reason = said[-1] if said else f"exit code {done.returncode} and no output"
+        raise SizeError(f"{' '.join(command)} failed: {reason}")
+    return path
+
+
+def subckt_ports(path, name, root):
+    where = shown(path, root)
+    for number, line in logical_lines(path, where):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2 or words[1].lower() != name.lower():
+                raise SizeError(f"{where}:{number}: the subcircuit is {' '.join(words[1:2])}, not {name}")
+            return words[2:]
+    raise SizeError(f"{where}: no .subckt {name}")
+
+
+def kit_cell(root, description, netlist, corners, kit_root):
+    """The nearest kit cell's size, Liberty at each corner and extracted netlist."""
+    name = description.nearest
+    area = lef_area(kit_root, name)
+    pin = driven_input(description)
+    liberty = {corner.name: read_liberty(kit_root, corner, name, pin) for corner in corners}
+    path = kit_netlist(root, description.name, name, kit_root)
+    ports = subckt_ports(path, name, root)
+    if sorted(port.lower() for port in ports) != sorted(port.lower() for port in netlist.ports):
+        raise SizeError(f"{shown(path, root)}: the ports {' '.join(ports)} of {name} are not those of "
+                        f"{description.name}, {' '.join(netlist.ports)}, so one bench cannot drive both")
+    return KitCell(name, area, liberty, path, ports)
+
+
+def driven_input(description):
+    names = [port for port in description.ports if description.directions.get(port) == "INPUT"]
+    if len(names) != 1:
+        raise SizeError(f"the bench beside {description.nearest} drives one input, and {description.name} "
+                        f"has {len(names)}")
+    return names[0]
+
+
 # DECKS
 
 @dataclass
@@ -372,6 +570,46 @@ def cell_circuit(title, corner, description, netlist, roles, inputs, models):
     return "\n".join(lines) + "\n"
 
 
+def input_edges():
+    """Start times of the ramps on A: a fall to settle from, then the measured rise and fall."""
+    return [INPUT_START + index * INPUT_SPACING for index in range(3)]
+
+
+def input_wave(vdd):
+    levels = (vdd, 0.0, vdd, 0.0)
+    points = [(0.0, vdd)]
+    for index, start in enumerate(input_edges()):
+        points += [(start, levels[index]), (start + INPUT_RAMP, levels[index + 1])]
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def input_circuit(title, corner, description, netlist, beside, models):
+    """Our cell and the kit cell, each with its own source on A and the design load on Y."""
+    lines = [
+        title,
+        *corner_libraries(corner, models),
+        "",
+        "* CELLS",
+        f".include {netlist.path.resolve()}",
+        f".include {beside.netlist.resolve()}",
+        "",
+        "* FIXTURE",
+        f"* A starts high and settled, then falls, rises and falls {INPUT_SPACING * 1e9:g} ns apart,",
+        "* so that the measured rise follows a fall and the measured fall follows a rise.",
+        f"vsupply vdd 0 {corner.vdd:g}",
+    ]
+    directions = {port.lower(): direction for port, direction in description.directions.items()}
+    pin = driven_input(description).lower()
+    for tag, name, ports in zip(BENCH_CELLS, (netlist.name, beside.name), (netlist.ports, beside.ports)):
+        nodes = {port: "0" if port == "vss" else "vdd" if port == "vdd" else f"{tag}_{port}"
+                 for port in map(str.lower, ports)}
+        lines += [f"v{tag}_{pin} {tag}_{pin} 0 {input_wave(corner.vdd)}",
+                  f"x{tag} {' '.join(nodes.values())} {name}",
+                  *[f"c{tag}_{port} {node} 0 {description.design_load:g}p"
+                    for port, node in nodes.items() if directions.get(port) == "OUTPUT"]]
+    return "\n".join([*lines, ".end"]) + "\n"
+
+
 def main_deck(title, corner, description, netlist, roles, inputs, models):
     npn = f"@q.xnpn.{NPN_DEVICE}"
     card = f"@xnpn:{NPN_CARD}"
@@ -419,7 +657,18 @@ def main_deck(title, corner, description, netlist, roles, inputs, models):
             lines += echo(f"bleeder {index} {device.name}",
                           *[(name, f"{variable}[{name}]") for name in BLEEDER_VARIABLES])
         lines.append("destroy all")
-    lines += ["echo finished", ".endc", ".end"]
+    pin = driven_input(description).lower()
+    lines += [
+        "",
+        "* INPUT CAPACITANCE",
+        f"source {INPUT_DECK}",
+        f"tran {INPUT_STEP:g} {input_edges()[-1] + INPUT_WINDOW:g} 0 {INPUT_MAX_STEP:g}",
+        f"wrdata {INPUT_FILE} " + " ".join(f"i(v{tag}_{pin})" for tag in BENCH_CELLS),
+        "destroy all",
+        "echo finished",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -432,7 +681,8 @@ def run_ngspice(folder, decks, kit_folder, corner, root):
         f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\n")
     for name, text in decks.items():
         (folder / name).write_text(text)
-    (folder / CHARGE_FILE).unlink(missing_ok=True)
+    for name in (CHARGE_FILE, INPUT_FILE):
+        (folder / name).unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False)
     except FileNotFoundError:
@@ -579,6 +829,51 @@ def static_states(console, corner, inputs, roles):
     return states, low, bleeders
 
 
+# INPUT CAPACITANCE
+
+@dataclass
+class EdgeCapacitance:
+    rise: float
+    fall: float
+
+
+def edge_capacitance(time, current, vdd, where):
+    """Charge into the input over the window of each measured ramp, over VDD."""
+    rise_start, fall_start = input_edges()[1:]
+    if time[-1] < fall_start + INPUT_WINDOW - INPUT_STEP:
+        raise SizeError(f"{where}: the run ends at {time[-1] * 1e9:.3f} ns, before the window of the falling edge")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    capacitances = []
+    for start, sign, edge in ((rise_start, 1, "rising"), (fall_start, -1, "falling")):
+        begin, late, end = np.interp([start, start + 0.75 * INPUT_WINDOW, start + INPUT_WINDOW], time, charge)
+        moved = sign * (end - begin)
+        if moved <= 0:
+            raise SizeError(f"{where}: {(end - begin) * 1e15:.3g} fC enter the input on the {edge} edge, where "
+                            f"the charge flows {'in' if sign > 0 else 'out'}")
+        if abs(end - late) > INPUT_SETTLED * moved:
+            raise SizeError(f"{where}: the input current on the {edge} edge still carries "
+                            f"{abs(end - late) / moved:.2%} of the charge in the last quarter of the "
+                            f"{INPUT_WINDOW * 1e9:g} ns window, so it has not settled")
+        capacitances.append(moved / vdd)
+    return EdgeCapacitance(*capacitances)
+
+
+def input_capacitances(folder, corner, names):
+    path = folder / INPUT_FILE
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SizeError(f"ngspice at {corner.name} left no readable {INPUT_FILE}: {error}") from None
+    columns = 2 * len(BENCH_CELLS)
+    if data.shape[1] != columns or len(data) < 10:
+        raise SizeError(f"{path}: {data.shape[1]} columns and {len(data)} rows, where the bench gives {columns} "
+                        "and more")
+    # ngspice gives a source's current from its positive node through it, so A takes the negative.
+    return {tag: edge_capacitance(data[:, 2 * index], -data[:, 2 * index + 1], corner.vdd,
+                                  f"{name} at {corner.name}")
+            for index, (tag, name) in enumerate(zip(BENCH_CELLS, names))}
+
+
 # EQUATIONS (1), (4) AND (5)
 
 @dataclass
@@ -622,19 +917,22 @@ class CornerResult:
     rest: float
     swing_mc: float
     swing_c1: float
+    input: dict
 
 
-def run_corner(corner, cell, description, netlist, roles, inputs, kit_folder, root):
+def run_corner(corner, cell, description, netlist, roles, inputs, beside, kit_folder, root):
     title = f"swarf size {cell} {corner.name}"
     models = kit_folder / "models"
     decks = {DECK: main_deck(title, corner, description, netlist, roles, inputs, models),
-             CELL_DECK: cell_circuit(title, corner, description, netlist, roles, inputs, models)}
+             CELL_DECK: cell_circuit(title, corner, description, netlist, roles, inputs, models),
+             INPUT_DECK: input_circuit(title, corner, description, netlist, beside, models)}
     folder = root / "build" / "size" / cell / corner.name
     console = run_ngspice(folder, decks, kit_folder, corner, root)
     point = design_point(console, corner)
     mc = mc_capacitance(folder, corner, corner.vdd - point.vbe)
     states, low, bleeders = static_states(console, corner, inputs, roles)
     result = sizing(point, corner.vdd, description.design_load * 1e-12)
+    capacitances = input_capacitances(folder, corner, (cell, beside.name))
 
     # QB's own load against the coupling
     rest = sum(roles.wiring.values()) + point.c_be + point.c_bc + sum(sum(pair) for pair in bleeders.values())
@@ -643,7 +941,8 @@ def run_corner(corner, cell, description, netlist, roles, inputs, kit_folder, ro
         coupling += roles.coupled_wiring
         return corner.vdd * coupling / (coupling + rest)
 
-    return CornerResult(corner, point, result, mc, states, low, bleeders, rest, swing(mc), swing(result.c1))
+    return CornerResult(corner, point, result, mc, states, low, bleeders, rest, swing(mc), swing(result.c1),
+                        capacitances)
 
 
 # REPORT
@@ -678,7 +977,7 @@ def mos_name(device, base):
     return f"{device.name} ({kind}, QB to {net_name(other)})"
 
 
-def report(cell, description, netlist, roles, results, well):
+def report(cell, description, netlist, roles, results, well, beside):
     first = results[0]
     corners = [result.corner.name for result in results]
     capacitor = description.capacitor
@@ -839,6 +1138,49 @@ def report(cell, description, netlist, roles, results, well):
         *table(["Net", "Area (um2)", "Perimeter (um)", "Capacitance (fF)"],
                [[well_net, f"{well.area:.3f}", f"{well.perimeter:.3f}", f"{well.capacitance * 1e15:.3f}"]]),
     ]
+
+    # KIT CELL
+    pin = driven_input(description)
+    outputs = " and ".join(port for port in description.ports if description.directions.get(port) == "OUTPUT")
+    libraries = [beside.liberty[name].library for name in corners]
+    area = description.width * HEIGHT
+
+    def compared(corner, label, ours, nearest, liberty, scale, digits):
+        return [corner, label, f"{ours * scale:.{digits}f}", f"{nearest * scale:.{digits}f}",
+                f"{ours / nearest:.2f}", f"{liberty * scale:.{digits}f}", f"{nearest / liberty:.2f}"]
+
+    rows = []
+    for result in results:
+        name = result.corner.name
+        liberty = beside.liberty[name]
+        ours, nearest = result.input["ours"], result.input["kit"]
+        rows += [compared(name, "Area (um2)", area, beside.lef_area, liberty.area, 1, 3),
+                 compared(name, f"{pin} rising (fF)", ours.rise, nearest.rise, liberty.rise, 1e15, 2),
+                 compared(name, f"{pin} falling (fF)", ours.fall, nearest.fall, liberty.fall, 1e15, 2)]
+    lines += section(f"Beside {beside.name}")
+    lines += [
+        f"The description names {beside.name} as the nearest cell of the kit. Our area is the cell's width of "
+        f"{description.width:g} um times the height of two rows, {HEIGHT:g} um. The kit cell's area is the SIZE "
+        "of its LEF macro.",
+        "",
+        f"We measure the input capacitance of {pin} on both extracted netlists with one bench, in the same "
+        "ngspice run as the other figures of the corner. The kit cell's netlist is "
+        f"build/extracted/{beside.name}.spice, which signoff extract makes from the kit's GDS. A straight ramp "
+        "with a 20% to 80% slew of "
+        f"{INPUT_SLEW * 1e12:g} ps, {INPUT_RAMP * 1e12:.1f} ps from rail to rail, drives {pin} of each cell, and "
+        f"{outputs} of each carries our design load. {pin} falls, rises {INPUT_SPACING * 1e9:g} ns later and "
+        "falls again after as long, so that the rising edge follows a fall and the falling edge a rise. The "
+        f"capacitance of an edge is the charge that enters {pin} within {INPUT_WINDOW * 1e9:g} ns of the start "
+        "of its ramp, divided by VDD, and on the falling edge the charge that leaves it. The last quarter of "
+        f"that window adds less than {INPUT_SETTLED:.1%} to the charge on every edge, or the report is refused. "
+        f"The run takes steps of {INPUT_STEP * 1e12:g} ps and at most {INPUT_MAX_STEP * 1e12:g} ps.",
+        "",
+        f"The Liberty column holds the kit's Liberty libraries {' and '.join(libraries)}, with the cell's "
+        f"area and the rise_capacitance and fall_capacitance of pin {pin}. The ratio is ours over the kit "
+        "cell's, and the last column is the kit cell's figure over its Liberty.",
+        "",
+        *table(["Corner", "Figure", cell, beside.name, "Ratio", "Liberty", "Kit over Liberty"], rows),
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -861,19 +1203,22 @@ def size_cell(cell, root):
     cell_roles = roles(netlist, description)
     inputs = cell_inputs(netlist, description)
     corners = read_corners(root)
-    kit_folder = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI) / "libs.tech" / "ngspice"
+    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI, kit.STDCELL_GDS, STDCELL_LEF, STDCELL_LIBERTY)
+    kit_folder = kit_root / "libs.tech" / "ngspice"
+    beside = kit_cell(root, description, netlist, corners, kit_root)
 
     # one ngspice process of one thread per corner
     workers = min(len(corners), len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(run_corner, corner, cell, description, netlist, cell_roles, inputs, kit_folder, root)
+        jobs = [pool.submit(run_corner, corner, cell, description, netlist, cell_roles, inputs, beside, kit_folder,
+                            root)
                 for corner in corners]
         results = [job.result() for job in jobs]
 
     well = mc_well(root, cell, cell_roles)
     path = root / "doc" / "sizing" / f"{cell}.rst"
     with Outputs() as outputs:
-        outputs.path(path).write_text(report(cell, description, netlist, cell_roles, results, well))
+        outputs.path(path).write_text(report(cell, description, netlist, cell_roles, results, well, beside))
         outputs.commit()
     print(f"{cell}: {shown(path, root)}")
     return 0

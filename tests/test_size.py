@@ -1,20 +1,32 @@
+import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from swarf import cli
 from swarf import cell as cells
-from swarf.size import Corner, SizeError, design_point, sweep_points
+from swarf.size import (INPUT_RAMP, INPUT_WINDOW, Corner, SizeError, design_point, edge_capacitance, input_edges,
+                        sweep_points)
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "size"
 CELL = "sw_bnd_inv_x8"
 REPORT = Path("doc") / "sizing" / f"{CELL}.rst"
+ATTEMPTS = Path("doc") / "sizing" / CELL
 BUILT = (Path("build") / "extracted" / f"{CELL}.spice", Path("build") / "gds" / f"{CELL}.gds")
 
 # The report gives each figure to three or four digits.
 ROUNDING = 0.005
+
+# KIT CELL
+NEAREST = "sg13g2_inv_8"
+LIBERTY = Path("libs.ref") / "sg13g2_stdcell" / "lib"
+TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
+SLOW = "sg13g2_stdcell_slow_1p08V_125C.lib"
+# the bench against the kit's own characterisation
+LIBERTY_FACTOR = 1.35
 
 
 def new_project(root, descriptions, netlist=None):
@@ -38,22 +50,33 @@ def figure(report, label, corner="typ"):
     pytest.fail(f"the report has no row '{label}'", pytrace=False)
 
 
-@pytest.fixture(scope="module")
-def sized(tmp_path_factory, kit):
-    """The report on the netlist that CI extracts before the tests."""
+def built():
     missing = [str(path) for path in BUILT if not (REPO / path).is_file()]
     if missing:
         pytest.fail(f"{' and '.join(missing)} missing: CI makes them with swarf build and signoff extract "
                     "before the tests", pytrace=False)
+
+
+@pytest.fixture(scope="module")
+def sized_project(tmp_path_factory, kit):
+    """A copy of the project, with the study's attempt records, after swarf size on the netlist that CI extracts."""
+    built()
     root = new_project(tmp_path_factory.mktemp("sized"), REPO / "cells")
     for path in BUILT:
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         # swarf wells refuses a netlist older than its GDS, so the copies keep their times
         shutil.copy2(REPO / path, root / path)
+    shutil.copytree(REPO / ATTEMPTS, root / ATTEMPTS)
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(root)
         assert cli.main(["size", CELL]) == 0
-    return (root / REPORT).read_text()
+    return root
+
+
+@pytest.fixture(scope="module")
+def sized(sized_project):
+    """The report on the netlist that CI extracts before the tests."""
+    return (sized_project / REPORT).read_text()
 
 
 def size_fails(root, monkeypatch, capsys):
@@ -64,6 +87,17 @@ def size_fails(root, monkeypatch, capsys):
     assert len(lines) == 1, lines
     assert not (root / REPORT).exists()
     return lines[0]
+
+
+# REPORT AND STUDY APART
+
+def test_the_report_leaves_the_attempt_records_alone(sized_project):
+    records = sorted((REPO / ATTEMPTS).glob("attempt_*.rst"))
+    assert [record.name for record in records] == ["attempt_1.rst", "attempt_2.rst", "attempt_3.rst"]
+    for record in records:
+        assert (sized_project / ATTEMPTS / record.name).read_bytes() == record.read_bytes(), record.name
+    written = {path.relative_to(sized_project) for path in (sized_project / "doc").rglob("*") if path.is_file()}
+    assert written == {REPORT, *(ATTEMPTS / record.name for record in records)}
 
 
 # SECOND CALCULATION
@@ -149,3 +183,116 @@ def test_ft_peak_inside_the_sweep_is_found():
 def test_ft_peak_at_the_sweep_end_fails(end):
     with pytest.raises(SizeError, match="no fT peak inside the VBE sweep at typ"):
         design_point(console(end), Corner("typ", "tt", "typ", 1.2, 25))
+
+
+# KIT CELL
+
+def beside(report):
+    """The rows of the table beside the kit cell, by corner and figure."""
+    _, found, text = report.partition(f"\nBeside {NEAREST}\n")
+    if not found:
+        pytest.fail(f"the report has no section 'Beside {NEAREST}'", pytrace=False)
+    rows = {}
+    for line in text.splitlines():
+        columns = re.split(r"\s{2,}", line.strip())
+        if len(columns) == 7 and columns[0] in ("typ", "slow"):
+            rows[columns[0], columns[1]] = [float(column) for column in columns[2:]]
+    if len(rows) != 6:
+        pytest.fail(f"the section 'Beside {NEAREST}' has {len(rows)} rows, not 6", pytrace=False)
+    return rows
+
+
+def liberty_pin(kit, library, cell, pin):
+    """rise_capacitance and fall_capacitance in fF, read apart from swarf size."""
+    text = (kit / LIBERTY / library).read_text()
+    assert re.search(r"capacitive_load_unit \(1,pf\);", text), library
+    start = text.index(f"pin ({pin})", text.index(f"cell ({cell})"))
+    block = text[start:text.index("}", start)]
+    return {edge: 1000 * float(re.search(rf"\b{edge}_capacitance : ([0-9.]+);", block)[1])
+            for edge in ("rise", "fall")}
+
+
+def test_kit_input_capacitance_is_its_liberty(sized, kit):
+    rows = beside(sized)
+    liberty = liberty_pin(kit, TYPICAL, NEAREST, "A")
+    description = cells.load(CELL, REPO / "cells")
+
+    # areas by hand
+    assert rows["typ", "Area (um2)"][0] == pytest.approx(description.width * 7.56, abs=0.001)
+    assert rows["typ", "Area (um2)"][1] == pytest.approx(4.8 * 3.78, abs=0.001)
+
+    # The kit's rise and fall capacitances of A differ by 4% at typ, well inside the factor, so the
+    # factor cannot tell a swapped edge. The Liberty column can, and so can the sign of each edge's
+    # charge, which test_edge_charge_flows_with_the_edge covers.
+    assert abs(liberty["rise"] - liberty["fall"]) > 0.01
+    for edge, label in (("rise", "A rising (fF)"), ("fall", "A falling (fF)")):
+        measured, shown = rows["typ", label][1], rows["typ", label][3]
+        assert shown == pytest.approx(liberty[edge], abs=0.005), label
+        assert 1 / LIBERTY_FACTOR < measured / liberty[edge] < LIBERTY_FACTOR, label
+
+
+def pulses(rise, fall, tail=0.0):
+    """Time and a current into A that carries the given charges on the measured edges."""
+    time = np.linspace(0, input_edges()[-1] + INPUT_WINDOW, 20001)
+    current = np.full_like(time, tail)
+    for start, charge in zip(input_edges()[1:], (rise, fall)):
+        during = (time >= start) & (time < start + INPUT_RAMP)
+        current[during] += charge / INPUT_RAMP
+    return time, current
+
+
+def test_edge_charge_over_vdd():
+    found = edge_capacitance(*pulses(60e-15, -30e-15), 1.2, "bench")
+    assert found.rise == pytest.approx(50e-15, rel=0.01)
+    assert found.fall == pytest.approx(25e-15, rel=0.01)
+
+
+def test_edge_charge_flows_with_the_edge():
+    with pytest.raises(SizeError, match="enter the input on the rising edge"):
+        edge_capacitance(*pulses(-60e-15, 30e-15), 1.2, "bench")
+
+
+def test_unsettled_input_current_fails():
+    with pytest.raises(SizeError, match="rising edge still carries .* so it has not settled"):
+        edge_capacitance(*pulses(60e-15, -30e-15, tail=1e-6), 1.2, "bench")
+
+
+def test_nearest_cell_outside_the_kit_fails(tmp_path, monkeypatch, capsys, kit):
+    built()
+    descriptions = tmp_path / "cells"
+    shutil.copytree(REPO / "cells", descriptions)
+    path = descriptions / f"{CELL}.py"
+    path.write_text(path.read_text().replace(f'nearest="{NEAREST}"', 'nearest="sg13g2_nokit_1"'))
+    root = new_project(tmp_path / "project", descriptions, REPO / BUILT[0])
+    line = size_fails(root, monkeypatch, capsys)
+    assert "the kit has no cell sg13g2_nokit_1" in line and "MACRO sg13g2_nokit_1" in line
+
+
+def kit_with(root, kit, library, old, new):
+    """A kit whose one Liberty has old replaced by new inside the kit cell, the rest linked to the kit."""
+    copied = root / kit.name
+    parts = (Path("."), Path("libs.ref"), Path("libs.ref") / "sg13g2_stdcell", LIBERTY)
+    for part in parts:
+        (copied / part).mkdir(parents=True, exist_ok=True)
+    for part in parts:
+        for entry in (kit / part).iterdir():
+            if not (copied / part / entry.name).exists() and entry.name != library:
+                (copied / part / entry.name).symlink_to(entry)
+    text = (kit / LIBERTY / library).read_text()
+    start = text.index(f"cell ({NEAREST})")
+    end = text.index("\n  cell (", start + 1)
+    assert old in text[start:end]
+    (copied / LIBERTY / library).write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
+    return root
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (f"cell ({NEAREST})", "cell (sg13g2_inv_gone)", f"has no cell {NEAREST}"),
+    ("pin (A)", "pin (B)", f"has no pin A in the cell {NEAREST}"),
+], ids=["cell", "pin"])
+def test_liberty_without_the_kit_cell_fails(tmp_path, monkeypatch, capsys, kit, old, new, message):
+    built()
+    monkeypatch.setenv("PDK_ROOT", str(kit_with(tmp_path / "pdk", kit, SLOW, old, new)))
+    root = new_project(tmp_path / "project", REPO / "cells", REPO / BUILT[0])
+    line = size_fails(root, monkeypatch, capsys)
+    assert f"the kit's Liberty {Path(SLOW).stem} {message}" in line
