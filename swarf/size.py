@@ -772,15 +772,21 @@ def design_point(console, corner):
 
 # MC AND QB
 
-def mc_capacitance(folder, corner, swing):
-    """Charge into QB's side of MC over the pre-driver's swing, from the ramp."""
-    path = folder / CHARGE_FILE
+def written_table(path, corner, columns, source):
+    """A wrdata file of ngspice, refused unless it holds the columns and at least ten rows."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise SizeError(f"ngspice at {corner.name} left no readable {CHARGE_FILE}: {error}") from None
-    if data.shape[1] != 4 or len(data) < 10:
-        raise SizeError(f"{path}: {data.shape[1]} columns and {len(data)} rows, where the ramp gives 4 and more")
+        raise SizeError(f"ngspice at {corner.name} left no readable {path.name}: {error}") from None
+    if data.shape[1] != columns or len(data) < 10:
+        raise SizeError(f"{path}: {data.shape[1]} columns and {len(data)} rows, where {source} gives {columns} "
+                        "and more")
+    return data
+
+
+def mc_capacitance(folder, corner, swing):
+    """Charge into QB's side of MC over the pre-driver's swing, from the ramp."""
+    data = written_table(folder / CHARGE_FILE, corner, 4, "the ramp")
     time, drive, current = data[:, 0], data[:, 1], data[:, 3]
     if drive[-1] < swing or np.any(np.diff(drive) < 0):
         raise SizeError(f"at {corner.name} the ramp on MC does not rise steadily to {swing:.3f} V")
@@ -859,15 +865,7 @@ def edge_capacitance(time, current, vdd, where):
 
 
 def input_capacitances(folder, corner, names):
-    path = folder / INPUT_FILE
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SizeError(f"ngspice at {corner.name} left no readable {INPUT_FILE}: {error}") from None
-    columns = 2 * len(BENCH_CELLS)
-    if data.shape[1] != columns or len(data) < 10:
-        raise SizeError(f"{path}: {data.shape[1]} columns and {len(data)} rows, where the bench gives {columns} "
-                        "and more")
+    data = written_table(folder / INPUT_FILE, corner, 2 * len(BENCH_CELLS), "the bench")
     # ngspice gives a source's current from its positive node through it, so A takes the negative.
     return {tag: edge_capacitance(data[:, 2 * index], -data[:, 2 * index + 1], corner.vdd,
                                   f"{name} at {corner.name}")

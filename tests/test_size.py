@@ -50,6 +50,17 @@ def figure(report, label, corner="typ"):
     pytest.fail(f"the report has no row '{label}'", pytrace=False)
 
 
+def first_layout_cells(folder):
+    """Our cells/, with MC at the 12 fingers per half of the first layout, which the stub netlists of
+    tests/cases/size come from, so that MC's gate area matches them."""
+    folder.mkdir(parents=True)
+    text = (REPO / "cells" / f"{CELL}.py").read_text()
+    if "fingers=24" not in text:
+        pytest.fail(f"cells/{CELL}.py no longer gives MC 24 fingers per half; redo the stub netlists", pytrace=False)
+    (folder / f"{CELL}.py").write_text(text.replace("fingers=24", "fingers=12"))
+    return folder
+
+
 def built():
     missing = [str(path) for path in BUILT if not (REPO / path).is_file()]
     if missing:
@@ -137,25 +148,25 @@ def test_c1_is_equation_5_by_hand(sized):
 # REFUSALS
 
 def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    root = new_project(tmp_path / "project", CASES / "cells")
+    root = new_project(tmp_path / "project", first_layout_cells(tmp_path / "cells"))
     line = size_fails(root, monkeypatch, capsys)
     assert f"no extracted netlist of {CELL}" in line
 
 
 def test_ngspice_failure_fails(tmp_path, monkeypatch, capsys, kit):
-    root = new_project(tmp_path / "project", CASES / "cells", CASES / "garbled.spice")
+    root = new_project(tmp_path / "project", first_layout_cells(tmp_path / "cells"), CASES / "garbled.spice")
     line = size_fails(root, monkeypatch, capsys)
     assert "ngspice failed at" in line and "error" in line.lower()
 
 
 def test_netlist_without_mc_fails(tmp_path, monkeypatch, capsys):
-    root = new_project(tmp_path / "project", CASES / "cells", CASES / "no_mc.spice")
+    root = new_project(tmp_path / "project", first_layout_cells(tmp_path / "cells"), CASES / "no_mc.spice")
     line = size_fails(root, monkeypatch, capsys)
     assert "no MC" in line
 
 
 def test_netlist_without_npn_fails(tmp_path, monkeypatch, capsys):
-    root = new_project(tmp_path / "project", CASES / "cells", CASES / "no_npn.spice")
+    root = new_project(tmp_path / "project", first_layout_cells(tmp_path / "cells"), CASES / "no_npn.spice")
     line = size_fails(root, monkeypatch, capsys)
     assert "0 npn13G2 devices" in line
 

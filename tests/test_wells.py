@@ -51,9 +51,12 @@ def root(tmp_path, monkeypatch, kit):
     (project / "signoff").mkdir(parents=True)
     (project / "signoff" / "swarf.toml").write_text("")
     (project / "cells").mkdir()
+
+    # the case is drawn afresh, since no GDS is committed
+    subprocess.run([sys.executable, str(CASES / "make_case.py"), str(tmp_path)], check=True)
     for folder, suffix in (("gds", "gds"), ("extracted", "spice")):
         (project / "build" / folder).mkdir(parents=True)
-        shutil.copyfile(CASES / f"{CASE}.{suffix}", project / "build" / folder / f"{CASE}.{suffix}")
+        shutil.copyfile(tmp_path / f"{CASE}.{suffix}", project / "build" / folder / f"{CASE}.{suffix}")
     monkeypatch.chdir(project)
     return project
 
@@ -96,12 +99,6 @@ def nothing_written(root):
 
 
 # CASE FROM tests/cases/wells
-
-def test_committed_case_equals_its_generator(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_case.py"), str(tmp_path)], check=True)
-    for suffix in ("gds", "spice"):
-        assert (tmp_path / f"{CASE}.{suffix}").read_bytes() == (CASES / f"{CASE}.{suffix}").read_bytes()
-
 
 def test_signal_well_against_the_hand_calculation(root):
     [capacitor] = wells.well_capacitors(*case_paths(root), CASE)

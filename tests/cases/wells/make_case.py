@@ -54,7 +54,6 @@ def write(folder):
     for text, x, y in LABELS:
         top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
-    # no timestamps, so that the committed file equals a fresh one
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
@@ -63,4 +62,4 @@ def write(folder):
 
 
 if __name__ == "__main__":
-    write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent)
+    write(sys.argv[1])
