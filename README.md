@@ -41,8 +41,8 @@ The tests:
 
 | Command | Time on 8 cores | Run that measured it |
 |---|---|---|
-| `make all` in a fresh clone, install included | 218 s | commit 1557700, empty HOME, ended SIGNOFF OPEN with exit 0 |
-| `make test` after it | 17 s | the same clone, 113 tests passed |
+| `bash .ci/run` in a fresh clone, install included | 302 s | commit 4fb335b, empty HOME, ended SIGNOFF OPEN with exit 0 |
+| `make test` within it | 58 s | the same run, 152 tests passed |
 
 On 2 cores every stage takes longer, the kit DRC most of all. doc/ci_budget.rst gives the times of both.
 
