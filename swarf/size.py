@@ -14,7 +14,8 @@ from swarf import cell as cells
 from swarf import kit
 from swarf.project import MARKER, Outputs, SwarfError, shown
 from swarf.template import HEIGHT
-from swarf.wells import spice_number, well_capacitors
+from swarf.netlist import SUPPLIES, gate_area, logical_lines, read
+from swarf.wells import well_capacitors
 
 PAPER = '"A new BiCMOS circuit for driving large capacitive loads", section 4'
 PLAN = '"swarf architecture", section "Sizing method"'
@@ -60,9 +61,6 @@ LIBERTY_UNITS = {"ff": 1e-15, "pf": 1e-12}
 LIBERTY_TOKEN = re.compile(r'"[^"]*"|[{}]')
 
 # KIT DEVICES
-SUPPLIES = ("vdd", "vss")
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-NPN_MODEL = "npn13g2"
 # The operating-point variables are read through these names inside the kit's subcircuits.
 NPN_DEVICE = "qnpn13g2"
 NPN_CARD = "npn13g2_nx_vbic"
@@ -82,113 +80,11 @@ class SizeError(SwarfError):
 
 # EXTRACTED NETLIST
 
-@dataclass
-class Mos:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    params: dict
-
-    @property
-    def coupling(self):
-        """Drain, source and body on one net that is not a supply, and the gate on another."""
-        plate = self.drain.lower()
-        return (plate == self.source.lower() == self.body.lower() and plate not in SUPPLIES
-                and self.gate.lower() != plate)
-
-
-@dataclass
-class Npn:
-    name: str
-    collector: str
-    base: str
-    emitter: str
-    nx: int
-
-
-@dataclass
-class Netlist:
-    path: Path
-    where: str
-    name: str
-    ports: list
-    body: list
-    mos: list
-    npn: Npn
-    capacitors: list
-
-
-def logical_lines(path, where):
-    """Lines with their continuations joined, each with the number of its first line."""
-    lines = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise SizeError(f"{where}:{number}: a continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def device_line(words, where):
-    """Nodes, model and parameters of an X line, the parameters last."""
-    positional = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
-    settings = words[1 + len(positional):]
-    if len(positional) < 2 or any("=" not in word for word in settings):
-        raise SizeError(f"{where}: cannot read the device line '{' '.join(words)}'")
-    params = {key.lower(): value for key, value in (word.split("=", 1) for word in settings)}
-    return positional[:-1], positional[-1].lower(), params
-
-
 def read_netlist(path, cell, root):
-    where = shown(path, root)
-    subckt = None
-    ports, body, mos, npns, capacitors = [], [], [], [], []
-    for number, line in logical_lines(path, where):
-        at = f"{where}:{number}"
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-
-        # subcircuit frame
-        if head == ".subckt" and subckt is None and len(words) > 1:
-            subckt, ports = words[1], words[2:]
-            continue
-        if head == ".ends" and subckt is not None:
-            break
-        if subckt is None:
-            raise SizeError(f"{at}: '{line.strip()}' stands outside the subcircuit")
-
-        # devices and capacitors
-        if head.startswith("x"):
-            nodes, model, params = device_line(words, at)
-            if model in MOS_MODELS and len(nodes) == 4:
-                mos.append(Mos(words[0], *nodes, model, params))
-            elif model == NPN_MODEL and len(nodes) == 4:
-                if not re.fullmatch(r"\d+", params.get("nx", "")):
-                    raise SizeError(f"{at}: the npn13G2 line gives no whole nx")
-                npns.append(Npn(words[0], *nodes[:3], int(params["nx"])))
-            else:
-                raise SizeError(f"{at}: a device of model {model} on {len(nodes)} nodes is neither a MOS "
-                                "of the kit nor an npn13G2")
-        elif head.startswith("c") and len(words) == 4 and spice_number(words[3]) is not None:
-            capacitors.append((words[1], words[2], spice_number(words[3])))
-        else:
-            raise SizeError(f"{at}: cannot read '{line.strip()}'")
-        body.append(line)
-    else:
-        raise SizeError(f"{where}: no complete .subckt ... .ends")
-
-    if subckt.lower() != cell.lower():
-        raise SizeError(f"{where}: the subcircuit is {subckt}, not {cell}")
-    if len(npns) != 1:
-        raise SizeError(f"{where}: {len(npns)} npn13G2 devices, where the size report takes one")
-    return Netlist(path, where, subckt, ports, body, mos, npns[0], capacitors)
+    netlist = read(path, cell, shown(path, root))
+    if len(netlist.npns) != 1:
+        raise SizeError(f"{netlist.where}: {len(netlist.npns)} npn13G2 devices, where the size report takes one")
+    return netlist
 
 
 def extracted_netlist(root, cell):
@@ -216,7 +112,7 @@ class Roles:
 def roles(netlist, description):
     """QB, the pre-driver node, MC's devices, the bleeder and the wiring on QB."""
     where = netlist.where
-    npn = netlist.npn
+    npn = netlist.npns[0]
     if npn.base.lower() != description.npn.base.lower():
         raise SizeError(f"{where}: the npn13G2 base is on {net_name(npn.base)}, where the description puts it "
                         f"on {description.npn.base}")
@@ -266,12 +162,7 @@ def drawn_gate_area(description):
 
 
 def check_gate_area(description, couplers, where):
-    extracted = 0.0
-    for device in couplers:
-        sizes = [spice_number(device.params.get(name, default)) for name, default in (("w", ""), ("l", ""), ("m", "1"))]
-        if None in sizes:
-            raise SizeError(f"{where}: {device.name} gives no w, l and m to measure MC's gate by")
-        extracted += math.prod(sizes) * 1e12
+    extracted = sum(gate_area(device, where) for device in couplers)
     drawn = drawn_gate_area(description)
     if abs(extracted - drawn) > 0.02 * drawn:
         raise SizeError(f"{where}: MC's devices hold {extracted:.2f} um2 of gate, where the description draws "
@@ -651,7 +542,7 @@ def main_deck(title, corner, description, netlist, roles, inputs, models):
             lines.append(f"alter v{name.lower()} dc = {level * corner.vdd:g}")
         lines.append("op")
         lines += echo(f"state {index}", ("leak", "i(v.xcell.vmcgate)"), ("base", f"v(xcell.{roles.base})"),
-                      ("emitter", f"v({port_node(netlist.npn.emitter, description)})"))
+                      ("emitter", f"v({port_node(netlist.npns[0].emitter, description)})"))
         for device in roles.bleeders:
             variable = f"@n.xcell.{device.name.lower()}.n{device.model}"
             lines += echo(f"bleeder {index} {device.name}",

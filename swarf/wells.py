@@ -9,12 +9,12 @@ import pya
 
 from swarf import kit
 from swarf.lef import LABEL_LAYER
+from swarf.netlist import PMOS_MODELS, gate_area, read
 from swarf.project import Outputs, SwarfError, shown
 from swarf.template import LAYERS
 
 GATPOLY = (5, 0)
 SUPPLIES = ("VDD", "VSS")
-PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
 
 # X swings from 0 to VDD on every edge, so the netlist carries the linear
 # capacitance that moves the junction's charge over that swing. The value at
@@ -38,8 +38,6 @@ JUNCTION_PARAMETERS = ("cj", "mj", "vj", "cjsw", "mjsw", "php")
 SCALING = {"scaling": "1e-6", "abus": "ab/(scaling*scaling)", "pbs": "pb/scaling"}
 INSTANCE_SIZES = {"area": "mf*abus", "pj": "mf*pbs"}
 
-SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-                "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
              ast.Div: operator.truediv, ast.Pow: operator.pow}
 FUNCTIONS = {"sqrt": math.sqrt, "ln": math.log, "exp": math.exp}
@@ -243,46 +241,12 @@ def drawn_wells(gds, cell):
 
 # EXTRACTED NETLIST
 
-def spice_number(word):
-    """A SPICE number's value, or None for anything else."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", word.lower())
-    return float(match[1]) * SPICE_SCALES[match[2]] if match else None
-
-
-def subcircuit(text, cell, where):
-    """Line numbers of the cell's .subckt line and of its .ends, and its ports."""
-    lines = text.splitlines()
-    start = next((number for number, line in enumerate(lines)
-                  if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)), None)
-    if start is None:
-        raise WellError(f"{where} holds no .subckt {cell}")
-    end = next((number for number in range(start + 1, len(lines))
-                if re.match(r"(?i)\s*\.ends\b", lines[number])), None)
-    if end is None:
-        raise WellError(f"{where}: .subckt {cell} has no .ends")
-    ports = _statements("\n".join(lines[start:end]))[0].split()[2:]
-    return start, end, ports
-
-
-def body_nets(text, cell, where):
+def body_nets(netlist):
     """PMOS gate area in um2 for each body net of the cell."""
-    start, end, _ = subcircuit(text, cell, where)
-    statements = _statements("\n".join(text.splitlines()[start:end]))
     bodies = {}
-    for statement in statements[1:]:
-        if statement[0].lower() not in "xm":
-            continue
-        words = re.sub(r"\s*=\s*", "=", statement).split()
-        positional = [word for word in words[1:] if "=" not in word]
-        if not positional or positional[-1].lower() not in PMOS:
-            continue
-        nodes, settings = positional[:-1], _assignments(statement)
-        sizes = [spice_number(settings.get(name, default)) for name, default in (("w", ""), ("l", ""), ("m", "1"))]
-        if len(nodes) != 4 or None in sizes:
-            raise WellError(f"{where}: cannot read the PMOS '{statement[:80]}'")
-        width, length, multiplier = sizes
-        body = nodes[3]
-        bodies[body] = bodies.get(body, 0.0) + width * length * multiplier * 1e12
+    for device in netlist.mos:
+        if device.model in PMOS_MODELS:
+            bodies[device.body] = bodies.get(device.body, 0.0) + gate_area(device, netlist.where)
     return bodies
 
 
@@ -319,7 +283,7 @@ def pair(wells, bodies, cell):
 # CAPACITORS
 
 def survey(gds, netlist, cell):
-    """The capacitors of the wells off the supplies, and the supply wells left without one."""
+    """The capacitors of the wells off the supplies, the supply wells left without one, and the netlist read."""
     for path, what, maker in ((gds, "GDS", "swarf build"), (netlist, "extracted netlist", "signoff extract")):
         if not Path(path).is_file():
             raise WellError(f"{cell}: no {what} at {shown(path, Path.cwd())} ({maker} makes it)")
@@ -335,7 +299,8 @@ def survey(gds, netlist, cell):
     if not first.startswith(f"* {cell}, extracted by Magic"):
         raise WellError(f"{where} is not Magic's netlist: its first line reads '{first[:60]}' "
                         "(signoff extract writes the project's own where extracted is set)")
-    bodies = body_nets(text, cell, where)
+    extracted = read(netlist, cell, where)
+    bodies = body_nets(extracted)
     wells = drawn_wells(gds, cell)
 
     junction = kit_junction()
@@ -348,7 +313,7 @@ def survey(gds, netlist, cell):
                  + charge_capacitance(perimeter, junction.mjsw, junction.php))
         capacitors.append(WellCapacitor(net, well.box, well.area, well.perimeter, well.gate_area,
                                         swing, area + perimeter, swing_source, zero_source))
-    return capacitors, [well for well in wells if well.supply]
+    return capacitors, [well for well in wells if well.supply], extracted
 
 
 def well_capacitors(gds, netlist, cell):
@@ -409,13 +374,12 @@ def write_extracted_wells(cell, root):
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     written = root / "build" / "extracted_wells" / f"{cell}.spice"
     report_path = root / "build" / "reports" / f"wells_{cell}.txt"
-    capacitors, supply_wells = survey(gds, netlist, cell)
+    capacitors, supply_wells, extracted = survey(gds, netlist, cell)
 
-    text = netlist.read_text(errors="replace")
-    lines = text.splitlines(keepends=True)
+    lines = netlist.read_text(errors="replace").splitlines(keepends=True)
     where = shown(netlist, root)
-    _, end, ports = subcircuit(text, cell, where)
-    added = [line + "\n" for line in capacitor_lines(capacitors, ports, cell)]
+    end = extracted.ends - 1
+    added = [line + "\n" for line in capacitor_lines(capacitors, extracted.ports, cell)]
     first = (f"* made by swarf wells {cell} from {where} and {shown(gds, root)}, "
              "with each NWell off the supplies tied to VSS by its junction capacitance\n")
     paths = {"written": shown(written, root), "netlist": where, "gds": shown(gds, root)}

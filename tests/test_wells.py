@@ -10,6 +10,7 @@ import pytest
 
 from swarf import cli, wells
 from swarf import kit as pdk
+from swarf.netlist import read
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "wells"
@@ -148,7 +149,7 @@ meas tran corner_charge find qcorner at=1n
 
 
 def test_supply_well_gets_no_capacitor(root):
-    capacitors, supply_wells = wells.survey(*case_paths(root), CASE)
+    capacitors, supply_wells, _ = wells.survey(*case_paths(root), CASE)
     assert [capacitor.net for capacitor in capacitors] == ["x"]
     assert [(well.supply, well.area, well.perimeter) for well in supply_wells] == [("VDD", 24.0, 20.0)]
 
@@ -210,7 +211,7 @@ def test_netlist_without_the_subcircuit(root, capsys):
     netlist = case_paths(root)[1]
     netlist.write_text(netlist.read_text().replace(f".subckt {CASE}", ".subckt sw_bnd_other"))
     assert cli.main(["wells", CASE]) == 1
-    assert error_line(capsys) == f"swarf wells: build/extracted/{CASE}.spice holds no .subckt {CASE}"
+    assert error_line(capsys) == f"swarf wells: build/extracted/{CASE}.spice holds no .subckt {CASE}, but sw_bnd_other"
     nothing_written(root)
 
 
@@ -300,7 +301,7 @@ def test_unreadable_pmos_line(root, capsys):
     netlist = case_paths(root)[1]
     netlist.write_text(netlist.read_text().replace("w=2u l=0.2u", "w=2u l=short"))
     assert cli.main(["wells", CASE]) == 1
-    assert error_line(capsys).startswith(f"swarf wells: build/extracted/{CASE}.spice: cannot read the PMOS 'X1 x qb x x")
+    assert error_line(capsys) == f"swarf wells: build/extracted/{CASE}.spice: X1 has no readable w, l and m"
 
 
 # THE CELL AS BUILT
@@ -312,7 +313,7 @@ def test_cell_as_built(tmp_path, kit):
         pytest.fail(f"missing {', '.join(missing)}, which make extract writes", pytrace=False)
     [capacitor] = wells.well_capacitors(gds, netlist, CELL)
     assert capacitor.net == "x"
-    assert capacitor.gate_area == pytest.approx(wells.body_nets(netlist.read_text(), CELL, CELL)["x"], rel=0.02)
+    assert capacitor.gate_area == pytest.approx(wells.body_nets(read(netlist, CELL, CELL))["x"], rel=0.02)
     assert femtofarads(capacitor.capacitance) == pytest.approx(by_hand(capacitor.area, capacitor.perimeter), rel=1e-4)
 
     for folder, path in (("gds", gds), ("extracted", netlist)):
