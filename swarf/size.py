@@ -14,7 +14,7 @@ from swarf import cell as cells
 from swarf import kit
 from swarf.project import MARKER, Outputs, SwarfError, shown
 from swarf.template import HEIGHT
-from swarf.netlist import SUPPLIES, gate_area, logical_lines, read
+from swarf.netlist import SUPPLIES, gate_area, read
 from swarf.wells import well_capacitors
 
 PAPER = '"A new BiCMOS circuit for driving large capacitive loads", section 4'
@@ -344,17 +344,6 @@ def kit_netlist(root, cell, name, kit_root):
     return path
 
 
-def subckt_ports(path, name, root):
-    where = shown(path, root)
-    for number, line in logical_lines(path, where):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2 or words[1].lower() != name.lower():
-                raise SizeError(f"{where}:{number}: the subcircuit is {' '.join(words[1:2])}, not {name}")
-            return words[2:]
-    raise SizeError(f"{where}: no .subckt {name}")
-
-
 def kit_cell(root, description, netlist, corners, kit_root):
     """The nearest kit cell's size, Liberty at each corner and extracted netlist."""
     name = description.nearest
@@ -362,7 +351,7 @@ def kit_cell(root, description, netlist, corners, kit_root):
     pin = driven_input(description)
     liberty = {corner.name: read_liberty(kit_root, corner, name, pin) for corner in corners}
     path = kit_netlist(root, description.name, name, kit_root)
-    ports = subckt_ports(path, name, root)
+    ports = read(path, name, shown(path, root)).ports
     if sorted(port.lower() for port in ports) != sorted(port.lower() for port in netlist.ports):
         raise SizeError(f"{shown(path, root)}: the ports {' '.join(ports)} of {name} are not those of "
                         f"{description.name}, {' '.join(netlist.ports)}, so one bench cannot drive both")

@@ -128,7 +128,7 @@ def test_rise_ratio_agrees_with_a_second_deck(typical, tmp_path, kit):
 
 
 def test_fall_is_the_same_without_q1(typical):
-    # A bench that swapped the edges would give the rise ratio here, 0.96 at 1 pF today.
+    # A bench that swapped the edges would give the rise ratio here, which npn_rise_ratio holds under 0.85.
     assert typical["fall_ratio"] == pytest.approx(1.00, abs=0.01)
 
 
