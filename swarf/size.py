@@ -1027,13 +1027,18 @@ def report(cell, description, netlist, roles, results, well, beside):
         return [corner, label, f"{ours * scale:.{digits}f}", f"{nearest * scale:.{digits}f}",
                 f"{ours / nearest:.2f}", f"{liberty * scale:.{digits}f}", f"{nearest / liberty:.2f}"]
 
+    # one area row where every corner's Liberty gives the same area
     rows = []
+    one_area = len({beside.liberty[name].area for name in corners}) == 1
+    if one_area:
+        rows.append(compared("all", "Area (um2)", area, beside.lef_area, beside.liberty[corners[0]].area, 1, 3))
     for result in results:
         name = result.corner.name
         liberty = beside.liberty[name]
         ours, nearest = result.input["ours"], result.input["kit"]
-        rows += [compared(name, "Area (um2)", area, beside.lef_area, liberty.area, 1, 3),
-                 compared(name, f"{pin} rising (fF)", ours.rise, nearest.rise, liberty.rise, 1e15, 2),
+        if not one_area:
+            rows.append(compared(name, "Area (um2)", area, beside.lef_area, liberty.area, 1, 3))
+        rows += [compared(name, f"{pin} rising (fF)", ours.rise, nearest.rise, liberty.rise, 1e15, 2),
                  compared(name, f"{pin} falling (fF)", ours.fall, nearest.fall, liberty.fall, 1e15, 2)]
     lines += section(f"Beside {beside.name}")
     lines += [

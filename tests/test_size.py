@@ -206,10 +206,10 @@ def beside(report):
     rows = {}
     for line in text.splitlines():
         columns = re.split(r"\s{2,}", line.strip())
-        if len(columns) == 7 and columns[0] in ("typ", "slow"):
+        if len(columns) == 7 and columns[0] in ("all", "typ", "slow"):
             rows[columns[0], columns[1]] = [float(column) for column in columns[2:]]
-    if len(rows) != 6:
-        pytest.fail(f"the section 'Beside {NEAREST}' has {len(rows)} rows, not 6", pytrace=False)
+    if len(rows) != 5:
+        pytest.fail(f"the section 'Beside {NEAREST}' has {len(rows)} rows, not 5", pytrace=False)
     return rows
 
 
@@ -229,8 +229,8 @@ def test_kit_input_capacitance_is_its_liberty(sized, kit):
     description = cells.load(CELL, REPO / "cells")
 
     # areas by hand
-    assert rows["typ", "Area (um2)"][0] == pytest.approx(description.width * 7.56, abs=0.001)
-    assert rows["typ", "Area (um2)"][1] == pytest.approx(4.8 * 3.78, abs=0.001)
+    assert rows["all", "Area (um2)"][0] == pytest.approx(description.width * 7.56, abs=0.001)
+    assert rows["all", "Area (um2)"][1] == pytest.approx(4.8 * 3.78, abs=0.001)
 
     # The kit's rise and fall capacitances of A differ by 4% at typ, well inside the factor, so the
     # factor cannot tell a swapped edge. The Liberty column can, and so can the sign of each edge's
