@@ -8,6 +8,7 @@ from swarf import cell as cells
 from swarf.generator import BuildError, build_cell, check_width, floorplan
 from swarf.lef import write_site_lef
 from swarf.project import Outputs
+from swarf.template import HEIGHT
 
 
 def merge(gds_files, merged_path):
@@ -45,7 +46,7 @@ def merge(gds_files, merged_path):
 
 
 def report(description, tmpl, plan, top, layout, keep_committed, merged):
-    area = description.width * 7.56
+    area = description.width * HEIGHT
     subcells = sorted(layout.cell(i).name for i in top.each_child_cell())
     fingers = {}
     for string in description.lower + description.upper:
@@ -54,7 +55,7 @@ def report(description, tmpl, plan, top, layout, keep_committed, merged):
     lines = [
         f"swarf build {description.name}",
         "",
-        f"size        {description.width:.2f} x 7.56 um ({description.sites} sites), {area:.1f} um2",
+        f"size        {description.width:.2f} x {HEIGHT:.2f} um ({description.sites} sites), {area:.1f} um2",
         f"npn         {description.npn.name} npn13G2, Nx = {description.npn.nx}, emitter centre ({plan['npn_x']:.2f}, 3.55)",
         f"TRANS       x {tmpl.trans.left:.3f} to {tmpl.trans.right:.3f}, y {tmpl.trans.bottom:.3f} to {tmpl.trans.top:.3f}",
         f"VDD well    x {tmpl.nwell.left:.3f} to {tmpl.nwell.right:.3f}, y {tmpl.nwell.bottom:.2f} to {tmpl.nwell.top:.2f}",
