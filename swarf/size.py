@@ -3,7 +3,6 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from swarf import cell as cells
-from swarf import kit
-from swarf.project import MARKER, Outputs, SwarfError, shown
+from swarf import kit, liberty
+from swarf.project import Outputs, SwarfError, shown
 from swarf.template import HEIGHT
+from swarf.corners import Corner, read_corners
 from swarf.netlist import SUPPLIES, gate_area, read
 from swarf.wells import well_capacitors
 
@@ -53,12 +53,6 @@ INPUT_MAX_STEP = 2e-12
 INPUT_DECK = "input.sp"
 INPUT_FILE = "input_charge.txt"
 BENCH_CELLS = ("ours", "kit")
-
-# KIT CELLS
-STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-STDCELL_LIBERTY = "libs.ref/sg13g2_stdcell/lib"
-LIBERTY_UNITS = {"ff": 1e-15, "pf": 1e-12}
-LIBERTY_TOKEN = re.compile(r'"[^"]*"|[{}]')
 
 # KIT DEVICES
 # The operating-point variables are read through these names inside the kit's subcircuits.
@@ -169,38 +163,6 @@ def check_gate_area(description, couplers, where):
                         f"{drawn:.2f} um2, so the netlist is not of this cell as described")
 
 
-# CORNERS
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    hbt: str
-    vdd: float
-    temp: float
-
-
-def read_corners(root):
-    where = "signoff/swarf.limits.toml"
-    try:
-        limits = tomllib.loads((root / where).read_text())
-    except FileNotFoundError:
-        raise SizeError(f"no {where}, so the corners are unknown") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{where}: {error}") from None
-    corners = []
-    for entry in limits.get("corner", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-        if missing:
-            raise SizeError(f"{where}: a corner lacks {', '.join(missing)}")
-        # typical HBT models wherever the corner names no other
-        corners.append(Corner(entry["name"], entry["process"], entry.get("hbt", "typ"),
-                              float(entry["vdd"]), float(entry["temp"])))
-    if not corners:
-        raise SizeError(f"{where} names no corner")
-    return corners
-
-
 # KIT CELL
 
 @dataclass
@@ -220,137 +182,44 @@ class KitCell:
     ports: list
 
 
-def lef_area(kit_root, name):
-    """The SIZE of a kit cell's MACRO in um2."""
-    path = kit_root / STDCELL_LEF
-    text = path.read_text(errors="replace")
-    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", text, re.M | re.S)
-    if macro is None:
-        raise SizeError(f"the kit has no cell {name}: its LEF {path} holds no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    if size is None:
-        raise SizeError(f"{path}: MACRO {name} gives no SIZE")
-    try:
-        return float(size[1]) * float(size[2])
-    except ValueError:
-        raise SizeError(f"{path}: MACRO {name} has SIZE {size[1]} BY {size[2]}, not two numbers") from None
-
-
-def liberty_group(text, kind, name):
-    """The body of the first group kind (name), nested groups included, or None."""
-    header = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
-    if header is None:
-        return None
-    depth = 1
-    for token in LIBERTY_TOKEN.finditer(text, header.end()):
-        if token[0] == "{":
-            depth += 1
-        elif token[0] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[header.end():token.start()]
-    return None
-
-
-def own_text(body):
-    """A group's body without its nested groups."""
-    own, depth, last = [], 0, 0
-    for token in LIBERTY_TOKEN.finditer(body):
-        if token[0] == "{":
-            if depth == 0:
-                own.append(body[last:token.start()])
-            depth += 1
-        elif token[0] == "}":
-            depth -= 1
-            if depth == 0:
-                last = token.end()
-    own.append(body[last:])
-    return "".join(own)
-
-
-def liberty_attribute(body, name, where):
-    """A number of the group itself, outside its nested groups."""
-    found = re.search(rf"\b{name}\s*:\s*([^;]+);", own_text(body))
-    if found is None:
-        raise SizeError(f"{where} gives no {name}")
-    try:
-        return float(found[1].strip().strip('"'))
-    except ValueError:
-        raise SizeError(f"{where} gives {name} : {found[1].strip()}, not a number") from None
-
-
-def liberty_file(kit_root, corner):
-    """The kit's Liberty at the corner's name, VDD and temperature, as the kit names its files."""
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    temperature = f"{corner.temp:g}".replace("-", "m")
-    path = kit_root / STDCELL_LIBERTY / f"sg13g2_stdcell_{corner.name}_{volts}V_{temperature}C.lib"
-    if not path.is_file():
-        raise SizeError(f"the kit has no Liberty for the corner {corner.name} at {corner.vdd:g} V and "
-                        f"{corner.temp:g} C: there is no {path}")
-    return path
-
-
 def read_liberty(kit_root, corner, name, pin):
-    path = liberty_file(kit_root, corner)
+    path = liberty.kit_file(kit_root, corner)
     library = path.stem
-    body = liberty_group(path.read_text(errors="replace"), "library", library)
+    body = liberty.group(path.read_text(errors="replace"), "library", library)
     if body is None:
         raise SizeError(f"{path} holds no complete library ({library})")
 
     # units and conditions
     for attribute, value in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        found = liberty_attribute(body, attribute, f"the kit's Liberty {library}")
+        found = liberty.attribute(body, attribute, f"the kit's Liberty {library}")
         if abs(found - value) > 1e-6:
             raise SizeError(f"the kit's Liberty {library} gives {attribute} {found:g}, where the corner "
                             f"{corner.name} takes {value:g}")
-    unit = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", own_text(body))
-    if unit is None or unit[2].lower() not in LIBERTY_UNITS:
+    unit = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", liberty.own_text(body))
+    if unit is None or unit[2].lower() not in liberty.CAPACITANCE_UNITS:
         raise SizeError(f"the kit's Liberty {library} gives no capacitive_load_unit in ff or pf")
-    farads = float(unit[1]) * LIBERTY_UNITS[unit[2].lower()]
+    farads = float(unit[1]) * liberty.CAPACITANCE_UNITS[unit[2].lower()]
 
     # cell and pin
-    cell = liberty_group(body, "cell", name)
+    cell = liberty.group(body, "cell", name)
     if cell is None:
         raise SizeError(f"the kit's Liberty {library} has no cell {name}")
-    pins = liberty_group(cell, "pin", pin)
+    pins = liberty.group(cell, "pin", pin)
     if pins is None:
         raise SizeError(f"the kit's Liberty {library} has no pin {pin} in the cell {name}")
     where = f"the kit's Liberty {library}, pin {pin} of {name},"
-    return Liberty(library, liberty_attribute(cell, "area", f"the kit's Liberty {library}, cell {name},"),
-                   liberty_attribute(pins, "rise_capacitance", where) * farads,
-                   liberty_attribute(pins, "fall_capacitance", where) * farads)
-
-
-def kit_netlist(root, cell, name, kit_root):
-    """Magic's netlist of the kit cell, extracted again when missing or older than the kit's GDS."""
-    path = root / "build" / "extracted" / f"{name}.spice"
-    gds = kit_root / kit.STDCELL_GDS
-    if not path.is_file():
-        reason = "is missing"
-    elif path.stat().st_mtime < gds.stat().st_mtime:
-        reason = "is older than the kit's GDS"
-    else:
-        return path
-    print(f"{cell}: {shown(path, root)} {reason}, so signoff extract makes it")
-    command = ["signoff", "extract", str(MARKER), name, "-D", "wells="]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
-    except FileNotFoundError:
-        raise SizeError("signoff is not on PATH, so the kit cell cannot be extracted") from None
-    if done.returncode != 0 or not path.is_file() or path.stat().st_mtime < gds.stat().st_mtime:
-        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-        reason = said[-1] if said else f"exit code {done.returncode} and no output"
-        raise SizeError(f"{' '.join(command)} failed: {reason}")
-    return path
+    return Liberty(library, liberty.attribute(cell, "area", f"the kit's Liberty {library}, cell {name},"),
+                   liberty.attribute(pins, "rise_capacitance", where) * farads,
+                   liberty.attribute(pins, "fall_capacitance", where) * farads)
 
 
 def kit_cell(root, description, netlist, corners, kit_root):
     """The nearest kit cell's size, Liberty at each corner and extracted netlist."""
     name = description.nearest
-    area = lef_area(kit_root, name)
+    area = kit.lef_area(kit_root, name)
     pin = driven_input(description)
     liberty = {corner.name: read_liberty(kit_root, corner, name, pin) for corner in corners}
-    path = kit_netlist(root, description.name, name, kit_root)
+    path = kit.cell_netlist(root, description.name, name, kit_root)
     ports = read(path, name, shown(path, root)).ports
     if sorted(port.lower() for port in ports) != sorted(port.lower() for port in netlist.ports):
         raise SizeError(f"{shown(path, root)}: the ports {' '.join(ports)} of {name} are not those of "
@@ -1086,7 +955,7 @@ def size_cell(cell, root):
     cell_roles = roles(netlist, description)
     inputs = cell_inputs(netlist, description)
     corners = read_corners(root)
-    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI, kit.STDCELL_GDS, STDCELL_LEF, STDCELL_LIBERTY)
+    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI, kit.STDCELL_GDS, kit.STDCELL_LEF, kit.STDCELL_LIBERTY)
     kit_folder = kit_root / "libs.tech" / "ngspice"
     beside = kit_cell(root, description, netlist, corners, kit_root)
 
