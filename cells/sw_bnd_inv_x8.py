@@ -4,6 +4,7 @@ CELL = CellDescription(
     name="sw_bnd_inv_x8",
     sites=71,
     ports=["Y", "A", "VDD", "VSS"],
+    function={"Y": "!A"},
     design_load=0.5,
     nearest="sg13g2_inv_8",
 

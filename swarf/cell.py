@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from numbers import Real
 from pathlib import Path
 
+from swarf import logic
 from swarf.cmos import CAPACITOR_ACTIV, Capacitor, Device, String, parse
 from swarf.draw import DOGBONE_PAD, MOS, TECH
 from swarf.project import SwarfError
@@ -42,6 +43,7 @@ class CellDescription:
     devices: dict
     lower: list
     upper: list
+    function: dict = field(default_factory=dict)  # output pin: Liberty function of the inputs
     directions: dict = field(default_factory=lambda: {"A": "INPUT", "B": "INPUT", "EN": "INPUT", "Y": "OUTPUT", "X": "OUTPUT"})
 
     @property
@@ -119,6 +121,28 @@ def check_count(where, item, field_name, value, least, most, reason):
         raise CellError(f"{where}: {item} {field_name} = {value}, where {reason} takes {bound}")
 
 
+def check_function(description, where):
+    outputs = [port for port in description.ports if description.directions.get(port) == "OUTPUT"]
+    inputs = [port for port in description.ports if description.directions.get(port) == "INPUT"]
+    if not isinstance(description.function, dict) or sorted(description.function) != sorted(outputs):
+        given = ", ".join(description.function) if isinstance(description.function, dict) else repr(description.function)
+        raise CellError(f"{where}: {description.name} function gives {given or 'nothing'}, where the outputs are "
+                        f"{', '.join(outputs) or 'none'}")
+    used = set()
+    for output, text in description.function.items():
+        if not isinstance(text, str):
+            raise CellError(f"{where}: the function of {output} is {text!r}, not a Liberty function")
+        function = logic.parse(text, f"{where}: function of {output}")
+        strangers = [name for name in function.inputs if name not in inputs]
+        if strangers:
+            raise CellError(f"{where}: the function of {output} reads {', '.join(strangers)}, which "
+                            f"{'is not an input' if len(strangers) == 1 else 'are not inputs'} of {description.name}")
+        used.update(function.inputs)
+    unread = [name for name in inputs if name not in used]
+    if unread:
+        raise CellError(f"{where}: no function reads the input {', '.join(unread)}")
+
+
 def validate(description, where):
     """Refuses every value that the drawing cannot take, before anything is drawn."""
     limits = technology_limits()
@@ -128,6 +152,7 @@ def validate(description, where):
         raise CellError(f"{where}: {description.name} design_load = {load!r} is not a positive load in pF")
     if not isinstance(description.nearest, str) or not KIT_CELL.fullmatch(description.nearest):
         raise CellError(f"{where}: {description.name} nearest = {description.nearest!r} is not an sg13g2_stdcell cell name")
+    check_function(description, where)
     npn = description.npn
     check_count(where, npn.name, "nx", npn.nx, *NX_RANGE, "the npn13G2 PCell")
 
