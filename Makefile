@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 BUILD_FLAGS ?=
 
-.PHONY: all install build extract qa signoff test clean
+.PHONY: all install build extract char qa signoff test clean
 
 all: signoff
 
@@ -28,6 +28,10 @@ extract: build
 	@echo "extract: swarf wells"
 	$(BIN)/swarf wells all
 
+char: extract
+	@echo "char: swarf char at typ and slow"
+	$(BIN)/swarf char --corner typ,slow $(BUILD_FLAGS)
+
 # The kit DRC on the flipped arrays gates here, because signoff voids a bench that reads no netlist.
 qa: build
 	@echo "qa: swarf qa flips"
@@ -35,7 +39,7 @@ qa: build
 	cat build/reports/flips_figures.txt
 	grep -qx "kit_drc_violations = 0" build/reports/flips_figures.txt
 
-signoff: extract qa
+signoff: char qa
 	@echo "signoff: signoff run"
 	signoff run signoff/swarf.toml
 

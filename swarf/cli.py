@@ -53,6 +53,18 @@ def size_command(args, root):
     return size_cell(args.cell, root)
 
 
+def char_command(args, root):
+    from swarf import cell as cells
+    from swarf.char import CharError, characterise
+
+    names = cells.listed(root / "cells") if args.cell in (None, "all") else [args.cell]
+    if not names:
+        raise CharError("no cell descriptions in cells/")
+    for name in names:
+        cells.check_name(name)
+    return characterise(root, names, args.corner, keep_committed=args.keep_committed, compare=args.compare)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="swarf")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,6 +83,15 @@ def main(argv=None):
     wells.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
     size = commands.add_parser("size", help="the paper's sizing of C1 and the bleeder, with the kit's npn13G2")
     size.add_argument("cell", help="cell name")
+    char = commands.add_parser("char", help="Liberty and Verilog from ngspice runs on the extracted netlist")
+    char.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
+    char.add_argument("--corner", required=True, help="comma-separated corners, such as typ,slow")
+    char.add_argument(
+        "--keep-committed", action="store_true",
+        help="write the Liberty and Verilog under build/lib and build/verilog, leaving lib/ and verilog/ as committed",
+    )
+    char.add_argument("--compare", action="store_true",
+                      help="run the nearest kit cell on the same grid and write doc/compare/CELL.rst")
     args = parser.parse_args(argv)
 
     name = f"swarf qa {args.check}" if args.command == "qa" else f"swarf {args.command}"
@@ -83,6 +104,8 @@ def main(argv=None):
             return wells_command(args, root)
         if args.command == "size":
             return size_command(args, root)
+        if args.command == "char":
+            return char_command(args, root)
         return build_command(args, root)
     except (SwarfError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -1,10 +1,15 @@
-// Double-height BiNMOS inverter, eight times the kit's unit drive.
-`timescale 1ns/10ps
+// swarf char wrote this model from cells/sw_bnd_inv_x8.py and lib/swarf_typ_1p20V_25C.lib.
+// Its delays are the Liberty's at an input slew of 0.08 ns and a load of 0.5 pF, the design load.
+`timescale 1ns/1ps
 `celldefine
 module sw_bnd_inv_x8 (Y, A);
 	output Y;
 	input A;
 
-	not (Y, A);
+	assign Y = ~A;
+
+	specify
+		(A => Y) = (0.194, 0.182);
+	endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,795 @@
+import json
+import os
+import re
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from swarf import cell as cells
+from swarf import kit, liberty, logic
+from swarf.corners import Corner, chosen, model_lines, read_corners, spice_init
+from swarf.netlist import NetlistError, read
+from swarf.project import MARKER, Outputs, SwarfError, shown
+from swarf.template import HEIGHT
+
+# GRID
+# Slews are the 20% to 80% time of a straight ramp. Loads are shares of four times the design load.
+SLEWS = (0.02e-9, 0.04e-9, 0.08e-9, 0.16e-9, 0.32e-9, 0.64e-9, 1.28e-9)
+LOAD_SHARES = (0.005, 1 / 32, 1 / 16, 1 / 8, 1 / 4, 1 / 2, 1)
+DESIGN_LOADS = 4
+DELAY_LEVEL = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+
+# the point of the Verilog delays and of the comparison with the kit
+STATED_SLEW = 0.08e-9
+STATED_CORNER = "typ"
+
+# TRANSIENTS
+# Each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns. At 2 pF and typ the
+# output of sw_bnd_inv_x8 came within 1% of its rail 3.5 ns after a 2.1 ns ramp began.
+START = 100e-12
+SETTLE_PER_FARAD = 3e-9 / 1e-12
+LEAST_SETTLE = 1e-9
+SETTLED = 0.01
+TIME_STEP = 1e-12
+STEPS_PER_WINDOW = 200
+
+# BENDS
+# A table bends sharply where its curvature puts linear interpolation at an interval's middle
+# more than 5% and 2 ps off, past what signoff's arcs allow against ngspice.
+BEND_SHARE = 0.05
+BEND_FLOOR = 2e-12
+BEND_ROUNDS = 2
+MOST_INDEX = 12
+
+# FILES
+CHAR_FOLDER = Path("build") / "char"
+REPORT = Path("build") / "reports" / "char.txt"
+RESULT = "result.json"
+DECK = "char.sp"
+CONSOLE = "ngspice.log"
+LIBRARY_FOLDER = Path("lib")
+VERILOG_FOLDER = Path("verilog")
+COMPARE_FOLDER = Path("doc") / "compare"
+BUILT = Path("build")
+PRINTED = re.compile(r"^\s*(swarf_[a-z]+_\d+)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"(?i)\berror\b|timestep too small|aborted|singular matrix|no convergence")
+
+SUPPLY = "vdd"
+GROUND = "vss"
+
+
+class CharError(SwarfError):
+    pass
+
+
+# SUBJECTS
+
+@dataclass
+class Subject:
+    """A cell to characterise: ours, or the kit's nearest cell on our grid."""
+    name: str
+    netlist: str
+    ports: list
+    functions: dict
+    inputs: list
+    slews: list
+    loads: list
+
+
+@dataclass
+class Job:
+    subject: Subject
+    corner: Corner
+    folder: str
+    models: str
+    osdi: str
+
+
+def config_netlist(root, name):
+    """The extracted netlist that signoff signs off on, from [library] extracted in signoff/swarf.toml."""
+    try:
+        config = tomllib.loads((root / MARKER).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{MARKER} cannot be read: {error}") from None
+    pattern = config.get("library", {}).get("extracted", "build/extracted/{cell}.spice")
+    values = config.get("vars", {})
+    for _ in range(len(values) + 1):
+        pattern = re.sub(r"\$(\w+)", lambda found: str(values.get(found[1], found[0])), pattern)
+    if "$" in pattern:
+        raise CharError(f"{MARKER}: [library] extracted = '{pattern}' names a variable that [vars] does not hold")
+    return root / pattern.replace("{cell}", name)
+
+
+def loads_of(description):
+    largest = DESIGN_LOADS * description.design_load * 1e-12
+    return [round(share * largest, 18) for share in LOAD_SHARES]
+
+
+def our_subject(root, description):
+    name = description.name
+    path = config_netlist(root, name)
+    if not path.is_file():
+        raise CharError(f"{name}: no extracted netlist {shown(path, root)}; make extract writes it "
+                        "(signoff extract, then swarf wells)")
+    gds = root / "build" / "gds" / f"{name}.gds"
+    if gds.is_file() and path.stat().st_mtime < gds.stat().st_mtime:
+        raise CharError(f"{name}: {shown(path, root)} is older than {shown(gds, root)}; make extract renews it")
+    return subject_from(root, name, path, description, loads_of(description))
+
+
+def subject_from(root, name, path, description, loads):
+    try:
+        netlist = read(path, name, shown(path, root))
+    except NetlistError as error:
+        raise CharError(str(error)) from None
+    wanted = {port.lower() for port in description.ports}
+    found = {port.lower() for port in netlist.ports}
+    if wanted != found:
+        raise CharError(f"{netlist.where}: the ports {' '.join(netlist.ports)} are not those of "
+                        f"{description.name}, {' '.join(description.ports)}")
+    functions = {output: description.function[output] for output in description.function}
+    inputs = [port for port in description.ports if description.directions.get(port) == "INPUT"]
+    return Subject(name, str(path.resolve()), list(netlist.ports), functions, inputs, list(SLEWS), loads)
+
+
+# DECK
+
+@dataclass
+class Point:
+    pin: str
+    side: dict
+    slew: float
+    load: float
+
+    @property
+    def ramp(self):
+        return self.slew / RAMP_SHARE
+
+    @property
+    def window(self):
+        return self.ramp + max(LEAST_SETTLE, SETTLE_PER_FARAD * self.load)
+
+    @property
+    def stop(self):
+        return START + 2 * self.window
+
+    def named(self):
+        side = "".join(f", {pin}={level}" for pin, level in self.side.items())
+        return f"{self.pin} at slew {self.slew * 1e9:.4g} ns, load {self.load * 1e12:.4g} pF{side}"
+
+
+def arcs_of(subject):
+    """Each input with every side state under which some output follows it."""
+    arcs = []
+    for pin in subject.inputs:
+        sides = []
+        for text in subject.functions.values():
+            function = logic.parse(text, subject.name)
+            for side in logic.side_states(function, pin, subject.inputs):
+                if side not in sides:
+                    sides.append(side)
+        arcs += [(pin, side) for side in sides]
+    return arcs
+
+
+def points_of(subject, slews, loads):
+    return [Point(pin, side, slew, load) for pin, side in arcs_of(subject) for slew in slews for load in loads]
+
+
+def node(port):
+    return port.lower()
+
+
+def deck(job, points):
+    subject, corner = job.subject, job.corner
+    vdd = corner.vdd
+    outputs = list(subject.functions)
+    lines = [f"* swarf char {subject.name} {corner.name}",
+             *model_lines(corner, job.models),
+             f".include {subject.netlist}",
+             ".param ramp = 1e-10 load = 1e-12 window = 1e-9",
+             *(f".param base_{node(pin)} = 0 swing_{node(pin)} = 0" for pin in subject.inputs),
+             f"xdut {' '.join(node(port) for port in subject.ports)} {subject.name}",
+             f"v{SUPPLY} {SUPPLY} 0 {vdd:g}",
+             f"v{GROUND} {GROUND} 0 0"]
+
+    # inputs and loads
+    for pin in subject.inputs:
+        base, swing = f"base_{node(pin)}", f"swing_{node(pin)}"
+        lines.append(f"v{node(pin)} {node(pin)} 0 dc {{{base}}} pwl(0 {{{base}}} {START:g} {{{base}}} "
+                     f"{{{START:g} + ramp}} {{{base} + {swing}}} {{{START:g} + window}} {{{base} + {swing}}} "
+                     f"{{{START:g} + window + ramp}} {{{base}}})")
+    lines += [f"cload_{node(output)} {node(output)} 0 {{load}}" for output in outputs]
+
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt = 12"]
+
+    # leakage in each input state
+    for index, levels in enumerate(logic.states(subject.inputs)):
+        for pin, level in levels.items():
+            lines += [f"alterparam base_{node(pin)} = {level * vdd:g}", f"alterparam swing_{node(pin)} = 0"]
+        # Static power counts the inputs' sources too, since a gate held at VDD leaks from its driver.
+        sources = " ".join(f"- {level * vdd:g} * i(v{node(pin)})" for pin, level in levels.items())
+        lines += ["reset", "op", f"let swarf_supply_{index} = -i(v{SUPPLY})",
+                  f"let swarf_power_{index} = {vdd:g} * swarf_supply_{index} {sources}",
+                  f"print swarf_supply_{index}", f"print swarf_power_{index}"]
+
+    # transients
+    vectors = " ".join([*(f"v({node(pin)})" for pin in subject.inputs), *(f"v({node(output)})" for output in outputs),
+                        f"i(v{SUPPLY})", *(f"i(v{node(pin)})" for pin in subject.inputs)])
+    for index, point in enumerate(points):
+        for pin in subject.inputs:
+            level = point.side.get(pin, 0)
+            swing = vdd if pin == point.pin else 0
+            lines += [f"alterparam base_{node(pin)} = {level * vdd:g}", f"alterparam swing_{node(pin)} = {swing:g}"]
+        lines += [f"alterparam ramp = {point.ramp:.12g}", f"alterparam load = {point.load:.12g}",
+                  f"alterparam window = {point.window:.12g}", "reset",
+                  f"tran {TIME_STEP:g} {point.stop:.12g} 0 {point.window / STEPS_PER_WINDOW:.4g}",
+                  f"wrdata point_{index}.txt {vectors}",
+                  f"let swarf_point_{index} = {index}", f"print swarf_point_{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUN
+
+def run_ngspice(job, points, round_name):
+    folder = Path(job.folder) / round_name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("point_*.txt"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(spice_init(job.osdi))
+    (folder / DECK).write_text(deck(job, points))
+    where = f"{job.subject.name} at {job.corner.name}"
+    try:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise CharError(f"{where}: ngspice is not on PATH") from None
+    console = done.stdout + done.stderr
+    (folder / CONSOLE).write_text(console)
+    return read_console(console, done.returncode, folder, job, points)
+
+
+def read_console(console, code, folder, job, points):
+    """The leakage of each state and the waveform of each point, or the first reason there are none."""
+    where = f"{job.subject.name} at {job.corner.name}"
+    log = folder / CONSOLE
+    errors = [line.strip() for line in console.splitlines() if ERROR.search(line)]
+    printed = {}
+    for line in console.splitlines():
+        found = PRINTED.match(line)
+        if found:
+            try:
+                printed[found[1]] = float(found[2])
+            except ValueError:
+                raise CharError(f"{where}: ngspice printed '{line.strip()}', not a number ({log})") from None
+    done = [index for index in range(len(points)) if f"swarf_point_{index}" in printed]
+    if errors:
+        stopped = points[len(done)] if len(done) < len(points) else None
+        at = f" at {stopped.named()}" if stopped else ""
+        raise CharError(f"{where}: ngspice failed{at}: {errors[0]} ({log})")
+    if code != 0:
+        raise CharError(f"{where}: ngspice exited with code {code} ({log})")
+    states = logic.states(job.subject.inputs)
+    supply, power = [], []
+    for index, levels in enumerate(states):
+        current, static = printed.get(f"swarf_supply_{index}"), printed.get(f"swarf_power_{index}")
+        if current is None or static is None:
+            raise CharError(f"{where}: ngspice gave no static power in the state {logic.condition(levels)} ({log})")
+        if static <= 0:
+            raise CharError(f"{where}: the static power in the state {logic.condition(levels)} is {static:g} W, "
+                            f"not positive ({log})")
+        supply.append(current)
+        power.append(static)
+    if len(done) < len(points):
+        raise CharError(f"{where}: ngspice stopped early, before {points[len(done)].named()} "
+                        f"({len(done)} of {len(points)} points done, {log})")
+    waves = []
+    for index, point in enumerate(points):
+        waves.append(read_wave(folder / f"point_{index}.txt", point, job))
+    return supply, power, waves
+
+
+def read_wave(path, point, job):
+    where = f"{job.subject.name} at {job.corner.name}, {point.named()}"
+    inputs, outputs = job.subject.inputs, list(job.subject.functions)
+    names = ["time", *(f"v({node(pin)})" for pin in inputs), *(f"v({node(output)})" for output in outputs),
+             f"i(v{SUPPLY})", *(f"i(v{node(pin)})" for pin in inputs)]
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CharError(f"{where}: ngspice wrote no waveform {path.name}") from None
+    if not lines or lines[0].split() != names:
+        raise CharError(f"{where}: {path.name} does not begin with the columns {' '.join(names)}")
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise CharError(f"{where}: {path.name} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(names):
+        raise CharError(f"{where}: {path.name} holds no table of {len(names)} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise CharError(f"{where}: {path.name} holds a value that is not finite, or time that does not rise")
+    if data[-1, 0] < point.stop * (1 - 1e-6):
+        raise CharError(f"{where}: the transient stopped at {data[-1, 0] * 1e9:.4g} ns of {point.stop * 1e9:.4g} ns")
+    return dict(zip(names, data.T))
+
+
+# MEASURES
+
+@dataclass
+class Edge:
+    """One output edge: delay and slew in s, energy in J, and the input's charge over its swing in F."""
+    output: str
+    rising: bool
+    input_rising: bool
+    delay: float
+    slew: float
+    energy: float
+    capacitance: float
+
+
+def crossing(time, values, level, rising, after, where, what):
+    """The first time after 'after' that values cross level in the given sense."""
+    start = np.searchsorted(time, after)
+    above = values[start:] >= level
+    steps = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
+    if steps.size == 0:
+        sense = "rise" if rising else "fall"
+        raise CharError(f"{where}: {what} does not {sense} through {level:.4g} V")
+    index = start + steps[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def integral(time, values, start, stop):
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    return float(np.interp(stop, time, cumulative) - np.interp(start, time, cumulative))
+
+
+def measure(wave, point, subject, vdd, leakage):
+    """The two output edges of each output at one point: the input rises from its base, then returns."""
+    where = f"{subject.name}, {point.named()}"
+    time = wave["time"]
+    pin = node(point.pin)
+    states = logic.states(subject.inputs)
+    edges = []
+    for number in range(2):
+        start = START + number * point.window
+        stop = start + point.window
+        input_rising = number == 0
+        before = {name: point.side.get(name, 0) for name in subject.inputs}
+        after = dict(before)
+        before[point.pin], after[point.pin] = (0, 1) if input_rising else (1, 0)
+        driven = crossing(time, wave[f"v({pin})"], DELAY_LEVEL * vdd, input_rising, start,
+                          where, f"the input {point.pin}")
+        leaking = leakage[states.index(after)]
+        supply = integral(time, -vdd * wave[f"i(v{SUPPLY})"], start, stop) - vdd * leaking * point.window
+        charge = integral(time, -wave[f"i(v{pin})"], start, stop) * (1 if input_rising else -1)
+        for output, text in subject.functions.items():
+            function = logic.parse(text, subject.name)
+            old, new = function.value(before), function.value(after)
+            if old == new:
+                continue
+            rising = new > old
+            values = wave[f"v({node(output)})"]
+            what = f"the output {output}"
+            settled = float(np.interp(stop, time, values))
+            if abs(settled - new * vdd) > SETTLED * vdd:
+                raise CharError(f"{where}: {output} has not settled {point.window * 1e9:.4g} ns after the "
+                                f"input edge began ({settled:.4g} V, {SETTLED:.0%} of VDD from its rail allowed)")
+            middle = crossing(time, values, DELAY_LEVEL * vdd, rising, start, where, what)
+            low = crossing(time, values, SLEW_LOW * vdd, rising, start, where, what)
+            high = crossing(time, values, SLEW_HIGH * vdd, rising, start, where, what)
+            energy = supply - (point.load * vdd * vdd if rising else 0.0)
+            edges.append(Edge(output, rising, input_rising, middle - driven, abs(high - low), energy, charge / vdd))
+    return edges
+
+
+# TABLES
+
+@dataclass
+class Arc:
+    """Tables of one input to one output, [slew][load], worst over the side states."""
+    pin: str
+    output: str
+    sense: str
+    cell_rise: list = field(default_factory=list)
+    rise_transition: list = field(default_factory=list)
+    cell_fall: list = field(default_factory=list)
+    fall_transition: list = field(default_factory=list)
+    rise_power: list = field(default_factory=list)
+    fall_power: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    """One subject at one corner."""
+    name: str
+    corner: str
+    vdd: float
+    temp: float
+    netlist: str
+    slews: list
+    loads: list
+    arcs: list
+    leakage: dict  # Liberty when: static power in W, from every source
+    capacitance: dict  # pin: {"rise": [min, stated, max], "fall": ...} in F
+    points: int
+    processes: int
+    seconds: float
+    bends: list  # intervals still bending after the last round
+
+
+def tables(subject, corner, slews, loads, measured):
+    """Each arc's tables from the edges measured at every point, keyed (pin, side, slew, load)."""
+    arcs = []
+    for output, text in subject.functions.items():
+        function = logic.parse(text, subject.name)
+        for pin in function.inputs:
+            sense = logic.sense(function, pin, subject.inputs)
+            arc = Arc(pin, output, sense)
+            sides = logic.side_states(function, pin, subject.inputs)
+            for slew in slews:
+                rows = {key: [] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                            "rise_power", "fall_power")}
+                for load in loads:
+                    edges = [edge for side in sides for edge in measured[(pin, tuple(side.items()), slew, load)]
+                             if edge.output == output]
+                    for rising, delay, transition, power in ((True, "cell_rise", "rise_transition", "rise_power"),
+                                                             (False, "cell_fall", "fall_transition", "fall_power")):
+                        chosen_edges = [edge for edge in edges if edge.rising == rising]
+                        if not chosen_edges:
+                            raise CharError(f"{subject.name} at {corner.name}: {output} never "
+                                            f"{'rises' if rising else 'falls'} when {pin} switches")
+                        # the slowest side state, as signoff's arcs ask
+                        slowest = worst(chosen_edges, lambda edge: edge.delay)
+                        rows[delay].append(slowest.delay)
+                        rows[transition].append(worst(chosen_edges, lambda edge: edge.slew).slew)
+                        rows[power].append(worst(chosen_edges, lambda edge: edge.energy).energy)
+                for key, row in rows.items():
+                    getattr(arc, key).append(row)
+            arcs.append(arc)
+    return arcs
+
+
+def worst(items, key):
+    """The item of greatest key, the first of equals."""
+    best = None
+    for item in items:
+        if best is None or key(item) > key(best):
+            best = item
+    return best
+
+
+def worst_state(leakage):
+    """The when string and current of the state that leaks most."""
+    name = worst(list(leakage), lambda when: leakage[when])
+    return name, leakage[name]
+
+
+def pin_capacitance(subject, slews, loads, measured):
+    """Input charge over swing for each input edge: least, at the stated point, and greatest over the grid."""
+    stated_load = loads_stated(loads)
+    found = {}
+    for pin in subject.inputs:
+        values = {"rise": [], "fall": []}
+        stated = {"rise": [], "fall": []}
+        for (arc_pin, side, slew, load), edges in measured.items():
+            if arc_pin != pin:
+                continue
+            for edge in edges:
+                sense = "rise" if edge.input_rising else "fall"
+                values[sense].append(edge.capacitance)
+                if slew == STATED_SLEW and load == stated_load:
+                    stated[sense].append(edge.capacitance)
+        if not values["rise"] or not stated["rise"] or not stated["fall"]:
+            raise CharError(f"{subject.name}: no edge of {pin} at the stated point to give its capacitance")
+        found[pin] = {sense: [min(values[sense]), max(stated[sense]), max(values[sense])] for sense in values}
+    return found
+
+
+def loads_stated(loads):
+    """The design load: a quarter of the largest."""
+    target = loads[-1] / DESIGN_LOADS
+    return min(loads, key=lambda load: abs(load - target))
+
+
+# BENDS
+
+def bending(index, rows, floor=BEND_FLOOR, share=BEND_SHARE):
+    """Midpoints of the intervals of index where a row's curvature puts linear interpolation off.
+
+    For three neighbouring points the second divided difference c gives the error of linear
+    interpolation at an interval's middle as c h^2 / 4, h being the interval.
+    """
+    added = set()
+    for row in rows:
+        for i in range(1, len(index) - 1):
+            x0, x1, x2 = index[i - 1:i + 2]
+            y0, y1, y2 = row[i - 1:i + 2]
+            curvature = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+            for left, right, low, high in ((x0, x1, y0, y1), (x1, x2, y1, y2)):
+                error = abs(curvature) * (right - left) ** 2 / 4
+                if error > max(share * abs(low + high) / 2, floor):
+                    added.add((left + right) / 2)
+    return sorted(added)
+
+
+def timing_rows(arcs):
+    """Delay and slew tables as rows along the load (first) and along the slew (second)."""
+    along_load, along_slew = [], []
+    for arc in arcs:
+        for table in (arc.cell_rise, arc.rise_transition, arc.cell_fall, arc.fall_transition):
+            along_load += [list(row) for row in table]
+            along_slew += [list(column) for column in zip(*table)]
+    return along_load, along_slew
+
+
+def rounded(value, grid):
+    return round(round(value / grid) * grid, 18)
+
+
+# JOBS
+
+def run_job(job):
+    """A subject at a corner: the grid, then points wherever a table bends sharply."""
+    began = time.monotonic()
+    subject, corner = job.subject, job.corner
+    slews, loads = list(subject.slews), list(subject.loads)
+    measured = {}
+    leakage = None
+    processes = 0
+    bends = []
+    for round_number in range(BEND_ROUNDS + 1):
+        points = [point for point in points_of(subject, slews, loads)
+                  if (point.pin, tuple(point.side.items()), point.slew, point.load) not in measured]
+        if points:
+            supply, power, waves = run_ngspice(job, points, f"round_{round_number}")
+            processes += 1
+            if leakage is None:
+                leakage = {logic.condition(levels): static
+                           for levels, static in zip(logic.states(subject.inputs), power)}
+            for point, wave in zip(points, waves):
+                key = (point.pin, tuple(point.side.items()), point.slew, point.load)
+                measured[key] = measure(wave, point, subject, corner.vdd, supply)
+        arcs = tables(subject, corner, slews, loads, measured)
+        along_load, along_slew = timing_rows(arcs)
+        new_loads = [rounded(value, 1e-17) for value in bending(loads, along_load)]
+        new_slews = [rounded(value, 1e-13) for value in bending(slews, along_slew)]
+        new_loads = [value for value in new_loads if value not in loads]
+        new_slews = [value for value in new_slews if value not in slews]
+        bends = [f"load {value * 1e12:.4g} pF" for value in new_loads] + \
+                [f"slew {value * 1e9:.4g} ns" for value in new_slews]
+        if not bends or round_number == BEND_ROUNDS:
+            break
+        if len(loads) + len(new_loads) > MOST_INDEX or len(slews) + len(new_slews) > MOST_INDEX:
+            break
+        loads = sorted(loads + new_loads)
+        slews = sorted(slews + new_slews)
+    capacitance = pin_capacitance(subject, slews, loads, measured)
+    return Result(subject.name, corner.name, corner.vdd, corner.temp, subject.netlist, slews, loads,
+                  [asdict(arc) for arc in arcs], leakage, capacitance, len(measured), processes,
+                  time.monotonic() - began, bends)
+
+
+def workers():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def run_jobs(jobs):
+    """Every job in a process pool, one ngspice process with one thread per worker at a time.
+
+    Results and failures are keyed by the job's folder, which is its own.
+    """
+    results, failures = {}, {}
+    if not jobs:
+        return results, failures
+    with ProcessPoolExecutor(max_workers=min(len(jobs), workers())) as pool:
+        futures = {job.folder: pool.submit(run_job, job) for job in jobs}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except SwarfError as error:
+                failures[key] = str(error)
+    return results, failures
+
+
+# FRAGMENTS
+# Each cell's result at each corner is kept under build/char, so that a library holding every
+# cell can be written after only some cells were characterised again.
+
+def fragment_path(root, name, corner):
+    return root / CHAR_FOLDER / name / corner / RESULT
+
+
+def save_fragment(root, result):
+    path = fragment_path(root, result.name, result.corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(asdict(result), indent=1) + "\n")
+
+
+def load_fragment(root, name, corner):
+    """A cell's result at a corner, when it is newer than the netlist it was made from."""
+    path = fragment_path(root, name, corner.name)
+    netlist = config_netlist(root, name)
+    if not path.is_file():
+        raise CharError(f"{name} has no characterisation at {corner.name} ({shown(path, root)}); "
+                        f"swarf char --corner {corner.name} {name} makes it")
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CharError(f"{shown(path, root)} cannot be read: {error}") from None
+    if not netlist.is_file() or netlist.stat().st_mtime > path.stat().st_mtime:
+        raise CharError(f"{name} at {corner.name}: {shown(path, root)} is older than {shown(netlist, root)} "
+                        f"or its netlist is gone; swarf char --corner {corner.name} {name} renews it")
+    if result.get("vdd") != corner.vdd or result.get("temp") != corner.temp:
+        raise CharError(f"{shown(path, root)} holds {result.get('vdd')} V and {result.get('temp')} C, "
+                        f"not the corner {corner.name}")
+    return result
+
+
+# VERILOG
+
+def verilog_text(description, result, library):
+    slew, load = STATED_SLEW, loads_stated(result["loads"])
+    column = result["loads"].index(load)
+    row = result["slews"].index(slew)
+    ports = [port for port in description.ports if port in description.directions]
+    lines = [f"// swarf char wrote this model from cells/{description.name}.py and {library}.",
+             f"// Its delays are the Liberty's at an input slew of {slew * 1e9:g} ns and a load of "
+             f"{load * 1e12:g} pF, the design load.",
+             "`timescale 1ns/1ps",
+             "`celldefine",
+             f"module {description.name} ({', '.join(ports)});"]
+    lines += [f"\t{description.directions[port].lower()} {port};" for port in ports]
+    lines.append("")
+    for output, text in description.function.items():
+        lines.append(f"\tassign {output} = {logic.parse(text, description.name).verilog()};")
+    lines += ["", "\tspecify"]
+    for arc in result["arcs"]:
+        rise = arc["cell_rise"][row][column] * 1e9
+        fall = arc["cell_fall"][row][column] * 1e9
+        lines.append(f"\t\t({arc['pin']} => {arc['output']}) = ({rise:.3f}, {fall:.3f});")
+    lines += ["\tendspecify", "endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+# REPORT
+
+def report_lines(root, results, failures, written):
+    lines = ["swarf char", ""]
+    for (name, corner), result in sorted(results.items()):
+        lines.append(f"{name} at {corner}: {result.points} points in {result.processes} ngspice "
+                     f"process{'es' if result.processes > 1 else ''}, {result.seconds:.1f} s, "
+                     f"{len(result.slews)} slews by {len(result.loads)} loads, from {shown(result.netlist, root)}")
+        state, _ = worst_state(result.leakage)
+        lines.append("  leakage: " + ", ".join(f"{when} {power * 1e12:.4g} pW" for when, power in result.leakage.items())
+                     + f"; worst {state}")
+        if result.bends:
+            lines.append(f"  still bending after {BEND_ROUNDS} rounds of added points: {', '.join(result.bends)}")
+    for what, reason in sorted(failures.items()):
+        lines.append(f"{what}: not done: {reason}")
+    lines.append("")
+    lines += [f"wrote {path}" for path in written] or ["wrote nothing"]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+
+def characterise(root, names, corner_names, keep_committed=False, compare=False):
+    corners = chosen(read_corners(root), corner_names)
+    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI,
+                         *((kit.STDCELL_GDS, kit.STDCELL_LEF, kit.STDCELL_LIBERTY) if compare else ()))
+    models = str(kit_root / kit.NGSPICE_MODELS)
+    osdi = str(kit_root / kit.NGSPICE_OSDI)
+    every = cells.listed(root / "cells")
+    descriptions = {name: cells.load(name, root / "cells") for name in names}
+    failures = {}
+
+    # jobs
+    jobs, ours, beside = [], {}, {}
+    for name, description in descriptions.items():
+        try:
+            subject = our_subject(root, description)
+        except SwarfError as error:
+            failures.update({f"{name} at {corner.name}": str(error) for corner in corners})
+            continue
+        for corner in corners:
+            job = Job(subject, corner, str(root / CHAR_FOLDER / name / corner.name), models, osdi)
+            jobs.append(job)
+            ours[(name, corner.name)] = job.folder
+        if compare:
+            try:
+                path = kit.cell_netlist(root, name, description.nearest, kit_root)
+                kit_subject = subject_from(root, description.nearest, path, description, subject.loads)
+            except SwarfError as error:
+                failures[f"{description.nearest} beside {name}"] = str(error)
+                continue
+            for corner in corners:
+                job = Job(kit_subject, corner, str(root / CHAR_FOLDER / name / f"{description.nearest}_{corner.name}"),
+                          models, osdi)
+                jobs.append(job)
+                beside[(name, corner.name)] = job.folder
+    done, failed = run_jobs(jobs)
+    for job in jobs:
+        if job.folder in failed:
+            failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
+    results = {key: done[folder] for key, folder in ours.items() if folder in done}
+    for result in results.values():
+        save_fragment(root, result)
+
+    # views
+    written = []
+    base = root / BUILT if keep_committed else root
+    with Outputs() as outputs:
+        libraries = {}
+        for corner in corners:
+            try:
+                fragments = [load_fragment(root, name, corner) for name in every]
+            except SwarfError as error:
+                failures[f"library at {corner.name}"] = str(error)
+                continue
+            entries = []
+            for fragment in fragments:
+                description = descriptions.get(fragment["name"]) or cells.load(fragment["name"], root / "cells")
+                entries.append((fragment, worst_state(fragment["leakage"])[1], description.width * HEIGHT,
+                                description.function, description.ports))
+            path = base / LIBRARY_FOLDER / f"{liberty.library_name(corner)}.lib"
+            outputs.path(path).write_text(liberty.library_text(corner, entries))
+            written.append(shown(path, root))
+            libraries[corner.name] = (shown(root / LIBRARY_FOLDER / path.name, root), fragments)
+        if STATED_CORNER in libraries:
+            library, fragments = libraries[STATED_CORNER]
+            for fragment in fragments:
+                if fragment["name"] in descriptions:
+                    path = base / VERILOG_FOLDER / f"{fragment['name']}.v"
+                    outputs.path(path).write_text(verilog_text(descriptions[fragment["name"]], fragment, library))
+                    written.append(shown(path, root))
+        if compare and not failures:
+            command = f"swarf char --corner {','.join(corner.name for corner in corners)} --compare"
+            for name, description in descriptions.items():
+                try:
+                    text = comparison(root, kit_root, command, description, corners, results, done, beside)
+                except SwarfError as error:
+                    failures[f"comparison of {name}"] = str(error)
+                    continue
+                path = root / COMPARE_FOLDER / f"{name}.rst"
+                outputs.path(path).write_text(text)
+                written.append(shown(path, root))
+        if failures:
+            outputs.discard()
+            written = []
+        report = root / REPORT
+        outputs.path(report, last=True).write_text(report_lines(root, results, failures, written))
+        outputs.commit()
+    for line in (root / REPORT).read_text().splitlines():
+        print(line)
+    return 1 if failures else 0
+
+
+def comparison(root, kit_root, command, description, corners, results, done, beside):
+    from swarf import compare
+
+    name, nearest = description.name, description.nearest
+    output, text = next(iter(description.function.items()))
+    function = logic.parse(text, name)
+    if len(description.function) != 1 or len(function.inputs) != 1:
+        raise CharError(f"{name}: the comparison with the kit takes a cell of one input and one output")
+    ours = {corner.name: asdict(results[(name, corner.name)]) for corner in corners}
+    theirs = {corner.name: asdict(done[beside[(name, corner.name)]]) for corner in corners}
+    figures = {corner.name: compare.kit_figures(liberty.kit_file(kit_root, corner), nearest, output,
+                                                function.inputs[0], function) for corner in corners}
+    loads = loads_of(description)
+    netlists = (shown(config_netlist(root, name), root), shown(root / "build" / "extracted" / f"{nearest}.spice", root))
+    return compare.compare_text(f"{command} {name}", description, ours, theirs, figures, STATED_SLEW, loads,
+                                loads_stated(loads), netlists)
