@@ -87,7 +87,7 @@ Checks
 What signoff judges
 ~~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/swarf.toml` is the sign-off, and only a run whose last line is SIGNOFF PASS signs a cell off. signoff runs the kit's DRC on each cell, lays it beside a list of sg13g2_stdcell cells, and runs LVS against the schematic with the npn13G2 emitter counts compared. It also checks the LEF, simulates the extracted netlist against the Verilog in ngspice at both corners, compares the committed LEF with a fresh build, and makes sure no cell equals a kit cell. Liberty and the routed block join once they exist. swarf never reimplements or rejudges any of these checks.
+`signoff run signoff/swarf.toml` is the sign-off, and only a run whose last line is SIGNOFF PASS signs a cell off. signoff runs the kit's DRC on each cell, lays it beside a list of sg13g2_stdcell cells, and runs LVS against the schematic with the npn13G2 emitter counts compared. It also checks the LEF, simulates the extracted netlist against the Verilog and Liberty in ngspice at both corners, reads our Liberty with OpenSTA and Yosys, simulates its tables again at a grid point and at each sharp bend, compares the committed LEF, Liberty and Verilog with fresh ones, and makes sure no cell equals a kit cell. The routed block joins once it exists. swarf never reimplements or rejudges any of these checks.
 
 Our own figures enter as benches with specification rows, and our faults as entries that must turn a passing item into a failing one. The fault npn_nx_changed alters Q1's emitter count and must fail LVS. The safety bench runs on the extracted netlist at both corners, over loads from 10 fF to 2 pF, input slews of 20, 100 and 400 ps, and periods of 2 and 6 ns, with every falling edge after a rising one.
 
@@ -115,6 +115,18 @@ swarf adds four checks that the kit lacks. Only the flips check is built so far.
 
 `make qa` runs the flips check and fails on any kit DRC item or any arrangement that could not run, and it is the gate for flipped abutment. signoff voids a command bench that never reads a netlist, so the specification row flip_kit_drc stays open with its 'tool:' row in signoff/pending, and the deck's rows will take the same form.
 
+Characterisation
+~~~~~~~~~~~~~~~~
+
+`swarf char` writes our Liberty at typ and slow from ngspice runs on the netlist that signoff signs off on. A straight ramp drives the input, and delay is taken at 50% and slew from 20% to 80%. The grid has 7 slews, 0.02 to 1.28 ns, and 7 loads scaled to the cell's design load, up to four times it, which for sw_bnd_inv_x8 is 2 pF, the largest load of the safety bench too. Where a table bends so sharply that a straight line between two points would miss the middle by more than 5% and 2 ps, the run adds that middle as a new slew or load, for at most two rounds. Each point first raises the input and then lowers it, and each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns, at whose end the output must lie within 1% of its rail.
+
+- Leakage is the static power from every source in each input state, the input's source too, and cell_leakage_power is the worst state.
+- Internal energy is the supplies' energy over an edge's window, less their static current over the window and, on a rising output, less the load's C VDD squared.
+- Pin capacitance is the charge into the input over its swing at an input slew of 0.08 ns and the design load, with the range over the grid.
+- The Verilog specify delays are the typ Liberty's at the same point.
+
+`swarf char --compare` runs the nearest kit cell through the same bench, extracted at run time by signoff extract, and writes doc/compare/CELL.rst with the kit's Liberty beside its own cell.
+
 Special cases
 -------------
 
@@ -130,13 +142,15 @@ signoff/pending is the one list of what is not yet built or met, each row with i
 Group                       Built                                    Pending
 ==========================  =======================================  ============================================
 Cells                       sw_bnd_inv_x8, with layout, schematic,   the other cells of groups 1 to 4
-                            LEF and Verilog
-Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic       Liberty, its arcs and the routed block
-                            and the rebuilt LEF in signoff
+                            LEF, Liberty and Verilog
+Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic,      the routed block
+                            Liberty, its arcs and the rebuilt
+                            views in signoff
 Figures                     every row of the table above, met at
                             both corners
-Commands                    `swarf build`, `swarf qa flips`,         the other swarf commands, which check,
-                            `swarf wells`, `swarf size`              characterise and document the cells
+Commands                    `swarf build`, `swarf qa flips`,         the other swarf commands, which check
+                            `swarf wells`, `swarf size`,             and document the cells
+                            `swarf char`
 Faults                      npn_nx_changed                           middle_rail_vss, bleeder_contact_removed
 Where signoff cannot serve  `make qa` on the flipped arrays          the 'tool:' rows for flipped abutment
 ==========================  =======================================  ============================================
