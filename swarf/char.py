@@ -188,6 +188,16 @@ def node(port):
     return port.lower()
 
 
+def wave(point, pin, vdd):
+    """The corners of an input's straight ramps at one point: up from its base, then back."""
+    base = point.side.get(pin, 0) * vdd
+    if pin != point.pin:
+        return [0, base, point.stop, base]
+    top = base + vdd
+    return [0, base, START, base, START + point.ramp, top, START + point.window, top,
+            START + point.window + point.ramp, base]
+
+
 def deck(job, points):
     subject, corner = job.subject, job.corner
     vdd = corner.vdd
@@ -195,29 +205,19 @@ def deck(job, points):
     lines = [f"* swarf char {subject.name} {corner.name}",
              *model_lines(corner, job.models),
              f".include {subject.netlist}",
-             ".param ramp = 1e-10 load = 1e-12 window = 1e-9",
-             *(f".param base_{node(pin)} = 0 swing_{node(pin)} = 0" for pin in subject.inputs),
              f"xdut {' '.join(node(port) for port in subject.ports)} {subject.name}",
              f"v{SUPPLY} {SUPPLY} 0 {vdd:g}",
-             f"v{GROUND} {GROUND} 0 0"]
-
-    # inputs and loads
-    for pin in subject.inputs:
-        base, swing = f"base_{node(pin)}", f"swing_{node(pin)}"
-        lines.append(f"v{node(pin)} {node(pin)} 0 dc {{{base}}} pwl(0 {{{base}}} {START:g} {{{base}}} "
-                     f"{{{START:g} + ramp}} {{{base} + {swing}}} {{{START:g} + window}} {{{base} + {swing}}} "
-                     f"{{{START:g} + window + ramp}} {{{base}}})")
-    lines += [f"cload_{node(output)} {node(output)} 0 {{load}}" for output in outputs]
-
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt = 12"]
+             f"v{GROUND} {GROUND} 0 0",
+             *(f"v{node(pin)} {node(pin)} 0 dc 0 pwl(0 0 1 0)" for pin in subject.inputs),
+             *(f"cload_{node(output)} {node(output)} 0 1e-12" for output in outputs),
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt = 12"]
 
     # leakage in each input state
     for index, levels in enumerate(logic.states(subject.inputs)):
-        for pin, level in levels.items():
-            lines += [f"alterparam base_{node(pin)} = {level * vdd:g}", f"alterparam swing_{node(pin)} = 0"]
+        lines += [f"alter v{node(pin)} dc = {level * vdd:g}" for pin, level in levels.items()]
         # Static power counts the inputs' sources too, since a gate held at VDD leaks from its driver.
         sources = " ".join(f"- {level * vdd:g} * i(v{node(pin)})" for pin, level in levels.items())
-        lines += ["reset", "op", f"let swarf_supply_{index} = -i(v{SUPPLY})",
+        lines += ["op", f"let swarf_supply_{index} = -i(v{SUPPLY})",
                   f"let swarf_power_{index} = {vdd:g} * swarf_supply_{index} {sources}",
                   f"print swarf_supply_{index}", f"print swarf_power_{index}"]
 
@@ -226,12 +226,10 @@ def deck(job, points):
                         f"i(v{SUPPLY})", *(f"i(v{node(pin)})" for pin in subject.inputs)])
     for index, point in enumerate(points):
         for pin in subject.inputs:
-            level = point.side.get(pin, 0)
-            swing = vdd if pin == point.pin else 0
-            lines += [f"alterparam base_{node(pin)} = {level * vdd:g}", f"alterparam swing_{node(pin)} = {swing:g}"]
-        lines += [f"alterparam ramp = {point.ramp:.12g}", f"alterparam load = {point.load:.12g}",
-                  f"alterparam window = {point.window:.12g}", "reset",
-                  f"tran {TIME_STEP:g} {point.stop:.12g} 0 {point.window / STEPS_PER_WINDOW:.4g}",
+            corners = " ".join(f"{value:.12g}" for value in wave(point, pin, vdd))
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {corners} ]")
+        lines += [f"alter cload_{node(output)} c = {point.load:.12g}" for output in outputs]
+        lines += [f"tran {TIME_STEP:g} {point.stop:.12g} 0 {point.window / STEPS_PER_WINDOW:.4g}",
                   f"wrdata point_{index}.txt {vectors}",
                   f"let swarf_point_{index} = {index}", f"print swarf_point_{index}"]
     lines += [".endc", ".end"]
