@@ -68,7 +68,7 @@ Findings of the first review
      - With Nx = 1 the peak collector current reaches 4.1 to 4.7 mA per emitter at 2 pF.
      - low
      - Each cell's Nx is chosen for the largest characterisation load. sw_bnd_inv_x8 keeps Nx = 2.
-     - ic_peak_per_emitter, the worst of both edges over loads up to 2 pF, in every whole signoff run. The third sizing attempt, drawn again with Nx = 1, reached 3.885 mA at typ and 2 pF, and with Nx = 2 it meets the row at both corners (doc/sizing/sw_bnd_inv_x8/attempt_3.rst).
+     - ic_peak_per_emitter, the worst of both edges over loads up to 2 pF, in every whole signoff run. The third sizing attempt, drawn again with Nx = 1, reached 3.885 mA at typ and 2 pF, and with Nx = 2 it meets the row at both corners (doc/sizing/sw_bnd_inv_x8/attempt_3.rst). `swarf char` takes the same 2 pF as its largest load, the max_capacitance of Y in both Liberty files.
      - built
    * - 10
      - An NMOS bleeder gated by VDD leaves QB 0.1 to 0.4 V below a high Y, and the first edge after the operating point under-reads VEB.
