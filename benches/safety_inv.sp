@@ -8,6 +8,13 @@ sw_bnd_inv_x8 device safety of Q1
 .param ramp = {slew / 0.6}
 .param start = 100p
 
+* TIME STEP
+* At ngspice's default truncation bounds (chgtol 10 fC, trtol 7) only the maximum step set
+* the step, and 5 ps in place of 2 ps moved the peak current by up to 5%. With chgtol at
+* 0.01 fC, well below the charge in Q1's junctions, and trtol at 1, the step follows the
+* truncation error, and the maximum step only caps it between edges.
+.option chgtol=1e-17 trtol=1
+
 * FIXTURE
 * A falls first, so every falling edge of Y follows a rising edge one half period earlier.
 * The slew is the 20% to 80% time of a straight ramp.
@@ -45,20 +52,33 @@ let runs = 0
 let finished = 0
 let share_runs = 0
 let shares = 0
+let short_runs = 0
+let settled_runs = 0
 
 * SWEEP
 * The 2 ns period is T_min. The 6 ns period lets Y settle at 1 pF and above, where the
-* T_min run under-reads the reverse VEB; the share is taken from it, since at 2 pF and a
-* slow input Y may not reach VDD/2 within T_min.
+* T_min run under-reads the reverse VEB, and lets QB come nearer Y before Y falls, where the
+* T_min run under-reads the collector current at small loads. The share is taken from it,
+* since at 2 pF and a slow input Y may not reach VDD/2 within T_min.
 foreach period_value 2n 6n
   foreach slew_value 20p 100p 400p
     alterparam period = $period_value
     alterparam slew = $slew_value
     reset
     let stop = 2 * $period_value + 100p
+
+    * share alone at 6 ns
+    * When every 2 ns run found Y and QB settled before each edge, a 6 ns run only repeats
+    * their edges and is kept for the share. It then stops T_min/2 after A's second fall, by
+    * which time the 2 ns runs had Y at its rail.
+    if $period_value = 6n & settled_runs = short_runs & short_runs > 0
+      let stop = $period_value + 100p + 1n
+    end
+
     let runs = runs + 1
-    tran 1p $&stop 0 2p
-    if vecmax(time) > 0.999 * stop
+    tran 1p $&stop 0 20p
+    let complete = vecmax(time) > 0.999 * stop
+    if complete
       let finished = finished + 1
     end
 
@@ -73,6 +93,34 @@ foreach period_value 2n 6n
     end
     if vecmax(v(collector_ma)) > ic_worst
       let ic_worst = vecmax(v(collector_ma))
+    end
+
+    * state before each later edge at T_min
+    * Settled means Y within half a percent of VDD of its rail, and QB as close to Y, where MB
+    * holds it. At 10 fF and typ, QB 60 mV nearer Y raised the falling edge's current by 10%.
+    if $period_value = 2n
+      let short_runs = short_runs + 1
+      let margin = 0.005 * v(vdd)[0]
+      let unsettled = 0
+      foreach edge_number 1 2 3
+        let edge_time = 100p + $edge_number * $period_value / 2
+        let rail = v(vdd)[0]
+        if $edge_number = 2
+          let rail = 0
+        end
+        let y_edge = -1
+        let qb_edge = -1
+        if complete
+          meas tran y_edge find v(y) at=$&edge_time >> measures.txt
+          meas tran qb_edge find v(xdut.qb) at=$&edge_time >> measures.txt
+        end
+        if abs(y_edge - rail) > margin | abs(qb_edge - y_edge) > margin
+          let unsettled = unsettled + 1
+        end
+      end
+      if unsettled = 0
+        let settled_runs = settled_runs + 1
+      end
     end
 
     * share of the second rising edge
@@ -112,6 +160,9 @@ if finished = runs
   echo "ic_peak_per_emitter_ma = $&ic_worst"
 else
   echo "no peaks: $&finished of $&runs transients reached their stop time"
+end
+if settled_runs = short_runs & short_runs > 0
+  echo "Y and QB settled before every edge at T_min, so the 6 ns runs gave the share alone"
 end
 if shares = share_runs & shares > 0
   echo "q1_share_pct = $&share_least"

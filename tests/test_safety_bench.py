@@ -17,7 +17,7 @@ FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_p
 PEAKS = FIGURES - {"q1_share_pct"}
 PERIODS = "foreach period_value 2n 6n"
 SLEWS = "foreach slew_value 20p 100p 400p"
-TRAN = "tran 1p $&stop 0 2p"
+TRAN = "tran 1p $&stop 0 20p"
 RUNS = [(period, slew) for period in ("2n", "6n") for slew in ("20p", "100p", "400p")]
 FIRST_SHARE_RUN = 3
 LAST_RUN = len(RUNS) - 1
@@ -25,6 +25,10 @@ LAST_RUN = len(RUNS) - 1
 # what tests/cases/safety_stub.cdl gives its extreme run
 UNDERSHOOT = 0.08
 REVERSE = 0.7
+
+# the deck's line when its 6 ns runs serve the share alone, and where those runs end
+SETTLED = "settled before every edge at T_min"
+STOPS = {"whole": 12.1e-9, "share": 7.1e-9}
 
 
 # RUNNING THE DECK
@@ -86,6 +90,18 @@ def stub(folder, extreme=0, stuck_from=len(RUNS), run=None):
     return figures, code, console
 
 
+def settling_stub(folder, reverse, undershoot):
+    """The stub, with its reverse VEB between edges or its undershoot of Y set to 0 where these are False."""
+    text = STUB.read_text()
+    if not reverse:
+        text = re.sub(r"(?m)^\.param reverse = .*$", ".param reverse = 0", text)
+    if not undershoot:
+        text = re.sub(r"(?m)^\.param undershoot = .*$", ".param undershoot = 0", text)
+    cell = folder / "settling_stub.cdl"
+    cell.write_text(text)
+    return cell
+
+
 def crossing(time, wave, level, rising, count=1, after=0.0):
     """Time of the count-th crossing of level after a given time, interpolated."""
     above = wave > level
@@ -141,6 +157,37 @@ def test_deck_prints_the_worst_run(tmp_path, extreme):
     share = "q1_share_pct"
     assert figures[share] == pytest.approx(alone[least][share], rel=1e-5)
     assert alone[least][share] < 0.9 * alone[LAST_RUN + FIRST_SHARE_RUN - least][share]
+
+
+# SETTLING AT T_MIN
+
+@pytest.mark.parametrize("reverse, undershoot, stop", [(False, False, "share"), (False, True, "whole"),
+                                                       (True, False, "whole")],
+                         ids=["settled", "y_off_its_rail", "qb_below_y"])
+def test_6ns_runs_are_whole_unless_every_edge_starts_settled(tmp_path, reverse, undershoot, stop):
+    cell = settling_stub(tmp_path, reverse, undershoot)
+    figures, code, console = simulate(tmp_path, cell, {"stub_extreme": 0, "stub_stuck_from": len(RUNS)},
+                                      probes="v(a)")
+    assert code == 0, console
+    assert set(figures) == FIGURES
+    assert (SETTLED in console) == (stop == "share")
+
+    # wrdata keeps the last run, at 6 ns
+    assert np.loadtxt(tmp_path / "probes.txt")[-1, 0] == pytest.approx(STOPS[stop], rel=1e-3)
+
+
+def test_share_of_a_settled_cell_is_that_of_whole_6ns_runs(tmp_path):
+    cell = settling_stub(tmp_path, reverse=False, undershoot=False)
+    params = {"stub_extreme": 0, "stub_stuck_from": len(RUNS)}
+    (tmp_path / "sweep").mkdir()
+    (tmp_path / "whole").mkdir()
+    sweep, _, console = simulate(tmp_path / "sweep", cell, params)
+    assert SETTLED in console
+
+    # the 6 ns runs alone, with no 2 ns run to find them settled
+    whole, _, console = simulate(tmp_path / "whole", cell, params, runs=("6n", "20p 100p 400p"))
+    assert SETTLED not in console
+    assert sweep["q1_share_pct"] == pytest.approx(whole["q1_share_pct"], rel=1e-3)
 
 
 # FAILED MEASUREMENTS AND MISSING INPUTS
