@@ -61,60 +61,60 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0280742, 0.0415171, 0.0555398, 0.0725925, 0.089567, 0.154754, 0.260128, 0.459055, 0.882277", \
-            "0.0368576, 0.0502701, 0.0643309, 0.0814386, 0.0984688, 0.16357, 0.268628, 0.46816, 0.890566", \
-            "0.0451478, 0.0591789, 0.0732327, 0.0903399, 0.107393, 0.172439, 0.277369, 0.477113, 0.899611", \
-            "0.0518708, 0.0681985, 0.0821974, 0.0993067, 0.116371, 0.181354, 0.286182, 0.486809, 0.90913", \
-            "0.0628258, 0.0838814, 0.100362, 0.117431, 0.134446, 0.198998, 0.303214, 0.503792, 0.924657", \
-            "0.0716962, 0.096826, 0.116576, 0.135639, 0.152607, 0.216329, 0.319332, 0.519607, 0.941349", \
-            "0.0963998, 0.134888, 0.165484, 0.194958, 0.219087, 0.285556, 0.381716, 0.577196, 0.99411", \
-            "0.125084, 0.182738, 0.229619, 0.274741, 0.310993, 0.40539, 0.516074, 0.702789, 1.10483", \
-            "0.155979, 0.240562, 0.309985, 0.375563, 0.4267, 0.560564, 0.731571, 0.976445, 1.36898" \
+            "0.0281065, 0.0416633, 0.0556816, 0.0727173, 0.0896966, 0.154904, 0.260605, 0.460872, 0.884657", \
+            "0.0368732, 0.0503109, 0.0643608, 0.0814664, 0.0985018, 0.16366, 0.268931, 0.469465, 0.892747", \
+            "0.0451605, 0.0591846, 0.0732181, 0.0903319, 0.107401, 0.172489, 0.277547, 0.478194, 0.901057", \
+            "0.0518896, 0.0681729, 0.082188, 0.0992923, 0.116355, 0.181385, 0.286242, 0.486923, 0.909443", \
+            "0.0628376, 0.0838412, 0.100331, 0.117377, 0.134405, 0.199027, 0.303245, 0.503905, 0.925591", \
+            "0.0716394, 0.0967893, 0.116531, 0.135596, 0.152556, 0.216338, 0.319366, 0.519569, 0.9405", \
+            "0.0963085, 0.134829, 0.165439, 0.19492, 0.21905, 0.285553, 0.381753, 0.577332, 0.993905", \
+            "0.124879, 0.182681, 0.229595, 0.274691, 0.310925, 0.405407, 0.515965, 0.70279, 1.10461", \
+            "0.155699, 0.240493, 0.309965, 0.375499, 0.426595, 0.56046, 0.731384, 0.976269, 1.36861" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0203756, 0.0412408, 0.0624534, 0.0873553, 0.111974, 0.208439, 0.397807, 0.776887, 1.54256", \
-            "0.022292, 0.0411828, 0.062351, 0.0873009, 0.111974, 0.208347, 0.397612, 0.776593, 1.54207", \
-            "0.0263871, 0.043155, 0.0627501, 0.0872675, 0.111957, 0.208269, 0.397395, 0.776381, 1.54195", \
-            "0.0318894, 0.0466064, 0.0647568, 0.0878384, 0.111953, 0.208215, 0.397253, 0.776335, 1.54153", \
-            "0.0412824, 0.0561152, 0.0716236, 0.0923688, 0.114317, 0.208131, 0.397101, 0.776336, 1.54101", \
-            "0.0499351, 0.0671872, 0.0809628, 0.0996013, 0.119741, 0.208568, 0.396963, 0.776255, 1.54115", \
-            "0.0786403, 0.104896, 0.12375, 0.141454, 0.156353, 0.229432, 0.407337, 0.777866, 1.54096", \
-            "0.124002, 0.164982, 0.193936, 0.219983, 0.240544, 0.315179, 0.482084, 0.830078, 1.55468", \
-            "0.197428, 0.25993, 0.30379, 0.34292, 0.373669, 0.497622, 0.703596, 1.03043, 1.69495" \
+            "0.0205105, 0.0412178, 0.0624723, 0.0874849, 0.11208, 0.208546, 0.397921, 0.776924, 1.54249", \
+            "0.0221001, 0.0411163, 0.0624203, 0.087354, 0.111987, 0.208457, 0.397718, 0.776891, 1.54225", \
+            "0.0264375, 0.0433888, 0.0626854, 0.0872829, 0.112093, 0.208367, 0.397555, 0.776796, 1.54185", \
+            "0.0318128, 0.0466169, 0.0646911, 0.0878241, 0.112019, 0.208311, 0.397432, 0.776633, 1.54152", \
+            "0.0415598, 0.056298, 0.0716794, 0.0923167, 0.114492, 0.208268, 0.397294, 0.77642, 1.54182", \
+            "0.0500297, 0.0674141, 0.081203, 0.0997061, 0.119842, 0.208678, 0.397197, 0.776463, 1.54146", \
+            "0.0789447, 0.104841, 0.1241, 0.141639, 0.156355, 0.229645, 0.407523, 0.778218, 1.5413", \
+            "0.124423, 0.165339, 0.194405, 0.220416, 0.241064, 0.315378, 0.482496, 0.830437, 1.55507", \
+            "0.197579, 0.260509, 0.304151, 0.343562, 0.374075, 0.498276, 0.704382, 1.03094, 1.6952" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0290837, 0.0416806, 0.0538898, 0.068284, 0.082604, 0.13968, 0.253417, 0.480685, 0.934443", \
-            "0.0379871, 0.0505938, 0.0628673, 0.077347, 0.0917238, 0.148907, 0.262808, 0.490129, 0.942768", \
-            "0.0468028, 0.0597149, 0.0720041, 0.086483, 0.100892, 0.158148, 0.272145, 0.499661, 0.951966", \
-            "0.0541758, 0.0689573, 0.0812189, 0.0957096, 0.110109, 0.167411, 0.281473, 0.509104, 0.961626", \
-            "0.0665457, 0.0856698, 0.0998766, 0.114315, 0.12871, 0.186026, 0.300146, 0.527927, 0.980717", \
-            "0.0768307, 0.0997911, 0.116784, 0.133084, 0.147449, 0.204711, 0.318854, 0.546709, 0.999677", \
-            "0.107484, 0.142983, 0.16922, 0.194392, 0.215551, 0.280045, 0.393965, 0.621872, 1.0751", \
-            "0.147647, 0.20128, 0.24165, 0.280567, 0.313307, 0.4122, 0.545335, 0.772651, 1.22578", \
-            "0.19942, 0.277849, 0.33826, 0.397331, 0.447485, 0.600109, 0.8049, 1.07606, 1.52813" \
+            "0.0291954, 0.0418203, 0.0540948, 0.068459, 0.0827271, 0.139822, 0.253761, 0.481603, 0.935484", \
+            "0.0380221, 0.0506689, 0.0630033, 0.077429, 0.09177, 0.148942, 0.262967, 0.490867, 0.944641", \
+            "0.0468366, 0.0597224, 0.0720981, 0.0864896, 0.100915, 0.158129, 0.272217, 0.500139, 0.953809", \
+            "0.0541826, 0.0689658, 0.0812916, 0.0957565, 0.110125, 0.167391, 0.281499, 0.509438, 0.963075", \
+            "0.0665604, 0.0857188, 0.0998912, 0.114304, 0.128721, 0.185991, 0.300129, 0.528076, 0.981624", \
+            "0.0768176, 0.0998175, 0.116694, 0.133065, 0.14742, 0.204662, 0.318813, 0.546831, 1.00029", \
+            "0.107308, 0.1428, 0.169033, 0.194272, 0.2154, 0.280006, 0.393914, 0.62181, 1.0753", \
+            "0.1476, 0.201061, 0.241493, 0.280494, 0.313136, 0.412023, 0.54526, 0.772579, 1.2258", \
+            "0.199185, 0.277559, 0.337972, 0.397044, 0.447384, 0.599985, 0.804852, 1.07594, 1.52796" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0393261, 0.0460243, 0.0577864, 0.0743112, 0.0919102, 0.16678, 0.320294, 0.625504, 1.23093", \
-            "0.0327264, 0.0415209, 0.0552482, 0.0729668, 0.0911282, 0.166701, 0.320278, 0.625316, 1.23092", \
-            "0.0323686, 0.0415399, 0.0546381, 0.0724654, 0.0908072, 0.166673, 0.32026, 0.625219, 1.23078", \
-            "0.0361175, 0.04372, 0.0558796, 0.0725946, 0.090679, 0.166641, 0.320263, 0.625137, 1.23086", \
-            "0.0478182, 0.0517754, 0.0617352, 0.0761508, 0.0925084, 0.166612, 0.32026, 0.625079, 1.23085", \
-            "0.058698, 0.0622803, 0.0699315, 0.0825643, 0.0972732, 0.166888, 0.320263, 0.62504, 1.23084", \
-            "0.103586, 0.100045, 0.110068, 0.121304, 0.131577, 0.184276, 0.321573, 0.624978, 1.23084", \
-            "0.199049, 0.169462, 0.177755, 0.193359, 0.207908, 0.257413, 0.360184, 0.628834, 1.23074", \
-            "0.399845, 0.333503, 0.302574, 0.314017, 0.333616, 0.405731, 0.510207, 0.710208, 1.2397" \
+            "0.0393804, 0.0460733, 0.0576877, 0.0742676, 0.0919848, 0.166905, 0.320389, 0.625666, 1.23117", \
+            "0.0327265, 0.041365, 0.0553058, 0.0729836, 0.0914454, 0.166814, 0.320402, 0.625529, 1.23134", \
+            "0.0326751, 0.0412392, 0.0546113, 0.0726849, 0.0910289, 0.166788, 0.320406, 0.62541, 1.23103", \
+            "0.0359069, 0.0435507, 0.0557857, 0.0726054, 0.0908112, 0.166768, 0.320333, 0.625224, 1.23131", \
+            "0.0479565, 0.0515729, 0.061574, 0.0764374, 0.092803, 0.166662, 0.320399, 0.625353, 1.23126", \
+            "0.058812, 0.0623263, 0.0701082, 0.0828141, 0.0976799, 0.167082, 0.320397, 0.625122, 1.23126", \
+            "0.103724, 0.100291, 0.110228, 0.122059, 0.131968, 0.184725, 0.321958, 0.625163, 1.23138", \
+            "0.198927, 0.169593, 0.178619, 0.194011, 0.208459, 0.257923, 0.360868, 0.629597, 1.2314", \
+            "0.400438, 0.333558, 0.302867, 0.314951, 0.335198, 0.406639, 0.510573, 0.710926, 1.24151" \
           );
         }
       }
@@ -124,41 +124,41 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0754525, 0.0763008, 0.0767304, 0.0770484, 0.0772745, 0.0778597, 0.0784104, 0.078145, 0.0773196", \
-            "0.0746168, 0.0754737, 0.0760049, 0.0764274, 0.0767321, 0.0774797, 0.0781169, 0.0781214, 0.0775404", \
-            "0.0743852, 0.0751287, 0.0756604, 0.0761185, 0.0764621, 0.0773159, 0.0780435, 0.0778088, 0.0777045", \
-            "0.0741993, 0.0748315, 0.0753309, 0.0757908, 0.0761504, 0.0770722, 0.0778751, 0.0777628, 0.0772484", \
-            "0.0741473, 0.0745783, 0.0749805, 0.0753955, 0.0757462, 0.0767193, 0.0775752, 0.0776358, 0.0772006", \
-            "0.0742427, 0.0745086, 0.074812, 0.0751598, 0.0754759, 0.07643, 0.0773665, 0.0775634, 0.0771721", \
-            "0.0753839, 0.0751457, 0.0751203, 0.0751947, 0.0753182, 0.0759195, 0.0767808, 0.0770879, 0.0770401", \
-            "0.0791127, 0.0781214, 0.0775837, 0.0772016, 0.0769702, 0.0766748, 0.0768569, 0.0769616, 0.0768996", \
-            "0.0885509, 0.0863506, 0.0849874, 0.0838681, 0.083056, 0.0811975, 0.0797517, 0.0787129, 0.0780406" \
+            "0.0753657, 0.0762242, 0.0766649, 0.0769854, 0.0772122, 0.0777936, 0.0783615, 0.0781605, 0.0776444", \
+            "0.0746761, 0.0755362, 0.0760722, 0.0764946, 0.0768072, 0.077551, 0.0781842, 0.0780415, 0.0775605", \
+            "0.0743611, 0.0751133, 0.0756454, 0.0761154, 0.0764549, 0.07731, 0.0780261, 0.0779323, 0.0774919", \
+            "0.0742079, 0.0748416, 0.0753458, 0.075808, 0.0761671, 0.0770899, 0.0778754, 0.0778302, 0.0774254", \
+            "0.0741413, 0.0745692, 0.0749759, 0.0753911, 0.0757412, 0.0767165, 0.0775947, 0.0776517, 0.077311", \
+            "0.0742417, 0.0745057, 0.0748096, 0.0751573, 0.0754731, 0.0764281, 0.0773598, 0.0774962, 0.0772138", \
+            "0.0753956, 0.075153, 0.075126, 0.075198, 0.0753209, 0.0759183, 0.0767831, 0.0770806, 0.0769566", \
+            "0.0791201, 0.0781313, 0.0775926, 0.0772105, 0.0769774, 0.0766795, 0.0768601, 0.0769613, 0.076882", \
+            "0.0885627, 0.0863616, 0.0849981, 0.0838794, 0.0830673, 0.0812077, 0.0797594, 0.0787165, 0.0780267" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.06, 0.08, 0.12, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0589838, 0.0467988, 0.0352996, 0.0234039, 0.0142082, 0.00314246, 0.00295256, 0.00319409, 0.0035137", \
-            "0.0503459, 0.0387605, 0.0281689, 0.017526, 0.00977365, 0.00178966, 0.00188814, 0.00200544, 0.00219459", \
-            "0.0459002, 0.0345367, 0.0243612, 0.0143838, 0.0074179, 0.000892101, 0.00112446, 0.00137606, 0.00141268", \
-            "0.0435738, 0.0321154, 0.0221399, 0.0125476, 0.0060457, 0.000339502, 0.000656167, 0.00103099, 0.00105276", \
-            "0.042239, 0.0295507, 0.0196796, 0.0104579, 0.00444907, -0.000420351, 5.34465e-05, 0.000409088, 0.000581208", \
-            "0.0430326, 0.0289603, 0.0185578, 0.00940444, 0.00360536, -0.00089386, -0.000362406, 6.43498e-05, 0.000354364", \
-            "0.0520278, 0.0341269, 0.0208073, 0.00962771, 0.00305193, -0.00163556, -0.00111001, -0.000586614, -0.000269188", \
-            "0.0731221, 0.0504373, 0.0331355, 0.0179692, 0.0080459, -0.000866099, -0.000976091, -0.000659004, -0.000357698", \
-            "0.112631, 0.083952, 0.0610339, 0.039546, 0.0238065, 0.00402222, 0.0019172, 0.00112883, 0.000857034" \
+            "0.0590012, 0.046694, 0.0352034, 0.0233409, 0.0141377, 0.00309931, 0.00291168, 0.00305923, 0.00308244", \
+            "0.050311, 0.038689, 0.0280787, 0.0174574, 0.00967807, 0.00170666, 0.00178798, 0.00198774, 0.00204528", \
+            "0.0459682, 0.0345445, 0.0243501, 0.0143921, 0.00739598, 0.000881068, 0.00111314, 0.00135622, 0.00144264", \
+            "0.0436607, 0.032136, 0.0221172, 0.0125415, 0.00601066, 0.000320188, 0.000651165, 0.000936299, 0.0010492", \
+            "0.0423402, 0.0296113, 0.0197139, 0.0104776, 0.00443719, -0.000423044, 3.77296e-05, 0.000399319, 0.000560995", \
+            "0.0431183, 0.0289859, 0.0185363, 0.00944885, 0.0035942, -0.000897574, -0.000363377, 5.64455e-05, 0.000263264", \
+            "0.0519093, 0.0341768, 0.020856, 0.00959386, 0.00301084, -0.00163277, -0.00110856, -0.000584708, -0.000274255", \
+            "0.0729968, 0.050396, 0.0331358, 0.0179665, 0.00800935, -0.000860071, -0.000968737, -0.000649862, -0.000343842", \
+            "0.112389, 0.0837836, 0.0609475, 0.039514, 0.0237569, 0.0040199, 0.00192979, 0.00114483, 0.000879531" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0477802;
-      rise_capacitance : 0.047814;
-      rise_capacitance_range (0.0472925, 0.0478668);
-      fall_capacitance : 0.0477464;
-      fall_capacitance_range (0.0470332, 0.0478764);
+      capacitance : 0.0477789;
+      rise_capacitance : 0.0478271;
+      rise_capacitance_range (0.0476296, 0.0478721);
+      fall_capacitance : 0.0477308;
+      fall_capacitance_range (0.0474931, 0.0477848);
       max_transition : 1.28;
     }
   }

@@ -61,52 +61,52 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0205005, 0.0291594, 0.0381891, 0.0490658, 0.0599283, 0.101288, 0.168373, 0.299779, 0.568322", \
-            "0.028212, 0.0376532, 0.046633, 0.0575345, 0.0684349, 0.109867, 0.177167, 0.308922, 0.576901", \
-            "0.0382094, 0.0524444, 0.0636309, 0.0747747, 0.0856548, 0.126728, 0.193622, 0.325493, 0.592982", \
-            "0.0505927, 0.0719237, 0.0888304, 0.105324, 0.11907, 0.159391, 0.223006, 0.352731, 0.619763", \
-            "0.0652207, 0.0963621, 0.121716, 0.14647, 0.167043, 0.221139, 0.28637, 0.409709, 0.667719", \
-            "0.0814718, 0.126283, 0.163105, 0.199021, 0.228545, 0.304504, 0.401303, 0.541356, 0.79046", \
-            "0.0986678, 0.16357, 0.214311, 0.262668, 0.300694, 0.407877, 0.558327, 0.77225, 1.0715" \
+            "0.0205676, 0.0292754, 0.0382606, 0.0491611, 0.0600403, 0.101508, 0.169124, 0.301614, 0.570953", \
+            "0.0282079, 0.0376583, 0.0466518, 0.057567, 0.0684735, 0.109962, 0.177462, 0.309866, 0.578655", \
+            "0.0382161, 0.0524324, 0.0636334, 0.0747383, 0.0856181, 0.126776, 0.193751, 0.325616, 0.593527", \
+            "0.050642, 0.0718892, 0.088816, 0.105293, 0.11904, 0.159379, 0.223213, 0.352885, 0.618753", \
+            "0.0651888, 0.096317, 0.12167, 0.146446, 0.166977, 0.221171, 0.286434, 0.410013, 0.668194", \
+            "0.0814344, 0.126232, 0.163051, 0.198986, 0.228498, 0.30445, 0.401373, 0.541498, 0.790885", \
+            "0.0986377, 0.163476, 0.214246, 0.262624, 0.300569, 0.407875, 0.558198, 0.772029, 1.07147" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0137177, 0.026418, 0.0400944, 0.0561, 0.0720388, 0.134349, 0.257688, 0.505232, 1.00135", \
-            "0.0181245, 0.0284862, 0.0407453, 0.0560822, 0.0720371, 0.134329, 0.257571, 0.50497, 1.00153", \
-            "0.0278542, 0.0378386, 0.0476036, 0.0606785, 0.074467, 0.134312, 0.257347, 0.504748, 1.00082", \
-            "0.0422994, 0.0575512, 0.0690225, 0.0797271, 0.0904158, 0.141562, 0.260143, 0.505157, 1.0007", \
-            "0.0648422, 0.088092, 0.10493, 0.120571, 0.133264, 0.17971, 0.291723, 0.523112, 1.00383", \
-            "0.101531, 0.135441, 0.160232, 0.183422, 0.201985, 0.27308, 0.394473, 0.61204, 1.05978", \
-            "0.164575, 0.211134, 0.245736, 0.278432, 0.308278, 0.426921, 0.604501, 0.839214, 1.24351" \
+            "0.0134594, 0.0263709, 0.0400194, 0.0562008, 0.0722778, 0.134495, 0.257786, 0.505806, 1.00254", \
+            "0.0177833, 0.0282296, 0.0405455, 0.0562445, 0.0722343, 0.134456, 0.257832, 0.505603, 1.00212", \
+            "0.0274114, 0.0378555, 0.0475222, 0.0606472, 0.0747017, 0.134467, 0.257804, 0.505578, 1.00207", \
+            "0.0424477, 0.0576576, 0.0692063, 0.0796502, 0.0904325, 0.141641, 0.26025, 0.505624, 1.00132", \
+            "0.0653287, 0.0879994, 0.105046, 0.120807, 0.133549, 0.179935, 0.292071, 0.523387, 1.00443", \
+            "0.101963, 0.135598, 0.160691, 0.183905, 0.202451, 0.273785, 0.394869, 0.612603, 1.06034", \
+            "0.164719, 0.211793, 0.246037, 0.278726, 0.308657, 0.427695, 0.604696, 0.83912, 1.24432" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0206169, 0.0281842, 0.0355165, 0.0441558, 0.0527529, 0.0869226, 0.154917, 0.290676, 0.561506", \
-            "0.0288183, 0.0370325, 0.0444245, 0.053073, 0.061701, 0.095953, 0.16409, 0.299878, 0.569677", \
-            "0.0402031, 0.0527547, 0.062098, 0.0711481, 0.0797843, 0.114061, 0.182305, 0.318372, 0.58814", \
-            "0.0556434, 0.0747477, 0.0889507, 0.102633, 0.114174, 0.150552, 0.218784, 0.355017, 0.625229", \
-            "0.0759197, 0.104388, 0.125884, 0.146714, 0.164324, 0.217863, 0.292143, 0.428304, 0.69872", \
-            "0.102255, 0.143387, 0.175111, 0.206283, 0.232853, 0.314352, 0.424971, 0.575462, 0.845654", \
-            "0.135955, 0.194024, 0.239521, 0.284807, 0.323906, 0.445907, 0.614106, 0.839074, 1.14065" \
+            "0.0206904, 0.0282861, 0.035714, 0.0443033, 0.0528834, 0.0870697, 0.155258, 0.291609, 0.562599", \
+            "0.0288311, 0.0370781, 0.044443, 0.0531384, 0.0618149, 0.0960217, 0.164264, 0.300635, 0.571517", \
+            "0.0402827, 0.0527769, 0.062101, 0.071162, 0.0797766, 0.114097, 0.182391, 0.3188, 0.589523", \
+            "0.0557058, 0.0747606, 0.088881, 0.102511, 0.1141, 0.150541, 0.218814, 0.35521, 0.626027", \
+            "0.07586, 0.104233, 0.12586, 0.14667, 0.164164, 0.217741, 0.292153, 0.428408, 0.699071", \
+            "0.102142, 0.14333, 0.174904, 0.206166, 0.232726, 0.314304, 0.424893, 0.575467, 0.845891", \
+            "0.135562, 0.19357, 0.239353, 0.284534, 0.32359, 0.445679, 0.613771, 0.838852, 1.14058" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0215561, 0.0250186, 0.0327537, 0.0432522, 0.054261, 0.100346, 0.193172, 0.376732, 0.741629", \
-            "0.0203184, 0.0251314, 0.0324301, 0.0428564, 0.0541172, 0.100354, 0.193133, 0.37662, 0.741647", \
-            "0.028303, 0.032955, 0.0385255, 0.0467529, 0.0563535, 0.100356, 0.193151, 0.376471, 0.741568", \
-            "0.0451377, 0.0507155, 0.05774, 0.0646088, 0.0715559, 0.106705, 0.193216, 0.376477, 0.741509", \
-            "0.0847222, 0.0808776, 0.0899873, 0.100169, 0.10951, 0.139554, 0.20812, 0.37688, 0.741491", \
-            "0.173209, 0.137651, 0.142672, 0.157425, 0.170965, 0.214508, 0.276072, 0.408697, 0.742575", \
-            "0.355611, 0.299975, 0.258629, 0.252472, 0.269029, 0.333918, 0.42458, 0.547702, 0.808395" \
+            "0.0207721, 0.0247886, 0.0325206, 0.0431053, 0.05427, 0.100499, 0.193318, 0.37701, 0.741668", \
+            "0.0201998, 0.0243775, 0.0320644, 0.0428572, 0.0545491, 0.100378, 0.193372, 0.377048, 0.742471", \
+            "0.029373, 0.0325534, 0.0380477, 0.046626, 0.0563977, 0.100592, 0.193283, 0.376756, 0.742475", \
+            "0.0463784, 0.0505088, 0.0575952, 0.0650067, 0.0717847, 0.107, 0.193556, 0.376648, 0.742277", \
+            "0.0847797, 0.0802057, 0.0898739, 0.100727, 0.110089, 0.139689, 0.208158, 0.377541, 0.741637", \
+            "0.172925, 0.138147, 0.142726, 0.157937, 0.171732, 0.214851, 0.276474, 0.409302, 0.744116", \
+            "0.355483, 0.30039, 0.259612, 0.252826, 0.269399, 0.334447, 0.425453, 0.548372, 0.809948" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0956105, 0.0966892, 0.097304, 0.0977534, 0.098051, 0.0986753, 0.0991908, 0.0991039, 0.0985523", \
-            "0.0946725, 0.0954959, 0.0961096, 0.0966377, 0.0970241, 0.0978962, 0.0986142, 0.0991049, 0.098873", \
-            "0.0946176, 0.0949519, 0.09533, 0.0957466, 0.0961074, 0.0970924, 0.0980994, 0.0983718, 0.098259", \
-            "0.0958424, 0.0955288, 0.0954888, 0.0955678, 0.0957054, 0.0963443, 0.0972705, 0.0979559, 0.0981723", \
-            "0.100145, 0.0989001, 0.0982192, 0.0977322, 0.0974345, 0.0970197, 0.0971972, 0.0976008, 0.0980469", \
-            "0.111364, 0.108699, 0.107026, 0.105636, 0.104617, 0.10228, 0.100489, 0.0994513, 0.0991242", \
-            "0.136984, 0.132341, 0.129148, 0.126357, 0.124252, 0.118947, 0.113649, 0.109165, 0.106124" \
+            "0.0954635, 0.0965572, 0.0971881, 0.097638, 0.0979467, 0.0985713, 0.0990889, 0.0991329, 0.099007", \
+            "0.0947476, 0.0955635, 0.0961766, 0.0967232, 0.0971062, 0.0979746, 0.0986865, 0.0988684, 0.0988383", \
+            "0.0946365, 0.0949674, 0.0953451, 0.0957644, 0.0961323, 0.0971179, 0.0980393, 0.0984353, 0.0985529", \
+            "0.0958562, 0.0955338, 0.0954882, 0.0955672, 0.0957099, 0.0963494, 0.0972722, 0.0978553, 0.0981636", \
+            "0.100145, 0.0988976, 0.0982186, 0.09773, 0.097431, 0.0970195, 0.0971948, 0.0975756, 0.0979318", \
+            "0.111371, 0.108708, 0.107033, 0.105644, 0.104622, 0.102283, 0.100481, 0.0994229, 0.0990478", \
+            "0.137012, 0.132358, 0.129164, 0.126374, 0.124275, 0.11897, 0.113671, 0.109166, 0.10606" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.03625, 0.0625, 0.09375, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0545998, 0.0394923, 0.0257305, 0.0122637, 0.00367822, -0.000385111, -5.38972e-05, 0.000335087, 0.000764257", \
-            "0.0443439, 0.0303126, 0.0175968, 0.00601074, -0.000182156, -0.00203865, -0.00150183, -0.00134804, -0.000905922", \
-            "0.0412144, 0.0245184, 0.0121489, 0.00176255, -0.00290281, -0.00368124, -0.0029671, -0.00242039, -0.00231295", \
-            "0.048186, 0.0272664, 0.0122144, 0.000569641, -0.00409604, -0.0047963, -0.00399685, -0.00339731, -0.00290718", \
-            "0.067662, 0.0409724, 0.0216542, 0.00606396, -0.00163698, -0.00437507, -0.00408991, -0.00361903, -0.00319482", \
-            "0.107287, 0.0723595, 0.046023, 0.0232128, 0.00913655, 0.000195267, -0.00124065, -0.00186276, -0.00196776", \
-            "0.17971, 0.139391, 0.104237, 0.0701534, 0.0443104, 0.0147245, 0.00957207, 0.00576895, 0.00341814" \
+            "0.0545523, 0.0394245, 0.0255915, 0.0120899, 0.00359824, -0.000427692, -9.83802e-05, 8.12072e-05, 0.000148254", \
+            "0.0447132, 0.0301568, 0.0175355, 0.00590376, -0.000298989, -0.00213241, -0.00162107, -0.00134388, -0.00121011", \
+            "0.0413065, 0.0245464, 0.012078, 0.00174639, -0.00295315, -0.00369664, -0.00297332, -0.00254809, -0.00230762", \
+            "0.0480533, 0.0272822, 0.0120847, 0.00041671, -0.00413366, -0.00478545, -0.00399228, -0.00340539, -0.00305718", \
+            "0.0673893, 0.041006, 0.0217413, 0.00600846, -0.00175396, -0.00436347, -0.00407635, -0.00360766, -0.003201", \
+            "0.106775, 0.0721241, 0.0460699, 0.0232915, 0.00903148, 0.000213118, -0.00121792, -0.0018274, -0.00193936", \
+            "0.178914, 0.138765, 0.103873, 0.0701017, 0.0443691, 0.014747, 0.00960226, 0.00581273, 0.00349017" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0497787;
-      rise_capacitance : 0.0497999;
-      rise_capacitance_range (0.0492049, 0.0498199);
-      fall_capacitance : 0.0497575;
-      fall_capacitance_range (0.0488746, 0.0498247);
+      capacitance : 0.049774;
+      rise_capacitance : 0.0498134;
+      rise_capacitance_range (0.0497363, 0.0498251);
+      fall_capacitance : 0.0497347;
+      fall_capacitance_range (0.0496431, 0.0497594);
       max_transition : 1.28;
     }
   }

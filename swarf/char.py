@@ -39,7 +39,13 @@ SETTLE_PER_FARAD = 3e-9 / 1e-12
 LEAST_SETTLE = 1e-9
 SETTLED = 0.01
 TIME_STEP = 1e-12
-STEPS_PER_WINDOW = 200
+STEPS_PER_WINDOW = 100
+
+# At ngspice's default truncation bounds the maximum step alone set the step, and the slews at
+# 10 fF moved by 4% from 200 to 400 steps a window. With chgtol at 0.01 fC and trtol at 1 the
+# step follows the truncation error: 100 steps a window then held every delay and slew within
+# 0.9% of 200, and took 30% less time than 200 at the default bounds.
+OPTIONS = ".option chgtol=1e-17 trtol=1"
 
 # BENDS
 # A table bends sharply where its curvature puts linear interpolation at an interval's middle
@@ -210,6 +216,7 @@ def deck(job, points):
              f"v{GROUND} {GROUND} 0 0",
              *(f"v{node(pin)} {node(pin)} 0 dc 0 pwl(0 0 1 0)" for pin in subject.inputs),
              *(f"cload_{node(output)} {node(output)} 0 1e-12" for output in outputs),
+             OPTIONS,
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt = 12"]
 
     # leakage in each input state
