@@ -20,10 +20,17 @@ SLEW = 50e-12
 RAMP = SLEW / 0.6
 START = 100e-12
 STEP = 1e-12
-MAX_STEP = 5e-12
 
-# Edges are 3 ns per pF of load apart, and at least 2 ns. At 2 pF and slow, 6 ns moved the rise
-# ratio by 0.002% against 8 ns, where 4 ns moved it by 0.1%.
+# Under the deck's truncation bounds the step near each edge follows the truncation error, and
+# the maximum step only caps it while Y is settled. At slow and 2 pF, 40 ps moved no figure by
+# more than 0.13% against 20 ps. At all four points of the row it held every figure within 0.16%
+# of a 1 ps step at ngspice's default bounds. At those default bounds a 20 ps step moved the
+# share by 1.3% against a 5 ps step.
+MAX_STEP = 40e-12
+
+# Edges are 3 ns per pF of load apart, and at least 2 ns. Against that spacing, 4 ns per pF moved
+# the rise ratio by at most 0.18% over the four points of the row, 2.5 ns per pF by 0.27% and
+# 2 ns per pF by 1.5%.
 SPACING_PER_FARAD = 3e-9 / 1e-12
 LEAST_SPACING = 2e-9
 
@@ -51,6 +58,11 @@ DECK = """\
 .include {header}
 .include with_q1.spice
 .include without_q1.spice
+
+* TIME STEP
+* At ngspice's default chgtol and trtol only the maximum step sets the step. With chgtol at
+* 0.01 fC and trtol at 1 the step follows the truncation error, as in benches/safety_inv.sp.
+.option chgtol=1e-17 trtol=1
 
 * FIXTURE
 * A starts high and settled, then falls, rises and falls, {spacing_ns:g} ns apart, so that the
