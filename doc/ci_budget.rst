@@ -1,12 +1,12 @@
 CI budget
 =========
 
-The plan asks CI to end within 60 minutes on a 2-core machine. We measured each stage of .ci/run, which prints its own stage times, in a fresh clone of main with an empty HOME and a copy of shared/ beside it, on this 8-core machine:
+The plan asks CI to end within 60 minutes on a 2-core machine. We measured each stage of .ci/run, which prints its own stage times, in a fresh clone of main with an empty HOME and a copy of shared/ beside it:
 
-- 8 cores: commit 4fb335b, `HOME=$(mktemp -d) CI=true bash .ci/run`.
-- 2 cores: commit 16ab2e1, the same command under `taskset -c 0,1`, so that `nproc`, the flips workers and every tool see two cores. It differs from 4fb335b in tests and in one shared reader of swarf size, not in any cell or bench.
+- 2 cores: commit 27c6a26, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores.
+- 8 cores: commit 4fb335b, the same command without taskset. It is older than the characterisation and the faster benches, so its stage list lacks `make char`.
 
-Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8, as redrawn by the sizing study.
+Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
 
 Stages
 ------
@@ -20,47 +20,108 @@ Stages
      - Measured on 8 cores
    * - install
      - 3 min
-     - 40 s
+     - 45 s
      - 41 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
-     - 14 s
+     - 15 s
      - 15 s
    * - characterise (plan: 10 cells at 2 corners)
      - 12 min
-     - not built
-     - not built
+     - 68 s
+     - not in that run
    * - block place and route
      - 5 min
      - not built
      - not built
-   * - own tests (152 tests)
+   * - own tests (189 tests at 27c6a26, 152 at 4fb335b)
      - 3 min
-     - 63 s
+     - 50 s
      - 58 s
    * - `make qa`, the kit DRC on the flipped arrays
      - 8 min
-     - 129 s
+     - 133 s
      - 74 s
    * - signoff run, faults included
      - 25 min
-     - 319 s
+     - 102 s
      - 114 s
    * - whole run
      - 60 min
-     - 565 s
+     - 413 s
      - 302 s
 
-The own tests grew from 19 s on 2 cores at commit 1557700 to 63 s, because the tests of `swarf size`, `swarf wells` and the rise bench run ngspice and the kit's npn13G2 sweep.
-
-In the 2-core run, `make qa` spent 122 s in the kit DRC with 2 workers. At commit a481d70 it started 4 workers on the same two cores, because the worker count did not yet follow the cores that taskset leaves, and took 132 s on the first layout.
+`make char` runs `make extract` first, which builds and extracts again, so about 15 s of its 68 s repeat the stages before it. The 2-core whole run is the sum of its stages.
 
 Checks inside the signoff run
 -----------------------------
 
-signoff runs its checks side by side, so their times overlap. In the 2-core run the kit DRC took 72 s on sw_bnd_inv_x8, abutment 134 s, logic 72 s and the fault npn_nx_changed 9 s. The spec group took 308 s, against 218 s at commit 1557700. Nearly all of it is the safety bench, ten simulations at two corners. The rise bench, new here, took 13.8 s at typ and 14.7 s at slow for its two loads when run alone with `signoff sim` on 8 cores.
+signoff runs its checks side by side, so their times overlap. In the 2-core run the kit DRC took 30 s on sw_bnd_inv_x8, abutment 54 s, logic 55 s, arcs 65 s, the spec group 95 s and the fault npn_nx_changed 6 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 102 s now.
 
-The plan gives the spec benches of one cell 1 minute of one core per corner. 308 s of two cores for two corners is about 5 core-minutes per corner, so the benches stand over that budget, and signoff/pending holds the row until efficient decks bring them back.
+Simulation of one cell
+----------------------
+
+Each stage that simulates one cell is measured alone below and projected to the family's ten cells on 2 cores, as ten cells of the size of sw_bnd_inv_x8. Core-seconds are user and system time from `/usr/bin/time`, children included, or a job's own time where it ran alone on its core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Run that measured it
+     - One cell
+     - Ten cells on 2 cores
+     - Plan's budget
+   * - `swarf char` at typ and slow
+     - the 2-core run at 27c6a26, whose two jobs ran side by side, one on each core (build/reports/char.txt)
+     - 38.1 core-s at typ (63 points), 56.1 at slow (81 points)
+     - 471 s
+     - 12 min
+   * - spec benches, safety and rise
+     - `taskset -c 6 signoff sim signoff/swarf.toml safety --corner typ -j 1`, then the rise bench, with slow on core 7 at the same time, at 27c6a26 on an idle machine
+     - typ 57.3 + 8.7 = 66.0 core-s, slow 58.9 + 9.2 = 68.1 core-s
+     - 671 s
+     - 60 core-s per cell and corner, 10 min
+   * - signoff's logic and arcs
+     - `taskset -c 0,1 signoff run signoff/swarf.toml --only logic,liberty,arcs,rebuilt` at 89b7b6f
+     - 18.6 core-s for both corners
+     - 93 s
+     - within the signoff run's 25 min
+   * - `make qa`
+     - the 2-core run at 27c6a26
+     - 133 s on 2 cores for 36 arrangements
+     - see below
+     - 8 min
+
+Characterisation and the logic and arcs checks fit their budgets. The spec benches stand 10% over at typ and 13% over at slow, so signoff/pending keeps the row plan:budget:spec_benches. A second run of the same benches, on a busier machine at 9b2e71a, gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run.
+
+What made the benches faster
+----------------------------
+
+At ngspice's default truncation bounds (chgtol 10 fC, trtol 7) the maximum step set nearly every step of our benches, and a coarser maximum step alone moved their figures by several percent. The safety bench at 5 ps in place of 2 ps moved the peak collector current by 4.7% at 10 fF and typ. Each deck now sets chgtol to 0.01 fC and trtol to 1, so that the step follows the truncation error near the edges, and the maximum step only caps it where the nets are settled. No load, slew or corner was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Step halving
+   * - safety, per corner
+     - 225 to 271 core-s at 3793b26, 2 ps
+     - 57.3 to 58.9 core-s, 20 ps cap
+     - 20 ps against 10 ps at typ, 10 fF and 2 pF: within 0.53% on every figure
+   * - rise, per corner
+     - 22.5 to 33 core-s at 9b2e71a, 5 ps
+     - 8.7 to 9.2 core-s, 40 ps cap
+     - 40 ps against 20 ps at slow, 2 pF: within 0.13%
+   * - `swarf char`, 49 points at typ
+     - 39.1 s at 200 steps a window, default bounds
+     - 31.7 s at 100 steps a window
+     - 100 against 200 steps a window: within 0.83% on every delay and slew
+
+The safety bench at the new step is within 0.69% of a 1 ps step on all 40 of its figures, where the 2 ps deck it replaced was 1.09% off at 10 fF and typ. The rise bench is within 0.16% of a 1 ps step at all four points of its row. The halving of `swarf char` compares full grids at typ. Its two times are of the same grid's deck run by ngspice alone, side by side on two cores of an idle machine.
+
+The safety bench may skip most of its settled 6 ns period wherever the 2 ns runs find Y within 0.5% of VDD of its rail and QB as near to Y before every later edge. On sw_bnd_inv_x8 no load passes. At 10 and 50 fF, Y settles but QB stays 124 to 232 mV from Y, and the 6 ns runs raise the peak collector current by 9% and 23% at typ. At 1 and 2 pF, Y is still 47 to 705 mV from its rail, and 0.5 pF carries the share. So every 6 ns run of this cell stays whole.
 
 The flips bench
 ---------------
@@ -85,6 +146,7 @@ The bench cost 278 s of the 2-core signoff stage, the kit DRC of `make qa` run t
 Where the budget is at risk
 ---------------------------
 
-- The plan expected 26 s of kit DRC per cell on 2 cores. The redrawn sw_bnd_inv_x8 took 72 s, so ten cells of this size would take about 12 minutes of the signoff stage.
-- The spec benches stand over their budget (above). Ten cells at today's 5 core-minutes per corner would spend about 50 minutes of 2 cores there.
-- `swarf qa flips` lays every ordered pair of cells in 16 orientation pairs on two sides, so its arrays grow with the square of the cell count, 36 arrangements for one cell and 3240 for ten. In a run outside CI with three renamed copies of sw_bnd_inv_x8 (300 arrangements), its DRC took 175 s on 8 cores. Growing linearly from there, ten cells would need about 20 minutes on 8 cores and more on 2. That is an estimate, not a run, and the arrays will need pruning of mirror-image arrangements before the family grows.
+- The plan expected 26 s of kit DRC per cell on 2 cores. The redrawn sw_bnd_inv_x8 took 72 s at commit 16ab2e1, so ten cells of this size would take about 12 minutes of the signoff stage.
+- The spec benches stand over their budget (above), and ten cells would spend about 11 minutes of 2 cores there.
+- `swarf qa flips` lays every ordered pair of cells in 16 orientation pairs on two sides, so its arrays grow with the square of the cell count, 36 arrangements for one cell and 3240 for ten. In a run outside CI with three renamed copies of sw_bnd_inv_x8 (300 arrangements), its DRC took 175 s on 8 cores. Growing linearly from there, ten cells would need about 20 minutes on 8 cores and more on 2, far past the 8 minutes of `make qa`. That is an estimate, not a run, and the arrays will need pruning of mirror-image arrangements before the family grows.
+- Cells with two inputs, such as sw_bnd_nand2_x4, give `swarf char` an arc for each input, and so about twice the points of an inverter.

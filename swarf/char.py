@@ -44,7 +44,7 @@ STEPS_PER_WINDOW = 100
 # At ngspice's default truncation bounds the maximum step alone set the step, and the slews at
 # 10 fF moved by 4% from 200 to 400 steps a window. With chgtol at 0.01 fC and trtol at 1 the
 # step follows the truncation error: 100 steps a window then held every delay and slew within
-# 0.9% of 200, and took 30% less time than 200 at the default bounds.
+# 0.9% of 200, and took a fifth less time than 200 at the default bounds.
 OPTIONS = ".option chgtol=1e-17 trtol=1"
 
 # BENDS

@@ -39,12 +39,13 @@ The tests:
 
     make test
 
-| Command | Time on 8 cores | Run that measured it |
+| Command | Time on 2 cores | Run that measured it |
 |---|---|---|
-| `bash .ci/run` in a fresh clone, install included | 302 s | commit 4fb335b, empty HOME, ended SIGNOFF OPEN with exit 0 |
-| `make test` within it | 58 s | the same run, 152 tests passed |
+| `bash .ci/run` in a fresh clone, install included | 413 s | commit 27c6a26 under `taskset -c 0,1`, empty HOME, ended SIGNOFF OPEN with exit 0 |
+| `make char` within it | 68 s | the same run |
+| `make test` within it | 50 s | the same run, 189 tests passed |
 
-On 2 cores every stage takes longer, the kit DRC most of all. doc/ci_budget.rst gives the times of both.
+doc/ci_budget.rst gives the time of every stage, and of each simulation of one cell.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` comes with exit 0, and means that every check that failed stands in signoff/pending. That list holds every figure not yet met and every cell, check and fault of the design not yet built, each with its reason, so OPEN is the normal result while the family is being built and is never a sign-off. `SIGNOFF FAIL` (exit 1) is a failure that signoff/pending does not hold, and `SIGNOFF ERROR` (exit 2) a configuration that signoff cannot read.
 
