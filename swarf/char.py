@@ -32,8 +32,9 @@ STATED_SLEW = 0.08e-9
 STATED_CORNER = "typ"
 
 # TRANSIENTS
-# Each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns. At 2 pF and typ the
-# output of sw_bnd_inv_x8 came within 1% of its rail 3.5 ns after a 2.1 ns ramp began.
+# Each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns. At 2 pF, its slowest
+# load, sw_bnd_inv_x8's output came within 1% of its rail at most 2.5 ns after the ramp's end at
+# typ and 3.8 ns at slow, where the window leaves 6 ns.
 START = 100e-12
 SETTLE_PER_FARAD = 3e-9 / 1e-12
 LEAST_SETTLE = 1e-9
@@ -313,12 +314,13 @@ def read_wave(path, point, job):
         raise CharError(f"{where}: ngspice wrote no waveform {path.name}") from None
     if not lines or lines[0].split() != names:
         raise CharError(f"{where}: {path.name} does not begin with the columns {' '.join(names)}")
+    rows = [line.split() for line in lines[1:]]
+    if len(rows) < 3 or any(len(row) != len(names) for row in rows):
+        raise CharError(f"{where}: {path.name} holds no table of {len(names)} columns")
     try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+        data = np.array([[float(value) for value in row] for row in rows])
     except ValueError:
         raise CharError(f"{where}: {path.name} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(names):
-        raise CharError(f"{where}: {path.name} holds no table of {len(names)} columns")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise CharError(f"{where}: {path.name} holds a value that is not finite, or time that does not rise")
     if data[-1, 0] < point.stop * (1 - 1e-6):

@@ -8,6 +8,7 @@ from swarf.size import section, table
 
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9}
 POWER_UNITS = {"1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6}
+VOLTAGE_UNITS = {"1v": 1.0, "1mv": 1e-3}
 
 
 class CompareError(SwarfError):
@@ -76,8 +77,9 @@ def kit_figures(path, cell, output, pin, function):
     if capacitance is None or capacitance[2].lower() not in liberty.CAPACITANCE_UNITS:
         raise CompareError(f"{where} gives no capacitive_load_unit in ff or pf")
     farads = float(capacitance[1]) * liberty.CAPACITANCE_UNITS[capacitance[2].lower()]
-    # energy tables are in the load's unit times the square of the 1 V voltage unit
-    joules = farads
+    # energy tables are in the load's unit times the square of the voltage unit
+    volts = unit(body, "voltage_unit", VOLTAGE_UNITS, where)
+    joules = farads * volts * volts
     cell_body = liberty.group(body, "cell", cell)
     if cell_body is None:
         raise CompareError(f"{where} has no cell {cell}")

@@ -151,6 +151,17 @@ def test_a_garbled_waveform_fails(tmp_path):
         char.read_wave(tmp_path / "point_0.txt", point, job_for(tmp_path))
 
 
+def test_a_waveform_row_short_of_a_column_fails(tmp_path):
+    point = points(1)[0]
+    write_wave(tmp_path / "point_0.txt", point)
+    path = tmp_path / "point_0.txt"
+    lines = path.read_text().splitlines()
+    lines[20] = " ".join(lines[20].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(char.CharError, match="point_0.txt holds no table of 5 columns"):
+        char.read_wave(path, point, job_for(tmp_path))
+
+
 def test_a_waveform_that_ends_early_fails(tmp_path):
     point = points(1)[0]
     write_wave(tmp_path / "point_0.txt", point, stop_share=0.5)
