@@ -174,6 +174,33 @@ def test_a_missing_waveform_fails(tmp_path):
         char.read_wave(tmp_path / "point_0.txt", points(1)[0], job_for(tmp_path))
 
 
+def synthetic_wave(point, vdd, rest):
+    """Straight input ramps, Y following each within 100 ps, and Y resting rest volts off its rail."""
+    first, second = char.START, char.START + point.window
+    time = np.array([0, first, first + point.ramp, first + 100e-12, second, second + point.ramp,
+                     second + 100e-12, point.stop])
+    a = np.array([0, 0, vdd, vdd, vdd, 0, 0, 0])
+    y = np.array([vdd, vdd, 0.5 * vdd, rest, rest, 0.5 * vdd, vdd - rest, vdd - rest])
+    zero = np.zeros_like(time)
+    return {"time": time, "v(a)": a, "v(y)": y, "i(vvdd)": zero, "i(va)": zero}
+
+
+@pytest.mark.parametrize("share, settles", [(0.0099, True), (0.0101, False)])
+def test_an_output_just_inside_or_past_one_percent_of_its_rail(share, settles):
+    vdd = 1.2
+    point = char.Point("A", {}, 2e-11, 1e-13)
+    subject = char.Subject(STUB, "stub.spice", ["Y", "A", "VDD", "VSS"], {"Y": "!A"}, ["A"], [2e-11], [1e-13])
+    wave = synthetic_wave(point, vdd, share * vdd)
+    if settles:
+        edges = char.measure(wave, point, subject, vdd, [0.0, 0.0])
+        assert [edge.rising for edge in edges] == [False, True]
+        # Y passes half VDD as the ramp ends, half a ramp after A does
+        assert [edge.delay for edge in edges] == pytest.approx([point.ramp / 2] * 2)
+    else:
+        with pytest.raises(char.CharError, match="Y has not settled"):
+            char.measure(wave, point, subject, vdd, [0.0, 0.0])
+
+
 def test_a_point_that_does_not_settle_fails(tmp_path, kit):
     job = stub_job(tmp_path, "weak_inverter.spice", [2e-11], [2e-12], kit)
     with pytest.raises(char.CharError, match=r"sw_bnd_stub_x1, A at slew 0\.02 ns, load 2 pF: Y has not settled"):
