@@ -4,7 +4,7 @@ CI budget
 The plan asks CI to end within 60 minutes on a 2-core machine. We measured each stage of .ci/run, which prints its own stage times, in a fresh clone of main with an empty HOME and a copy of shared/ beside it:
 
 - 2 cores: commit 27c6a26, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores.
-- 8 cores: commit 4fb335b, the same command without taskset. It is older than the characterisation and the faster benches, so its stage list lacks `make char`.
+- 8 cores: commit dbe0596, the same command without taskset. It differs from 27c6a26 only in documents and comments.
 
 Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
 
@@ -21,37 +21,37 @@ Stages
    * - install
      - 3 min
      - 45 s
-     - 41 s
+     - 43 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
      - 15 s
-     - 15 s
+     - 14 s
    * - characterise (plan: 10 cells at 2 corners)
      - 12 min
      - 68 s
-     - not in that run
+     - 77 s
    * - block place and route
      - 5 min
      - not built
      - not built
-   * - own tests (189 tests at 27c6a26, 152 at 4fb335b)
+   * - own tests (189 tests)
      - 3 min
      - 50 s
-     - 58 s
+     - 63 s
    * - `make qa`, the kit DRC on the flipped arrays
      - 8 min
      - 133 s
-     - 74 s
+     - 85 s
    * - signoff run, faults included
      - 25 min
      - 102 s
-     - 114 s
+     - 47 s
    * - whole run
      - 60 min
      - 413 s
-     - 302 s
+     - 329 s
 
-`make char` runs `make extract` first, which builds and extracts again, so about 15 s of its 68 s repeat the stages before it. The 2-core whole run is the sum of its stages.
+`make char` runs `make extract` first, which builds and extracts again, so about 15 s of each char stage repeat the stages before it. Each whole run is the sum of its stages. On 8 cores the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores, so a job's time varies that much from run to run. At the 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
 
 Checks inside the signoff run
 -----------------------------
