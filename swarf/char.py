@@ -476,12 +476,12 @@ def worst(items, key):
 
 
 def worst_state(leakage):
-    """The when string and current of the state that leaks most."""
+    """The when string and static power of the state that leaks most."""
     name = worst(list(leakage), lambda when: leakage[when])
     return name, leakage[name]
 
 
-def pin_capacitance(subject, slews, loads, measured):
+def pin_capacitance(subject, loads, measured):
     """Input charge over swing for each input edge: least, at the stated point, and greatest over the grid."""
     stated_load = loads_stated(loads)
     found = {}
@@ -580,7 +580,7 @@ def run_job(job):
             break
         loads = sorted(loads + new_loads)
         slews = sorted(slews + new_slews)
-    capacitance = pin_capacitance(subject, slews, loads, measured)
+    capacitance = pin_capacitance(subject, loads, measured)
     return Result(subject.name, corner.name, corner.vdd, corner.temp, subject.netlist, slews, loads,
                   [asdict(arc) for arc in arcs], leakage, capacitance, len(measured), processes,
                   time.monotonic() - began, bends)
