@@ -73,10 +73,7 @@ def kit_figures(path, cell, output, pin, function):
     where = f"the kit's Liberty {library}"
     seconds = unit(body, "time_unit", TIME_UNITS, where)
     watts = unit(body, "leakage_power_unit", POWER_UNITS, where)
-    capacitance = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", liberty.own_text(body))
-    if capacitance is None or capacitance[2].lower() not in liberty.CAPACITANCE_UNITS:
-        raise CompareError(f"{where} gives no capacitive_load_unit in ff or pf")
-    farads = float(capacitance[1]) * liberty.CAPACITANCE_UNITS[capacitance[2].lower()]
+    farads = liberty.capacitance_unit(body, where)
     # energy tables are in the load's unit times the square of the voltage unit
     volts = unit(body, "voltage_unit", VOLTAGE_UNITS, where)
     joules = farads * volts * volts

@@ -56,6 +56,14 @@ def attribute(body, name, where):
         raise LibertyError(f"{where} gives {name} : {found[1].strip()}, not a number") from None
 
 
+def capacitance_unit(body, where):
+    """Farads per unit of the library's capacitive_load_unit."""
+    unit = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", own_text(body))
+    if unit is None or unit[2].lower() not in CAPACITANCE_UNITS:
+        raise LibertyError(f"{where} gives no capacitive_load_unit in ff or pf")
+    return float(unit[1]) * CAPACITANCE_UNITS[unit[2].lower()]
+
+
 def kit_file(kit_root, corner):
     """The kit's Liberty at the corner's name, VDD and temperature, as the kit names its files."""
     volts = f"{corner.vdd:.2f}".replace(".", "p")

@@ -13,7 +13,7 @@ from swarf import cell as cells
 from swarf import kit, liberty
 from swarf.project import Outputs, SwarfError, shown
 from swarf.template import HEIGHT
-from swarf.corners import Corner, read_corners
+from swarf.corners import Corner, model_lines, read_corners, spice_init
 from swarf.netlist import SUPPLIES, gate_area, read
 from swarf.wells import well_capacitors
 
@@ -195,10 +195,7 @@ def read_liberty(kit_root, corner, name, pin):
         if abs(found - value) > 1e-6:
             raise SizeError(f"the kit's Liberty {library} gives {attribute} {found:g}, where the corner "
                             f"{corner.name} takes {value:g}")
-    unit = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", liberty.own_text(body))
-    if unit is None or unit[2].lower() not in liberty.CAPACITANCE_UNITS:
-        raise SizeError(f"the kit's Liberty {library} gives no capacitive_load_unit in ff or pf")
-    farads = float(unit[1]) * liberty.CAPACITANCE_UNITS[unit[2].lower()]
+    farads = liberty.capacitance_unit(body, f"the kit's Liberty {library}")
 
     # cell and pin
     cell = liberty.group(body, "cell", name)
@@ -293,16 +290,10 @@ def echo(tag, *values):
     return [*lets, f"echo {tag} " + " ".join(f"$&{name}" for name, _ in values)]
 
 
-def corner_libraries(corner, models):
-    return [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-            f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
-            f".temp {corner.temp:g}"]
-
-
 def cell_circuit(title, corner, description, netlist, roles, inputs, models):
     lines = [
         title,
-        *corner_libraries(corner, models),
+        *model_lines(corner, models),
         "",
         "* MC ALONE",
         f"vcopybase {COPY_BASE} 0 0",
@@ -336,7 +327,7 @@ def input_circuit(title, corner, description, netlist, beside, models):
     """Our cell and the kit cell, each with its own source on A and the design load on Y."""
     lines = [
         title,
-        *corner_libraries(corner, models),
+        *model_lines(corner, models),
         "",
         "* CELLS",
         f".include {netlist.path.resolve()}",
@@ -364,7 +355,7 @@ def main_deck(title, corner, description, netlist, roles, inputs, models):
     card = f"@xnpn:{NPN_CARD}"
     lines = [
         title,
-        *corner_libraries(corner, models),
+        *model_lines(corner, models),
         "",
         "* NPN ALONE",
         f"vcollector npn_collector 0 {corner.vdd / 2:g}",
@@ -425,9 +416,7 @@ def main_deck(title, corner, description, netlist, roles, inputs, models):
 
 def run_ngspice(folder, decks, kit_folder, corner, root):
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = kit_folder / "osdi"
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\n")
+    (folder / ".spiceinit").write_text(spice_init(kit_folder / "osdi"))
     for name, text in decks.items():
         (folder / name).write_text(text)
     for name in (CHARGE_FILE, INPUT_FILE):
