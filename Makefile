@@ -1,50 +1,87 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-BUILD_FLAGS ?=
 
-.PHONY: all install build extract char qa signoff test clean
+# The sign-off compares the committed LEF, Liberty and Verilog with fresh ones, so the
+# stages write theirs under build/ unless BUILD_FLAGS is emptied; make views renews them.
+BUILD_FLAGS ?= --keep-committed
+
+CELLS := $(patsubst cells/%.py,%,$(wildcard cells/*.py))
+SOURCES := $(wildcard swarf/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+STAMPS := build/stamps
+
+.PHONY: all install build extract char qa signoff views test clean
+
+# A stage whose recipe fails leaves no target behind, so a failed gate is never taken as passed.
+.DELETE_ON_ERROR:
 
 all: signoff
 
 install: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	@echo "install: python venv in $(VENV)"
+	@echo "=== install: python venv in $(VENV)"
 	$(PYTHON) -m venv $(VENV)
-	@echo "install: pip"
 	$(BIN)/pip install --quiet --upgrade pip
 	@echo "install: swarf with PDKMaster, the kit's technology, KLayout and pytest"
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-build: install
-	@echo "build: every cell in cells/"
-	$(BIN)/swarf build all $(BUILD_FLAGS)
+# BUILD
+# swarf build leaves a GDS whose bytes have not changed as it was, so extraction runs
+# again only for a changed layout.
+build: $(STAMPS)/build
 
-extract: build
-	@echo "extract: signoff extract, Magic's netlist"
+$(STAMPS)/build: $(VENV)/.installed $(SOURCES) $(wildcard cells/*.py)
+	@echo "=== build: every cell in cells/"
+	$(BIN)/swarf build all $(BUILD_FLAGS)
+	@mkdir -p $(@D) && touch $@
+
+$(GDS) build/cells.gds: $(STAMPS)/build ;
+
+# EXTRACT
+extract: $(STAMPS)/extract
+
+$(STAMPS)/extract: $(GDS) $(wildcard cells/*.cdl) signoff/swarf.toml
+	@echo "=== extract: signoff extract, Magic's netlist"
 	signoff extract signoff/swarf.toml -D wells=
 	@echo "extract: swarf wells"
 	$(BIN)/swarf wells all
+	@mkdir -p $(@D) && touch $@
 
-char: extract
-	@echo "char: swarf char at typ and slow"
+# CHARACTERISE
+char: $(STAMPS)/char
+
+$(STAMPS)/char: $(STAMPS)/extract $(SOURCES) $(wildcard cells/*.py) signoff/swarf.limits.toml
+	@echo "=== char: swarf char at typ and slow"
 	$(BIN)/swarf char --corner typ,slow $(BUILD_FLAGS)
+	@mkdir -p $(@D) && touch $@
 
+# FLIPPED ABUTMENT
 # The kit DRC on the flipped arrays gates here, because signoff voids a bench that reads no netlist.
-qa: build
-	@echo "qa: swarf qa flips"
-	$(BIN)/swarf qa flips > build/reports/flips_figures.txt
-	cat build/reports/flips_figures.txt
-	grep -qx "kit_drc_violations = 0" build/reports/flips_figures.txt
+qa: build/reports/flips_figures.txt
 
+build/reports/flips_figures.txt: $(GDS) $(SOURCES)
+	@echo "=== qa: swarf qa flips"
+	$(BIN)/swarf qa flips > $@
+	cat $@
+	grep -qx "kit_drc_violations = 0" $@
+
+# SIGN-OFF
 signoff: char qa
-	@echo "signoff: signoff run"
+	@echo "=== signoff: signoff run"
 	signoff run signoff/swarf.toml
 
+# COMMITTED VIEWS
+# lef/, lib/ and verilog/ from a fresh build, for a commit after a change to a cell
+views: extract
+	@echo "=== views: lef/, lib/ and verilog/"
+	$(BIN)/swarf build all
+	$(BIN)/swarf char --corner typ,slow
+
 test: install
-	@echo "test: pytest"
+	@echo "=== test: pytest"
 	$(BIN)/python -m pytest -q tests
 
 clean:

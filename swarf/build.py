@@ -41,6 +41,7 @@ def merge(gds_files, merged_path):
     merged_path.parent.mkdir(parents=True, exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
+    options.gds2_write_timestamps = False
     layout.write(str(merged_path), options)
     return layout
 
@@ -106,8 +107,9 @@ def build_cells(names, root: Path, keep_committed=False):
         check_width(description, floorplan(description))
 
     # Every output is staged beside its place and renamed only once all are written,
-    # so that an interrupted build leaves the last one whole. Reports go last.
-    with Outputs() as outputs:
+    # so that an interrupted build leaves the last one whole. Reports go last, and an
+    # unchanged output keeps its time, so that make extracts again only what changed.
+    with Outputs(keep_unchanged=True) as outputs:
         site = outputs.path(root / "build" / "lef" / "swarf_site.lef")
         write_site_lef(site, "swarf build")
         if not keep_committed:

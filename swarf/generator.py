@@ -157,6 +157,8 @@ def build_cell(description, outputs, root):
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
+    # no time stamps, so that an unchanged cell gives the same bytes
+    options.gds2_write_timestamps = False
     layout.write(str(gds), options)
 
     lef_path = outputs.path(root / "build" / "lef" / f"{name}.lef")

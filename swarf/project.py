@@ -1,3 +1,4 @@
+import filecmp
 import os
 import secrets
 from pathlib import Path
@@ -41,9 +42,13 @@ class Outputs:
     from it. Files marked last are the reports: commit removes the old ones first
     and renames the new ones after everything else, so a report never stands
     beside outputs of another build.
+
+    With keep_unchanged, an output other than a report whose bytes equal the file in
+    its place leaves that file as it was, so that make sees no new input downstream.
     """
 
-    def __init__(self):
+    def __init__(self, keep_unchanged=False):
+        self.keep_unchanged = keep_unchanged
         self.staged = []
 
     def __enter__(self):
@@ -72,7 +77,11 @@ class Outputs:
                 final.unlink(missing_ok=True)
         for pass_last in (False, True):
             for temporary, final, last in self.staged:
-                if last == pass_last:
+                if last != pass_last:
+                    continue
+                if self.keep_unchanged and not last and final.is_file() and filecmp.cmp(temporary, final, shallow=False):
+                    temporary.unlink()
+                else:
                     os.replace(temporary, final)
         self.staged = []
 

@@ -294,6 +294,38 @@ def test_an_interrupted_build_leaves_the_last_one_whole(rebuilt, monkeypatch):
     assert outputs(rebuilt) == before
 
 
+def test_a_build_of_the_same_cell_leaves_its_layout_and_lef_as_they_were(rebuilt):
+    kept = [rebuilt / "build" / "gds" / f"{CELL}.gds", rebuilt / "build" / "cells.gds",
+            rebuilt / "build" / "lef" / f"{CELL}.lef", rebuilt / "lef" / f"{CELL}.lef"]
+    for path in kept:
+        os.utime(path, ns=(10**18, 10**18))
+    assert cli.main(["build", CELL]) == 0
+    assert [path.stat().st_mtime_ns for path in kept] == [10**18] * len(kept)
+
+
+def test_a_changed_cell_is_written_again(rebuilt):
+    gds = rebuilt / "build" / "gds" / f"{CELL}.gds"
+    before = gds.read_bytes()
+    os.utime(gds, ns=(10**18, 10**18))
+    description(rebuilt, "sites=71", "sites=72")
+    assert cli.main(["build", CELL]) == 0
+    assert gds.stat().st_mtime_ns != 10**18 and gds.read_bytes() != before
+
+
+def test_an_unchanged_output_keeps_its_time_but_a_report_is_renewed(tmp_path):
+    report, gds = tmp_path / "report.txt", tmp_path / "cell.gds"
+    report.write_text("report\n")
+    gds.write_text("gds\n")
+    for path in (report, gds):
+        os.utime(path, ns=(10**18, 10**18))
+    with project.Outputs(keep_unchanged=True) as staged:
+        staged.path(report, last=True).write_text("report\n")
+        staged.path(gds).write_text("gds\n")
+        staged.commit()
+    assert gds.stat().st_mtime_ns == 10**18 and report.stat().st_mtime_ns != 10**18
+    assert [path.name for path in sorted(tmp_path.iterdir())] == ["cell.gds", "report.txt"]
+
+
 def test_a_failed_merge_leaves_the_last_build_whole(rebuilt, monkeypatch, capsys):
     before = outputs(rebuilt)
 

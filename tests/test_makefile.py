@@ -1,0 +1,89 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+CELL = "sw_bnd_inv_x8"
+
+# every file that a stage reads or writes, oldest first, as a whole run leaves them
+ORDER = ["pyproject.toml", "swarf/char.py", "swarf/build.py", f"cells/{CELL}.py", f"cells/{CELL}.cdl",
+         "signoff/swarf.toml", "signoff/swarf.limits.toml", ".venv/.installed", "build/stamps/build",
+         f"build/gds/{CELL}.gds", "build/cells.gds", "build/stamps/extract", "build/stamps/char",
+         "build/reports/flips_figures.txt"]
+
+
+@pytest.fixture
+def finished(tmp_path):
+    """A project as a whole run leaves it, with empty files standing in for the real ones."""
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH", pytrace=False)
+    shutil.copyfile(REPO / "Makefile", tmp_path / "Makefile")
+    for number, name in enumerate(ORDER):
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.touch()
+        os.utime(path, (1_000_000 + number, 1_000_000 + number))
+    return tmp_path
+
+
+def planned(root, target, **variables):
+    """The commands that make would run for target, without running them."""
+    done = subprocess.run(["make", "-n", target, *(f"{key}={value}" for key, value in variables.items())],
+                          cwd=root, capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    return [line for line in done.stdout.splitlines() if not line.startswith(("echo", "make"))]
+
+
+def touch(root, name):
+    os.utime(root / name, (2_000_000, 2_000_000))
+
+
+@pytest.mark.parametrize("target", ["build", "extract", "char", "qa"])
+def test_a_finished_run_has_nothing_to_do(finished, target):
+    assert planned(finished, target) == []
+
+
+def test_the_sign_off_always_runs_again(finished):
+    assert planned(finished, "signoff") == ["signoff run signoff/swarf.toml"]
+
+
+def test_a_changed_schematic_extracts_again_without_building(finished):
+    commands = planned(finished, "char")
+    assert commands == []
+    touch(finished, f"cells/{CELL}.cdl")
+    commands = planned(finished, "char")
+    assert not any("swarf build" in command for command in commands)
+    assert "signoff extract signoff/swarf.toml -D wells=" in commands
+    assert any(command.startswith(".venv/bin/swarf char") for command in commands)
+
+
+def test_a_changed_layout_extracts_and_runs_the_flips_again(finished):
+    touch(finished, f"build/gds/{CELL}.gds")
+    assert "signoff extract signoff/swarf.toml -D wells=" in planned(finished, "extract")
+    assert ".venv/bin/swarf qa flips > build/reports/flips_figures.txt" in planned(finished, "qa")
+
+
+def test_a_changed_description_builds_again(finished):
+    touch(finished, f"cells/{CELL}.py")
+    assert ".venv/bin/swarf build all --keep-committed" in planned(finished, "build")
+
+
+def test_the_stages_leave_the_committed_views_alone_unless_told(finished):
+    touch(finished, "swarf/char.py")
+    assert ".venv/bin/swarf char --corner typ,slow --keep-committed" in planned(finished, "char")
+    assert ".venv/bin/swarf char --corner typ,slow " in planned(finished, "char", BUILD_FLAGS="")
+
+
+def test_a_failed_flip_gate_leaves_no_figures_behind(finished, tmp_path):
+    (finished / "build" / "reports" / "flips_figures.txt").unlink()
+    swarf = finished / ".venv" / "bin" / "swarf"
+    swarf.parent.mkdir(parents=True)
+    swarf.write_text("#!/bin/sh\necho 'kit_drc_violations = 3'\n")
+    swarf.chmod(0o755)
+    done = subprocess.run(["make", "qa"], cwd=finished, capture_output=True, text=True, check=False)
+    assert done.returncode != 0
+    assert not (finished / "build" / "reports" / "flips_figures.txt").exists()
+    assert planned(finished, "qa")
