@@ -11,6 +11,7 @@ import numpy as np
 
 from swarf import cell as cells
 from swarf import kit, liberty
+from swarf.char import config_netlist
 from swarf.project import Outputs, SwarfError, shown
 from swarf.template import HEIGHT
 from swarf.corners import Corner, model_lines, read_corners, spice_init
@@ -82,13 +83,12 @@ def read_netlist(path, cell, root):
 
 
 def extracted_netlist(root, cell):
-    """Our netlist with the well junctions where it exists, Magic's otherwise."""
-    for folder in ("extracted_wells", "extracted"):
-        path = root / "build" / folder / f"{cell}.spice"
-        if path.is_file():
-            return path
-    raise SizeError(f"no extracted netlist of {cell}: neither build/extracted_wells/{cell}.spice "
-                    f"nor build/extracted/{cell}.spice exists (signoff extract makes it)")
+    """The netlist that signoff signs off on, with the well junctions that swarf wells adds."""
+    path = config_netlist(root, cell)
+    if not path.is_file():
+        raise SizeError(f"no extracted netlist of {cell}: {shown(path, root)} is missing, and make extract "
+                        "writes it (signoff extract, then swarf wells)")
+    return path
 
 
 # CIRCUIT ROLES
@@ -719,10 +719,7 @@ def report(cell, description, netlist, roles, results, well, beside):
     capacitor = description.capacitor
     drive = net_name(roles.drive)
     itf_ratio = min(result.point.itf / result.point.current for result in results)
-    if netlist.path.parent.name == "extracted_wells":
-        read = f"We read {netlist.where}, Magic's netlist with the junctions of the NWells off the supplies."
-    else:
-        read = f"We read {netlist.where}, Magic's netlist, because build/extracted_wells/{cell}.spice does not exist."
+    read = f"We read {netlist.where}, Magic's netlist with the junctions of the NWells off the supplies."
 
     def row(label, value, digits):
         return [label, *[f"{value(result):.{digits}f}" for result in results]]
@@ -863,11 +860,10 @@ def report(cell, description, netlist, roles, results, well, beside):
 
     # WELL
     well_net = net_name(well.net)
-    carried = ("The netlist we read carries it as a capacitor to VSS."
-               if netlist.path.parent.name == "extracted_wells" else "Magic's netlist leaves it out.")
     lines += section(f"{capacitor.name}'s well junction")
     lines += [
-        f"{capacitor.name}'s NWell on {well_net} meets the substrate in a junction. {carried} swarf wells sizes "
+        f"{capacitor.name}'s NWell on {well_net} meets the substrate in a junction. The netlist we read carries it "
+        "as a capacitor to VSS. swarf wells sizes "
         "it from the well's area and perimeter in the GDS and the kit's junction data, and gives its source as "
         f"{well.capacitance_source}. It loads {well_net}, so it enters none of QB's figures above.",
         "",

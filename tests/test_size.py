@@ -15,7 +15,9 @@ CASES = REPO / "tests" / "cases" / "size"
 CELL = "sw_bnd_inv_x8"
 REPORT = Path("doc") / "sizing" / f"{CELL}.rst"
 ATTEMPTS = Path("doc") / "sizing" / CELL
-BUILT = (Path("build") / "extracted" / f"{CELL}.spice", Path("build") / "gds" / f"{CELL}.gds")
+# our netlist with the well junctions, then Magic's netlist and the GDS that swarf wells reads
+BUILT = (Path("build") / "extracted_wells" / f"{CELL}.spice", Path("build") / "extracted" / f"{CELL}.spice",
+         Path("build") / "gds" / f"{CELL}.gds")
 
 # The report gives each figure to three or four digits.
 ROUNDING = 0.005
@@ -64,8 +66,8 @@ def first_layout_cells(folder):
 def built():
     missing = [str(path) for path in BUILT if not (REPO / path).is_file()]
     if missing:
-        pytest.fail(f"{' and '.join(missing)} missing: CI makes them with swarf build and signoff extract "
-                    "before the tests", pytrace=False)
+        pytest.fail(f"{' and '.join(missing)} missing: CI makes them with make extract before the tests",
+                    pytrace=False)
 
 
 @pytest.fixture(scope="module")
@@ -151,6 +153,17 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     root = new_project(tmp_path / "project", first_layout_cells(tmp_path / "cells"))
     line = size_fails(root, monkeypatch, capsys)
     assert f"no extracted netlist of {CELL}" in line
+
+
+def test_netlist_without_the_well_junctions_fails(tmp_path, monkeypatch, capsys):
+    built()
+    root = new_project(tmp_path / "project", REPO / "cells")
+    for path in BUILT[1:]:
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(REPO / path, root / path)
+    line = size_fails(root, monkeypatch, capsys)
+    assert f"build/extracted_wells/{CELL}.spice" in line and "make extract" in line
+    assert not (root / "doc").exists()
 
 
 def test_ngspice_failure_fails(tmp_path, monkeypatch, capsys, kit):
