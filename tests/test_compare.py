@@ -1,0 +1,56 @@
+from pathlib import Path
+
+import pytest
+
+from swarf import compare, logic
+
+REPO = Path(__file__).resolve().parent.parent
+NANOWATT = REPO / "tests" / "cases" / "compare" / "kit_nanowatt.lib"
+CELL = "kit_inv_1"
+
+
+def figures(path):
+    return compare.kit_figures(path, CELL, "Y", "A", logic.parse("!A", CELL))
+
+
+def leakage(found, level):
+    return compare.kit_leakage(found, {"A": level}, "Y", logic.parse("!A", CELL), CELL)
+
+
+def with_unit(tmp_path, unit):
+    """The case with another leakage_power_unit, under the library's own name."""
+    path = tmp_path / NANOWATT.name
+    path.write_text(NANOWATT.read_text().replace('leakage_power_unit : "1nW";', f'leakage_power_unit : "{unit}";'))
+    return path
+
+
+# POWER UNITS
+
+def test_leakage_in_nanowatts():
+    found = figures(NANOWATT)
+    assert leakage(found, 0) == pytest.approx(2.5e-9, rel=1e-9)
+    assert leakage(found, 1) == pytest.approx(4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("unit, watts", [("1pW", 1e-12), ("1uW", 1e-6)])
+def test_leakage_in_other_units(tmp_path, unit, watts):
+    found = figures(with_unit(tmp_path, unit))
+    assert leakage(found, 0) == pytest.approx(2.5 * watts, rel=1e-9)
+    assert leakage(found, 1) == pytest.approx(4 * watts, rel=1e-9)
+
+
+def test_an_unknown_power_unit_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="gives no leakage_power_unit in 1pw, 1nw, 1uw"):
+        figures(with_unit(tmp_path, "1mW"))
+
+
+# OTHER UNITS
+
+def test_tables_and_capacitance_in_seconds_farads_and_joules():
+    found = figures(NANOWATT)
+    slews, loads, delays = found["tables"]["cell_rise"]
+    assert list(slews) == pytest.approx([0.02e-9, 0.16e-9], rel=1e-9)
+    assert list(loads) == pytest.approx([0.01e-12, 0.5e-12], rel=1e-9)
+    assert delays[1, 0] == pytest.approx(0.047e-9, rel=1e-9)
+    assert found["tables"]["fall_power"][2][0, 1] == pytest.approx(0.0093e-12, rel=1e-9)
+    assert found["capacitance"] == {"rise": pytest.approx(3.4e-15, rel=1e-9), "fall": pytest.approx(3.6e-15, rel=1e-9)}
