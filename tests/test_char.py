@@ -143,6 +143,13 @@ def test_a_missing_state_fails(tmp_path):
         char.read_console(text, 0, tmp_path, job_for(tmp_path), points())
 
 
+@pytest.mark.parametrize("power", [0.0, -4.8e-10], ids=["zero", "negative"])
+def test_a_static_power_not_above_zero_fails(tmp_path, power):
+    text = console(2).replace("swarf_power_0 = 4.8e-10", f"swarf_power_0 = {power!r}")
+    with pytest.raises(char.CharError, match=rf"the static power in the state !A is {power:g} W, not positive"):
+        char.read_console(text, 0, tmp_path, job_for(tmp_path), points())
+
+
 def test_a_garbled_waveform_fails(tmp_path):
     point = points(1)[0]
     write_wave(tmp_path / "point_0.txt", point, garble=True)

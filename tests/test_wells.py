@@ -252,6 +252,20 @@ def test_two_wells_of_equal_gate_area(root, capsys):
     nothing_written(root)
 
 
+# 12.25 and 12.5 um2 are exact in binary, and 2% of 12.5 rounds to 0.25 exactly, so these
+# cases sit at the tolerance and just past it, with the larger area on either side.
+@pytest.mark.parametrize("drawn, extracted, paired", [
+    (12.5, 12.25, True), (12.25, 12.5, True), (12.5, 12.24, False), (12.24, 12.5, False)])
+def test_gate_area_at_the_tolerance(drawn, extracted, paired):
+    assert wells.GATE_TOLERANCE * 12.5 == 12.5 - 12.25
+    well = wells.DrawnWell(pya.DBox(10, 0, 18, 5), 40.0, 26.0, drawn, "")
+    if paired:
+        assert wells.pair([well], {"x": extracted}, CASE) == [(well, "x")]
+    else:
+        with pytest.raises(wells.WellError, match="matches 0 PMOS body nets within 2% of gate area, not one"):
+            wells.pair([well], {"x": extracted}, CASE)
+
+
 def test_gate_area_that_disagrees(root, capsys):
     netlist = case_paths(root)[1]
     netlist.write_text(netlist.read_text().replace("w=2u l=0.2u", "w=3u l=0.2u"))
