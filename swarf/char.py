@@ -770,7 +770,7 @@ def characterise(root, names, corner_names, keep_committed=False, compare=False)
                 except SwarfError as error:
                     failures[f"comparison of {name}"] = str(error)
                     continue
-                path = root / COMPARE_FOLDER / f"{name}.rst"
+                path = base / COMPARE_FOLDER / f"{name}.rst"
                 outputs.path(path).write_text(text)
                 written.append(shown(path, root))
         if failures:

@@ -88,7 +88,8 @@ def main(argv=None):
     char.add_argument("--corner", required=True, help="comma-separated corners, such as typ,slow")
     char.add_argument(
         "--keep-committed", action="store_true",
-        help="write the Liberty and Verilog under build/lib and build/verilog, leaving lib/ and verilog/ as committed",
+        help="write the Liberty, Verilog and comparison under build/lib, build/verilog and build/doc/compare, "
+             "leaving lib/, verilog/ and doc/compare/ as committed",
     )
     char.add_argument("--compare", action="store_true",
                       help="run the nearest kit cell on the same grid and write doc/compare/CELL.rst")
