@@ -2,9 +2,10 @@ import json
 import os
 import re
 import subprocess
+import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -596,18 +597,27 @@ def workers():
 def run_jobs(jobs):
     """Every job in a process pool, one ngspice process with one thread per worker at a time.
 
-    Results and failures are keyed by the job's folder, which is its own.
+    Results and failures are keyed by the job's folder, which is its own. Each finished job gives
+    one line on standard error.
     """
     results, failures = {}, {}
     if not jobs:
         return results, failures
     with ProcessPoolExecutor(max_workers=min(len(jobs), workers())) as pool:
-        futures = {job.folder: pool.submit(run_job, job) for job in jobs}
-        for key, future in futures.items():
+        futures = {pool.submit(run_job, job): job for job in jobs}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            where = f"{job.subject.name} at {job.corner.name}"
             try:
-                results[key] = future.result()
+                result = future.result()
             except SwarfError as error:
-                failures[key] = str(error)
+                failures[job.folder] = str(error)
+                print(f"{where}: not done ({count} of {len(jobs)}): {error}", file=sys.stderr, flush=True)
+                continue
+            results[job.folder] = result
+            print(f"{where}: {result.points} points in {result.processes} ngspice "
+                  f"process{'es' if result.processes > 1 else ''}, {result.seconds:.1f} s ({count} of {len(jobs)})",
+                  file=sys.stderr, flush=True)
     return results, failures
 
 

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from swarf.project import MARKER, SwarfError, shown
@@ -68,7 +69,7 @@ def cell_netlist(root, cell, name, kit_root):
         reason = "is older than the kit's GDS"
     else:
         return path
-    print(f"{cell}: {shown(path, root)} {reason}, so signoff extract makes it")
+    print(f"{cell}: {shown(path, root)} {reason}, so signoff extract makes it", file=sys.stderr, flush=True)
     command = ["signoff", "extract", str(MARKER), name, "-D", "wells="]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -26,6 +27,21 @@ def fewer_points(monkeypatch):
     # the stated slew and load stay on the grid
     monkeypatch.setattr(char, "SLEWS", (0.02e-9, char.STATED_SLEW))
     monkeypatch.setattr(char, "LOAD_SHARES", (0.125, 1))
+
+
+# PROGRESS
+
+def test_each_finished_job_gives_one_progress_line(tmp_path, monkeypatch, capsys, kit):
+    project = stub_project(tmp_path)
+    fewer_points(monkeypatch)
+    monkeypatch.chdir(project)
+    assert cli.main(["char", "--corner", "typ,slow"]) == 0
+    captured = capsys.readouterr()
+    progress = captured.err.splitlines()
+    reported = re.findall(rf"^({STUB} at \w+: \d+ points in \d+ ngspice process(?:es)?), ", captured.out, re.M)
+    assert len(progress) == 2 and len(reported) == 2
+    assert sorted(re.sub(r", [\d.]+ s \([12] of 2\)$", "", line) for line in progress) == sorted(reported)
+    assert captured.out.startswith("swarf char\n")
 
 
 # KEEP COMMITTED
