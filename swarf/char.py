@@ -1,6 +1,8 @@
 import json
+import multiprocessing
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -594,6 +596,26 @@ def workers():
         return os.cpu_count() or 1
 
 
+def worker_start():
+    """A worker leads its own process group, which its ngspice joins, and SIGTERM ends it.
+
+    So Ctrl-C at a terminal reaches the main process alone, and one signal to the group ends a
+    worker together with its ngspice. The worker is forked, so it would otherwise keep the main
+    process's SIGTERM handler.
+    """
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def stop_workers():
+    """SIGTERM to each worker's process group, its ngspice included."""
+    for process in multiprocessing.active_children():
+        try:
+            os.killpg(process.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            process.terminate()
+
+
 def run_jobs(jobs):
     """Every job in a process pool, one ngspice process with one thread per worker at a time.
 
@@ -603,7 +625,8 @@ def run_jobs(jobs):
     results, failures = {}, {}
     if not jobs:
         return results, failures
-    with ProcessPoolExecutor(max_workers=min(len(jobs), workers())) as pool:
+    pool = ProcessPoolExecutor(max_workers=min(len(jobs), workers()), initializer=worker_start)
+    try:
         futures = {pool.submit(run_job, job): job for job in jobs}
         for count, future in enumerate(as_completed(futures), 1):
             job = futures[future]
@@ -618,6 +641,12 @@ def run_jobs(jobs):
             print(f"{where}: {result.points} points in {result.processes} ngspice "
                   f"process{'es' if result.processes > 1 else ''}, {result.seconds:.1f} s ({count} of {len(jobs)})",
                   file=sys.stderr, flush=True)
+    except BaseException:
+        # no worker outlives a run that Ctrl-C, SIGTERM or a broken pool ends
+        stop_workers()
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
     return results, failures
 
 

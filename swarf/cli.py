@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -53,6 +54,14 @@ def size_command(args, root):
     return size_cell(args.cell, root)
 
 
+class Terminated(BaseException):
+    pass
+
+
+def terminated(number, frame):
+    raise Terminated()
+
+
 def char_command(args, root):
     from swarf import cell as cells
     from swarf.char import CharError, characterise
@@ -62,7 +71,13 @@ def char_command(args, root):
         raise CharError("no cell descriptions in cells/")
     for name in names:
         cells.check_name(name)
-    return characterise(root, names, args.corner, keep_committed=args.keep_committed, compare=args.compare)
+
+    # SIGTERM ends the run as Ctrl-C does, so that the workers and their ngspice end with it.
+    previous = signal.signal(signal.SIGTERM, terminated)
+    try:
+        return characterise(root, names, args.corner, keep_committed=args.keep_committed, compare=args.compare)
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 def main(argv=None):
@@ -108,6 +123,12 @@ def main(argv=None):
         if args.command == "char":
             return char_command(args, root)
         return build_command(args, root)
+    except KeyboardInterrupt:
+        print(f"{name}: interrupted", file=sys.stderr)
+        return 128 + signal.SIGINT
+    except Terminated:
+        print(f"{name}: terminated", file=sys.stderr)
+        return 128 + signal.SIGTERM
     except (SwarfError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
     except OSError as error:

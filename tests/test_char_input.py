@@ -1,6 +1,13 @@
+import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
+
+import pytest
 
 from swarf import char, cli
 from swarf import kit as pdk
@@ -9,6 +16,11 @@ REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "char"
 STUB = "sw_bnd_stub_x1"
 NETLIST = Path("build") / "extracted_wells" / f"{STUB}.spice"
+
+# counts of 0.1 s polls, from the start of swarf char to its first ngspice and from a signal to the end
+POLL = 0.1
+STARTING = 300
+ENDING = 100
 
 
 def stub_project(tmp_path):
@@ -42,6 +54,95 @@ def test_each_finished_job_gives_one_progress_line(tmp_path, monkeypatch, capsys
     assert len(progress) == 2 and len(reported) == 2
     assert sorted(re.sub(r", [\d.]+ s \([12] of 2\)$", "", line) for line in progress) == sorted(reported)
     assert captured.out.startswith("swarf char\n")
+
+
+# SIGNALS
+# swarf char runs as a subprocess whose ngspice is tests/cases/char/stall/ngspice, which waits
+# until it is ended. Its output goes to files, since a worker left behind would hold a pipe open.
+
+def start(project, tmp_path, label):
+    environment = dict(os.environ, PATH=f"{CASES / 'stall'}{os.pathsep}{os.environ['PATH']}")
+    with open(tmp_path / f"{label}.out", "w") as out, open(tmp_path / f"{label}.err", "w") as err:
+        return subprocess.Popen([sys.executable, "-m", "swarf.cli", "char", "--corner", "typ,slow"], cwd=project,
+                                env=environment, stdout=out, stderr=err, start_new_session=True)
+
+
+def wait_for(condition, polls, what):
+    for _ in range(polls):
+        if condition():
+            return
+        time.sleep(POLL)
+    pytest.fail(f"{what} within {polls} polls of {POLL} s")
+
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def children(pid):
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        if int(fields[1]) == pid:
+            found.append(int(stat.parent.name))
+    return found
+
+
+def stalled(project):
+    """The process ids of the stand-in ngspice runs that have started."""
+    texts = [path.read_text().strip() for path in (project / "build" / "char").rglob("ngspice.pid")]
+    return [int(text) for text in texts if text]
+
+
+def end(run, pids):
+    """Ends whatever the test started and is still there."""
+    if run.poll() is None:
+        os.killpg(run.pid, signal.SIGKILL)
+        run.wait()
+    for pid in pids:
+        if alive(pid):
+            os.kill(pid, signal.SIGKILL)
+
+
+def test_ctrl_c_ends_the_run_with_one_line(tmp_path, kit):
+    project = stub_project(tmp_path)
+    run = start(project, tmp_path, "run")
+    left = []
+    try:
+        wait_for(lambda: stalled(project), STARTING, "no ngspice started")
+        left = children(run.pid) + stalled(project)
+        # a terminal sends Ctrl-C to its foreground process group
+        os.killpg(run.pid, signal.SIGINT)
+        wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
+        wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice did not end")
+    finally:
+        end(run, left)
+    assert run.returncode == 130
+    assert (tmp_path / "run.err").read_text() == "swarf char: interrupted\n"
+
+
+def test_sigterm_ends_the_workers_and_their_ngspice(tmp_path, kit):
+    project = stub_project(tmp_path)
+    run = start(project, tmp_path, "run")
+    left = []
+    try:
+        wait_for(lambda: stalled(project), STARTING, "no ngspice started")
+        left = children(run.pid) + stalled(project)
+        assert len(left) >= 2
+        os.kill(run.pid, signal.SIGTERM)
+        wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
+        wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice did not end")
+    finally:
+        end(run, left)
+    assert run.returncode == 143
+    assert (tmp_path / "run.err").read_text() == "swarf char: terminated\n"
 
 
 # KEEP COMMITTED
