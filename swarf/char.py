@@ -723,7 +723,7 @@ def report_lines(root, results, failures, written):
                      + f"; worst {state}")
         if result.bends:
             lines.append(f"  still bending after {BEND_ROUNDS} rounds of added points: {', '.join(result.bends)}")
-    for what, reason in sorted(failures.items()):
+    for what, reason in failures.items():
         lines.append(f"{what}: not done: {reason}")
     lines.append("")
     lines += [f"wrote {path}" for path in written] or ["wrote nothing"]
@@ -736,91 +736,123 @@ def characterise(root, names, corner_names, keep_committed=False, compare=False)
     corners = chosen(read_corners(root), corner_names)
     kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI,
                          *((kit.STDCELL_GDS, kit.STDCELL_LEF, kit.STDCELL_LIBERTY) if compare else ()))
-    models = str(kit_root / kit.NGSPICE_MODELS)
-    osdi = str(kit_root / kit.NGSPICE_OSDI)
     every = cells.listed(root / "cells")
     descriptions = {name: cells.load(name, root / "cells") for name in names}
-    failures = {}
 
-    # jobs
-    jobs, ours, beside = [], {}, {}
-    for name, description in descriptions.items():
-        try:
-            subject = our_subject(root, description)
-        except SwarfError as error:
-            failures.update({f"{name} at {corner.name}": str(error) for corner in corners})
-            continue
-        for corner in corners:
-            job = Job(subject, corner, str(root / CHAR_FOLDER / name / corner.name), models, osdi)
-            jobs.append(job)
-            ours[(name, corner.name)] = job.folder
-        if compare:
-            try:
-                path = kit.cell_netlist(root, name, description.nearest, kit_root)
-                kit_subject = subject_from(root, description.nearest, path, description, subject.loads)
-            except SwarfError as error:
-                failures[f"{description.nearest} beside {name}"] = str(error)
-                continue
-            for corner in corners:
-                job = Job(kit_subject, corner, str(root / CHAR_FOLDER / name / f"{description.nearest}_{corner.name}"),
-                          models, osdi)
-                jobs.append(job)
-                beside[(name, corner.name)] = job.folder
-    done, failed = run_jobs(jobs)
-    for job in jobs:
-        if job.folder in failed:
-            failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
-    results = {key: done[folder] for key, folder in ours.items() if folder in done}
-    for result in results.values():
-        save_fragment(root, result)
-
-    # views
-    written = []
     base = root / BUILT if keep_committed else root
+
+    jobs, ours, beside, failures = planned(root, kit_root, descriptions, corners, compare)
+    results, written = {}, []
     with Outputs() as outputs:
-        libraries = {}
-        for corner in corners:
-            try:
-                fragments = [load_fragment(root, name, corner) for name in every]
-            except SwarfError as error:
-                failures[f"library at {corner.name}"] = str(error)
-                continue
-            entries = []
-            for fragment in fragments:
-                description = descriptions.get(fragment["name"]) or cells.load(fragment["name"], root / "cells")
-                entries.append((fragment, worst_state(fragment["leakage"])[1], description.width * HEIGHT,
-                                description.function, description.ports))
-            path = base / LIBRARY_FOLDER / f"{liberty.library_name(corner)}.lib"
-            outputs.path(path).write_text(liberty.library_text(corner, entries))
-            written.append(shown(path, root))
-            libraries[corner.name] = (shown(root / LIBRARY_FOLDER / path.name, root), fragments)
-        if STATED_CORNER in libraries:
-            library, fragments = libraries[STATED_CORNER]
-            for fragment in fragments:
-                if fragment["name"] in descriptions:
-                    path = base / VERILOG_FOLDER / f"{fragment['name']}.v"
-                    outputs.path(path).write_text(verilog_text(descriptions[fragment["name"]], fragment, library))
-                    written.append(shown(path, root))
-        if compare and not failures:
-            command = f"swarf char --corner {','.join(corner.name for corner in corners)} --compare"
-            for name, description in descriptions.items():
-                try:
-                    text = comparison(root, kit_root, command, description, corners, results, done, beside)
-                except SwarfError as error:
-                    failures[f"comparison of {name}"] = str(error)
-                    continue
-                path = base / COMPARE_FOLDER / f"{name}.rst"
-                outputs.path(path).write_text(text)
-                written.append(shown(path, root))
+        if not failures:
+            done, failed = run_jobs(jobs)
+            for job in jobs:
+                if job.folder in failed:
+                    failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
+            results = {key: done[folder] for key, folder in ours.items() if folder in done}
+            for result in results.values():
+                save_fragment(root, result)
+            written = views(root, outputs, base, every, descriptions, corners, failures)
+            if compare and not failures:
+                written += comparisons(root, outputs, base, kit_root, descriptions, corners, results, done,
+                                       beside, failures)
         if failures:
             outputs.discard()
             written = []
         report = root / REPORT
         outputs.path(report, last=True).write_text(report_lines(root, results, failures, written))
         outputs.commit()
+
+    # the cause first, then the report
+    if failures:
+        what, reason = next(iter(failures.items()))
+        print(f"swarf char: {what}: {reason}", file=sys.stderr, flush=True)
     for line in (root / REPORT).read_text().splitlines():
         print(line)
     return 1 if failures else 0
+
+
+def planned(root, kit_root, descriptions, corners, compare):
+    """The jobs of each cell, and of its nearest kit cell with compare, or none once an input check fails."""
+    models = str(kit_root / kit.NGSPICE_MODELS)
+    osdi = str(kit_root / kit.NGSPICE_OSDI)
+    jobs, ours, beside, failures = [], {}, {}, {}
+
+    # input checks
+    subjects = {}
+    for name, description in descriptions.items():
+        try:
+            subjects[name] = our_subject(root, description)
+        except SwarfError as error:
+            failures.update({f"{name} at {corner.name}": str(error) for corner in corners})
+    if failures:
+        return jobs, ours, beside, failures
+
+    # jobs
+    for name, subject in subjects.items():
+        for corner in corners:
+            job = Job(subject, corner, str(root / CHAR_FOLDER / name / corner.name), models, osdi)
+            jobs.append(job)
+            ours[(name, corner.name)] = job.folder
+        if compare:
+            description = descriptions[name]
+            nearest = description.nearest
+            try:
+                path = kit.cell_netlist(root, name, nearest, kit_root)
+                kit_subject = subject_from(root, nearest, path, description, subject.loads)
+            except SwarfError as error:
+                failures[f"{nearest} beside {name}"] = str(error)
+                continue
+            for corner in corners:
+                job = Job(kit_subject, corner, str(root / CHAR_FOLDER / name / f"{nearest}_{corner.name}"),
+                          models, osdi)
+                jobs.append(job)
+                beside[(name, corner.name)] = job.folder
+    return jobs, ours, beside, failures
+
+
+def views(root, outputs, base, every, descriptions, corners, failures):
+    """Liberty of every cell at each corner, and Verilog of the cells run at the stated corner."""
+    written = []
+    libraries = {}
+    for corner in corners:
+        try:
+            fragments = [load_fragment(root, name, corner) for name in every]
+        except SwarfError as error:
+            failures[f"library at {corner.name}"] = str(error)
+            continue
+        entries = []
+        for fragment in fragments:
+            description = descriptions.get(fragment["name"]) or cells.load(fragment["name"], root / "cells")
+            entries.append((fragment, worst_state(fragment["leakage"])[1], description.width * HEIGHT,
+                            description.function, description.ports))
+        path = base / LIBRARY_FOLDER / f"{liberty.library_name(corner)}.lib"
+        outputs.path(path).write_text(liberty.library_text(corner, entries))
+        written.append(shown(path, root))
+        libraries[corner.name] = (shown(root / LIBRARY_FOLDER / path.name, root), fragments)
+    if STATED_CORNER in libraries:
+        library, fragments = libraries[STATED_CORNER]
+        for fragment in fragments:
+            if fragment["name"] in descriptions:
+                path = base / VERILOG_FOLDER / f"{fragment['name']}.v"
+                outputs.path(path).write_text(verilog_text(descriptions[fragment["name"]], fragment, library))
+                written.append(shown(path, root))
+    return written
+
+
+def comparisons(root, outputs, base, kit_root, descriptions, corners, results, done, beside, failures):
+    written = []
+    command = f"swarf char --corner {','.join(corner.name for corner in corners)} --compare"
+    for name, description in descriptions.items():
+        try:
+            text = comparison(root, kit_root, command, description, corners, results, done, beside)
+        except SwarfError as error:
+            failures[f"comparison of {name}"] = str(error)
+            continue
+        path = base / COMPARE_FOLDER / f"{name}.rst"
+        outputs.path(path).write_text(text)
+        written.append(shown(path, root))
+    return written
 
 
 def comparison(root, kit_root, command, description, corners, results, done, beside):

@@ -35,10 +35,46 @@ def stub_project(tmp_path):
     return project
 
 
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.fixture
+def no_run(monkeypatch):
+    """Fails the test where char would start ngspice or extract a kit cell."""
+    def run_jobs(jobs):
+        if jobs:
+            pytest.fail("ngspice would run before the input checks failed")
+        return {}, {}
+
+    def cell_netlist(*args):
+        pytest.fail("signoff extract would run before the input checks failed")
+
+    monkeypatch.setattr(char, "run_jobs", run_jobs)
+    monkeypatch.setattr(pdk, "cell_netlist", cell_netlist)
+
+
 def fewer_points(monkeypatch):
     # the stated slew and load stay on the grid
     monkeypatch.setattr(char, "SLEWS", (0.02e-9, char.STATED_SLEW))
     monkeypatch.setattr(char, "LOAD_SHARES", (0.125, 1))
+
+
+# CAUSE FIRST
+
+def test_a_netlist_failure_prints_its_cause_first(tmp_path, monkeypatch, capsys, no_run, kit):
+    project = stub_project(tmp_path)
+    edit(project / NETLIST, ".ends", "R1 Y A 10\n.ends")
+    monkeypatch.chdir(project)
+    assert cli.main(["char", "--corner", "typ,slow"]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.splitlines()[0] == f"swarf char: {STUB} at typ: {NETLIST}:6: cannot read 'R1 Y A 10'"
+    # the report on standard output keeps every item, and no library stands in front of the cause
+    failed = f"not done: {NETLIST}:6: cannot read 'R1 Y A 10'"
+    assert captured.out.splitlines()[:4] == ["swarf char", "", f"{STUB} at typ: {failed}", f"{STUB} at slow: {failed}"]
+    assert "library at" not in captured.out
 
 
 # PROGRESS
