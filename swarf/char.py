@@ -150,6 +150,27 @@ def subject_from(root, name, path, description, loads):
     return Subject(name, str(path.resolve()), list(netlist.ports), functions, inputs, list(SLEWS), loads)
 
 
+# INPUT CHECKS
+
+def check_nearest(kit_root, description, corners, texts):
+    """The kit cell named nearest, in the kit's LEF and in its Liberty at every corner.
+
+    texts keeps each Liberty read, by path, for the next cell.
+    """
+    name, nearest = description.name, description.nearest
+    named = f"cells/{name}.py names the nearest kit cell {nearest}"
+    try:
+        kit.lef_area(kit_root, nearest)
+    except kit.KitError as error:
+        raise CharError(f"{named}, but {error}") from None
+    for corner in corners:
+        path = liberty.kit_file(kit_root, corner)
+        if path not in texts:
+            texts[path] = path.read_text(errors="replace")
+        if liberty.group(texts[path], "cell", nearest) is None:
+            raise CharError(f"{named}, but the kit's Liberty {path} holds no cell {nearest}")
+
+
 # DECK
 
 @dataclass
@@ -734,8 +755,8 @@ def report_lines(root, results, failures, written):
 
 def characterise(root, names, corner_names, keep_committed=False, compare=False):
     corners = chosen(read_corners(root), corner_names)
-    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI,
-                         *((kit.STDCELL_GDS, kit.STDCELL_LEF, kit.STDCELL_LIBERTY) if compare else ()))
+    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI, kit.STDCELL_LEF, kit.STDCELL_LIBERTY,
+                         *((kit.STDCELL_GDS,) if compare else ()))
     every = cells.listed(root / "cells")
     descriptions = {name: cells.load(name, root / "cells") for name in names}
 
@@ -779,9 +800,10 @@ def planned(root, kit_root, descriptions, corners, compare):
     jobs, ours, beside, failures = [], {}, {}, {}
 
     # input checks
-    subjects = {}
+    subjects, texts = {}, {}
     for name, description in descriptions.items():
         try:
+            check_nearest(kit_root, description, corners, texts)
             subjects[name] = our_subject(root, description)
         except SwarfError as error:
             failures.update({f"{name} at {corner.name}": str(error) for corner in corners})

@@ -9,8 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from swarf import cell as cells
 from swarf import char, cli
 from swarf import kit as pdk
+from swarf.corners import read_corners
+from swarf.project import SwarfError
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "char"
@@ -60,6 +63,56 @@ def fewer_points(monkeypatch):
     # the stated slew and load stay on the grid
     monkeypatch.setattr(char, "SLEWS", (0.02e-9, char.STATED_SLEW))
     monkeypatch.setattr(char, "LOAD_SHARES", (0.125, 1))
+
+
+# NEAREST KIT CELL
+
+def test_a_nearest_cell_the_kit_lacks_fails_before_any_run(tmp_path, monkeypatch, capsys, no_run, kit):
+    project = stub_project(tmp_path)
+    edit(project / "cells" / f"{STUB}.py", 'nearest="sg13g2_inv_8"', 'nearest="sg13g2_inv_99"')
+    monkeypatch.chdir(project)
+    assert cli.main(["char", "--corner", "typ,slow"]) == 1
+    first = capsys.readouterr().err.splitlines()[0]
+    assert first.startswith(f"swarf char: {STUB} at typ: cells/{STUB}.py names the nearest kit cell sg13g2_inv_99, "
+                            "but the kit has no cell sg13g2_inv_99: its LEF ")
+    assert first.endswith("holds no MACRO sg13g2_inv_99")
+
+
+def small_kit(tmp_path, lef, typical, slow):
+    """A kit folder holding sg13g2_inv_8 in its LEF and Liberty at typ and slow, each where asked."""
+    root = tmp_path / "ihp-sg13g2"
+    (root / pdk.STDCELL_LEF).parent.mkdir(parents=True)
+    (root / pdk.STDCELL_LIBERTY).mkdir(parents=True)
+    macro = "MACRO sg13g2_inv_8\n  SIZE 2.4 BY 3.78 ;\nEND sg13g2_inv_8\n" if lef else ""
+    (root / pdk.STDCELL_LEF).write_text(f"MACRO sg13g2_inv_1\n  SIZE 0.96 BY 3.78 ;\nEND sg13g2_inv_1\n{macro}")
+    for name, held in (("typ_1p20V_25C", typical), ("slow_1p08V_125C", slow)):
+        cells = "cell (sg13g2_inv_1) { area : 3.6288; }\n" + ("cell (sg13g2_inv_8) { area : 9.072; }\n" if held else "")
+        library = f"sg13g2_stdcell_{name}"
+        (root / pdk.STDCELL_LIBERTY / f"{library}.lib").write_text(f"library ({library}) {{\n{cells}}}\n")
+    return root
+
+
+@pytest.mark.parametrize("lef, typical, slow, missing", [
+    (True, True, True, None),
+    (False, True, True, "the kit has no cell sg13g2_inv_8: its LEF .* holds no MACRO sg13g2_inv_8"),
+    (True, False, True, r"the kit's Liberty .*sg13g2_stdcell_typ_1p20V_25C\.lib holds no cell sg13g2_inv_8"),
+    (True, True, False, r"the kit's Liberty .*sg13g2_stdcell_slow_1p08V_125C\.lib holds no cell sg13g2_inv_8"),
+])
+def test_the_nearest_cell_is_sought_in_the_lef_and_at_every_corner(tmp_path, lef, typical, slow, missing):
+    root = small_kit(tmp_path, lef, typical, slow)
+    description = cells.load(STUB, CASES)
+    if missing is None:
+        char.check_nearest(root, description, read_corners(REPO), {})
+    else:
+        with pytest.raises(char.CharError, match=f"names the nearest kit cell sg13g2_inv_8, but {missing}"):
+            char.check_nearest(root, description, read_corners(REPO), {})
+
+
+def test_a_corner_without_the_kit_liberty_fails(tmp_path):
+    root = small_kit(tmp_path, True, True, True)
+    (root / pdk.STDCELL_LIBERTY / "sg13g2_stdcell_slow_1p08V_125C.lib").unlink()
+    with pytest.raises(SwarfError, match="the kit has no Liberty for the corner slow"):
+        char.check_nearest(root, cells.load(STUB, CASES), read_corners(REPO), {})
 
 
 # CAUSE FIRST
