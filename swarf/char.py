@@ -5,6 +5,7 @@ import re
 import signal
 import subprocess
 import sys
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -68,6 +69,7 @@ CONSOLE = "ngspice.log"
 LIBRARY_FOLDER = Path("lib")
 VERILOG_FOLDER = Path("verilog")
 COMPARE_FOLDER = Path("doc") / "compare"
+KIT_EXTRACTED = Path("build") / "extracted"
 BUILT = Path("build")
 PRINTED = re.compile(r"^\s*(swarf_[a-z]+_\d+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"(?i)\berror\b|timestep too small|aborted|singular matrix|no convergence")
@@ -169,6 +171,22 @@ def check_nearest(kit_root, description, corners, texts):
             texts[path] = path.read_text(errors="replace")
         if liberty.group(texts[path], "cell", nearest) is None:
             raise CharError(f"{named}, but the kit's Liberty {path} holds no cell {nearest}")
+
+
+def check_writable(root, folders):
+    """Each folder, or the nearest folder above it that exists, takes a new file."""
+    for folder in folders:
+        existing = folder
+        while not existing.exists() and existing != existing.parent:
+            existing = existing.parent
+        if not existing.is_dir():
+            raise CharError(f"{shown(folder, root)} cannot be written: {shown(existing, root)} is not a folder")
+        try:
+            with tempfile.NamedTemporaryFile(dir=existing, prefix=".swarf_char_"):
+                pass
+        except OSError as error:
+            raise CharError(f"{shown(folder, root)} cannot be written: {error.strerror} in "
+                            f"{shown(existing, root)}") from None
 
 
 # DECK
@@ -760,7 +778,12 @@ def characterise(root, names, corner_names, keep_committed=False, compare=False)
     every = cells.listed(root / "cells")
     descriptions = {name: cells.load(name, root / "cells") for name in names}
 
+    # output folders
     base = root / BUILT if keep_committed else root
+    folders = [root / CHAR_FOLDER, root / REPORT.parent, base / LIBRARY_FOLDER, base / VERILOG_FOLDER]
+    if compare:
+        folders += [base / COMPARE_FOLDER, root / KIT_EXTRACTED]
+    check_writable(root, folders)
 
     jobs, ours, beside, failures = planned(root, kit_root, descriptions, corners, compare)
     results, written = {}, []

@@ -115,6 +115,42 @@ def test_a_corner_without_the_kit_liberty_fails(tmp_path):
         char.check_nearest(root, cells.load(STUB, CASES), read_corners(REPO), {})
 
 
+# OUTPUT FOLDERS
+# A file where a folder should be cannot be written whoever runs the test, root included.
+
+@pytest.mark.parametrize("flags, folder", [
+    ([], "lib"),
+    ([], "verilog"),
+    ([], "build/reports"),
+    ([], "build/char"),
+    (["--keep-committed"], "build/lib"),
+    (["--keep-committed"], "build/verilog"),
+    (["--compare"], "doc/compare"),
+    (["--compare"], "build/extracted"),
+    (["--compare", "--keep-committed"], "build/doc/compare"),
+])
+def test_an_output_folder_that_cannot_be_written_fails_before_any_run(tmp_path, monkeypatch, capsys, no_run, kit,
+                                                                       flags, folder):
+    project = stub_project(tmp_path)
+    (project / folder).parent.mkdir(parents=True, exist_ok=True)
+    (project / folder).write_text("a file in the folder's place\n")
+    monkeypatch.chdir(project)
+    assert cli.main(["char", "--corner", "typ,slow", *flags]) == 1
+    assert capsys.readouterr().err.splitlines()[0] == \
+        f"swarf char: {folder} cannot be written: {folder} is not a folder"
+
+
+def test_a_folder_below_a_file_cannot_be_written(tmp_path):
+    (tmp_path / "build").write_text("a file\n")
+    with pytest.raises(char.CharError, match="^build/reports cannot be written: build is not a folder$"):
+        char.check_writable(tmp_path, [tmp_path / "build" / "reports"])
+
+
+def test_folders_yet_to_be_made_pass_and_are_not_made(tmp_path):
+    char.check_writable(tmp_path, [tmp_path / "build" / "doc" / "compare", tmp_path / "lib"])
+    assert list(tmp_path.iterdir()) == []
+
+
 # CAUSE FIRST
 
 def test_a_netlist_failure_prints_its_cause_first(tmp_path, monkeypatch, capsys, no_run, kit):
