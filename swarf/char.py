@@ -17,7 +17,7 @@ import numpy as np
 from swarf import cell as cells
 from swarf import kit, liberty, logic
 from swarf.corners import Corner, chosen, model_lines, read_corners, spice_init
-from swarf.netlist import NetlistError, read
+from swarf.netlist import NPN_MODEL, NetlistError, device_line, logical_lines, read, spice_number
 from swarf.project import MARKER, Outputs, SwarfError, shown
 from swarf.template import HEIGHT
 
@@ -105,19 +105,29 @@ class Job:
     osdi: str
 
 
-def config_netlist(root, name):
-    """The extracted netlist that signoff signs off on, from [library] extracted in signoff/swarf.toml."""
+def config_path(root, key, default, name):
+    """A cell's file from [library] in signoff/swarf.toml, its variables filled from [vars]."""
     try:
         config = tomllib.loads((root / MARKER).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{MARKER} cannot be read: {error}") from None
-    pattern = config.get("library", {}).get("extracted", "build/extracted/{cell}.spice")
+    pattern = config.get("library", {}).get(key, default)
     values = config.get("vars", {})
     for _ in range(len(values) + 1):
         pattern = re.sub(r"\$(\w+)", lambda found: str(values.get(found[1], found[0])), pattern)
     if "$" in pattern:
-        raise CharError(f"{MARKER}: [library] extracted = '{pattern}' names a variable that [vars] does not hold")
+        raise CharError(f"{MARKER}: [library] {key} = '{pattern}' names a variable that [vars] does not hold")
     return root / pattern.replace("{cell}", name)
+
+
+def config_netlist(root, name):
+    """The extracted netlist that signoff signs off on."""
+    return config_path(root, "extracted", "build/extracted/{cell}.spice", name)
+
+
+def config_schematic(root, name):
+    """The schematic that signoff's LVS matches the netlist with."""
+    return config_path(root, "schematic", "cells/{cell}.cdl", name)
 
 
 def loads_of(description):
@@ -134,14 +144,20 @@ def our_subject(root, description):
     gds = root / "build" / "gds" / f"{name}.gds"
     if gds.is_file() and path.stat().st_mtime < gds.stat().st_mtime:
         raise CharError(f"{name}: {shown(path, root)} is older than {shown(gds, root)}; make extract renews it")
-    return subject_from(root, name, path, description, loads_of(description))
+    netlist = netlist_of(root, name, path)
+    check_devices(root, name, netlist)
+    return subject_from(name, netlist, description, loads_of(description))
 
 
-def subject_from(root, name, path, description, loads):
+def netlist_of(root, name, path):
     try:
-        netlist = read(path, name, shown(path, root))
+        return read(path, name, shown(path, root))
     except NetlistError as error:
         raise CharError(str(error)) from None
+
+
+def subject_from(name, netlist, description, loads):
+    path = netlist.path
     wanted = {port.lower() for port in description.ports}
     found = {port.lower() for port in netlist.ports}
     if wanted != found:
@@ -153,6 +169,75 @@ def subject_from(root, name, path, description, loads):
 
 
 # INPUT CHECKS
+
+def schematic_devices(path, cell, where):
+    """The model and count (m) of each device in the cell's subcircuit of a CDL schematic.
+
+    The model is None for an element given by its value alone, such as a capacitor of 2f.
+    """
+    try:
+        lines = logical_lines(path, where)
+    except NetlistError as error:
+        raise CharError(str(error)) from None
+    devices, inside, found = [], False, False
+    for number, line in lines:
+        at = f"{where}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+
+        # subcircuit frame
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if head == ".ends":
+            if inside:
+                if not devices:
+                    raise CharError(f"{where}: .SUBCKT {cell} holds no device")
+                return devices
+            continue
+        if not inside:
+            continue
+
+        # devices
+        if head[0] not in "mqxrcd":
+            raise CharError(f"{at}: cannot read '{line.strip()}'")
+        try:
+            nodes, model, params = device_line(words, at)
+        except NetlistError as error:
+            raise CharError(str(error)) from None
+        count = spice_number(params.get("m", "1"))
+        if count is None or count < 1 or count != int(count):
+            raise CharError(f"{at}: {words[0]} gives m={params['m']}, not a whole count")
+        written = words[len(nodes) + 1]
+        devices.append((words[0], None if spice_number(model) is not None else written, int(count)))
+    if not found:
+        raise CharError(f"{where} holds no .SUBCKT {cell}")
+    raise CharError(f"{where}: .SUBCKT {cell} has no .ENDS")
+
+
+def check_devices(root, name, netlist):
+    """Every device model of the schematic in the netlist, and as many npn13G2 emitters in both.
+
+    A sanity check of char's input only: signoff's LVS matches the netlist with the schematic.
+    """
+    path = config_schematic(root, name)
+    where = shown(path, root)
+    if not path.is_file():
+        raise CharError(f"{name}: no schematic {where} to hold the netlist against")
+    devices = schematic_devices(path, name, where)
+    extracted = {device.model for device in netlist.mos} | ({NPN_MODEL} if netlist.npns else set())
+    missing = sorted({model for _, model, _ in devices if model and model.lower() not in extracted})
+    if missing:
+        raise CharError(f"{netlist.where} holds no {', '.join(missing)}, which the schematic {where} uses")
+    drawn = sum(count for _, model, count in devices if model and model.lower() == NPN_MODEL)
+    emitters = sum(npn.nx for npn in netlist.npns)
+    if emitters != drawn:
+        raise CharError(f"{netlist.where} gives npn13G2 emitters nx = {emitters}, where the schematic {where} "
+                        f"gives m = {drawn}")
+
 
 def check_nearest(kit_root, description, corners, texts):
     """The kit cell named nearest, in the kit's LEF and in its Liberty at every corner.
@@ -844,7 +929,7 @@ def planned(root, kit_root, descriptions, corners, compare):
             nearest = description.nearest
             try:
                 path = kit.cell_netlist(root, name, nearest, kit_root)
-                kit_subject = subject_from(root, nearest, path, description, subject.loads)
+                kit_subject = subject_from(nearest, netlist_of(root, nearest, path), description, subject.loads)
             except SwarfError as error:
                 failures[f"{nearest} beside {name}"] = str(error)
                 continue

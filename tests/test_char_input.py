@@ -13,12 +13,14 @@ from swarf import cell as cells
 from swarf import char, cli
 from swarf import kit as pdk
 from swarf.corners import read_corners
+from swarf.netlist import read
 from swarf.project import SwarfError
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "char"
 STUB = "sw_bnd_stub_x1"
 NETLIST = Path("build") / "extracted_wells" / f"{STUB}.spice"
+SCHEMATIC = Path("cells") / f"{STUB}.cdl"
 
 # counts of 0.1 s polls, from the start of swarf char to its first ngspice and from a signal to the end
 POLL = 0.1
@@ -149,6 +151,88 @@ def test_a_folder_below_a_file_cannot_be_written(tmp_path):
 def test_folders_yet_to_be_made_pass_and_are_not_made(tmp_path):
     char.check_writable(tmp_path, [tmp_path / "build" / "doc" / "compare", tmp_path / "lib"])
     assert list(tmp_path.iterdir()) == []
+
+
+# NETLIST AGAINST SCHEMATIC
+
+NPN = "Q1 VDD QB Y VSS npn13G2 le=900e-9 we=70.0n m=2\n"
+
+
+def netlist_with(tmp_path, extra):
+    path = tmp_path / "netlist.spice"
+    path.write_text((CASES / "inverter.spice").read_text().replace(".ends", f"{extra}.ends"))
+    return read(path, STUB, "netlist.spice")
+
+
+def schematic_with(project, extra):
+    path = project / SCHEMATIC
+    path.write_text(path.read_text().replace(".ENDS", f"{extra}.ENDS"))
+
+
+def test_a_netlist_without_a_model_of_the_schematic_fails_before_any_run(tmp_path, monkeypatch, capsys, no_run, kit):
+    project = stub_project(tmp_path)
+    schematic_with(project, NPN)
+    monkeypatch.chdir(project)
+    assert cli.main(["char", "--corner", "typ,slow"]) == 1
+    assert capsys.readouterr().err.splitlines()[0] == \
+        f"swarf char: {STUB} at typ: {NETLIST} holds no npn13G2, which the schematic {SCHEMATIC} uses"
+
+
+@pytest.mark.parametrize("nx, agrees", [(2, True), (1, False), (3, False)])
+def test_the_emitters_of_netlist_and_schematic_agree(tmp_path, nx, agrees):
+    project = stub_project(tmp_path)
+    schematic_with(project, NPN)
+    netlist = netlist_with(tmp_path, f"XQ1 VDD qb Y VSS npn13g2 nx={nx}\n")
+    if agrees:
+        char.check_devices(project, STUB, netlist)
+    else:
+        with pytest.raises(char.CharError, match=f"netlist.spice gives npn13G2 emitters nx = {nx}, where the "
+                                                 f"schematic {SCHEMATIC} gives m = 2"):
+            char.check_devices(project, STUB, netlist)
+
+
+def test_the_emitters_of_two_npn_lines_add_up(tmp_path):
+    project = stub_project(tmp_path)
+    schematic_with(project, NPN.replace("m=2", "m=1") + NPN.replace("Q1", "Q2"))
+    char.check_devices(project, STUB, netlist_with(tmp_path, "XQ1 VDD qb Y VSS npn13g2 nx=3\n"))
+    with pytest.raises(char.CharError, match=r"gives npn13G2 emitters nx = 2, where .* gives m = 3"):
+        char.check_devices(project, STUB, netlist_with(tmp_path, "XQ1 VDD qb Y VSS npn13g2 nx=2\n"))
+
+
+def test_a_schematic_capacitor_by_value_needs_no_model(tmp_path):
+    project = stub_project(tmp_path)
+    schematic_with(project, "C1 Y VSS 2f\n")
+    char.check_devices(project, STUB, netlist_with(tmp_path, ""))
+
+
+@pytest.mark.parametrize("change, reason", [
+    ((".ENDS", ""), r"\.SUBCKT sw_bnd_stub_x1 has no \.ENDS"),
+    ((".SUBCKT sw_bnd_stub_x1", ".SUBCKT sw_bnd_other_x1"), r"holds no \.SUBCKT sw_bnd_stub_x1"),
+    (("MN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u", "MN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u m=two"),
+     "MN gives m=two, not a whole count"),
+    (("MN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u", "W1 Y A VSS"), "cannot read 'W1 Y A VSS'"),
+    (("MN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u", "MN Y A VSS VSS sg13_lv_nmos w=2u l"),
+     "cannot read the device line"),
+])
+def test_a_garbled_schematic_fails(tmp_path, change, reason):
+    project = stub_project(tmp_path)
+    edit(project / SCHEMATIC, *change)
+    with pytest.raises(char.CharError, match=reason):
+        char.check_devices(project, STUB, netlist_with(tmp_path, ""))
+
+
+def test_a_schematic_without_devices_fails(tmp_path):
+    project = stub_project(tmp_path)
+    (project / SCHEMATIC).write_text(f".SUBCKT {STUB} Y A VDD VSS\n.ENDS\n")
+    with pytest.raises(char.CharError, match=r"\.SUBCKT sw_bnd_stub_x1 holds no device"):
+        char.check_devices(project, STUB, netlist_with(tmp_path, ""))
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    project = stub_project(tmp_path)
+    (project / SCHEMATIC).unlink()
+    with pytest.raises(char.CharError, match=f"no schematic {SCHEMATIC} to hold the netlist against"):
+        char.check_devices(project, STUB, netlist_with(tmp_path, ""))
 
 
 # CAUSE FIRST
