@@ -1,3 +1,4 @@
+import fcntl
 import json
 import multiprocessing
 import os
@@ -9,6 +10,7 @@ import tempfile
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -62,6 +64,7 @@ MOST_INDEX = 12
 
 # FILES
 CHAR_FOLDER = Path("build") / "char"
+LOCK = "lock"
 REPORT = Path("build") / "reports" / "char.txt"
 RESULT = "result.json"
 DECK = "char.sp"
@@ -272,6 +275,28 @@ def check_writable(root, folders):
         except OSError as error:
             raise CharError(f"{shown(folder, root)} cannot be written: {error.strerror} in "
                             f"{shown(existing, root)}") from None
+
+
+@contextmanager
+def holding(root):
+    """An exclusive lock on the project's char folder for the whole run, released however the run ends.
+
+    Two runs in one project would otherwise read each other's waveform files.
+    """
+    path = root / CHAR_FOLDER / LOCK
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a+") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip()
+            process = f" (process {holder})" if holder.isdigit() else ""
+            raise CharError(f"another swarf char{process} holds {shown(path, root)}; run again once it ends") from None
+        handle.truncate(0)
+        handle.write(f"{os.getpid()}\n")
+        handle.flush()
+        yield
 
 
 # DECK
@@ -870,27 +895,28 @@ def characterise(root, names, corner_names, keep_committed=False, compare=False)
         folders += [base / COMPARE_FOLDER, root / KIT_EXTRACTED]
     check_writable(root, folders)
 
-    jobs, ours, beside, failures = planned(root, kit_root, descriptions, corners, compare)
-    results, written = {}, []
-    with Outputs() as outputs:
-        if not failures:
-            done, failed = run_jobs(jobs)
-            for job in jobs:
-                if job.folder in failed:
-                    failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
-            results = {key: done[folder] for key, folder in ours.items() if folder in done}
-            for result in results.values():
-                save_fragment(root, result)
-            written = views(root, outputs, base, every, descriptions, corners, failures)
-            if compare and not failures:
-                written += comparisons(root, outputs, base, kit_root, descriptions, corners, results, done,
-                                       beside, failures)
-        if failures:
-            outputs.discard()
-            written = []
-        report = root / REPORT
-        outputs.path(report, last=True).write_text(report_lines(root, results, failures, written))
-        outputs.commit()
+    with holding(root):
+        jobs, ours, beside, failures = planned(root, kit_root, descriptions, corners, compare)
+        results, written = {}, []
+        with Outputs() as outputs:
+            if not failures:
+                done, failed = run_jobs(jobs)
+                for job in jobs:
+                    if job.folder in failed:
+                        failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
+                results = {key: done[folder] for key, folder in ours.items() if folder in done}
+                for result in results.values():
+                    save_fragment(root, result)
+                written = views(root, outputs, base, every, descriptions, corners, failures)
+                if compare and not failures:
+                    written += comparisons(root, outputs, base, kit_root, descriptions, corners, results, done,
+                                           beside, failures)
+            if failures:
+                outputs.discard()
+                written = []
+            report = root / REPORT
+            outputs.path(report, last=True).write_text(report_lines(root, results, failures, written))
+            outputs.commit()
 
     # the cause first, then the report
     if failures:

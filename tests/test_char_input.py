@@ -1,3 +1,4 @@
+import fcntl
 import os
 import re
 import shutil
@@ -265,7 +266,7 @@ def test_each_finished_job_gives_one_progress_line(tmp_path, monkeypatch, capsys
     assert captured.out.startswith("swarf char\n")
 
 
-# SIGNALS
+# SIGNALS AND THE LOCK
 # swarf char runs as a subprocess whose ngspice is tests/cases/char/stall/ngspice, which waits
 # until it is ended. Its output goes to files, since a worker left behind would hold a pipe open.
 
@@ -292,7 +293,7 @@ def alive(pid):
     return state != "Z"
 
 
-def children(pid):
+def descendants(pid):
     found = []
     for stat in Path("/proc").glob("[0-9]*/stat"):
         try:
@@ -300,7 +301,8 @@ def children(pid):
         except (FileNotFoundError, ProcessLookupError):
             continue
         if int(fields[1]) == pid:
-            found.append(int(stat.parent.name))
+            child = int(stat.parent.name)
+            found += [child, *descendants(child)]
     return found
 
 
@@ -311,8 +313,12 @@ def stalled(project):
 
 
 def end(run, pids):
-    """Ends whatever the test started and is still there."""
+    """Ends whatever the test started and is still there.
+
+    A worker in its own process group would outlive a SIGKILL to the run's group, so each is ended by its id.
+    """
     if run.poll() is None:
+        pids = pids + descendants(run.pid)
         os.killpg(run.pid, signal.SIGKILL)
         run.wait()
     for pid in pids:
@@ -326,7 +332,7 @@ def test_ctrl_c_ends_the_run_with_one_line(tmp_path, kit):
     left = []
     try:
         wait_for(lambda: stalled(project), STARTING, "no ngspice started")
-        left = children(run.pid) + stalled(project)
+        left = descendants(run.pid) + stalled(project)
         # a terminal sends Ctrl-C to its foreground process group
         os.killpg(run.pid, signal.SIGINT)
         wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
@@ -343,7 +349,7 @@ def test_sigterm_ends_the_workers_and_their_ngspice(tmp_path, kit):
     left = []
     try:
         wait_for(lambda: stalled(project), STARTING, "no ngspice started")
-        left = children(run.pid) + stalled(project)
+        left = descendants(run.pid) + stalled(project)
         assert len(left) >= 2
         os.kill(run.pid, signal.SIGTERM)
         wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
@@ -352,6 +358,41 @@ def test_sigterm_ends_the_workers_and_their_ngspice(tmp_path, kit):
         end(run, left)
     assert run.returncode == 143
     assert (tmp_path / "run.err").read_text() == "swarf char: terminated\n"
+
+
+def test_a_second_run_is_refused_while_the_first_holds_the_project(tmp_path, kit):
+    project = stub_project(tmp_path)
+    first = start(project, tmp_path, "first")
+    second = None
+    left = []
+    try:
+        wait_for(lambda: stalled(project), STARTING, "no ngspice started")
+        left = descendants(first.pid) + stalled(project)
+        second = start(project, tmp_path, "second")
+        wait_for(lambda: second.poll() is not None, STARTING, "the second run did not end")
+        left += stalled(project)
+        os.kill(first.pid, signal.SIGTERM)
+        wait_for(lambda: first.poll() is not None, ENDING, "the first run did not end")
+        wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice did not end")
+    finally:
+        end(first, left)
+        if second is not None:
+            end(second, [])
+    assert second.returncode == 1
+    assert (tmp_path / "second.err").read_text().splitlines()[0] == \
+        f"swarf char: another swarf char (process {first.pid}) holds build/char/lock; run again once it ends"
+    # released once the first run has ended
+    with open(project / "build" / "char" / "lock") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+
+
+def test_the_lock_is_released_when_a_run_fails(tmp_path, monkeypatch, capsys, no_run, kit):
+    project = stub_project(tmp_path)
+    edit(project / NETLIST, ".ends", "R1 Y A 10\n.ends")
+    monkeypatch.chdir(project)
+    assert cli.main(["char", "--corner", "typ"]) == 1
+    with open(project / "build" / "char" / "lock") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
 
 
 # KEEP COMMITTED
