@@ -224,7 +224,7 @@ def schematic_devices(path, cell, where):
 def check_devices(root, name, netlist):
     """Every device model of the schematic in the netlist, and as many npn13G2 emitters in both.
 
-    A sanity check of char's input only: signoff's LVS matches the netlist with the schematic.
+    A sanity check of char's input only, since signoff's LVS matches the netlist with the schematic.
     """
     path = config_schematic(root, name)
     where = shown(path, root)
