@@ -76,6 +76,12 @@ def char_command(args, root):
     previous = signal.signal(signal.SIGTERM, terminated)
     try:
         return characterise(root, names, args.corner, keep_committed=args.keep_committed, compare=args.compare)
+    except KeyboardInterrupt:
+        print("swarf char: interrupted", file=sys.stderr)
+        return 128 + signal.SIGINT
+    except Terminated:
+        print("swarf char: terminated", file=sys.stderr)
+        return 128 + signal.SIGTERM
     finally:
         signal.signal(signal.SIGTERM, previous)
 
@@ -123,12 +129,6 @@ def main(argv=None):
         if args.command == "char":
             return char_command(args, root)
         return build_command(args, root)
-    except KeyboardInterrupt:
-        print(f"{name}: interrupted", file=sys.stderr)
-        return 128 + signal.SIGINT
-    except Terminated:
-        print(f"{name}: terminated", file=sys.stderr)
-        return 128 + signal.SIGTERM
     except (SwarfError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
     except OSError as error:
