@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from swarf.project import MARKER, SwarfError, shown
@@ -69,7 +68,7 @@ def cell_netlist(root, cell, name, kit_root):
         reason = "is older than the kit's GDS"
     else:
         return path
-    print(f"{cell}: {shown(path, root)} {reason}, so signoff extract makes it", file=sys.stderr, flush=True)
+    print(f"{cell}: {shown(path, root)} {reason}, so signoff extract makes it")
     command = ["signoff", "extract", str(MARKER), name, "-D", "wells="]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
