@@ -1,10 +1,16 @@
+import fcntl
 import json
+import multiprocessing
 import os
 import re
+import signal
 import subprocess
+import sys
+import tempfile
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -13,7 +19,7 @@ import numpy as np
 from swarf import cell as cells
 from swarf import kit, liberty, logic
 from swarf.corners import Corner, chosen, model_lines, read_corners, spice_init
-from swarf.netlist import NetlistError, read
+from swarf.netlist import NPN_MODEL, NetlistError, device_line, logical_lines, read, spice_number
 from swarf.project import MARKER, Outputs, SwarfError, shown
 from swarf.template import HEIGHT
 
@@ -58,6 +64,7 @@ MOST_INDEX = 12
 
 # FILES
 CHAR_FOLDER = Path("build") / "char"
+LOCK = "lock"
 REPORT = Path("build") / "reports" / "char.txt"
 RESULT = "result.json"
 DECK = "char.sp"
@@ -65,6 +72,7 @@ CONSOLE = "ngspice.log"
 LIBRARY_FOLDER = Path("lib")
 VERILOG_FOLDER = Path("verilog")
 COMPARE_FOLDER = Path("doc") / "compare"
+KIT_EXTRACTED = Path("build") / "extracted"
 BUILT = Path("build")
 PRINTED = re.compile(r"^\s*(swarf_[a-z]+_\d+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"(?i)\berror\b|timestep too small|aborted|singular matrix|no convergence")
@@ -100,19 +108,29 @@ class Job:
     osdi: str
 
 
-def config_netlist(root, name):
-    """The extracted netlist that signoff signs off on, from [library] extracted in signoff/swarf.toml."""
+def config_path(root, key, default, name):
+    """A cell's file from [library] in signoff/swarf.toml, its variables filled from [vars]."""
     try:
         config = tomllib.loads((root / MARKER).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{MARKER} cannot be read: {error}") from None
-    pattern = config.get("library", {}).get("extracted", "build/extracted/{cell}.spice")
+    pattern = config.get("library", {}).get(key, default)
     values = config.get("vars", {})
     for _ in range(len(values) + 1):
         pattern = re.sub(r"\$(\w+)", lambda found: str(values.get(found[1], found[0])), pattern)
     if "$" in pattern:
-        raise CharError(f"{MARKER}: [library] extracted = '{pattern}' names a variable that [vars] does not hold")
+        raise CharError(f"{MARKER}: [library] {key} = '{pattern}' names a variable that [vars] does not hold")
     return root / pattern.replace("{cell}", name)
+
+
+def config_netlist(root, name):
+    """The extracted netlist that signoff signs off on."""
+    return config_path(root, "extracted", "build/extracted/{cell}.spice", name)
+
+
+def config_schematic(root, name):
+    """The schematic that signoff's LVS matches the netlist with."""
+    return config_path(root, "schematic", "cells/{cell}.cdl", name)
 
 
 def loads_of(description):
@@ -129,14 +147,20 @@ def our_subject(root, description):
     gds = root / "build" / "gds" / f"{name}.gds"
     if gds.is_file() and path.stat().st_mtime < gds.stat().st_mtime:
         raise CharError(f"{name}: {shown(path, root)} is older than {shown(gds, root)}; make extract renews it")
-    return subject_from(root, name, path, description, loads_of(description))
+    netlist = netlist_of(root, name, path)
+    check_devices(root, name, netlist)
+    return subject_from(name, netlist, description, loads_of(description))
 
 
-def subject_from(root, name, path, description, loads):
+def netlist_of(root, name, path):
     try:
-        netlist = read(path, name, shown(path, root))
+        return read(path, name, shown(path, root))
     except NetlistError as error:
         raise CharError(str(error)) from None
+
+
+def subject_from(name, netlist, description, loads):
+    path = netlist.path
     wanted = {port.lower() for port in description.ports}
     found = {port.lower() for port in netlist.ports}
     if wanted != found:
@@ -145,6 +169,134 @@ def subject_from(root, name, path, description, loads):
     functions = {output: description.function[output] for output in description.function}
     inputs = [port for port in description.ports if description.directions.get(port) == "INPUT"]
     return Subject(name, str(path.resolve()), list(netlist.ports), functions, inputs, list(SLEWS), loads)
+
+
+# INPUT CHECKS
+
+def schematic_devices(path, cell, where):
+    """The model and count (m) of each device in the cell's subcircuit of a CDL schematic.
+
+    The model is None for an element given by its value alone, such as a capacitor of 2f.
+    """
+    try:
+        lines = logical_lines(path, where)
+    except NetlistError as error:
+        raise CharError(str(error)) from None
+    devices, inside, found = [], False, False
+    for number, line in lines:
+        at = f"{where}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+
+        # subcircuit frame
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if head == ".ends":
+            if inside:
+                if not devices:
+                    raise CharError(f"{where}: .SUBCKT {cell} holds no device")
+                return devices
+            continue
+        if not inside:
+            continue
+
+        # devices
+        if head[0] not in "mqxrcd":
+            raise CharError(f"{at}: cannot read '{line.strip()}'")
+        try:
+            nodes, model, params = device_line(words, at)
+        except NetlistError as error:
+            raise CharError(str(error)) from None
+        count = spice_number(params.get("m", "1"))
+        if count is None or count < 1 or count != int(count):
+            raise CharError(f"{at}: {words[0]} gives m={params['m']}, not a whole count")
+        written = words[len(nodes) + 1]
+        devices.append((words[0], None if spice_number(model) is not None else written, int(count)))
+    if not found:
+        raise CharError(f"{where} holds no .SUBCKT {cell}")
+    raise CharError(f"{where}: .SUBCKT {cell} has no .ENDS")
+
+
+def check_devices(root, name, netlist):
+    """Every device model of the schematic in the netlist, and as many npn13G2 emitters in both.
+
+    A sanity check of char's input only, since signoff's LVS matches the netlist with the schematic.
+    """
+    path = config_schematic(root, name)
+    where = shown(path, root)
+    if not path.is_file():
+        raise CharError(f"{name}: no schematic {where} to hold the netlist against")
+    devices = schematic_devices(path, name, where)
+    extracted = {device.model for device in netlist.mos} | ({NPN_MODEL} if netlist.npns else set())
+    missing = sorted({model for _, model, _ in devices if model and model.lower() not in extracted})
+    if missing:
+        raise CharError(f"{netlist.where} holds no {', '.join(missing)}, which the schematic {where} uses")
+    drawn = sum(count for _, model, count in devices if model and model.lower() == NPN_MODEL)
+    emitters = sum(npn.nx for npn in netlist.npns)
+    if emitters != drawn:
+        raise CharError(f"{netlist.where} gives npn13G2 emitters nx = {emitters}, where the schematic {where} "
+                        f"gives m = {drawn}")
+
+
+def check_nearest(kit_root, description, corners, texts):
+    """The kit cell named nearest, in the kit's LEF and in its Liberty at every corner.
+
+    texts keeps each Liberty read, by path, for the next cell.
+    """
+    name, nearest = description.name, description.nearest
+    named = f"cells/{name}.py names the nearest kit cell {nearest}"
+    try:
+        kit.lef_area(kit_root, nearest)
+    except kit.KitError as error:
+        raise CharError(f"{named}, but {error}") from None
+    for corner in corners:
+        path = liberty.kit_file(kit_root, corner)
+        if path not in texts:
+            texts[path] = path.read_text(errors="replace")
+        if liberty.group(texts[path], "cell", nearest) is None:
+            raise CharError(f"{named}, but the kit's Liberty {path} holds no cell {nearest}")
+
+
+def check_writable(root, folders):
+    """Each folder, or the nearest folder above it that exists, takes a new file."""
+    for folder in folders:
+        existing = folder
+        while not existing.exists() and existing != existing.parent:
+            existing = existing.parent
+        if not existing.is_dir():
+            raise CharError(f"{shown(folder, root)} cannot be written: {shown(existing, root)} is not a folder")
+        try:
+            with tempfile.NamedTemporaryFile(dir=existing, prefix=".swarf_char_"):
+                pass
+        except OSError as error:
+            raise CharError(f"{shown(folder, root)} cannot be written: {error.strerror} in "
+                            f"{shown(existing, root)}") from None
+
+
+@contextmanager
+def holding(root):
+    """An exclusive lock on the project's char folder for the whole run, released however the run ends.
+
+    Two runs in one project would otherwise read each other's waveform files.
+    """
+    path = root / CHAR_FOLDER / LOCK
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a+") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip()
+            process = f" (process {holder})" if holder.isdigit() else ""
+            raise CharError(f"another swarf char{process} holds {shown(path, root)}; run again once it ends") from None
+        handle.truncate(0)
+        handle.write(f"{os.getpid()}\n")
+        handle.flush()
+        yield
 
 
 # DECK
@@ -593,21 +745,57 @@ def workers():
         return os.cpu_count() or 1
 
 
+def worker_start():
+    """A worker leads its own process group, which its ngspice joins, and SIGTERM ends it.
+
+    So Ctrl-C at a terminal reaches the main process alone, and one signal to the group ends a
+    worker together with its ngspice. The worker is forked, so it would otherwise keep the main
+    process's SIGTERM handler.
+    """
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def stop_workers():
+    """SIGTERM to each worker's process group, its ngspice included."""
+    for process in multiprocessing.active_children():
+        try:
+            os.killpg(process.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            process.terminate()
+
+
 def run_jobs(jobs):
     """Every job in a process pool, one ngspice process with one thread per worker at a time.
 
-    Results and failures are keyed by the job's folder, which is its own.
+    Results and failures are keyed by the job's folder, which is its own. Each finished job gives
+    one line on standard error.
     """
     results, failures = {}, {}
     if not jobs:
         return results, failures
-    with ProcessPoolExecutor(max_workers=min(len(jobs), workers())) as pool:
-        futures = {job.folder: pool.submit(run_job, job) for job in jobs}
-        for key, future in futures.items():
+    pool = ProcessPoolExecutor(max_workers=min(len(jobs), workers()), initializer=worker_start)
+    try:
+        futures = {pool.submit(run_job, job): job for job in jobs}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            where = f"{job.subject.name} at {job.corner.name}"
             try:
-                results[key] = future.result()
+                result = future.result()
             except SwarfError as error:
-                failures[key] = str(error)
+                failures[job.folder] = str(error)
+                print(f"{where}: not done ({count} of {len(jobs)}): {error}", file=sys.stderr, flush=True)
+                continue
+            results[job.folder] = result
+            print(f"{where}: {result.points} points in {result.processes} ngspice "
+                  f"process{'es' if result.processes > 1 else ''}, {result.seconds:.1f} s ({count} of {len(jobs)})",
+                  file=sys.stderr, flush=True)
+    except BaseException:
+        # no worker outlives a run that Ctrl-C, SIGTERM or a broken pool ends
+        stop_workers()
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
     return results, failures
 
 
@@ -684,7 +872,7 @@ def report_lines(root, results, failures, written):
                      + f"; worst {state}")
         if result.bends:
             lines.append(f"  still bending after {BEND_ROUNDS} rounds of added points: {', '.join(result.bends)}")
-    for what, reason in sorted(failures.items()):
+    for what, reason in failures.items():
         lines.append(f"{what}: not done: {reason}")
     lines.append("")
     lines += [f"wrote {path}" for path in written] or ["wrote nothing"]
@@ -695,93 +883,132 @@ def report_lines(root, results, failures, written):
 
 def characterise(root, names, corner_names, keep_committed=False, compare=False):
     corners = chosen(read_corners(root), corner_names)
-    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI,
-                         *((kit.STDCELL_GDS, kit.STDCELL_LEF, kit.STDCELL_LIBERTY) if compare else ()))
-    models = str(kit_root / kit.NGSPICE_MODELS)
-    osdi = str(kit_root / kit.NGSPICE_OSDI)
+    kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI, kit.STDCELL_LEF, kit.STDCELL_LIBERTY,
+                         *((kit.STDCELL_GDS,) if compare else ()))
     every = cells.listed(root / "cells")
     descriptions = {name: cells.load(name, root / "cells") for name in names}
-    failures = {}
 
-    # jobs
-    jobs, ours, beside = [], {}, {}
+    # output folders
+    base = root / BUILT if keep_committed else root
+    folders = [root / CHAR_FOLDER, root / REPORT.parent, base / LIBRARY_FOLDER, base / VERILOG_FOLDER]
+    if compare:
+        folders += [base / COMPARE_FOLDER, root / KIT_EXTRACTED]
+    check_writable(root, folders)
+
+    with holding(root):
+        jobs, ours, beside, failures = planned(root, kit_root, descriptions, corners, compare)
+        results, written = {}, []
+        with Outputs() as outputs:
+            if not failures:
+                done, failed = run_jobs(jobs)
+                for job in jobs:
+                    if job.folder in failed:
+                        failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
+                results = {key: done[folder] for key, folder in ours.items() if folder in done}
+                for result in results.values():
+                    save_fragment(root, result)
+                written = views(root, outputs, base, every, descriptions, corners, failures)
+                if compare and not failures:
+                    written += comparisons(root, outputs, base, kit_root, descriptions, corners, results, done,
+                                           beside, failures)
+            if failures:
+                outputs.discard()
+                written = []
+            report = root / REPORT
+            outputs.path(report, last=True).write_text(report_lines(root, results, failures, written))
+            outputs.commit()
+
+    # the cause first, then the report
+    if failures:
+        what, reason = next(iter(failures.items()))
+        print(f"swarf char: {what}: {reason}", file=sys.stderr, flush=True)
+    for line in (root / REPORT).read_text().splitlines():
+        print(line)
+    return 1 if failures else 0
+
+
+def planned(root, kit_root, descriptions, corners, compare):
+    """The jobs of each cell, and of its nearest kit cell with compare, or none once an input check fails."""
+    models = str(kit_root / kit.NGSPICE_MODELS)
+    osdi = str(kit_root / kit.NGSPICE_OSDI)
+    jobs, ours, beside, failures = [], {}, {}, {}
+
+    # input checks
+    subjects, texts = {}, {}
     for name, description in descriptions.items():
         try:
-            subject = our_subject(root, description)
+            check_nearest(kit_root, description, corners, texts)
+            subjects[name] = our_subject(root, description)
         except SwarfError as error:
             failures.update({f"{name} at {corner.name}": str(error) for corner in corners})
-            continue
+    if failures:
+        return jobs, ours, beside, failures
+
+    # jobs
+    for name, subject in subjects.items():
         for corner in corners:
             job = Job(subject, corner, str(root / CHAR_FOLDER / name / corner.name), models, osdi)
             jobs.append(job)
             ours[(name, corner.name)] = job.folder
         if compare:
+            description = descriptions[name]
+            nearest = description.nearest
             try:
-                path = kit.cell_netlist(root, name, description.nearest, kit_root)
-                kit_subject = subject_from(root, description.nearest, path, description, subject.loads)
+                path = kit.cell_netlist(root, name, nearest, kit_root)
+                kit_subject = subject_from(nearest, netlist_of(root, nearest, path), description, subject.loads)
             except SwarfError as error:
-                failures[f"{description.nearest} beside {name}"] = str(error)
+                failures[f"{nearest} beside {name}"] = str(error)
                 continue
             for corner in corners:
-                job = Job(kit_subject, corner, str(root / CHAR_FOLDER / name / f"{description.nearest}_{corner.name}"),
+                job = Job(kit_subject, corner, str(root / CHAR_FOLDER / name / f"{nearest}_{corner.name}"),
                           models, osdi)
                 jobs.append(job)
                 beside[(name, corner.name)] = job.folder
-    done, failed = run_jobs(jobs)
-    for job in jobs:
-        if job.folder in failed:
-            failures[f"{job.subject.name} at {job.corner.name}"] = failed[job.folder]
-    results = {key: done[folder] for key, folder in ours.items() if folder in done}
-    for result in results.values():
-        save_fragment(root, result)
+    return jobs, ours, beside, failures
 
-    # views
+
+def views(root, outputs, base, every, descriptions, corners, failures):
+    """Liberty of every cell at each corner, and Verilog of the cells run at the stated corner."""
     written = []
-    base = root / BUILT if keep_committed else root
-    with Outputs() as outputs:
-        libraries = {}
-        for corner in corners:
-            try:
-                fragments = [load_fragment(root, name, corner) for name in every]
-            except SwarfError as error:
-                failures[f"library at {corner.name}"] = str(error)
-                continue
-            entries = []
-            for fragment in fragments:
-                description = descriptions.get(fragment["name"]) or cells.load(fragment["name"], root / "cells")
-                entries.append((fragment, worst_state(fragment["leakage"])[1], description.width * HEIGHT,
-                                description.function, description.ports))
-            path = base / LIBRARY_FOLDER / f"{liberty.library_name(corner)}.lib"
-            outputs.path(path).write_text(liberty.library_text(corner, entries))
-            written.append(shown(path, root))
-            libraries[corner.name] = (shown(root / LIBRARY_FOLDER / path.name, root), fragments)
-        if STATED_CORNER in libraries:
-            library, fragments = libraries[STATED_CORNER]
-            for fragment in fragments:
-                if fragment["name"] in descriptions:
-                    path = base / VERILOG_FOLDER / f"{fragment['name']}.v"
-                    outputs.path(path).write_text(verilog_text(descriptions[fragment["name"]], fragment, library))
-                    written.append(shown(path, root))
-        if compare and not failures:
-            command = f"swarf char --corner {','.join(corner.name for corner in corners)} --compare"
-            for name, description in descriptions.items():
-                try:
-                    text = comparison(root, kit_root, command, description, corners, results, done, beside)
-                except SwarfError as error:
-                    failures[f"comparison of {name}"] = str(error)
-                    continue
-                path = root / COMPARE_FOLDER / f"{name}.rst"
-                outputs.path(path).write_text(text)
+    libraries = {}
+    for corner in corners:
+        try:
+            fragments = [load_fragment(root, name, corner) for name in every]
+        except SwarfError as error:
+            failures[f"library at {corner.name}"] = str(error)
+            continue
+        entries = []
+        for fragment in fragments:
+            description = descriptions.get(fragment["name"]) or cells.load(fragment["name"], root / "cells")
+            entries.append((fragment, worst_state(fragment["leakage"])[1], description.width * HEIGHT,
+                            description.function, description.ports))
+        path = base / LIBRARY_FOLDER / f"{liberty.library_name(corner)}.lib"
+        outputs.path(path).write_text(liberty.library_text(corner, entries))
+        written.append(shown(path, root))
+        libraries[corner.name] = (shown(root / LIBRARY_FOLDER / path.name, root), fragments)
+    if STATED_CORNER in libraries:
+        library, fragments = libraries[STATED_CORNER]
+        for fragment in fragments:
+            if fragment["name"] in descriptions:
+                path = base / VERILOG_FOLDER / f"{fragment['name']}.v"
+                outputs.path(path).write_text(verilog_text(descriptions[fragment["name"]], fragment, library))
                 written.append(shown(path, root))
-        if failures:
-            outputs.discard()
-            written = []
-        report = root / REPORT
-        outputs.path(report, last=True).write_text(report_lines(root, results, failures, written))
-        outputs.commit()
-    for line in (root / REPORT).read_text().splitlines():
-        print(line)
-    return 1 if failures else 0
+    return written
+
+
+def comparisons(root, outputs, base, kit_root, descriptions, corners, results, done, beside, failures):
+    written = []
+    command = f"swarf char --corner {','.join(corner.name for corner in corners)} --compare"
+    for name, description in descriptions.items():
+        try:
+            text = comparison(root, kit_root, command, description, corners, results, done, beside)
+        except SwarfError as error:
+            failures[f"comparison of {name}"] = str(error)
+            continue
+        path = base / COMPARE_FOLDER / f"{name}.rst"
+        outputs.path(path).write_text(text)
+        written.append(shown(path, root))
+    return written
 
 
 def comparison(root, kit_root, command, description, corners, results, done, beside):

@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -53,6 +54,14 @@ def size_command(args, root):
     return size_cell(args.cell, root)
 
 
+class Terminated(BaseException):
+    pass
+
+
+def terminated(number, frame):
+    raise Terminated()
+
+
 def char_command(args, root):
     from swarf import cell as cells
     from swarf.char import CharError, characterise
@@ -62,7 +71,19 @@ def char_command(args, root):
         raise CharError("no cell descriptions in cells/")
     for name in names:
         cells.check_name(name)
-    return characterise(root, names, args.corner, keep_committed=args.keep_committed, compare=args.compare)
+
+    # SIGTERM ends the run as Ctrl-C does, so that the workers and their ngspice end with it.
+    previous = signal.signal(signal.SIGTERM, terminated)
+    try:
+        return characterise(root, names, args.corner, keep_committed=args.keep_committed, compare=args.compare)
+    except KeyboardInterrupt:
+        print("swarf char: interrupted", file=sys.stderr)
+        return 128 + signal.SIGINT
+    except Terminated:
+        print("swarf char: terminated", file=sys.stderr)
+        return 128 + signal.SIGTERM
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 def main(argv=None):
@@ -88,7 +109,8 @@ def main(argv=None):
     char.add_argument("--corner", required=True, help="comma-separated corners, such as typ,slow")
     char.add_argument(
         "--keep-committed", action="store_true",
-        help="write the Liberty and Verilog under build/lib and build/verilog, leaving lib/ and verilog/ as committed",
+        help="write the Liberty, Verilog and comparison under build/lib, build/verilog and build/doc/compare, "
+             "leaving lib/, verilog/ and doc/compare/ as committed",
     )
     char.add_argument("--compare", action="store_true",
                       help="run the nearest kit cell on the same grid and write doc/compare/CELL.rst")
