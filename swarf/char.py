@@ -1,3 +1,4 @@
+import ctypes
 import fcntl
 import json
 import multiprocessing
@@ -65,6 +66,9 @@ MOST_INDEX = 12
 # FILES
 CHAR_FOLDER = Path("build") / "char"
 LOCK = "lock"
+
+# prctl option of linux/prctl.h
+PR_SET_PDEATHSIG = 1
 REPORT = Path("build") / "reports" / "char.txt"
 RESULT = "result.json"
 DECK = "char.sp"
@@ -407,7 +411,8 @@ def run_ngspice(job, points, round_name):
     (folder / DECK).write_text(deck(job, points))
     where = f"{job.subject.name} at {job.corner.name}"
     try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False)
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False,
+                              preexec_fn=ends_with_parent)
     except FileNotFoundError:
         raise CharError(f"{where}: ngspice is not on PATH") from None
     console = done.stdout + done.stderr
@@ -754,6 +759,18 @@ def worker_start():
     """
     os.setpgid(0, 0)
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    ends_with_parent()
+
+
+def ends_with_parent():
+    """SIGTERM to this process once its parent has gone.
+
+    A main process killed outright runs no handler, and a worker left behind would keep the
+    inherited lock on build/char, so that every later run refused.
+    """
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl cannot set the parent-death signal")
 
 
 def stop_workers():

@@ -360,6 +360,22 @@ def test_sigterm_ends_the_workers_and_their_ngspice(tmp_path, kit):
     assert (tmp_path / "run.err").read_text() == "swarf char: terminated\n"
 
 
+def test_a_run_killed_outright_leaves_no_worker_and_no_lock(tmp_path, kit):
+    project = stub_project(tmp_path)
+    run = start(project, tmp_path, "run")
+    left = []
+    try:
+        wait_for(lambda: len(stalled(project)) >= 2, STARTING, "no two ngspice started")
+        left = descendants(run.pid) + stalled(project)
+        os.kill(run.pid, signal.SIGKILL)
+        run.wait()
+        wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice outlived the run")
+    finally:
+        end(run, left)
+    with open(project / "build" / "char" / "lock") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+
+
 def test_a_second_run_is_refused_while_the_first_holds_the_project(tmp_path, kit):
     project = stub_project(tmp_path)
     first = start(project, tmp_path, "first")

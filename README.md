@@ -31,7 +31,7 @@ swarf itself lives in .venv/bin after `make install`, so call it as `.venv/bin/s
 
 ## Commands
 
-The main job installs the tools in .venv, builds every listed cell, extracts them and runs the sign-off:
+The main job installs the tools in .venv, builds every listed cell, extracts and characterises them, runs the flipped-abutment gate and then the sign-off:
 
     make all
 
@@ -39,13 +39,23 @@ The tests:
 
     make test
 
-| Command | Time on 2 cores | Run that measured it |
-|---|---|---|
-| `bash .ci/run` in a fresh clone, install included | 413 s | commit 27c6a26 under `taskset -c 0,1`, empty HOME, ended SIGNOFF OPEN with exit 0 |
-| `make char` within it | 68 s | the same run |
-| `make test` within it | 50 s | the same run, 189 tests passed |
+| Command | Time on 8 cores | Time on 2 cores | Run that measured it |
+|---|---|---|---|
+| `make all` in a fresh clone, install included | TIME8ALL | TIME2ALL | RUNS |
+| `make test` after it | TIME8TEST | TIME2TEST | the same runs, TESTCOUNT tests passed |
 
 doc/ci_budget.rst gives the time of every stage, and of each simulation of one cell.
+
+`make all` signs off the committed views. Its stages write the LEF, Liberty and Verilog under build/lef, build/lib and build/verilog, and signoff's rebuilt check compares them with lef/, lib/ and verilog/, so a change to a cell that moves a view fails there until the view is committed again. `make views` writes the committed views afresh for that commit. Each stage runs again only when one of its inputs has changed, and `swarf build` leaves a GDS, LEF or merged GDS whose bytes have not changed as it was, so a rebuild that draws the same cells extracts nothing again. `make signoff` always runs signoff.
+
+| Stage | Runs again when | Leaves |
+|---|---|---|
+| `make install` | pyproject.toml changes | .venv/.installed |
+| `make build` | a description in cells/ or a module in swarf/ changes | build/stamps/build |
+| `make extract` | a cell's GDS, a schematic or signoff/swarf.toml changes | build/stamps/extract |
+| `make char` | the extraction, a description, a module or the specification's limits change | build/stamps/char |
+| `make qa` | a cell's GDS or a module changes, or its gate failed | build/reports/flips_figures.txt, only when the gate passed |
+| `make signoff` | always | build/signoff/swarf/ |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` comes with exit 0, and means that every check that failed stands in signoff/pending. That list holds every figure not yet met and every cell, check and fault of the design not yet built, each with its reason, so OPEN is the normal result while the family is being built and is never a sign-off. `SIGNOFF FAIL` (exit 1) is a failure that signoff/pending does not hold, and `SIGNOFF ERROR` (exit 2) a configuration that signoff cannot read.
 
@@ -74,4 +84,4 @@ Magic's extraction rules for the kit carry no capacitance from an NWell to the s
 
 ## CI
 
-CI runs .ci/run, which installs everything, builds with `--keep-committed`, extracts with `make extract`, characterises with `make char`, runs `make test` and `make qa`, runs `signoff run signoff/swarf.toml` whole and prints signoff/pending. `make qa` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. The specification row flip_kit_drc therefore stands in signoff without a bench, and both are 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
+CI runs .ci/run, which installs make and patch from Debian's packages where they are missing, stops at once when signoff, Magic, Netgen, ngspice, KLayout or the kit is missing, and then runs the README's two commands, `make all` and `make test`, as written above. It adds to each stage's first line the time since its command began, lists each stage's time at the end, and prints signoff/pending. It fails when either command fails. `make qa` within `make all` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. The specification row flip_kit_drc therefore stands in signoff without a bench, and both are 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
