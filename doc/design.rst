@@ -125,7 +125,7 @@ Characterisation
 - Pin capacitance is the charge into the input over its swing at an input slew of 0.08 ns and the design load, with the range over the grid.
 - The Verilog specify delays are the typ Liberty's at the same point.
 
-`swarf char --compare` runs the nearest kit cell through the same bench, extracted at run time by signoff extract, and writes doc/compare/CELL.rst with the kit's Liberty beside its own cell.
+`swarf char --compare` runs the nearest kit cell through the same bench, extracted at run time by signoff extract, and writes doc/compare/CELL.rst with the kit's Liberty beside its own cell. With `--keep-committed` it writes build/doc/compare/CELL.rst and leaves the committed note alone.
 
 Special cases
 -------------

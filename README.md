@@ -67,11 +67,12 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 | `signoff extract signoff/swarf.toml -D wells=` | build/extracted/CELL.spice, Magic's netlist |
 | `swarf wells CELL` or `swarf wells all` | build/extracted_wells/CELL.spice, Magic's netlist with a capacitor for the junction of each NWell off the supplies, and build/reports/wells_CELL.txt |
 | `make extract` | both of the above, for every cell |
-| `swarf size CELL` | doc/sizing/CELL.rst, the paper's sizing with the kit's npn13G2, QB's load and MC from the extracted netlist, and the cell beside its nearest kit cell |
-| `swarf char --corner typ,slow [CELL]` | lib/swarf_typ_1p20V_25C.lib, lib/swarf_slow_1p08V_125C.lib, verilog/CELL.v with its specify delays, and build/reports/char.txt |
+| `swarf size CELL` | doc/sizing/CELL.rst, the paper's sizing with the kit's npn13G2, QB's load and MC from the extracted netlist, and the cell beside its nearest kit cell, with the decks of each corner in build/size/CELL/CORNER. It reads the netlist that `extracted` in signoff/swarf.toml names, and refuses, naming `make extract`, where that netlist is missing |
+| `swarf char --corner typ,slow [CELL]` | lib/swarf_typ_1p20V_25C.lib, lib/swarf_slow_1p08V_125C.lib, verilog/CELL.v with its specify delays, build/reports/char.txt, and each cell's decks, waveforms and result at each corner in build/char/CELL/CORNER |
 | `swarf char --corner typ,slow --keep-committed` | the same under build/lib and build/verilog, leaving lib/ and verilog/ as committed for signoff's rebuilt check |
-| `swarf char --corner typ,slow --compare CELL` | also runs the cell's nearest kit cell through the same bench and writes doc/compare/CELL.rst |
-| `make char` | `swarf char` at typ and slow for every cell, after `make extract` |
+| `swarf char --corner typ,slow --compare CELL` | also runs the cell's nearest kit cell through the same bench, extracting it to build/extracted/NEAREST.spice where needed, and writes doc/compare/CELL.rst, or build/doc/compare/CELL.rst with `--keep-committed`, which leaves doc/compare/CELL.rst as committed |
+| `make char` | `swarf char --corner typ,slow --keep-committed` for every cell, after `make extract` |
+| `make views` | lef/, lib/ and verilog/ afresh, from `swarf build all` and `swarf char --corner typ,slow` |
 | `signoff run signoff/swarf.toml` | build/signoff/swarf/report.json |
 
 `swarf build` writes every output under a temporary name beside its place and renames them all once the last is written, with the reports last, so an interrupted or failed build leaves the previous one whole. `swarf build CELL` merges into build/cells.gds the cells already built and names those that are not built yet. `swarf qa flips` removes the arrays, result databases and report of its previous run before it starts, so a run that fails never leaves a passing one behind.
@@ -79,6 +80,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 A command that cannot run prints one line saying why and exits 1. A cell name outside the family (sw_bnd_ followed by lower-case letters, digits and underscores) and a description value that the drawing cannot take are refused before anything is read or drawn, and a missing kit names PDK_ROOT, the path it tried and what is missing there. `swarf qa flips` also prints its figures on standard output, `kit_drc_violations` only when the kit DRC ran and `arrays_not_run` always.
 
 `swarf char` runs ngspice on the netlist that signoff signs off on, the one named by `extracted` in signoff/swarf.toml, because signoff's arcs check simulates that same netlist again. Each cell at each corner is one ngspice process with one thread, and the processes run side by side on every core that the command may use. A straight ramp drives each input, with thresholds of 50% for delay and 20% to 80% for slew. The grid is 7 slews from 0.02 to 1.28 ns by 7 loads up to four times the cell's design load, and a slew or load is added in the middle of any interval where a table bends so sharply that reading it in a straight line would be more than 5% and 2 ps off. A point whose output does not come within 1% of its rail in its window, an ngspice error, and a run that ends early each name the cell, corner and point, and then no Liberty or Verilog file is written. Each cell's result at each corner stays in build/char, so that `swarf char CELL` can write libraries holding every cell.
+
+Before any ngspice run, `swarf char` checks that every output folder can take a new file, that the kit's LEF and its Liberty at each corner hold the cell's nearest kit cell, and that the extracted netlist holds every device model of cells/CELL.cdl and as many npn13G2 emitters. Where a check fails, nothing runs and the cause is the first line on standard error. One run at a time holds build/char/lock, and a second run in the same project refuses while it is held. Each finished cell and corner gives one line on standard error with its count of points. Ctrl-C ends a run with one line and exit 130, and SIGTERM with one line and exit 143. Either ends the workers and their ngspice, and a worker also ends when the main process is killed outright.
 
 Magic's extraction rules for the kit carry no capacitance from an NWell to the substrate, so the junction of MC's well on X would be missing from every bench. signoff therefore signs off on the netlist that `swarf wells` writes, through `extracted` in signoff/swarf.toml, and the benches run on it. `signoff extract` with `-D wells=` writes Magic's own netlist, which `swarf wells` reads. Without it, signoff copies our netlist back into build/extracted, and `swarf wells` refuses to add the wells twice.
 
