@@ -77,6 +77,28 @@ def test_the_stages_leave_the_committed_views_alone_unless_told(finished):
     assert ".venv/bin/swarf char --corner typ,slow " in planned(finished, "char", BUILD_FLAGS="")
 
 
+def stand_ins(root):
+    """swarf and signoff as scripts that only log their arguments, the first on PATH."""
+    log = root / "commands.log"
+    for folder in (root / ".venv" / "bin", root / "stand_in"):
+        folder.mkdir(parents=True, exist_ok=True)
+    for path in (root / ".venv" / "bin" / "swarf", root / "stand_in" / "signoff"):
+        path.write_text(f'#!/bin/sh\necho "{path.name} $*" >> {log}\n')
+        path.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{root / 'stand_in'}{os.pathsep}{os.environ['PATH']}")
+    return log, environment
+
+
+def test_a_build_that_draws_the_same_layout_extracts_nothing_again(finished):
+    log, environment = stand_ins(finished)
+    # swarf build has left the GDS as it was, so the build stamp is now newer than the GDS
+    touch(finished, f"cells/{CELL}.py")
+    done = subprocess.run(["make", "extract"], cwd=finished, env=environment, capture_output=True, text=True,
+                          check=False)
+    assert done.returncode == 0, done.stderr
+    assert log.read_text().splitlines() == ["swarf build all --keep-committed"]
+
+
 def test_a_failed_flip_gate_leaves_no_figures_behind(finished, tmp_path):
     (finished / "build" / "reports" / "flips_figures.txt").unlink()
     swarf = finished / ".venv" / "bin" / "swarf"
