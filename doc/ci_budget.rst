@@ -1,10 +1,10 @@
 CI budget
 =========
 
-The plan asks CI to end within 60 minutes on a 2-core machine. We measured each stage of .ci/run, which prints its own stage times, in a fresh clone of main with an empty HOME and a copy of shared/ beside it:
+The plan asks CI to end within 60 minutes on a 2-core machine. .ci/run runs the README's two commands, `make all` and `make test`, and prints the time of each stage that they run. We measured it in fresh clones of main with an empty HOME and a copy of shared/ beside them:
 
-- 2 cores: commit 27c6a26, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores.
-- 8 cores: commit dbe0596, the same command without taskset. It differs from 27c6a26 only in documents and comments.
+- 2 cores: commit 2d8a496, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores.
+- 8 cores: commit 2d8a496, the same command without taskset.
 
 Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
 
@@ -20,43 +20,43 @@ Stages
      - Measured on 8 cores
    * - install
      - 3 min
-     - 45 s
-     - 43 s
+     - 31 s
+     - 32 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
-     - 15 s
-     - 14 s
+     - 6 s
+     - 7 s
    * - characterise (plan: 10 cells at 2 corners)
      - 12 min
-     - 68 s
-     - 77 s
+     - 43 s
+     - 50 s
    * - block place and route
      - 5 min
      - not built
      - not built
-   * - own tests (189 tests)
-     - 3 min
-     - 50 s
-     - 63 s
    * - `make qa`, the kit DRC on the flipped arrays
      - 8 min
-     - 133 s
-     - 85 s
+     - 83 s
+     - 51 s
    * - signoff run, faults included
      - 25 min
-     - 102 s
-     - 47 s
+     - 81 s
+     - 35 s
+   * - own tests (275 tests)
+     - 3 min
+     - 53 s
+     - 65 s
    * - whole run
      - 60 min
-     - 413 s
-     - 329 s
+     - 297 s
+     - 240 s
 
-`make char` runs `make extract` first, which builds and extracts again, so about 15 s of each char stage repeat the stages before it. Each whole run is the sum of its stages. On 8 cores the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores, so a job's time varies that much from run to run. At the 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
+Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. Characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
 
 Checks inside the signoff run
 -----------------------------
 
-signoff runs its checks side by side, so their times overlap. In the 2-core run the kit DRC took 30 s on sw_bnd_inv_x8, abutment 54 s, logic 55 s, arcs 65 s, the spec group 95 s and the fault npn_nx_changed 6 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 102 s now.
+signoff runs its checks side by side, so their times overlap. In the 2-core run at 2d8a496 the kit DRC took 32 s on sw_bnd_inv_x8, abutment 49 s, logic 41 s, arcs 52 s, the spec group 75 s and the fault npn_nx_changed 5 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 81 s in that run.
 
 Simulation of one cell
 ----------------------

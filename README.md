@@ -41,8 +41,8 @@ The tests:
 
 | Command | Time on 8 cores | Time on 2 cores | Run that measured it |
 |---|---|---|---|
-| `make all` in a fresh clone, install included | TIME8ALL | TIME2ALL | RUNS |
-| `make test` after it | TIME8TEST | TIME2TEST | the same runs, TESTCOUNT tests passed |
+| `make all` in a fresh clone, install included | 175 s | 244 s | `HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones of commit 2d8a496, on this machine's 8 cores and under `taskset -c 0,1`, both ending SIGNOFF OPEN with exit 0 |
+| `make test` after it | 65 s | 53 s | the same runs, 275 tests passed |
 
 doc/ci_budget.rst gives the time of every stage, and of each simulation of one cell.
 
