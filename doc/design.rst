@@ -115,6 +115,8 @@ swarf adds four checks that the kit lacks. Only the flips check is built so far.
 
 `make qa` runs the flips check and fails on any kit DRC item or any arrangement that could not run, and it is the gate for flipped abutment. signoff voids a command bench that never reads a netlist, so the specification row flip_kit_drc stays open with its 'tool:' row in signoff/pending, and the deck's rows will take the same form.
 
+signoff 1.6c reports that nothing fails under a pending row for its abutment check, because its array passes the kit's DRC. That array still holds sw_bnd_inv_x8 only upright and mirrored left to right. In both whole runs at commit 2d8a496, every one of the 28 TRANS boxes in build/signoff/swarf/abutment/placed.gds lay 1.12 to 6.43 um above its row pair, where an upside-down cell puts its TRANS 1.13 to 6.44 um above it. So the flips check stays the gate for the upside-down orientations, and the limitation stands in the reason of the 'tool:' row for flip_kit_drc.
+
 Characterisation
 ~~~~~~~~~~~~~~~~
 
