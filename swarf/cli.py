@@ -29,6 +29,12 @@ def flips_command(args, root):
     return run_flips(names, root, run_dir=args.run_dir)
 
 
+def routed_command(args, root):
+    from swarf.routed import run_routed
+
+    return run_routed(root, args.odb)
+
+
 def wells_command(args, root):
     from swarf import cell as cells
     from swarf.wells import SWING, WellError, write_extracted_wells
@@ -100,6 +106,8 @@ def main(argv=None):
     flips = checks.add_parser("flips", help="the kit DRC on abutment arrays in R0, MX, MY and R180")
     flips.add_argument("--cells", help="comma-separated cell names (default: every cell in cells/)")
     flips.add_argument("--run-dir", type=Path, help="folder for the array GDS and the DRC run (default: build/flips)")
+    routed = checks.add_parser("routed", help="our cells in the routed block: rows, VSS rails and the VDD grid's gaps")
+    routed.add_argument("--odb", type=Path, help="the routed database (default: [routed] odb in signoff/swarf.toml)")
     wells = commands.add_parser("wells", help="the extracted netlist with the junction of each NWell off the supplies")
     wells.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
     size = commands.add_parser("size", help="the paper's sizing of C1 and the bleeder, with the kit's npn13G2")
@@ -121,7 +129,7 @@ def main(argv=None):
     try:
         root = find_root()
         if args.command == "qa":
-            return flips_command(args, root)
+            return routed_command(args, root) if args.check == "routed" else flips_command(args, root)
         if args.command == "wells":
             return wells_command(args, root)
         if args.command == "size":
