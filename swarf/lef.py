@@ -77,8 +77,11 @@ def write_site_lef(path, command):
 
 def split_pins(nets, ports, keep_out, dbu):
     """Pin and obstruction metal per layer. A signal pin is its Metal1 outside keep_out,
-    so that the router reaches it on the kit's pin layer and never in the bipolar column;
-    supply pins keep all their metal, rails and bridge alike."""
+    so that the router reaches it on the kit's pin layer and never in the bipolar column,
+    and all its Metal2. Supply pins keep all their metal, rails and bridge alike.
+
+    A net's own Metal2 written as an obstruction would cover its Metal1 pads below and
+    leave the router no access point (DRT-0073), so it goes under the PIN."""
     column = pya.Region(keep_out.to_itype(dbu)) if keep_out is not None else pya.Region()
     pins = {port: {} for port in ports}
     obstructions = {}
@@ -89,6 +92,8 @@ def split_pins(nets, ports, keep_out, dbu):
                 pin = region
             elif name in ports and layer_name == "Metal1":
                 pin = region - column
+            elif name in ports and layer_name == "Metal2":
+                pin = region
             else:
                 pin = pya.Region()
             if name in ports:

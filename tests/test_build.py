@@ -442,16 +442,22 @@ def pin_layers(lef_text, pin):
     return layers
 
 
-def test_signal_pins_stay_on_metal1_outside_the_bipolar_column(built):
+def test_signal_pins_keep_metal1_outside_the_bipolar_column_and_their_metal2(built):
     text = (built / "lef" / f"{CELL}.lef").read_text()
     layout = pya.Layout()
     layout.read(str(built / "build" / "gds" / f"{CELL}.gds"))
     top = layout.top_cell()
     psd_ring = pya.Region(layout.cell(f"{CELL}_npn13G2").begin_shapes_rec(layout.layer(14, 0))).bbox()
     column_right = (psd_ring.right + next(top.each_inst()).trans.disp.x) * layout.dbu
+    nets = lef.net_shapes(layout, top)
+    obstructions = text.split("  OBS\n")[1]
     for pin in ("A", "Y"):
         layers = pin_layers(text, pin)
-        assert set(layers) == {"Metal1"}
+        assert set(layers) == {"Metal1", "Metal2"}
         assert min(rect[0] for rect in layers["Metal1"]) >= column_right
+        metal2 = list(lef.rects(nets[pin]["Metal2"], layout.dbu))
+        assert [tuple(round(v, 3) for v in rect) for rect in metal2] == layers["Metal2"]
+        for rect in layers["Metal2"]:
+            assert "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*rect) not in obstructions
     width = float(re.search(r"SIZE ([\d.]+) BY", text).group(1))
     assert (0.0, 3.56, width, 4.0) in pin_layers(text, "VDD")["Metal3"]
