@@ -1,0 +1,12 @@
+current_design swarf_block
+
+set clk_period 2.0
+set io_fraction 0.2
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_input_delay [expr {$clk_period * $io_fraction}] -clock clk [all_inputs -no_clocks]
+set_output_delay [expr {$clk_period * $io_fraction}] -clock clk [all_outputs]
+
+# Each output carries the drivers' design load of 0.5 pF
+set_load 0.5 [all_outputs]
