@@ -11,7 +11,7 @@ SOURCES := $(wildcard swarf/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAMPS := build/stamps
 
-.PHONY: all install build extract char qa signoff views test clean
+.PHONY: all install build extract char qa block signoff views test clean
 
 # A stage whose recipe fails leaves no target behind, so a failed gate is never taken as passed.
 .DELETE_ON_ERROR:
@@ -68,8 +68,21 @@ build/reports/flips_figures.txt: $(GDS) $(SOURCES)
 	cat $@
 	grep -qx "kit_drc_violations = 0" $@
 
+# BLOCK
+# One make runs the whole flow, because with SYNTH_NETLIST_FILES each separate target of
+# the flow starts again from synthesis.
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/swarf_block/base
+
+block: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(wildcard block/*) $(GDS) \
+		$(wildcard lef/*.lef) lib/swarf_typ_1p20V_25C.lib
+	@echo "=== block: block/ placed and routed by OpenROAD-flow-scripts"
+	rm -rf build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk finish
+
 # SIGN-OFF
-signoff: char qa
+signoff: char qa block
 	@echo "=== signoff: signoff run"
 	signoff run signoff/swarf.toml
 

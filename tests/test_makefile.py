@@ -9,10 +9,12 @@ REPO = Path(__file__).resolve().parent.parent
 CELL = "sw_bnd_inv_x8"
 
 # every file that a stage reads or writes, oldest first, as a whole run leaves them
+BLOCK_RESULTS = "build/block/results/ihp-sg13g2/swarf_block/base"
 ORDER = ["pyproject.toml", "swarf/char.py", "swarf/build.py", f"cells/{CELL}.py", f"cells/{CELL}.cdl",
-         "signoff/swarf.toml", "signoff/swarf.limits.toml", ".venv/.installed", "build/stamps/build",
+         "signoff/swarf.toml", "signoff/swarf.limits.toml", "block/config.mk", "lef/swarf_site.lef",
+         f"lef/{CELL}.lef", "lib/swarf_typ_1p20V_25C.lib", ".venv/.installed", "build/stamps/build",
          f"build/gds/{CELL}.gds", "build/cells.gds", "build/stamps/extract", "build/stamps/char",
-         "build/reports/flips_figures.txt"]
+         "build/reports/flips_figures.txt", f"{BLOCK_RESULTS}/6_final.odb", f"{BLOCK_RESULTS}/6_final.gds"]
 
 
 @pytest.fixture
@@ -41,7 +43,7 @@ def touch(root, name):
     os.utime(root / name, (2_000_000, 2_000_000))
 
 
-@pytest.mark.parametrize("target", ["build", "extract", "char", "qa"])
+@pytest.mark.parametrize("target", ["build", "extract", "char", "qa", "block"])
 def test_a_finished_run_has_nothing_to_do(finished, target):
     assert planned(finished, target) == []
 
@@ -109,3 +111,37 @@ def test_a_failed_flip_gate_leaves_no_figures_behind(finished, tmp_path):
     assert done.returncode != 0
     assert not (finished / "build" / "reports" / "flips_figures.txt").exists()
     assert planned(finished, "qa")
+
+
+def stand_in_flow(root):
+    """A flow folder whose Makefile only logs the goal and the design it was given."""
+    flow = root / "flow"
+    flow.mkdir()
+    log = root / "flow.log"
+    (flow / "Makefile").write_text(f"finish:\n\techo \"$(MAKECMDGOALS) $(DESIGN_CONFIG)\" >> {log}\n")
+    return flow, log
+
+
+@pytest.mark.parametrize("changed", ["block/config.mk", f"lef/{CELL}.lef", "lib/swarf_typ_1p20V_25C.lib",
+                                     f"build/gds/{CELL}.gds"])
+def test_a_changed_input_of_the_block_runs_the_whole_flow_once_in_a_fresh_folder(finished, changed):
+    flow, log = stand_in_flow(finished)
+    stale = finished / BLOCK_RESULTS / "5_route.odb"
+    stale.touch()
+    touch(finished, changed)
+    done = subprocess.run(["make", "block", f"FLOW_HOME={flow}"], cwd=finished, capture_output=True, text=True,
+                          check=False)
+    assert done.returncode == 0, done.stderr
+    assert log.read_text().splitlines() == ["finish block/config.mk"]
+    assert not stale.exists()
+
+
+def test_the_sign_off_waits_for_the_block(finished):
+    flow, log = stand_in_flow(finished)
+    touch(finished, "block/config.mk")
+    log_swarf, environment = stand_ins(finished)
+    done = subprocess.run(["make", "signoff", f"FLOW_HOME={flow}"], cwd=finished, env=environment,
+                          capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert log.read_text().splitlines() == ["finish block/config.mk"]
+    assert log_swarf.read_text().splitlines() == ["signoff run signoff/swarf.toml"]
