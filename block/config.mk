@@ -27,9 +27,9 @@ export CTS_BUF_LIST    = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # FLOORPLAN
+# Eight double rows, because the platform's TopMetal2 straps do not fit in seven (PDN-0185)
 export DIE_AREA  = 0 0 199.68 98.28
 export CORE_AREA = 18.24 18.90 181.44 79.38
-
 
 # HOOKS
 export PRE_FLOORPLAN_TCL    = $(BLOCK_HOME)/pre_floorplan.tcl
