@@ -25,13 +25,14 @@ The driver circuit follows "A new BiCMOS circuit for driving large capacitive lo
 | access to PyPI | `make install` fetches PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, pdkmaster-io-klayout, klayout, gdstk, numpy and pytest at the versions that pyproject.toml pins |
 | PDK_ROOT, the folder that holds ihp-sg13g2 | every swarf command and `make test`: the npn13G2 PCell, the kit's cells, DRC deck and ngspice models |
 | `signoff` on PATH, with Magic, Netgen, KLayout and ngspice | `make all` and CI; .ci/run stops at once when one of them is missing |
+| FLOW_HOME, the folder of OpenROAD-flow-scripts with its ihp-sg13g2 platform, and OpenROAD and Yosys on PATH | `make block`, `swarf qa routed` and signoff's routed check; .ci/run stops at once when one of them is missing |
 | make and patch | the Makefile, and signoff's faults; .ci/run installs them from Debian's packages where they are missing |
 
 swarf itself lives in .venv/bin after `make install`, so call it as `.venv/bin/swarf` or put .venv/bin on PATH. It finds the project from the folder it is run in or any folder below the project's root (the folder holding signoff/swarf.toml), and refuses to run anywhere else.
 
 ## Commands
 
-The main job installs the tools in .venv, builds every listed cell, extracts and characterises them, runs the flipped-abutment gate and then the sign-off:
+The main job installs the tools in .venv, builds every listed cell, extracts and characterises them, runs the flipped-abutment gate, places and routes the block and then runs the sign-off:
 
     make all
 
@@ -55,6 +56,7 @@ doc/ci_budget.rst gives the time of every stage, and of each simulation of one c
 | `make extract` | a cell's GDS, a schematic or signoff/swarf.toml changes | build/stamps/extract |
 | `make char` | the extraction, a description, a module or the specification's limits change | build/stamps/char |
 | `make qa` | a cell's GDS or a module changes, or its gate failed | build/reports/flips_figures.txt, only when the gate passed |
+| `make block` | block/, a cell's GDS, a LEF or the typ Liberty changes | build/block/, emptied first, with the routed database and GDS |
 | `make signoff` | always | build/signoff/swarf/ |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` comes with exit 0, and means that every check that failed stands in signoff/pending. That list holds every figure not yet met and every cell, check and fault of the design not yet built, each with its reason, so OPEN is the normal result while the family is being built and is never a sign-off. `SIGNOFF FAIL` (exit 1) is a failure that signoff/pending does not hold, and `SIGNOFF ERROR` (exit 2) a configuration that signoff cannot read.
@@ -73,6 +75,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 | `swarf char --corner typ,slow --compare CELL` | also runs the cell's nearest kit cell through the same bench, extracting it to build/extracted/NEAREST.spice where needed, and writes doc/compare/CELL.rst, or build/doc/compare/CELL.rst with `--keep-committed`, which leaves doc/compare/CELL.rst as committed |
 | `make char` | `swarf char --corner typ,slow --keep-committed` for every cell, after `make extract` |
 | `make views` | lef/, lib/ and verilog/ afresh, from `swarf build all` and `swarf char --corner typ,slow` |
+| `make block` | build/block/results/ihp-sg13g2/swarf_block/base/6_final.odb and 6_final.gds, block/ placed and routed by OpenROAD-flow-scripts in one run, with its logs and reports in build/block |
+| `swarf qa routed [--odb ODB]` | build/reports/routed.txt: each sw_bnd instance of the routed block on a double row with VSS Metal1 along both outer edges, no VDD Metal1 or VDD via in its middle rail's gaps and no VDD via on its middle band's Metal2, each mapped through the instance's orientation, and the count of instances against block/*.v. It prints each finding and `routed_findings`, and exits 1 on any |
 | `signoff run signoff/swarf.toml` | build/signoff/swarf/report.json |
 
 `swarf build` writes every output under a temporary name beside its place and renames them all once the last is written, with the reports last, so an interrupted or failed build leaves the previous one whole. `swarf build CELL` merges into build/cells.gds the cells already built and names those that are not built yet. `swarf qa flips` removes the arrays, result databases and report of its previous run before it starts, so a run that fails never leaves a passing one behind.
