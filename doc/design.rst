@@ -87,7 +87,7 @@ Checks
 What signoff judges
 ~~~~~~~~~~~~~~~~~~~
 
-`signoff run signoff/swarf.toml` is the sign-off, and only a run whose last line is SIGNOFF PASS signs a cell off. signoff runs the kit's DRC on each cell, lays it beside a list of sg13g2_stdcell cells, and runs LVS against the schematic with the npn13G2 emitter counts compared. It also checks the LEF, simulates the extracted netlist against the Verilog and Liberty in ngspice at both corners, reads our Liberty with OpenSTA and Yosys, simulates its tables again at a grid point and at each sharp bend, compares the committed LEF, Liberty and Verilog with fresh ones, and makes sure no cell equals a kit cell. The routed block joins once it exists. swarf never reimplements or rejudges any of these checks.
+`signoff run signoff/swarf.toml` is the sign-off, and only a run whose last line is SIGNOFF PASS signs a cell off. signoff runs the kit's DRC on each cell, lays it beside a list of sg13g2_stdcell cells, and runs LVS against the schematic with the npn13G2 emitter counts compared. It also checks the LEF, simulates the extracted netlist against the Verilog and Liberty in ngspice at both corners, reads our Liberty with OpenSTA and Yosys, simulates its tables again at a grid point and at each sharp bend, compares the committed LEF, Liberty and Verilog with fresh ones, and makes sure no cell equals a kit cell. Its routed check takes the block of block/, placed and routed with our cells, and runs the kit's DRC and LVS on its GDS. swarf never reimplements or rejudges any of these checks.
 
 Our own figures enter as benches with specification rows, and our faults as entries that must turn a passing item into a failing one. The fault npn_nx_changed alters Q1's emitter count and must fail LVS. The safety bench runs on the extracted netlist at both corners, over loads from 10 fF to 2 pF, input slews of 20, 100 and 400 ps, and periods of 2 and 6 ns, with every falling edge after a rising one.
 
@@ -117,6 +117,8 @@ swarf adds four checks that the kit lacks. Only the flips check is built so far.
 
 signoff 1.6c reports that nothing fails under a pending row for its abutment check, because its array passes the kit's DRC. That array still holds sw_bnd_inv_x8 only upright and mirrored left to right. In both whole runs at commit 2d8a496, every one of the 28 TRANS boxes in build/signoff/swarf/abutment/placed.gds lay 1.12 to 6.43 um above its row pair, where an upside-down cell puts its TRANS 1.13 to 6.44 um above it. So the flips check stays the gate for the upside-down orientations, and the limitation stands in the reason of the 'tool:' row for flip_kit_drc.
 
+The routed block adds what neither array gives. Its cells stand where the placer put them, in the orientations that its rows and its mirroring choose, beside flip-flops, buffers and fill cells of the kit, under the platform's power grid and the router's wires. signoff's routed check runs the kit's DRC and LVS on that GDS, which is how the followpin over the emitter pads shows, and `swarf qa routed` checks each instance's rows and rails on the database. The block covers only the orientations that one placement gives (R0 and MX in the run of doc/block.rst), so the flips check still covers all four against every cell and kit row.
+
 Characterisation
 ~~~~~~~~~~~~~~~~
 
@@ -132,7 +134,7 @@ Characterisation
 Special cases
 -------------
 
-- In a routed block, the kit's power grid draws a Metal1 followpin across every row boundary, which would short Q1's emitter to VDD. The block flow must remove that followpin over each bipolar column.
+- In a routed block, the kit's power grid draws a Metal1 followpin across every row boundary, which would short Q1's emitter to VDD. The block's PRE_DETAIL_ROUTE_TCL hook redraws the grid with Metal1 blockages over each cell's rail gaps, and then removes the VDD vias from Metal1 and Metal2 that land in a cell's middle band. doc/block.rst gives the block and why the vias are removed rather than blocked.
 - sw_bnd_tbuf_x8 will follow "Digital ternary BiCMOS electronic circuits with high impedance output state", section 4. While EN is 0, an NMOS ties QB to Y and X follows Y, so Q1 stays off and MC holds no voltage whatever another driver puts on the bus.
 
 Built and pending
@@ -145,15 +147,15 @@ Group                       Built                                    Pending
 ==========================  =======================================  ============================================
 Cells                       sw_bnd_inv_x8, with layout, schematic,   the other cells of groups 1 to 4
                             LEF, Liberty and Verilog
-Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic,      the routed block
-                            Liberty, its arcs and the rebuilt
-                            views in signoff
+Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic,
+                            Liberty, its arcs, the rebuilt views
+                            and the routed block in signoff
 Figures                     every row of the table above, met at
                             both corners
 Commands                    `swarf build`, `swarf qa flips`,         the other swarf commands, which check
-                            `swarf wells`, `swarf size`,             and document the cells
-                            `swarf char`
-Faults                      npn_nx_changed                           middle_rail_vss, bleeder_contact_removed
+                            `swarf qa routed`, `swarf wells`,        and document the cells
+                            `swarf size`, `swarf char`
+Faults                      npn_nx_changed, followpin_kept           middle_rail_vss, bleeder_contact_removed
 Where signoff cannot serve  `make qa` on the flipped arrays          the 'tool:' rows for flipped abutment
 ==========================  =======================================  ============================================
 

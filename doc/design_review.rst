@@ -80,19 +80,19 @@ Findings of the first review
      - The clock-tree step takes sw_bnd_clkbuf_x16 as its buffer, and port buffers cut our drivers off the pins.
      - high
      - DONT_USE_CELLS, CTS_BUF_LIST of kit buffers, do-not-touch cells and nets in PRE_FLOORPLAN_TCL.
-     - The block and its instance count test are not built.
-     - pending
+     - block/config.mk and block/pre_floorplan.tcl. `swarf qa routed`, run by tests/test_routed.py on the block that `make all` routes, counts 8 sw_bnd instances in the routed database against 8 in the Verilog. In the run of doc/block.rst the clock tree used sg13g2_buf_8 only, and no buffer stood between a driver and its pin.
+     - built
    * - 12
      - A site LEF read after a cell LEF makes detailed placement fail with DPL-0036.
      - medium
-     - The site LEF comes first in every LEF list. signoff/swarf.toml lists lef/swarf_site.lef first.
-     - The block run is not built.
-     - pending
+     - The site LEF comes first in every LEF list. signoff/swarf.toml and ADDITIONAL_LEFS in block/config.mk list lef/swarf_site.lef first.
+     - `make block` in every whole run, whose detailed placement places all 8 instances on SwarfDoubleSite rows.
+     - built
    * - 13
      - The flow's GDS merge superimposes same-named static subcells from different cell files.
      - medium
      - Every subcell that the generator makes starts with its cell's name. `swarf build` merges every cell GDS as the flow does and refuses a cell that then differs from its own file.
-     - tests/test_build.py checks the prefix, merges every built cell, and plants two files with a subcell named "sub", which the merge refuses.
+     - tests/test_build.py checks the prefix, merges every built cell, and plants two files with a subcell named "sub", which the merge refuses. The flow's own merge of ADDITIONAL_GDS into the routed block passes signoff's routed DRC and LVS in every whole run.
      - built
    * - 14
      - Extracted net pieces (NET__*) and fingers would flip MC's classification.
@@ -133,6 +133,46 @@ The second review round read the changed plan against the first measured cell. I
      - medium
      - A second deck, written apart, on the same extracted netlist.
      - tests/test_rise_ratio.py compares the bench's rise ratio at 1 pF and typ with a plain .meas deck on the extracted netlist and its copy without Q1, within 1%, and asserts that the fall ratio is 1.00 within 0.01.
+     - built
+
+Findings of the third review round
+----------------------------------
+
+The third review round read the plan's Block section against the flow and platform on this machine, with single flow steps on the LEF of sw_bnd_inv_x8. Its findings came with the routed block of doc/block.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 30 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 20
+     - pdngen does not see a placed cell's obstructions, so a redrawn VDD stack's Metal2 can land on the cell's own Metal2 on X or A in the middle band.
+     - high
+     - The plan blocks Via1 and Via2 over each instance's middle band. With those blockages pdngen's channel repair recursed until the flow crashed, so the PRE_DETAIL_ROUTE_TCL hook removes, after the grid is redrawn, every VDD via from Metal1 or Metal2 that overlaps a middle band. It removed 10 in the run of doc/block.rst.
+     - `swarf qa routed` finds no VDD via on a middle band's Metal2 of another net in the routed block. tests/test_routed.py plants a via on such Metal2 in a small case, which it catches.
+     - built
+   * - 21
+     - A test of the followpin against Y's pin shapes cannot fail, because the emitter pads are obstructions in the LEF.
+     - medium
+     - The test maps each master's rail gap, read from the VDD pin's Metal1 on its middle line, through the instance's orientation and asks that no VDD Metal1 or via lies in it.
+     - `swarf qa routed` and tests/test_routed.py, with cases in all four orientations. The fault followpin_kept builds the block without the hook, and both signoff's routed LVS and `swarf qa routed` fail on it in every whole run.
+     - built
+   * - 22
+     - `pin_access` stops with DRT-0073 on A, whose Metal1 pads lie under A's own Metal2 written as an obstruction.
+     - high
+     - The LEF writer puts each pin net's own Metal2 under its PIN, and the committed LEF was rebuilt.
+     - tests/test_build.py asks that no pin's Metal2 stands in OBS. The block routes with 0 violations in every whole run.
+     - built
+   * - 23
+     - Detailed placement ends with mirroring, so a test that asks for R0 and MX instances can fail on a correct block.
+     - medium
+     - The test reads the kind of each instance's double row from the row, and the hook and `swarf qa routed` map all four orientations.
+     - tests/test_routed.py asks for instances on both R0 and MX double rows, and checks the mapping in R0, MX, MY and R180 on small cases. The run of doc/block.rst placed four instances in R0 and four in MX.
      - built
 
 Cases of the second reading
