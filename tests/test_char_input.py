@@ -326,52 +326,38 @@ def end(run, pids):
             os.kill(pid, signal.SIGKILL)
 
 
-def test_ctrl_c_ends_the_run_with_one_line(tmp_path, kit):
-    project = stub_project(tmp_path)
-    run = start(project, tmp_path, "run")
-    left = []
-    try:
-        wait_for(lambda: stalled(project), STARTING, "no ngspice started")
-        left = descendants(run.pid) + stalled(project)
-        # a terminal sends Ctrl-C to its foreground process group
-        os.killpg(run.pid, signal.SIGINT)
-        wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
-        wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice did not end")
-    finally:
-        end(run, left)
-    assert run.returncode == 130
-    assert (tmp_path / "run.err").read_text() == "swarf char: interrupted\n"
-
-
-def test_sigterm_ends_the_workers_and_their_ngspice(tmp_path, kit):
-    project = stub_project(tmp_path)
-    run = start(project, tmp_path, "run")
-    left = []
-    try:
-        wait_for(lambda: stalled(project), STARTING, "no ngspice started")
-        left = descendants(run.pid) + stalled(project)
-        assert len(left) >= 2
-        os.kill(run.pid, signal.SIGTERM)
-        wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
-        wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice did not end")
-    finally:
-        end(run, left)
-    assert run.returncode == 143
-    assert (tmp_path / "run.err").read_text() == "swarf char: terminated\n"
-
-
-def test_a_run_killed_outright_leaves_no_worker_and_no_lock(tmp_path, kit):
+def signalled(tmp_path, send):
+    """A run stopped by send once two ngspice have started, after it and all it started have ended."""
     project = stub_project(tmp_path)
     run = start(project, tmp_path, "run")
     left = []
     try:
         wait_for(lambda: len(stalled(project)) >= 2, STARTING, "no two ngspice started")
         left = descendants(run.pid) + stalled(project)
-        os.kill(run.pid, signal.SIGKILL)
-        run.wait()
+        send(run)
+        wait_for(lambda: run.poll() is not None, ENDING, "swarf char did not end")
         wait_for(lambda: not any(alive(pid) for pid in left), ENDING, "a worker or its ngspice outlived the run")
     finally:
         end(run, left)
+    return project, run
+
+
+def test_ctrl_c_ends_the_run_with_one_line(tmp_path, kit):
+    # a terminal sends Ctrl-C to its foreground process group
+    _, run = signalled(tmp_path, lambda run: os.killpg(run.pid, signal.SIGINT))
+    assert run.returncode == 130
+    assert (tmp_path / "run.err").read_text() == "swarf char: interrupted\n"
+
+
+def test_sigterm_ends_the_workers_and_their_ngspice(tmp_path, kit):
+    _, run = signalled(tmp_path, lambda run: os.kill(run.pid, signal.SIGTERM))
+    assert run.returncode == 143
+    assert (tmp_path / "run.err").read_text() == "swarf char: terminated\n"
+
+
+def test_a_run_killed_outright_leaves_no_worker_and_no_lock(tmp_path, kit):
+    project, run = signalled(tmp_path, lambda run: os.kill(run.pid, signal.SIGKILL))
+    assert run.returncode == -signal.SIGKILL
     with open(project / "build" / "char" / "lock") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
 
