@@ -3,8 +3,8 @@ CI budget
 
 The plan asks CI to end within 60 minutes on a 2-core machine. .ci/run runs the README's two commands, `make all` and `make test`, and prints the time of each stage that they run. We measured it in fresh clones of main with an empty HOME and a copy of shared/ beside them:
 
-- 2 cores: commit 2d8a496, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores.
-- 8 cores: commit 2d8a496, the same command without taskset.
+- 2 cores: commit 3e5a3fb, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores. Other work ran on the machine's other cores at the same time.
+- 8 cores: commit 2987ee6, the same command without taskset. It differs from 3e5a3fb only in one test file.
 
 Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
 
@@ -20,43 +20,45 @@ Stages
      - Measured on 8 cores
    * - install
      - 3 min
-     - 31 s
-     - 32 s
+     - 27 s
+     - 29 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
      - 6 s
      - 7 s
    * - characterise (plan: 10 cells at 2 corners)
      - 12 min
+     - 37 s
      - 43 s
-     - 50 s
-   * - block place and route
-     - 5 min
-     - not built
-     - not built
    * - `make qa`, the kit DRC on the flipped arrays
      - 8 min
-     - 83 s
-     - 51 s
+     - 84 s
+     - 58 s
+   * - block place and route, `make block`
+     - 5 min
+     - 74 s
+     - 71 s
    * - signoff run, faults included
      - 25 min
-     - 81 s
-     - 35 s
-   * - own tests (275 tests)
+     - 214 s
+     - 172 s
+   * - own tests (315 tests)
      - 3 min
-     - 53 s
-     - 65 s
+     - 48 s
+     - 54 s
    * - whole run
      - 60 min
-     - 297 s
-     - 240 s
+     - 490 s
+     - 434 s
 
-Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. Characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
+Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. The signoff stage now places and routes the block twice more, once for each of the two fault entries that plant tests/faults/followpin_kept.patch, and its faults took 125 s on 2 cores and 136 s on 8. Characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
+
+The block holds eight sw_bnd_inv_x8 and eight flip-flops. Each cell that joins the family adds instances to it, so its stage will grow with the family, and the two fault runs with it.
 
 Checks inside the signoff run
 -----------------------------
 
-signoff runs its checks side by side, so their times overlap. In the 2-core run at 2d8a496 the kit DRC took 32 s on sw_bnd_inv_x8, abutment 49 s, logic 41 s, arcs 52 s, the spec group 75 s and the fault npn_nx_changed 5 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 81 s in that run.
+signoff runs its checks side by side, so their times overlap. In the 2-core run at 3e5a3fb the kit DRC took 60 s on sw_bnd_inv_x8, abutment 56 s, logic 57 s, arcs 56 s, the routed check 46 s, the spec group 88 s and the three faults 125 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 214 s in that run with the block's two fault runs.
 
 Simulation of one cell
 ----------------------
