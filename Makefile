@@ -10,6 +10,7 @@ CELLS := $(patsubst cells/%.py,%,$(wildcard cells/*.py))
 SOURCES := $(wildcard swarf/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 STAMPS := build/stamps
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/swarf_block/base
 
 .PHONY: all install build extract char qa block signoff views test clean
 
@@ -60,7 +61,7 @@ $(STAMPS)/char: $(STAMPS)/extract $(SOURCES) $(wildcard cells/*.py) signoff/swar
 
 # FLIPPED ABUTMENT
 # The kit DRC on the flipped arrays gates here, because signoff voids a bench that reads no netlist.
-qa: build/reports/flips_figures.txt
+qa: build/reports/flips_figures.txt build/reports/deck_figures.txt
 
 build/reports/flips_figures.txt: $(GDS) $(SOURCES)
 	@echo "=== qa: swarf qa flips"
@@ -68,11 +69,21 @@ build/reports/flips_figures.txt: $(GDS) $(SOURCES)
 	cat $@
 	grep -qx "kit_drc_violations = 0" $@
 
+# DOUBLE-HEIGHT DECK
+# The deck gates here for the same reason, on the cells, the flipped arrays and the routed block.
+DECK_LAYOUTS := build/cells.gds build/flips/swarf_flips.gds $(BLOCK_RESULTS)/6_final.gds
+
+build/reports/deck_figures.txt: build/cells.gds build/reports/flips_figures.txt $(BLOCK_RESULTS)/6_final.gds \
+		decks/swarf_double.py $(SOURCES)
+	@echo "=== deck: swarf drc --deck-only on the cells, the flipped arrays and the routed block"
+	$(BIN)/swarf drc --deck-only $(DECK_LAYOUTS) > $@
+	cat $@
+	grep -qx "deck_violations = 0" $@
+	grep -qx "deck_not_run = 0" $@
+
 # BLOCK
 # One make runs the whole flow, because with SYNTH_NETLIST_FILES each separate target of
 # the flow starts again from synthesis.
-BLOCK_RESULTS := build/block/results/ihp-sg13g2/swarf_block/base
-
 block: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
 
 $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds &: $(wildcard block/*) $(GDS) \

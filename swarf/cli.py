@@ -29,6 +29,12 @@ def flips_command(args, root):
     return run_flips(names, root, run_dir=args.run_dir)
 
 
+def drc_command(args, root):
+    from swarf.drc import run_drc
+
+    return run_drc(root, args.layouts, deck_only=args.deck_only)
+
+
 def routed_command(args, root):
     from swarf.routed import run_routed
 
@@ -101,6 +107,10 @@ def main(argv=None):
         "--keep-committed", action="store_true",
         help="write the LEF under build/lef only, leaving lef/ as committed",
     )
+    drc = commands.add_parser("drc", help="the kit DRC verdict from signoff, then the swarf double-height deck")
+    drc.add_argument("layouts", nargs="*", type=Path, metavar="GDS",
+                     help="the layouts for the deck (default: build/cells.gds)")
+    drc.add_argument("--deck-only", action="store_true", help="run the swarf deck alone, without the kit DRC")
     qa = commands.add_parser("qa", help="quality checks beside signoff")
     checks = qa.add_subparsers(dest="check", required=True)
     flips = checks.add_parser("flips", help="the kit DRC on abutment arrays in R0, MX, MY and R180")
@@ -130,6 +140,8 @@ def main(argv=None):
         root = find_root()
         if args.command == "qa":
             return routed_command(args, root) if args.check == "routed" else flips_command(args, root)
+        if args.command == "drc":
+            return drc_command(args, root)
         if args.command == "wells":
             return wells_command(args, root)
         if args.command == "size":

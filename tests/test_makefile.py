@@ -10,11 +10,13 @@ CELL = "sw_bnd_inv_x8"
 
 # every file that a stage reads or writes, oldest first, as a whole run leaves them
 BLOCK_RESULTS = "build/block/results/ihp-sg13g2/swarf_block/base"
-ORDER = ["pyproject.toml", "swarf/char.py", "swarf/build.py", f"cells/{CELL}.py", f"cells/{CELL}.cdl",
+ORDER = ["pyproject.toml", "swarf/char.py", "swarf/build.py", "decks/swarf_double.py", f"cells/{CELL}.py",
+         f"cells/{CELL}.cdl",
          "signoff/swarf.toml", "signoff/swarf.limits.toml", "block/config.mk", "lef/swarf_site.lef",
          f"lef/{CELL}.lef", "lib/swarf_typ_1p20V_25C.lib", ".venv/.installed", "build/stamps/build",
          f"build/gds/{CELL}.gds", "build/cells.gds", "build/stamps/extract", "build/stamps/char",
-         "build/reports/flips_figures.txt", f"{BLOCK_RESULTS}/6_final.odb", f"{BLOCK_RESULTS}/6_final.gds"]
+         "build/reports/flips_figures.txt", f"{BLOCK_RESULTS}/6_final.odb", f"{BLOCK_RESULTS}/6_final.gds",
+         "build/reports/deck_figures.txt"]
 
 
 @pytest.fixture
@@ -63,9 +65,10 @@ def test_a_changed_schematic_extracts_again_without_building(finished):
 
 
 def test_a_changed_layout_extracts_and_runs_the_flips_again(finished):
+    flow, _ = stand_in_flow(finished)
     touch(finished, f"build/gds/{CELL}.gds")
     assert "signoff extract signoff/swarf.toml -D wells=" in planned(finished, "extract")
-    assert ".venv/bin/swarf qa flips > build/reports/flips_figures.txt" in planned(finished, "qa")
+    assert ".venv/bin/swarf qa flips > build/reports/flips_figures.txt" in planned(finished, "qa", FLOW_HOME=flow)
 
 
 def test_a_changed_description_builds_again(finished):
@@ -80,12 +83,13 @@ def test_the_stages_leave_the_committed_views_alone_unless_told(finished):
 
 
 def stand_ins(root):
-    """swarf and signoff as scripts that only log their arguments, the first on PATH."""
+    """swarf and signoff as scripts that log their arguments and print clean gate figures, the first on PATH."""
     log = root / "commands.log"
     for folder in (root / ".venv" / "bin", root / "stand_in"):
         folder.mkdir(parents=True, exist_ok=True)
     for path in (root / ".venv" / "bin" / "swarf", root / "stand_in" / "signoff"):
-        path.write_text(f'#!/bin/sh\necho "{path.name} $*" >> {log}\n')
+        path.write_text(f'#!/bin/sh\necho "{path.name} $*" >> {log}\n'
+                        "printf 'kit_drc_violations = 0\\ndeck_violations = 0\\ndeck_not_run = 0\\n'\n")
         path.chmod(0o755)
     environment = dict(os.environ, PATH=f"{root / 'stand_in'}{os.pathsep}{os.environ['PATH']}")
     return log, environment
@@ -111,6 +115,19 @@ def test_a_failed_flip_gate_leaves_no_figures_behind(finished, tmp_path):
     assert done.returncode != 0
     assert not (finished / "build" / "reports" / "flips_figures.txt").exists()
     assert planned(finished, "qa")
+
+
+@pytest.mark.parametrize("printed", ["deck_violations = 1\ndeck_not_run = 0", "deck_violations = 0\ndeck_not_run = 1"])
+def test_a_failed_deck_gate_leaves_no_figures_behind(finished, printed):
+    figures = finished / "build" / "reports" / "deck_figures.txt"
+    figures.unlink()
+    swarf = finished / ".venv" / "bin" / "swarf"
+    swarf.parent.mkdir(parents=True)
+    swarf.write_text(f"#!/bin/sh\nprintf '{printed}\\n'\n")
+    swarf.chmod(0o755)
+    done = subprocess.run(["make", "qa"], cwd=finished, capture_output=True, text=True, check=False)
+    assert done.returncode != 0
+    assert not figures.exists()
 
 
 def stand_in_flow(root):
@@ -144,4 +161,7 @@ def test_the_sign_off_waits_for_the_block(finished):
                           capture_output=True, text=True, check=False)
     assert done.returncode == 0, done.stderr
     assert log.read_text().splitlines() == ["finish block/config.mk"]
-    assert log_swarf.read_text().splitlines() == ["signoff run signoff/swarf.toml"]
+    # the deck judges the new block before the sign-off
+    assert log_swarf.read_text().splitlines() == [
+        f"swarf drc --deck-only build/cells.gds build/flips/swarf_flips.gds {BLOCK_RESULTS}/6_final.gds",
+        "signoff run signoff/swarf.toml"]

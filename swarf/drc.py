@@ -1,0 +1,159 @@
+import json
+import re
+import subprocess
+from pathlib import Path
+
+from swarf import cell as cells
+from swarf.project import MARKER, SwarfError, shown, write_text
+
+DECK = Path(__file__).resolve().parent.parent / "decks" / "swarf_double.py"
+DEFAULT_GDS = Path("build") / "cells.gds"
+REPORT = Path("build") / "reports" / "drc.txt"
+MARKERS = Path("build") / "drc"
+WHOLE_RUN = Path("build") / "signoff" / "swarf" / "report.json"
+OWN_RUN = Path("build") / "signoff" / "swarf-drc" / "report.json"
+# signoff names the run swarf$variant, so this variant writes to build/signoff/swarf-drc
+VARIANT = "variant=-drc"
+RULES = ("SW.RAIL.1", "SW.RAIL.2", "SW.RAIL.3", "SW.NPN.1", "SW.NPN.2", "SW.NPN.3", "SW.NPN.4", "SW.TAP.1")
+COUNT = re.compile(r"^(SW\.[A-Z]+\.\d+) = (\d+)$")
+NOT_RUN = re.compile(r"^not run: (SW\.[A-Z]+\.\d+): (.+)$")
+
+
+class DrcError(SwarfError):
+    pass
+
+
+# KIT DRC
+
+def cell_layouts(root):
+    names = cells.listed(root / "cells")
+    missing = [name for name in names if not (root / "build" / "gds" / f"{name}.gds").is_file()]
+    if missing:
+        raise DrcError(f"no layout of {', '.join(missing)} in build/gds; make build writes it")
+    return [root / "build" / "gds" / f"{name}.gds" for name in names]
+
+
+def fresh(report, layouts):
+    return report.is_file() and all(report.stat().st_mtime > path.stat().st_mtime for path in layouts)
+
+
+def read_run(report, root):
+    """signoff's drc items by cell, with the verdict of the run that wrote them."""
+    try:
+        data = json.loads(report.read_text())
+        items = data["checks"]["drc"]["items"]
+        verdict = data["verdict"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DrcError(f"{shown(report, root)} holds no drc check that can be read: {error}") from None
+    if not isinstance(items, list) or not all(isinstance(item, dict) and {"name", "status"} <= set(item)
+                                              for item in items):
+        raise DrcError(f"{shown(report, root)}: the drc check's items are not name and status pairs")
+    return verdict, [(item["name"], item["status"], item.get("text", "")) for item in items]
+
+
+def kit_drc(root):
+    """The kit DRC of signoff's latest whole run where it is newer than every cell layout, else a run of its own."""
+    layouts = cell_layouts(root)
+    whole = root / WHOLE_RUN
+    if fresh(whole, layouts):
+        return whole, *read_run(whole, root)
+    reason = "is older than a cell layout" if whole.is_file() else "is missing"
+    command = ["signoff", "run", str(MARKER), "--only", "drc", "-D", VARIANT]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise DrcError(f"{shown(whole, root)} {reason}, and signoff is not on PATH to run the kit DRC") from None
+    own = root / OWN_RUN
+    if not fresh(own, layouts):
+        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise DrcError(f"{shown(whole, root)} {reason}, and {' '.join(command)} wrote no newer report "
+                       f"({said[-1] if said else f'exit code {done.returncode}'})")
+    return own, *read_run(own, root)
+
+
+# DECK
+
+def run_deck(gds, root, folder):
+    """Each rule's count of violations on gds, and the rules the deck could not run with its reasons."""
+    folder.mkdir(parents=True, exist_ok=True)
+    markers, summary = folder / f"{Path(gds).stem}.lyrdb", folder / f"{Path(gds).stem}.txt"
+    for path in (markers, summary):
+        path.unlink(missing_ok=True)
+    command = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={Path(gds).resolve()}",
+               "-rd", f"report={markers}", "-rd", f"summary={summary}"]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        raise DrcError("klayout is not on PATH, so the swarf deck cannot run") from None
+    if done.returncode != 0 or not summary.is_file():
+        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise DrcError(f"the swarf deck failed on {shown(gds, root)}: {said[-1] if said else done.returncode}")
+    return read_summary(summary, root), markers
+
+
+def read_summary(path, root):
+    counts, not_run = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        found, missed = COUNT.match(line), NOT_RUN.match(line)
+        if found:
+            counts[found[1]] = int(found[2])
+        elif missed:
+            not_run[missed[1]] = missed[2]
+        else:
+            raise DrcError(f"{shown(path, root)}:{number}: cannot read '{line.strip()}'")
+    for rule in RULES:
+        if rule not in counts and rule not in not_run:
+            not_run[rule] = "the deck gave no count"
+    return counts, not_run
+
+
+# COMMAND
+
+def report_text(root, kit, decks):
+    lines = ["swarf drc", ""]
+    if kit is None:
+        lines.append("kit DRC     not read: --deck-only")
+    else:
+        path, verdict, items = kit
+        lines.append(f"kit DRC     from {shown(path, root)}, a run whose verdict was {verdict}")
+        lines += [f"  {name}: {status}{f', {text}' if text else ''}" for name, status, text in items]
+    for gds, (counts, not_run) in decks.items():
+        lines += ["", f"swarf deck  on {shown(gds, root)}"]
+        for rule in RULES:
+            if rule in not_run:
+                lines.append(f"  {rule}: not run, {not_run[rule]}")
+            else:
+                lines.append(f"  {rule}: {counts[rule]} violation{'' if counts[rule] == 1 else 's'}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def run_drc(root, layouts=(), deck_only=False):
+    # no report of an earlier run stands beside a run that fails
+    (root / REPORT).unlink(missing_ok=True)
+    layouts = [Path(gds) for gds in layouts] or [root / DEFAULT_GDS]
+    missing = [gds for gds in layouts if not gds.is_file()]
+    if missing:
+        raise DrcError(f"no GDS {', '.join(shown(gds, root) for gds in missing)}")
+    kit = None if deck_only else kit_drc(root)
+    decks = {gds: run_deck(gds, root, root / MARKERS)[0] for gds in layouts}
+    write_text(root / REPORT, report_text(root, kit, decks))
+
+    violations, not_run = 0, 0
+    for gds, (counts, missed) in decks.items():
+        where = shown(gds, root)
+        for rule in RULES:
+            if counts.get(rule):
+                print(f"{rule}: {counts[rule]} violation{'' if counts[rule] == 1 else 's'} in {where}")
+        for rule, reason in missed.items():
+            print(f"{rule}: not run on {where}, {reason}")
+        violations += sum(counts.values())
+        not_run += len(missed)
+    kit_failed = [name for name, status, _ in kit[2] if status != "pass"] if kit else []
+    for name in kit_failed:
+        print(f"kit DRC: {name} did not pass")
+    print(f"deck_violations = {violations}")
+    print(f"deck_not_run = {not_run}")
+    return 1 if violations or not_run or kit_failed else 0

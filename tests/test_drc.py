@@ -1,0 +1,159 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from swarf import cli, drc
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases" / "drc"
+CELL = "sw_bnd_inv_x8"
+CLEAN = "".join(f"{rule} = 0\n" for rule in drc.RULES)
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project with a built cell, beside stand-ins for klayout and signoff."""
+    root = tmp_path / "project"
+    shutil.copytree(REPO / "cells", root / "cells")
+    shutil.copytree(REPO / "signoff", root / "signoff")
+    (root / "build" / "gds").mkdir(parents=True)
+    (root / "build" / "gds" / f"{CELL}.gds").write_bytes(b"layout")
+    (root / "build" / "cells.gds").write_bytes(b"layout")
+    monkeypatch.setenv("PATH", f"{CASES}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN)
+    monkeypatch.setenv("SWARF_LOG", str(tmp_path / "signoff.log"))
+    monkeypatch.chdir(root)
+    return root
+
+
+def whole_run(root, status="pass", age=10):
+    """signoff's report of a whole run, age seconds newer than the cell layout."""
+    path = root / drc.WHOLE_RUN
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {"drc": {"items": [
+        {"name": CELL, "status": status, "text": "no violation" if status == "pass" else "3 violations"}]}}}))
+    layout = root / "build" / "gds" / f"{CELL}.gds"
+    os.utime(path, (layout.stat().st_mtime + age, layout.stat().st_mtime + age))
+    return path
+
+
+def lines(capsys):
+    out = capsys.readouterr()
+    return out.out.splitlines(), out.err.splitlines()
+
+
+# THE DECK ALONE
+
+def test_a_clean_deck_run_passes_and_names_every_rule(project, capsys):
+    assert cli.main(["drc", "--deck-only"]) == 0
+    out, err = lines(capsys)
+    assert out == ["deck_violations = 0", "deck_not_run = 0"] and err == []
+    report = (project / drc.REPORT).read_text()
+    assert all(f"  {rule}: 0 violations" in report for rule in drc.RULES)
+    assert "kit DRC     not read: --deck-only" in report
+
+
+@pytest.mark.parametrize("rule", ["SW.RAIL.2", "SW.TAP.1"])
+def test_a_violation_fails_and_names_its_rule(project, capsys, monkeypatch, rule):
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace(f"{rule} = 0", f"{rule} = 1"))
+    assert cli.main(["drc", "--deck-only"]) == 1
+    out, _ = lines(capsys)
+    assert out == [f"{rule}: 1 violation in build/cells.gds", "deck_violations = 1", "deck_not_run = 0"]
+
+
+def test_violations_add_up_over_layouts(project, capsys, monkeypatch):
+    (project / "other.gds").write_bytes(b"layout")
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.NPN.1 = 0", "SW.NPN.1 = 2"))
+    assert cli.main(["drc", "--deck-only", "build/cells.gds", "other.gds"]) == 1
+    out, _ = lines(capsys)
+    assert out[-2:] == ["deck_violations = 4", "deck_not_run = 0"]
+
+
+def test_a_rule_the_deck_could_not_run_fails(project, capsys, monkeypatch):
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.TAP.1 = 0", "not run: SW.TAP.1: no ptap in the layout"))
+    assert cli.main(["drc", "--deck-only"]) == 1
+    out, _ = lines(capsys)
+    assert out == ["SW.TAP.1: not run on build/cells.gds, no ptap in the layout", "deck_violations = 0",
+                   "deck_not_run = 1"]
+
+
+def test_a_rule_missing_from_the_summary_is_not_run(project, capsys, monkeypatch):
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.NPN.4 = 0\n", ""))
+    assert cli.main(["drc", "--deck-only"]) == 1
+    assert "SW.NPN.4: not run on build/cells.gds, the deck gave no count" in lines(capsys)[0]
+
+
+def test_a_garbled_summary_fails_in_one_line(project, capsys, monkeypatch):
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN + "SW.RAIL.1 is fine\n")
+    assert cli.main(["drc", "--deck-only"]) == 1
+    _, err = lines(capsys)
+    assert len(err) == 1 and "cannot read 'SW.RAIL.1 is fine'" in err[0]
+    assert not (project / drc.REPORT).exists()
+
+
+def test_a_deck_that_stops_fails_in_one_line(project, capsys, monkeypatch):
+    monkeypatch.setenv("SWARF_EXIT", "1")
+    assert cli.main(["drc", "--deck-only"]) == 1
+    assert lines(capsys)[1] == ["swarf drc: the swarf deck failed on build/cells.gds: the deck stopped"]
+
+
+def test_a_missing_layout_fails_before_anything_runs(project, capsys):
+    (project / "build" / "cells.gds").unlink()
+    whole_run(project)
+    assert cli.main(["drc"]) == 1
+    assert lines(capsys)[1] == ["swarf drc: no GDS build/cells.gds"]
+    assert not (project / drc.MARKERS).exists()
+
+
+# THE KIT DRC
+
+def test_a_fresh_whole_run_gives_the_kit_verdict(project, capsys):
+    whole_run(project)
+    assert cli.main(["drc"]) == 0
+    report = (project / drc.REPORT).read_text()
+    assert "kit DRC     from build/signoff/swarf/report.json, a run whose verdict was OPEN" in report
+    assert f"  {CELL}: pass, no violation" in report
+    assert not (project.parent / "signoff.log").exists()
+
+
+def test_a_kit_drc_failure_fails(project, capsys):
+    whole_run(project, status="fail")
+    assert cli.main(["drc"]) == 1
+    assert f"kit DRC: {CELL} did not pass" in lines(capsys)[0]
+
+
+def test_a_stale_report_that_cannot_be_renewed_fails(project, capsys):
+    whole_run(project, age=-10)
+    assert cli.main(["drc"]) == 1
+    err = lines(capsys)[1]
+    assert err == ["swarf drc: build/signoff/swarf/report.json is older than a cell layout, and signoff run "
+                   "signoff/swarf.toml --only drc -D variant=-drc wrote no newer report (exit code 0)"]
+    assert not (project / drc.REPORT).exists()
+
+
+def test_a_stale_report_is_renewed_in_its_own_folder(project, capsys, monkeypatch, tmp_path):
+    stale = whole_run(project, age=-10)
+    fresh = tmp_path / "fresh.json"
+    shutil.copyfile(stale, fresh)
+    monkeypatch.setenv("SWARF_REPORT", str(fresh))
+    assert cli.main(["drc"]) == 0
+    assert (tmp_path / "signoff.log").read_text() == "run signoff/swarf.toml --only drc -D variant=-drc\n"
+    assert "kit DRC     from build/signoff/swarf-drc/report.json" in (project / drc.REPORT).read_text()
+
+
+def test_a_report_without_a_drc_check_fails(project, capsys):
+    path = whole_run(project)
+    age = path.stat().st_mtime
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    os.utime(path, (age, age))
+    assert cli.main(["drc"]) == 1
+    assert lines(capsys)[1][0].startswith("swarf drc: build/signoff/swarf/report.json holds no drc check")
+
+
+def test_a_cell_not_built_fails(project, capsys):
+    (project / "build" / "gds" / f"{CELL}.gds").unlink()
+    assert cli.main(["drc"]) == 1
+    assert lines(capsys)[1] == [f"swarf drc: no layout of {CELL} in build/gds; make build writes it"]
