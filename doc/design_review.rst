@@ -62,8 +62,8 @@ Findings of the first review
      - CI would run the kit DRC three times, and commands running side by side would empty each other's report.
      - medium
      - CI runs one whole `signoff run`. swarf reads a fresh report.json or runs a named variant in its own folder.
-     - .ci/run runs signoff once, and doc/ci_budget.rst keeps the measured stage times. `swarf drc` and `swarf lvs`, which read the report, are not built.
-     - built (CI), pending (readers)
+     - `make all` runs signoff once, and doc/ci_budget.rst keeps the measured stage times. `swarf drc` reads the whole run's report.json where it is newer than every cell GDS, and otherwise runs `signoff run --only drc -D variant=-drc`, which signoff names swarf-drc and writes to build/signoff/swarf-drc. tests/test_drc.py covers both, with signoff stood in. `make qa` runs the deck alone and no kit DRC. `swarf lvs`, which will read the report the same way, is not built.
+     - built (CI, `swarf drc`), pending (`swarf lvs`)
    * - 9
      - With Nx = 1 the peak collector current reaches 4.1 to 4.7 mA per emitter at 2 pF.
      - low
@@ -104,7 +104,7 @@ Findings of the first review
 Findings of the second review round
 -----------------------------------
 
-The second review round read the changed plan against the first measured cell. Its findings 15 and 17 belong to the bleeder fault and the double-height deck, and come with those parts.
+The second review round read the changed plan against the first measured cell. Its finding 15 belongs to the bleeder fault and comes with that part.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,12 @@ The second review round read the changed plan against the first measured cell. I
      - Each attempt has its own file, doc/sizing/sw_bnd_inv_x8/attempt_1.rst to attempt_3.rst, and the generated report stays apart.
      - tests/test_size.py runs `swarf size` and checks that it writes the report alone and leaves the attempt files as they were.
      - built
+   * - 17
+     - signoff voids a command bench that never reads $SIGNOFF_NETLIST, so a deck row on the GDS could never pass, and middle_rail_vss could never turn it from passing to failing.
+     - high
+     - The rows deck_violations and deck_not_run stand without a bench as 'tool:' rows in signoff/pending, `make qa` is the gate, and the fault uses signoff's own-test form with the deck run alone.
+     - `make qa` runs `swarf drc --deck-only` on the cells, the flipped arrays and the routed block in every whole run. The fault middle_rail_vss runs it on the faulted build/cells.gds and must print SW.RAIL.2, and middle_rail_vss_lvs must fail signoff's lvs, in every whole signoff run.
+     - built, tool rows open
    * - 18
      - On 2 cores the spec group of the first cell took 552 s, most of it the safety bench, so ten cells would spend about 50 minutes there before characterisation and the new benches.
      - high

@@ -55,7 +55,7 @@ doc/ci_budget.rst gives the time of every stage, and of each simulation of one c
 | `make build` | a description in cells/ or a module in swarf/ changes | build/stamps/build |
 | `make extract` | a cell's GDS, a schematic or signoff/swarf.toml changes | build/stamps/extract |
 | `make char` | the extraction, a description, a module or the specification's limits change | build/stamps/char |
-| `make qa` | a cell's GDS or a module changes, or its gate failed | build/reports/flips_figures.txt, only when the gate passed |
+| `make qa` | a cell's GDS, the routed block, the deck or a module changes, or its gate failed | build/reports/flips_figures.txt and build/reports/deck_figures.txt, each only when its gate passed |
 | `make block` | block/, a cell's GDS, a LEF or the typ Liberty changes | build/block/, emptied first, with the routed database and GDS |
 | `make signoff` | always | build/signoff/swarf/ |
 
@@ -66,6 +66,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 | `swarf build CELL` or `swarf build all` | build/gds/CELL.gds, build/cells.gds, build/lef/CELL.lef copied to lef/CELL.lef, lef/swarf_site.lef, build/reports/build_CELL.txt |
 | `swarf build all --keep-committed` | the same, but leaves lef/ as committed, so that signoff's rebuilt check compares it with the fresh LEF |
 | `swarf qa flips` | the kit DRC on every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180: build/flips/, build/reports/flips.txt |
+| `swarf drc [GDS ...]` | build/reports/drc.txt: the kit DRC verdict of each cell from signoff's report.json where it is newer than every cell GDS, and otherwise from `signoff run signoff/swarf.toml --only drc -D variant=-drc` in build/signoff/swarf-drc, naming the report it read; then every rule of the swarf double-height deck, decks/swarf_double.py, on each GDS (default build/cells.gds), with its markers in build/drc/GDS.lyrdb for KLayout's marker browser. It prints each violation and each rule it could not run, then `deck_violations` and `deck_not_run`, and exits 1 on any of them or on a kit DRC item that did not pass |
+| `swarf drc --deck-only [GDS ...]` | the same without the kit DRC, for `make qa` and the fault middle_rail_vss |
 | `signoff extract signoff/swarf.toml -D wells=` | build/extracted/CELL.spice, Magic's netlist |
 | `swarf wells CELL` or `swarf wells all` | build/extracted_wells/CELL.spice, Magic's netlist with a capacitor for the junction of each NWell off the supplies, and build/reports/wells_CELL.txt |
 | `make extract` | both of the above, for every cell |
@@ -91,4 +93,4 @@ Magic's extraction rules for the kit carry no capacitance from an NWell to the s
 
 ## CI
 
-CI runs .ci/run, which installs make and patch from Debian's packages where they are missing, stops at once when signoff, Magic, Netgen, ngspice, KLayout or the kit is missing, and then runs the README's two commands, `make all` and `make test`, as written above. It adds to each stage's first line the time since its command began, lists each stage's time at the end, and prints signoff/pending. It fails when either command fails. `make qa` within `make all` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. The specification row flip_kit_drc therefore stands in signoff without a bench, and both are 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
+CI runs .ci/run, which installs make and patch from Debian's packages where they are missing, stops at once when signoff, Magic, Netgen, ngspice, KLayout or the kit is missing, and then runs the README's two commands, `make all` and `make test`, as written above. It adds to each stage's first line the time since its command began, lists each stage's time at the end, and prints signoff/pending. It fails when either command fails. `make qa` within `make all` runs `swarf qa flips` and fails on any kit DRC item or arrangement not run. It is the gate for flipped abutment, because signoff's abutment check never lays our cells upside down and signoff voids a command bench that reads no netlist. It then runs `swarf drc --deck-only` on build/cells.gds, the flipped arrays and the routed block's GDS, and fails on any violation of the swarf deck or any rule it could not run. The specification rows flip_kit_drc, deck_violations and deck_not_run therefore stand in signoff without a bench, as 'tool:' rows in signoff/pending. doc/ci_budget.rst gives the measured time of each stage.
