@@ -106,14 +106,14 @@ The bench rise runs the extracted netlist and a copy without Q1 side by side, wi
 The swarf checks
 ~~~~~~~~~~~~~~~~
 
-swarf adds four checks that the kit lacks. Only the flips check is built so far.
+swarf adds four checks that the kit lacks. The double-height deck and the flips check are built.
 
-- The double-height deck, `swarf drc`, is a KLayout deck of our own for the merged GDS and for arrays of abutted cells. SW.RAIL.1 to SW.RAIL.3 keep VSS on the outer rails, VDD on the middle rail joined across the cell, and other nets off the rail bands. SW.NPN.1 to SW.NPN.4 measure TRANS against the cell edges, every NWell and ntap, and every tap contact. SW.TAP.1 bounds the distance from each diffusion to its tap across double rows, which signoff's abutment check leaves out. Until the deck exists, the generator's limits and the template tests guard the TRANS distances.
+- The double-height deck, `swarf drc`, is a KLayout deck of our own for the merged GDS and for arrays of abutted cells. SW.RAIL.1 to SW.RAIL.3 keep VSS on the outer rails, VDD on the middle rail joined across the cell, and other nets off the rail bands. SW.NPN.1 to SW.NPN.4 measure TRANS against the cell edges, every NWell and ntap, and every tap contact. SW.TAP.1 bounds the distance from each diffusion to its tap across double rows, which signoff's abutment check leaves out. `swarf drc` gives signoff's kit DRC verdict beside the deck's, and `swarf drc --deck-only` runs the deck alone on any layouts.
 - The LVS device checks, `swarf lvs`, classify every MOS in the extracted netlist and in the schematic. A MOS whose drain, source and body form one net other than a supply, with its gate on another net, is a coupling capacitor, and any other MOS is a switch. Net pieces are folded back and fingers merged before the two sides are paired device by device. Each coupling capacitor must join a pre-driver node to an npn13G2 base, and every base needs a DC path through a switch or resistor to its emitter.
 - The standby leakage check, `swarf qa leakage`, solves an operating point on the extracted netlist for every static input state at both corners. The worst state must stay within twice the worst state of the nearest kit cell, scaled by drive, since the kit's cell_leakage_power is a mean over states.
 - The flips check, `swarf qa flips`, covers flipped abutment. signoff lays a double-height cell only upright and mirrored left to right, while the placer puts our cells in R0 and MX on alternate double rows. The check lays every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180, and runs the kit's DRC deck on the arrays.
 
-`make qa` runs the flips check and fails on any kit DRC item or any arrangement that could not run, and it is the gate for flipped abutment. signoff voids a command bench that never reads a netlist, so the specification row flip_kit_drc stays open with its 'tool:' row in signoff/pending, and the deck's rows will take the same form.
+`make qa` runs the flips check and fails on any kit DRC item or any arrangement that could not run, and it is the gate for flipped abutment. It then runs the deck alone on build/cells.gds, the flipped arrays and the routed block, and fails on any violation or any rule that could not run. signoff voids a command bench that never reads a netlist, so the specification rows flip_kit_drc, deck_violations and deck_not_run stay open with their 'tool:' rows in signoff/pending.
 
 signoff 1.6c reports that nothing fails under a pending row for its abutment check, because its array passes the kit's DRC. That array still holds sw_bnd_inv_x8 only upright and mirrored left to right. In both whole runs at commit 2d8a496, every one of the 28 TRANS boxes in build/signoff/swarf/abutment/placed.gds lay 1.12 to 6.43 um above its row pair, where an upside-down cell puts its TRANS 1.13 to 6.44 um above it. So the flips check stays the gate for the upside-down orientations, and the limitation stands in the reason of the 'tool:' row for flip_kit_drc.
 
@@ -152,11 +152,14 @@ Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic,
                             and the routed block in signoff
 Figures                     every row of the table above, met at
                             both corners
-Commands                    `swarf build`, `swarf qa flips`,         the other swarf commands, which check
-                            `swarf qa routed`, `swarf wells`,        and document the cells
-                            `swarf size`, `swarf char`
-Faults                      npn_nx_changed, followpin_kept           middle_rail_vss, bleeder_contact_removed
-Where signoff cannot serve  `make qa` on the flipped arrays          the 'tool:' rows for flipped abutment
+Commands                    `swarf build`, `swarf drc`,              the other swarf commands, which check
+                            `swarf qa flips`, `swarf qa routed`,     and document the cells
+                            `swarf wells`, `swarf size`,
+                            `swarf char`
+Faults                      npn_nx_changed, followpin_kept,          bleeder_contact_removed
+                            middle_rail_vss
+Where signoff cannot serve  `make qa` on the flipped arrays and     the 'tool:' rows for flipped abutment
+                            the deck                                 and the deck
 ==========================  =======================================  ============================================
 
 Sizing after extraction
