@@ -158,7 +158,7 @@ Commands                    `swarf build`, `swarf drc`,              the other s
                             `swarf char`
 Faults                      npn_nx_changed, followpin_kept,          bleeder_contact_removed
                             middle_rail_vss
-Where signoff cannot serve  `make qa` on the flipped arrays and     the 'tool:' rows for flipped abutment
+Where signoff cannot serve  `make qa` on the flipped arrays and      the 'tool:' rows for flipped abutment
                             the deck                                 and the deck
 ==========================  =======================================  ============================================
 
