@@ -16,7 +16,12 @@ OWN_RUN = Path("build") / "signoff" / "swarf-drc" / "report.json"
 VARIANT = "variant=-drc"
 RULES = ("SW.RAIL.1", "SW.RAIL.2", "SW.RAIL.3", "SW.NPN.1", "SW.NPN.2", "SW.NPN.3", "SW.NPN.4", "SW.TAP.1")
 COUNT = re.compile(r"^(SW\.[A-Z]+\.\d+) = (\d+)$")
-NOT_RUN = re.compile(r"^not run: (SW\.[A-Z]+\.\d+): (.+)$")
+NOT_RUN = re.compile(r"^(SW\.[A-Z]+\.\d+) not run: (.+)$")
+TOTAL = re.compile(r"^(violations|not_run) = (\d+)$")
+# the deck's heading lines and its measured distances, which tests/test_deck.py compares
+PASSED_OVER = ("swarf double-height deck", "input ", "top cells ", "cells ", "measured ")
+# the deck exits 0 when clean, 1 on violations and 2 when a rule could not run
+DECK_EXITS = (0, 1, 2)
 
 
 class DrcError(SwarfError):
@@ -85,27 +90,36 @@ def run_deck(gds, root, folder):
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
     except FileNotFoundError:
         raise DrcError("klayout is not on PATH, so the swarf deck cannot run") from None
-    if done.returncode != 0 or not summary.is_file():
+    if done.returncode not in DECK_EXITS or not summary.is_file():
         said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
         raise DrcError(f"the swarf deck failed on {shown(gds, root)}: {said[-1] if said else done.returncode}")
-    return read_summary(summary, root), markers
+    counts, not_run = read_summary(summary, root)
+    if not counts:
+        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise DrcError(f"the swarf deck could not run on {shown(gds, root)}: "
+                       f"{said[-1] if said else next(iter(not_run.values()))}")
+    return (counts, not_run), markers
 
 
 def read_summary(path, root):
-    counts, not_run = {}, {}
+    counts, not_run, totals = {}, {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
+        if not line.strip() or line.startswith(PASSED_OVER):
             continue
-        found, missed = COUNT.match(line), NOT_RUN.match(line)
+        found, missed, total = COUNT.match(line), NOT_RUN.match(line), TOTAL.match(line)
         if found:
             counts[found[1]] = int(found[2])
         elif missed:
             not_run[missed[1]] = missed[2]
+        elif total:
+            totals[total[1]] = int(total[2])
         else:
             raise DrcError(f"{shown(path, root)}:{number}: cannot read '{line.strip()}'")
     for rule in RULES:
         if rule not in counts and rule not in not_run:
             not_run[rule] = "the deck gave no count"
+    if totals.get("violations") != sum(counts.values()) or totals.get("not_run", len(not_run)) > len(not_run):
+        raise DrcError(f"{shown(path, root)}: its totals {totals} do not add up to its rules")
     return counts, not_run
 
 

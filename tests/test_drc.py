@@ -10,7 +10,9 @@ from swarf import cli, drc
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "drc"
 CELL = "sw_bnd_inv_x8"
-CLEAN = "".join(f"{rule} = 0\n" for rule in drc.RULES)
+HEAD = "swarf double-height deck\ninput      build/cells.gds\ntop cells  sw_bnd_inv_x8\ncells      sw_bnd_inv_x8\n\n"
+CLEAN = HEAD + "".join(f"{rule} = 0\n" for rule in drc.RULES) + "violations = 0\nnot_run = 0\n" + \
+    "measured SW.NPN.1 sw_bnd_inv_x8 left = 1.4500\n"
 
 
 @pytest.fixture
@@ -58,7 +60,8 @@ def test_a_clean_deck_run_passes_and_names_every_rule(project, capsys):
 
 @pytest.mark.parametrize("rule", ["SW.RAIL.2", "SW.TAP.1"])
 def test_a_violation_fails_and_names_its_rule(project, capsys, monkeypatch, rule):
-    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace(f"{rule} = 0", f"{rule} = 1"))
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace(f"{rule} = 0", f"{rule} = 1").replace("violations = 0",
+                                                                                          "violations = 1"))
     assert cli.main(["drc", "--deck-only"]) == 1
     out, _ = lines(capsys)
     assert out == [f"{rule}: 1 violation in build/cells.gds", "deck_violations = 1", "deck_not_run = 0"]
@@ -66,14 +69,16 @@ def test_a_violation_fails_and_names_its_rule(project, capsys, monkeypatch, rule
 
 def test_violations_add_up_over_layouts(project, capsys, monkeypatch):
     (project / "other.gds").write_bytes(b"layout")
-    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.NPN.1 = 0", "SW.NPN.1 = 2"))
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.NPN.1 = 0", "SW.NPN.1 = 2").replace("violations = 0",
+                                                                                           "violations = 2"))
     assert cli.main(["drc", "--deck-only", "build/cells.gds", "other.gds"]) == 1
     out, _ = lines(capsys)
     assert out[-2:] == ["deck_violations = 4", "deck_not_run = 0"]
 
 
 def test_a_rule_the_deck_could_not_run_fails(project, capsys, monkeypatch):
-    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.TAP.1 = 0", "not run: SW.TAP.1: no ptap in the layout"))
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.TAP.1 = 0", "SW.TAP.1 not run: no ptap in the layout")
+                       .replace("not_run = 0", "not_run = 1"))
     assert cli.main(["drc", "--deck-only"]) == 1
     out, _ = lines(capsys)
     assert out == ["SW.TAP.1: not run on build/cells.gds, no ptap in the layout", "deck_violations = 0",
@@ -94,10 +99,25 @@ def test_a_garbled_summary_fails_in_one_line(project, capsys, monkeypatch):
     assert not (project / drc.REPORT).exists()
 
 
+def test_totals_that_do_not_add_up_fail(project, capsys, monkeypatch):
+    monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.RAIL.3 = 0", "SW.RAIL.3 = 1"))
+    assert cli.main(["drc", "--deck-only"]) == 1
+    assert "do not add up to its rules" in lines(capsys)[1][0]
+
+
 def test_a_deck_that_stops_fails_in_one_line(project, capsys, monkeypatch):
-    monkeypatch.setenv("SWARF_EXIT", "1")
+    monkeypatch.setenv("SWARF_EXIT", "3")
     assert cli.main(["drc", "--deck-only"]) == 1
     assert lines(capsys)[1] == ["swarf drc: the swarf deck failed on build/cells.gds: the deck stopped"]
+
+
+def test_a_layout_the_deck_cannot_read_fails_in_one_line(project, capsys, monkeypatch):
+    monkeypatch.setenv("SWARF_EXIT", "2")
+    monkeypatch.setenv("SWARF_SUMMARY", HEAD + "".join(f"{rule} not run: build/cells.gds has no top cell\n"
+                                                       for rule in drc.RULES) + "violations = 0\nnot_run = 8\n")
+    assert cli.main(["drc", "--deck-only"]) == 1
+    assert lines(capsys)[1] == ["swarf drc: the swarf deck could not run on build/cells.gds: "
+                                "build/cells.gds has no top cell"]
 
 
 def test_a_missing_layout_fails_before_anything_runs(project, capsys):
