@@ -45,11 +45,15 @@ CELL_RULES = tuple(rule.id for rule in RULES if rule.id != "SW.TAP.1")
 HEIGHT = 7.56
 RAIL_WIDTH = RULE["SW.RAIL.1"].limit
 
-BOUND_WORDS = {"exact": "exactly", "min": "at least", "max": "at most"}
+BOUND_WORDS = {"exact": "exactly {:g} um wide", "min": "at least {:g} um", "max": "at most {:g} um"}
+
+
+def bound(rule):
+    return f"{BOUND_WORDS[rule.bound].format(rule.limit)} ({rule.source})"
 
 
 def described(rule):
-    return f"{rule.id} : {rule.sentence}, {BOUND_WORDS[rule.bound]} {rule.limit:g} um ({rule.source})"
+    return f"{rule.id} : {rule.sentence}, {bound(rule)}"
 
 
 # LAYERS
@@ -357,8 +361,8 @@ def sw_rail_1(view, result):
         for polygon in bare.each():
             span = polygon.bbox().to_dtype(view.dbu)
             result.find(rule.id, view.name,
-                        f"the {side} VSS rail leaves its {rule.limit:g} um band bare from x = {span.left:.4f} "
-                        f"to {span.right:.4f} um, where it must cover the full width", [polygon.to_dtype(view.dbu)],
+                        f"the {side} VSS rail leaves its band bare from x = {span.left:.4f} to {span.right:.4f} um",
+                        [polygon.to_dtype(view.dbu)],
                         span.width())
         if len(rail.nets) > 1:
             result.find(rule.id, view.name, f"the {side} VSS rail band holds {len(rail.nets)} nets, not one",
@@ -374,7 +378,7 @@ def sw_rail_1(view, result):
         beyond = (rail.metal - cell_box) - view.um(bands["bottom"]) - view.um(bands["top"])
         for polygon in beyond.each():
             result.find(rule.id, view.name,
-                        f"the {side} rail's Metal1 reaches outside the cell past its {rule.limit:g} um band",
+                        f"the {side} rail's Metal1 reaches outside the cell past its band",
                         [polygon.to_dtype(view.dbu)])
 
 
@@ -394,8 +398,8 @@ def sw_rail_2(view, result):
         result.measure(rule.id, view.name, side, length)
         for polygon in spans[side].each():
             result.find(rule.id, view.name,
-                        f"the middle VDD rail {words}, bare for {polygon.bbox().width() * view.dbu:.4f} um of its "
-                        f"{rule.limit:g} um band", [polygon.to_dtype(view.dbu)], polygon.bbox().width() * view.dbu)
+                        f"the middle VDD rail {words}, bare for {polygon.bbox().width() * view.dbu:.4f} um",
+                        [polygon.to_dtype(view.dbu)], polygon.bbox().width() * view.dbu)
     pieces = [(view.net_metal[index] & rail.band).bbox().to_dtype(view.dbu) for index in rail.nets]
     if len(rail.nets) > 1:
         result.find(rule.id, view.name,
@@ -419,8 +423,8 @@ def sw_rail_3(view, result):
                 result.measure(rule.id, view.name, side, distance)
             if too_close(rule, distance):
                 result.find(rule.id, view.name,
-                            f"Metal1 of another net lies {distance:.4f} um from the {side} rail band, "
-                            f"below {rule.limit:g} um", [polygon.to_dtype(view.dbu), marker], distance)
+                            f"Metal1 of another net lies {distance:.4f} um from the {side} rail band",
+                            [polygon.to_dtype(view.dbu), marker], distance)
 
 
 def trans_boxes(view):
@@ -440,7 +444,7 @@ def sw_npn_1(view, result):
             result.measure(rule.id, view.name, side, distance)
             if too_close(rule, distance):
                 result.find(rule.id, view.name,
-                            f"TRANS lies {distance:.4f} um from the {side} cell edge, below {rule.limit:g} um",
+                            f"TRANS lies {distance:.4f} um from the {side} cell edge",
                             [trans, edge], distance)
 
 
@@ -455,7 +459,7 @@ def sw_npn_2(view, result):
             result.measure(rule.id, view.name, side, distance)
             if too_close(rule, distance):
                 result.find(rule.id, view.name,
-                            f"TRANS lies {distance:.4f} um from the {side} cell edge, below {rule.limit:g} um",
+                            f"TRANS lies {distance:.4f} um from the {side} cell edge",
                             [trans, edge], distance)
 
 
@@ -480,7 +484,7 @@ def clearance(rule, view, result, kinds):
             result.measure(rule.id, view.name, kind, distance)
             if too_close(rule, distance):
                 result.find(rule.id, view.name,
-                            f"{kind} lies {distance:.4f} um from TRANS, below {rule.limit:g} um",
+                            f"{kind} lies {distance:.4f} um from TRANS",
                             [polygon.to_dtype(view.dbu), marker], distance)
 
 
@@ -701,14 +705,14 @@ def judge_ties(rule, top, result, item, kind, tie_name, groups):
             continue
         distance, (x, y) = found
         if not ties.parts:
-            result.find(rule.id, top, f"this {kind} has no contacted {tie_name} in reach, limit {rule.limit:g} um",
+            result.find(rule.id, top, f"this {kind} has no contacted {tie_name} in reach",
                         [polygon], distance)
             continue
         _, index = ties.near(x, y)[0]
         _, tx, ty = ties.parts[index].nearest(x, y)
         result.find(rule.id, top,
-                    f"the farthest point of this {kind} lies {distance:.4f} um from the nearest contacted "
-                    f"{tie_name}, above {rule.limit:g} um", [polygon, pya.DEdge(x, y, tx, ty)], distance)
+                    f"the farthest point of this {kind} lies {distance:.4f} um from the nearest contacted {tie_name}",
+                    [polygon, pya.DEdge(x, y, tx, ty)], distance)
 
 
 def sw_tap_1(layout, top, result):
@@ -808,7 +812,7 @@ def write_report(path, gds, result):
 
     for finding in result.findings:
         item = database.create_item(cell(finding.cell).rdb_id(), categories[finding.rule].rdb_id())
-        item.add_value(f"{finding.text} ({described(RULE[finding.rule])})")
+        item.add_value(f"{finding.text}, limit {bound(RULE[finding.rule])}")
         for shape in finding.shapes:
             item.add_value(shape)
         if finding.value is not None:
