@@ -86,6 +86,7 @@ LAYERS = {
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 LABEL_LAYERS = ("Metal1.text", "TEXT")
+PIN_LABELS = "Metal1.text"
 
 FAMILY = re.compile(r"sw_bnd_[a-z0-9_]+")
 
@@ -146,7 +147,7 @@ def region(layout, cell, name):
 
 
 def labels(layout, cell):
-    """(text, point in um) of every label on the label layers, in the cell's coordinates."""
+    """(layer, text, point in um) of every label on the label layers, in the cell's coordinates."""
     found = []
     for name in LABEL_LAYERS:
         index = layout.find_layer(*LAYERS[name])
@@ -157,7 +158,7 @@ def labels(layout, cell):
             shape = shapes.shape()
             if shape.is_text():
                 text = shape.text.transformed(shapes.trans())
-                found.append((text.string, text.trans.disp.to_p().to_dtype(layout.dbu)))
+                found.append((name, text.string, text.trans.disp.to_p().to_dtype(layout.dbu)))
             shapes.next()
     return found
 
@@ -306,11 +307,19 @@ class CellView:
             if not metal.is_empty():
                 self.net_metal.append(metal)
         self.names = [set() for _ in self.net_metal]
-        for text, point in labels(self.flat, self.top):
+        self.pins = [set() for _ in self.net_metal]
+        for layer, text, point in labels(self.flat, self.top):
             spot = point.to_itype(self.dbu)
             for index, metal in enumerate(self.net_metal):
                 if any(polygon.inside(spot) for polygon in metal.each()):
                     self.names[index].add(text)
+                    if layer == PIN_LABELS:
+                        self.pins[index].add(text)
+
+    def strangers(self, index, supply, other):
+        """Names on a rail's net beside its supply: the other supply on any label layer, and
+        every other pin. The npn13G2 PCell's own TEXT labels (C on the VDD net) are no pins."""
+        return sorted((self.pins[index] - {supply}) | (self.names[index] & {other}))
 
     def nets_in(self, area):
         return [index for index, metal in enumerate(self.net_metal) if not metal.overlapping(area).is_empty()]
@@ -371,8 +380,8 @@ def sw_rail_1(view, result):
             piece = (view.net_metal[index] & rail.band).bbox().to_dtype(view.dbu)
             if "VSS" not in view.names[index]:
                 result.find(rule.id, view.name, f"the {side} rail's net is not labelled VSS", [piece])
-            if "VDD" in view.names[index]:
-                result.find(rule.id, view.name, f"the {side} rail's net is labelled VDD", [piece])
+            for name in view.strangers(index, "VSS", "VDD"):
+                result.find(rule.id, view.name, f"the {side} rail's net is labelled {name}", [piece])
 
         # beyond the cell edge only the band itself
         beyond = (rail.metal - cell_box) - view.um(bands["bottom"]) - view.um(bands["top"])
@@ -407,8 +416,8 @@ def sw_rail_2(view, result):
     for index, piece in zip(rail.nets, pieces):
         if "VDD" not in view.names[index]:
             result.find(rule.id, view.name, "the middle rail's net is not labelled VDD", [piece])
-        if "VSS" in view.names[index]:
-            result.find(rule.id, view.name, "the middle rail's net is labelled VSS", [piece])
+        for name in view.strangers(index, "VDD", "VSS"):
+            result.find(rule.id, view.name, f"the middle rail's net is labelled {name}", [piece])
 
 
 def sw_rail_3(view, result):

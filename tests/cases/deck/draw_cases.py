@@ -57,6 +57,8 @@ def rail_cases():
         # not labelled VSS, and labelled VDD
         Case("rail1_labelled_vdd", "SW.RAIL.1", "bottom", 0.0, 2,
              labels={"bottom": ("VDD", 4.8, 0.0)}, extra=True),
+        Case("rail1_labelled_y", "SW.RAIL.1", "bottom", 0.0, 1,
+             labels={"short": ("Y", 8.0, 0.0)}, extra=True),
         Case("rail1_bottom_wide", "SW.RAIL.1", "bottom", 0.0, 1,
              {"bottom_rail": ("Metal1", (0, -0.221, WIDTH, 0.22))}, extra=True),
 
@@ -70,6 +72,8 @@ def rail_cases():
         Case("rail2_labelled_vss", "SW.RAIL.2", "inside", 0.0, 2,
              labels={"middle": ("VSS", 9.1, 3.78)}, extra=True),
         # two nets, and the left one unlabelled
+        Case("rail2_labelled_a", "SW.RAIL.2", "inside", 0.0, 1,
+             labels={"short": ("A", 1.0, 3.78)}, extra=True),
         Case("rail2_bridge_removed", "SW.RAIL.2", "inside", 0.0, 2, dropped=("bridge",), extra=True),
 
         Case("rail3_bottom_inside", "SW.RAIL.3", "bottom", 0.18, 0,
