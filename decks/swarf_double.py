@@ -1,3 +1,4 @@
+import bisect
 import heapq
 import math
 import re
@@ -539,6 +540,10 @@ class Piece:
                 sides.add(cross > 0)
         return len(sides) < 2
 
+    def box_distance(self, x, y):
+        left, bottom, right, top = self.box
+        return math.hypot(max(left - x, 0.0, x - right), max(bottom - y, 0.0, y - top))
+
     def nearest(self, x, y):
         """Distance from (x, y) and the nearest point of the piece."""
         if self.inside(x, y):
@@ -600,14 +605,18 @@ class Ties:
         for step in range(last + 1):
             for bucket in self.ring(column, row, step):
                 for index in self.buckets.get(bucket, ()):
-                    if index not in seen:
-                        seen.add(index)
-                        found.append((self.parts[index].nearest(x, y)[0], index))
+                    if index in seen:
+                        continue
+                    seen.add(index)
+                    part = self.parts[index]
+                    if len(found) == count and part.box_distance(x, y) >= found[-1][0]:
+                        continue
+                    bisect.insort(found, (part.nearest(x, y)[0], index))
+                    del found[count:]
             # every piece not yet seen lies at least step buckets away
-            found.sort()
-            if len(found) >= count and found[count - 1][0] <= step * BUCKET:
+            if len(found) == count and found[-1][0] <= step * BUCKET:
                 break
-        return found[:count]
+        return found
 
     def distance(self, x, y):
         found = self.near(x, y)
@@ -690,38 +699,62 @@ def farthest(boxes, ties, within=None):
     return best
 
 
+@dataclass
+class Target:
+    polygon: pya.Polygon
+    dbu: float
+    ties: Ties
+    reach: float  # um, no point of the polygon lies farther from a tie
+
+    def boxes(self):
+        return [Box([(x * self.dbu, y * self.dbu) for x, y in corners(part)], self.ties)
+                for part in self.polygon.decompose_trapezoids()]
+
+
 def targets(shapes, ties, dbu):
-    """Boxes of each target polygon, with the polygon in um."""
+    """Each target polygon with a quick bound on its farthest point: the corners of its
+    bounding box against the tie nearest to its centre."""
     found = []
     for polygon in shapes.each():
-        boxes = [Box([(x * dbu, y * dbu) for x, y in corners(part)], ties) for part in polygon.decompose_trapezoids()]
-        found.append((polygon.to_dtype(dbu), boxes))
+        box = polygon.bbox().to_dtype(dbu)
+        near = ties.near(box.center().x, box.center().y)
+        reach = math.inf
+        if near:
+            tie = ties.parts[near[0][1]]
+            reach = max(tie.nearest(x, y)[0] for x, y in (
+                (box.left, box.bottom), (box.left, box.top), (box.right, box.bottom), (box.right, box.top)))
+        found.append(Target(polygon, dbu, ties, reach))
     return found
 
 
-def judge_ties(rule, top, result, item, kind, tie_name, groups):
-    """groups: (targets, ties) of each well; every target's farthest point against the limit."""
-    everything = [(polygon, boxes, ties) for found, ties in groups for polygon, boxes in found]
-    if not everything:
+def judge_ties(rule, top, result, item, kind, tie_name, found):
+    """The farthest point of every target against the limit, and the worst of them."""
+    if not found:
         return
-    worst = max(farthest([box for _polygon, boxes in found for box in boxes], ties)[0] for found, ties in groups)
+    found = sorted(found, key=lambda target: -target.reach)
+    worst = -math.inf
+    for target in found:
+        if target.reach <= worst + TOLERANCE:
+            break
+        worst = max(worst, farthest(target.boxes(), target.ties)[0])
     result.measure(rule.id, top, item, worst)
-    if worst <= rule.limit + ROUNDING:
-        return
-    for polygon, boxes, ties in everything:
-        found = farthest(boxes, ties, within=rule.limit + TOLERANCE)
-        if found is None or found[0] <= rule.limit + ROUNDING:
+
+    for target in found:
+        if target.reach <= rule.limit + ROUNDING:
+            break
+        farthest_point = farthest(target.boxes(), target.ties, within=rule.limit + TOLERANCE)
+        if farthest_point is None or farthest_point[0] <= rule.limit + ROUNDING:
             continue
-        distance, (x, y) = found
-        if not ties.parts:
+        distance, (x, y) = farthest_point
+        if not target.ties.parts:
             result.find(rule.id, top, f"this {kind} has no contacted {tie_name} in reach",
-                        [polygon], distance)
+                        [target.polygon.to_dtype(target.dbu)], distance)
             continue
-        _, index = ties.near(x, y)[0]
-        _, tx, ty = ties.parts[index].nearest(x, y)
+        _, index = target.ties.near(x, y)[0]
+        _, tx, ty = target.ties.parts[index].nearest(x, y)
         result.find(rule.id, top,
                     f"the farthest point of this {kind} lies {distance:.4f} um from the nearest contacted {tie_name}",
-                    [polygon, pya.DEdge(x, y, tx, ty)], distance)
+                    [target.polygon.to_dtype(target.dbu), pya.DEdge(x, y, tx, ty)], distance)
 
 
 def sw_tap_1(layout, top, result):
@@ -738,21 +771,18 @@ def sw_tap_1(layout, top, result):
     # N+ in PWell to a contacted ptap anywhere in the PWell
     ptap_ties = Ties(pieces((pactiv - pwell_out).merged().covering(contacts), dbu))
     nplus = (nactiv - pwell_out).merged()
-    judge_ties(rule, top.name, result, "nplus_pwell", "N+ Activ in PWell", "ptap",
-               [(targets(nplus, ptap_ties, dbu), ptap_ties)])
+    judge_ties(rule, top.name, result, "nplus_pwell", "N+ Activ in PWell", "ptap", targets(nplus, ptap_ties, dbu))
 
     # P+ in NWell to a contacted ntap in the same well
     pplus = (pactiv & nwell).merged()
     ntaps = (nactiv & nwell).merged().covering(contacts)
-    groups = []
+    found = []
     for well in nwell.each():
         inside = pya.Region(well)
         well_targets = pplus.interacting(inside)
-        if well_targets.is_empty():
-            continue
-        ties = Ties(pieces(ntaps.interacting(inside), dbu))
-        groups.append((targets(well_targets, ties, dbu), ties))
-    judge_ties(rule, top.name, result, "pplus_nwell", "P+ Activ in NWell", "ntap", groups)
+        if not well_targets.is_empty():
+            found += targets(well_targets, Ties(pieces(ntaps.interacting(inside), dbu)), dbu)
+    judge_ties(rule, top.name, result, "pplus_nwell", "P+ Activ in NWell", "ntap", found)
 
 
 # DECK
