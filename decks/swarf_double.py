@@ -768,12 +768,15 @@ def sw_tap_1(layout, top, result):
     pactiv = activ & psd
     pwell_out = nwell + region(layout, top, "PWell.block")
 
+    # The layout rules ask this of any portion of the Activ, so each target is judged at its
+    # farthest point, and only a tap that holds a contact ties its well.
+
     # N+ in PWell to a contacted ptap anywhere in the PWell
     ptap_ties = Ties(pieces((pactiv - pwell_out).merged().covering(contacts), dbu))
     nplus = (nactiv - pwell_out).merged()
     judge_ties(rule, top.name, result, "nplus_pwell", "N+ Activ in PWell", "ptap", targets(nplus, ptap_ties, dbu))
 
-    # P+ in NWell to a contacted ntap in the same well
+    # P+ in NWell to a contacted ntap in the same well, measured in a straight line
     pplus = (pactiv & nwell).merged()
     ntaps = (nactiv & nwell).merged().covering(contacts)
     found = []
@@ -916,8 +919,13 @@ def run(gds, report, summary):
     write_report(report, gds, result)
     write_summary(summary, gds, result)
     if result.not_run:
+        # one line for each reason, with the rules it stopped
+        stopped = {}
         for rule, reasons in result.not_run.items():
-            print(f"swarf_double: {rule} not run: {'; '.join(reasons)}", file=sys.stderr)
+            for reason in reasons:
+                stopped.setdefault(reason, []).append(rule)
+        for reason, rules in stopped.items():
+            print(f"swarf_double: {reason}, so {', '.join(rules)} did not run", file=sys.stderr)
         return 2
     return 1 if result.findings else 0
 

@@ -433,6 +433,7 @@ def test_an_unreadable_file_is_an_error(tmp_path):
 def test_a_cell_without_a_boundary_is_not_judged(tmp_path):
     run = run_deck(drawn.no_boundary(tmp_path), tmp_path)
     assert run.code == 2
+    assert run.error.count("\n") == 1 and "sw_bnd_case has no boundary on 189/4" in run.error
     assert sorted(run.not_run) == sorted(deck.CELL_RULES)
     assert all("sw_bnd_case has no boundary on 189/4" in reason for reason in run.not_run.values())
     assert all(f"{rule} = " not in run.summary.read_text() for rule in deck.CELL_RULES)
