@@ -118,7 +118,9 @@ def read_summary(path, root):
     for rule in RULES:
         if rule not in counts and rule not in not_run:
             not_run[rule] = "the deck gave no count"
-    if totals.get("violations") != sum(counts.values()) or totals.get("not_run", len(not_run)) > len(not_run):
+    # the deck gives its total of violations only when every rule ran
+    if (not not_run and totals.get("violations") != sum(counts.values())) or \
+            totals.get("not_run", len(not_run)) != len(not_run):
         raise DrcError(f"{shown(path, root)}: its totals {totals} do not add up to its rules")
     return counts, not_run
 

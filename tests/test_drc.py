@@ -78,17 +78,17 @@ def test_violations_add_up_over_layouts(project, capsys, monkeypatch):
 
 def test_a_rule_the_deck_could_not_run_fails(project, capsys, monkeypatch):
     monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.TAP.1 = 0", "SW.TAP.1 not run: no ptap in the layout")
-                       .replace("not_run = 0", "not_run = 1"))
+                       .replace("violations = 0\nnot_run = 0", "not_run = 1"))
     assert cli.main(["drc", "--deck-only"]) == 1
     out, _ = lines(capsys)
     assert out == ["SW.TAP.1: not run on build/cells.gds, no ptap in the layout", "deck_violations = 0",
                    "deck_not_run = 1"]
 
 
-def test_a_rule_missing_from_the_summary_is_not_run(project, capsys, monkeypatch):
+def test_a_rule_missing_from_the_summary_fails(project, capsys, monkeypatch):
     monkeypatch.setenv("SWARF_SUMMARY", CLEAN.replace("SW.NPN.4 = 0\n", ""))
     assert cli.main(["drc", "--deck-only"]) == 1
-    assert "SW.NPN.4: not run on build/cells.gds, the deck gave no count" in lines(capsys)[0]
+    assert "do not add up to its rules" in lines(capsys)[1][0]
 
 
 def test_a_garbled_summary_fails_in_one_line(project, capsys, monkeypatch):
