@@ -61,8 +61,15 @@ def kit_drc(root):
     layouts = cell_layouts(root)
     whole = root / WHOLE_RUN
     if fresh(whole, layouts):
-        return whole, *read_run(whole, root)
-    reason = "is older than a cell layout" if whole.is_file() else "is missing"
+        try:
+            return whole, *read_run(whole, root)
+        except DrcError as error:
+            # a run with --only leaves report.json without the drc check
+            reason = f"cannot serve ({error})"
+    elif whole.is_file():
+        reason = "is older than a cell layout"
+    else:
+        reason = "is missing"
     command = ["signoff", "run", str(MARKER), "--only", "drc", "-D", VARIANT]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)

@@ -164,13 +164,25 @@ def test_a_stale_report_is_renewed_in_its_own_folder(project, capsys, monkeypatc
     assert "kit DRC     from build/signoff/swarf-drc/report.json" in (project / drc.REPORT).read_text()
 
 
-def test_a_report_without_a_drc_check_fails(project, capsys):
+def test_a_report_without_a_drc_check_is_renewed(project, capsys, monkeypatch, tmp_path):
     path = whole_run(project)
+    fresh = tmp_path / "fresh.json"
+    shutil.copyfile(path, fresh)
     age = path.stat().st_mtime
-    path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    path.write_text(json.dumps({"verdict": "PARTIAL", "checks": {}}))
     os.utime(path, (age, age))
+    monkeypatch.setenv("SWARF_REPORT", str(fresh))
+    assert cli.main(["drc"]) == 0
+    assert "kit DRC     from build/signoff/swarf-drc/report.json" in (project / drc.REPORT).read_text()
+
+
+def test_a_renewed_report_without_a_drc_check_fails(project, capsys, monkeypatch, tmp_path):
+    whole_run(project, age=-10)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
+    monkeypatch.setenv("SWARF_REPORT", str(garbled))
     assert cli.main(["drc"]) == 1
-    assert lines(capsys)[1][0].startswith("swarf drc: build/signoff/swarf/report.json holds no drc check")
+    assert lines(capsys)[1][0].startswith("swarf drc: build/signoff/swarf-drc/report.json holds no drc check")
 
 
 def test_a_cell_not_built_fails(project, capsys):
