@@ -3,8 +3,8 @@ CI budget
 
 The plan asks CI to end within 60 minutes on a 2-core machine. .ci/run runs the README's two commands, `make all` and `make test`, and prints the time of each stage that they run. We measured it in fresh clones of main with an empty HOME and a copy of shared/ beside them:
 
-- 2 cores: commit 3e5a3fb, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores. Other work ran on the machine's other cores at the same time.
-- 8 cores: commit 2987ee6, the same command without taskset. It differs from 3e5a3fb only in one test file.
+- 2 cores: commit d32ad1b, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores. Other work ran on the machine's other cores at the same time.
+- 8 cores: commit d32ad1b, the same command without taskset.
 
 Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
 
@@ -20,45 +20,45 @@ Stages
      - Measured on 8 cores
    * - install
      - 3 min
-     - 27 s
-     - 29 s
+     - 21 s
+     - 26 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
+     - 5 s
      - 6 s
-     - 7 s
    * - characterise (plan: 10 cells at 2 corners)
      - 12 min
-     - 37 s
-     - 43 s
-   * - `make qa`, the kit DRC on the flipped arrays
+     - 35 s
+     - 51 s
+   * - `make qa`, the kit DRC on the flipped arrays, then the swarf deck on the cells, the arrays and the routed block
      - 8 min
-     - 84 s
-     - 58 s
+     - 67 s and 9 s
+     - 54 s and 9 s
    * - block place and route, `make block`
      - 5 min
-     - 74 s
-     - 71 s
+     - 56 s
+     - 66 s
    * - signoff run, faults included
      - 25 min
-     - 214 s
-     - 172 s
-   * - own tests (315 tests)
+     - 181 s
+     - 147 s
+   * - own tests (464 tests)
      - 3 min
-     - 48 s
-     - 54 s
+     - 46 s
+     - 47 s
    * - whole run
      - 60 min
-     - 490 s
-     - 434 s
+     - 420 s
+     - 406 s
 
-Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. The signoff stage now places and routes the block twice more, once for each of the two fault entries that plant tests/faults/followpin_kept.patch, and its faults took 125 s on 2 cores and 136 s on 8. Characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
+Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. The signoff stage places and routes the block twice more, once for each of the two fault entries that plant tests/faults/followpin_kept.patch, and builds the cells again for the two that plant tests/faults/middle_rail_vss.patch. Its five faults took 110 s on 2 cores and 122 s on 8. The swarf deck takes about 3 s for each of its three layouts, most of it the start of the klayout binary. Characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
 
 The block holds eight sw_bnd_inv_x8 and eight flip-flops. Each cell that joins the family adds instances to it, so its stage will grow with the family, and the two fault runs with it.
 
 Checks inside the signoff run
 -----------------------------
 
-signoff runs its checks side by side, so their times overlap. In the 2-core run at 3e5a3fb the kit DRC took 60 s on sw_bnd_inv_x8, abutment 56 s, logic 57 s, arcs 56 s, the routed check 46 s, the spec group 88 s and the three faults 125 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 214 s in that run with the block's two fault runs.
+signoff runs its checks side by side, so their times overlap. In the 2-core run at d32ad1b the kit DRC took 29 s on sw_bnd_inv_x8, abutment 38 s, logic 41 s, arcs 49 s, the routed check 58 s, the spec group 72 s and the five faults 110 s. The signoff stage took 319 s on 2 cores at commit 16ab2e1, before the benches were made faster, and 181 s in that run with the block's two fault runs.
 
 Simulation of one cell
 ----------------------

@@ -42,8 +42,8 @@ The tests:
 
 | Command | Time on 8 cores | Time on 2 cores | Run that measured it |
 |---|---|---|---|
-| `make all` in a fresh clone, install included | 380 s | 442 s | `HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones, at commit 2987ee6 on this machine's 8 cores and at 3e5a3fb under `taskset -c 6,7`, both ending SIGNOFF OPEN with exit 0 |
-| `make test` after it | 54 s | 48 s | the same runs, 315 tests passed |
+| `make all` in a fresh clone, install included | 359 s | 374 s | `HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones of commit d32ad1b, on this machine's 8 cores and under `taskset -c 6,7`, both ending SIGNOFF OPEN with exit 0 |
+| `make test` after it | 47 s | 46 s | the same runs, 464 tests passed |
 
 doc/ci_budget.rst gives the time of every stage, and of each simulation of one cell.
 
