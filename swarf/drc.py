@@ -105,7 +105,7 @@ def run_deck(gds, root, folder):
         said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
         raise DrcError(f"the swarf deck could not run on {shown(gds, root)}: "
                        f"{said[-1] if said else next(iter(not_run.values()))}")
-    return (counts, not_run), markers
+    return counts, not_run, markers
 
 
 def read_summary(path, root):
@@ -142,8 +142,8 @@ def report_text(root, kit, decks):
         path, verdict, items = kit
         lines.append(f"kit DRC     from {shown(path, root)}, a run whose verdict was {verdict}")
         lines += [f"  {name}: {status}{f', {text}' if text else ''}" for name, status, text in items]
-    for gds, (counts, not_run) in decks.items():
-        lines += ["", f"swarf deck  on {shown(gds, root)}"]
+    for gds, (counts, not_run, markers) in decks.items():
+        lines += ["", f"swarf deck  on {shown(gds, root)}, markers in {shown(markers, root)}"]
         for rule in RULES:
             if rule in not_run:
                 lines.append(f"  {rule}: not run, {not_run[rule]}")
@@ -161,11 +161,11 @@ def run_drc(root, layouts=(), deck_only=False):
     if missing:
         raise DrcError(f"no GDS {', '.join(shown(gds, root) for gds in missing)}")
     kit = None if deck_only else kit_drc(root)
-    decks = {gds: run_deck(gds, root, root / MARKERS)[0] for gds in layouts}
+    decks = {gds: run_deck(gds, root, root / MARKERS) for gds in layouts}
     write_text(root / REPORT, report_text(root, kit, decks))
 
     violations, not_run = 0, 0
-    for gds, (counts, missed) in decks.items():
+    for gds, (counts, missed, _) in decks.items():
         where = shown(gds, root)
         for rule in RULES:
             if counts.get(rule):
