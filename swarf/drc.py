@@ -1,19 +1,17 @@
-import json
 import re
 import subprocess
 from pathlib import Path
 
 from swarf import cell as cells
-from swarf.project import MARKER, SwarfError, shown, write_text
+from swarf import runs
+from swarf.project import SwarfError, shown, write_text
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "swarf_double.py"
 DEFAULT_GDS = Path("build") / "cells.gds"
 REPORT = Path("build") / "reports" / "drc.txt"
 MARKERS = Path("build") / "drc"
-WHOLE_RUN = Path("build") / "signoff" / "swarf" / "report.json"
-OWN_RUN = Path("build") / "signoff" / "swarf-drc" / "report.json"
-# signoff names the run swarf$variant, so this variant writes to build/signoff/swarf-drc
-VARIANT = "variant=-drc"
+WHOLE_RUN = runs.WHOLE_RUN
+OWN_RUN = runs.own_run("drc")
 RULES = ("SW.RAIL.1", "SW.RAIL.2", "SW.RAIL.3", "SW.NPN.1", "SW.NPN.2", "SW.NPN.3", "SW.NPN.4", "SW.TAP.1")
 COUNT = re.compile(r"^(SW\.[A-Z]+\.\d+) = (\d+)$")
 NOT_RUN = re.compile(r"^(SW\.[A-Z]+\.\d+) not run: (.+)$")
@@ -38,49 +36,9 @@ def cell_layouts(root):
     return [root / "build" / "gds" / f"{name}.gds" for name in names]
 
 
-def fresh(report, layouts):
-    return report.is_file() and all(report.stat().st_mtime > path.stat().st_mtime for path in layouts)
-
-
-def read_run(report, root):
-    """signoff's drc items by cell, with the verdict of the run that wrote them."""
-    try:
-        data = json.loads(report.read_text())
-        items = data["checks"]["drc"]["items"]
-        verdict = data["verdict"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
-        raise DrcError(f"{shown(report, root)} holds no drc check that can be read: {error}") from None
-    if not isinstance(items, list) or not all(isinstance(item, dict) and {"name", "status"} <= set(item)
-                                              for item in items):
-        raise DrcError(f"{shown(report, root)}: the drc check's items are not name and status pairs")
-    return verdict, [(item["name"], item["status"], item.get("text", "")) for item in items]
-
-
 def kit_drc(root):
     """The kit DRC of signoff's latest whole run where it is newer than every cell layout, else a run of its own."""
-    layouts = cell_layouts(root)
-    whole = root / WHOLE_RUN
-    if fresh(whole, layouts):
-        try:
-            return whole, *read_run(whole, root)
-        except DrcError as error:
-            # a run with --only leaves report.json without the drc check
-            reason = f"cannot serve ({error})"
-    elif whole.is_file():
-        reason = "is older than a cell layout"
-    else:
-        reason = "is missing"
-    command = ["signoff", "run", str(MARKER), "--only", "drc", "-D", VARIANT]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
-    except FileNotFoundError:
-        raise DrcError(f"{shown(whole, root)} {reason}, and signoff is not on PATH to run the kit DRC") from None
-    own = root / OWN_RUN
-    if not fresh(own, layouts):
-        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-        raise DrcError(f"{shown(whole, root)} {reason}, and {' '.join(command)} wrote no newer report "
-                       f"({said[-1] if said else f'exit code {done.returncode}'})")
-    return own, *read_run(own, root)
+    return runs.latest_run(root, "drc", cell_layouts(root), "a cell layout", "the kit DRC", DrcError)
 
 
 # DECK
