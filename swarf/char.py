@@ -20,7 +20,7 @@ import numpy as np
 from swarf import cell as cells
 from swarf import kit, liberty, logic
 from swarf.corners import Corner, chosen, model_lines, read_corners, spice_init
-from swarf.netlist import NPN_MODEL, NetlistError, device_line, logical_lines, read, spice_number
+from swarf.netlist import NPN_MODEL, NetlistError, read, schematic, spice_number
 from swarf.project import MARKER, Outputs, SwarfError, shown
 from swarf.template import HEIGHT
 
@@ -112,19 +112,27 @@ class Job:
     osdi: str
 
 
-def config_path(root, key, default, name):
-    """A cell's file from [library] in signoff/swarf.toml, its variables filled from [vars]."""
+def config_paths(root, key, default, name):
+    """A cell's files from [library] in signoff/swarf.toml, their variables filled from [vars]."""
     try:
         config = tomllib.loads((root / MARKER).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{MARKER} cannot be read: {error}") from None
-    pattern = config.get("library", {}).get(key, default)
+    patterns = config.get("library", {}).get(key, default)
     values = config.get("vars", {})
-    for _ in range(len(values) + 1):
-        pattern = re.sub(r"\$(\w+)", lambda found: str(values.get(found[1], found[0])), pattern)
-    if "$" in pattern:
-        raise CharError(f"{MARKER}: [library] {key} = '{pattern}' names a variable that [vars] does not hold")
-    return root / pattern.replace("{cell}", name)
+    paths = []
+    for pattern in [patterns] if isinstance(patterns, str) else patterns:
+        for _ in range(len(values) + 1):
+            pattern = re.sub(r"\$(\w+)", lambda found: str(values.get(found[1], found[0])), pattern)
+        if "$" in pattern:
+            raise CharError(f"{MARKER}: [library] {key} = '{pattern}' names a variable that [vars] does not hold")
+        paths.append(root / pattern.replace("{cell}", name))
+    return paths
+
+
+def config_path(root, key, default, name):
+    """A cell's file from [library] in signoff/swarf.toml, its variables filled from [vars]."""
+    return config_paths(root, key, default, name)[0]
 
 
 def config_netlist(root, name):
@@ -178,51 +186,14 @@ def subject_from(name, netlist, description, loads):
 # INPUT CHECKS
 
 def schematic_devices(path, cell, where):
-    """The model and count (m) of each device in the cell's subcircuit of a CDL schematic.
+    """The name, model and count (m) of each device in the cell's subcircuit of a CDL schematic.
 
     The model is None for an element given by its value alone, such as a capacitor of 2f.
     """
     try:
-        lines = logical_lines(path, where)
+        return [(device.name, device.model, device.count) for device in schematic(path, cell, where)]
     except NetlistError as error:
         raise CharError(str(error)) from None
-    devices, inside, found = [], False, False
-    for number, line in lines:
-        at = f"{where}:{number}"
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-
-        # subcircuit frame
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            found = found or inside
-            continue
-        if head == ".ends":
-            if inside:
-                if not devices:
-                    raise CharError(f"{where}: .SUBCKT {cell} holds no device")
-                return devices
-            continue
-        if not inside:
-            continue
-
-        # devices
-        if head[0] not in "mqxrcd":
-            raise CharError(f"{at}: cannot read '{line.strip()}'")
-        try:
-            nodes, model, params = device_line(words, at)
-        except NetlistError as error:
-            raise CharError(str(error)) from None
-        count = spice_number(params.get("m", "1"))
-        if count is None or count < 1 or count != int(count):
-            raise CharError(f"{at}: {words[0]} gives m={params['m']}, not a whole count")
-        written = words[len(nodes) + 1]
-        devices.append((words[0], None if spice_number(model) is not None else written, int(count)))
-    if not found:
-        raise CharError(f"{where} holds no .SUBCKT {cell}")
-    raise CharError(f"{where}: .SUBCKT {cell} has no .ENDS")
 
 
 def check_devices(root, name, netlist):

@@ -35,6 +35,18 @@ def drc_command(args, root):
     return run_drc(root, args.layouts, deck_only=args.deck_only)
 
 
+def lvs_command(args, root):
+    from swarf import cell as cells
+    from swarf.lvs import LvsError, run_lvs
+
+    names = cells.listed(root / "cells") if args.cell == "all" else [args.cell]
+    if not names:
+        raise LvsError("no cell descriptions in cells/")
+    if args.netlist is not None and len(names) != 1:
+        raise LvsError("--netlist takes the netlist of one cell, not all")
+    return run_lvs(root, names, args.netlist)
+
+
 def routed_command(args, root):
     from swarf.routed import run_routed
 
@@ -111,6 +123,10 @@ def main(argv=None):
     drc.add_argument("layouts", nargs="*", type=Path, metavar="GDS",
                      help="the layouts for the deck (default: build/cells.gds)")
     drc.add_argument("--deck-only", action="store_true", help="run the swarf deck alone, without the kit DRC")
+    lvs = commands.add_parser("lvs", help="signoff's LVS verdict, then the swarf device checks")
+    lvs.add_argument("cell", help="cell name, or all")
+    lvs.add_argument("--netlist", type=Path, metavar="PATH",
+                     help="run the device checks alone on this extracted netlist (default: build/extracted/CELL.spice)")
     qa = commands.add_parser("qa", help="quality checks beside signoff")
     checks = qa.add_subparsers(dest="check", required=True)
     flips = checks.add_parser("flips", help="the kit DRC on abutment arrays in R0, MX, MY and R180")
@@ -142,6 +158,8 @@ def main(argv=None):
             return routed_command(args, root) if args.check == "routed" else flips_command(args, root)
         if args.command == "drc":
             return drc_command(args, root)
+        if args.command == "lvs":
+            return lvs_command(args, root)
         if args.command == "wells":
             return wells_command(args, root)
         if args.command == "size":

@@ -1,6 +1,6 @@
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from swarf.project import SwarfError
@@ -9,6 +9,7 @@ SUPPLIES = ("vdd", "vss")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PMOS_MODELS = ("sg13_lv_pmos", "sg13_hv_pmos")
 NPN_MODEL = "npn13g2"
+RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
 
 SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
                 "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
@@ -46,6 +47,24 @@ class Npn:
 
 
 @dataclass
+class Resistor:
+    name: str
+    ends: tuple
+    model: str  # None for a wire resistor of the extraction
+
+
+@dataclass
+class Element:
+    """A device line of a schematic, its model as written, or None for an element given by its value."""
+    name: str
+    nodes: list
+    model: str
+    params: dict
+    count: int
+    where: str
+
+
+@dataclass
 class Netlist:
     path: Path
     where: str
@@ -56,6 +75,7 @@ class Netlist:
     npns: list
     capacitors: list  # (net, net, farads)
     ends: int  # line number of .ends
+    resistors: list = field(default_factory=list)
 
 
 def spice_number(word):
@@ -97,10 +117,13 @@ def gate_area(device, where):
     return width * length * multiplier * 1e12
 
 
-def read(path, cell, where):
-    """The cell's flat subcircuit from an extracted netlist, refusing any line it cannot read."""
+def read(path, cell, where, resistors=False):
+    """The cell's flat subcircuit from an extracted netlist, refusing any line it cannot read.
+
+    With resistors, the kit's resistors and the wire resistors of an rc extraction are read too.
+    """
     subckt = None
-    ports, body, mos, npns, capacitors = [], [], [], [], []
+    ports, body, mos, npns, capacitors, wires = [], [], [], [], [], []
     for number, line in logical_lines(path, where):
         at = f"{where}:{number}"
         words = line.split()
@@ -115,7 +138,7 @@ def read(path, cell, where):
             subckt, ports = words[1], words[2:]
             continue
         if head == ".ends" and subckt is not None:
-            return Netlist(Path(path), where, subckt, ports, body, mos, npns, capacitors, number)
+            return Netlist(Path(path), where, subckt, ports, body, mos, npns, capacitors, number, wires)
         if subckt is None:
             raise NetlistError(f"{at}: '{line.strip()}' stands outside the subcircuit")
 
@@ -128,11 +151,15 @@ def read(path, cell, where):
                 if not re.fullmatch(r"\d+", params.get("nx", "")):
                     raise NetlistError(f"{at}: the npn13G2 line gives no whole nx")
                 npns.append(Npn(words[0], *nodes[:3], int(params["nx"])))
+            elif resistors and model in RESISTOR_MODELS and len(nodes) == 3:
+                wires.append(Resistor(words[0], tuple(nodes[:2]), model))
             else:
                 raise NetlistError(f"{at}: a device of model {model} on {len(nodes)} nodes is neither a MOS "
                                    "of the kit nor an npn13G2")
         elif head.startswith("c") and len(words) == 4 and spice_number(words[3]) is not None:
             capacitors.append((words[1], words[2], spice_number(words[3])))
+        elif resistors and head.startswith("r") and len(words) == 4 and spice_number(words[3]) is not None:
+            wires.append(Resistor(words[0], (words[1], words[2]), None))
         else:
             raise NetlistError(f"{at}: cannot read '{line.strip()}'")
         body.append(line)
@@ -140,3 +167,42 @@ def read(path, cell, where):
     if subckt is None:
         raise NetlistError(f"{where} holds no .subckt {cell}")
     raise NetlistError(f"{where}: .subckt {cell} has no .ends")
+
+
+def schematic(path, cell, where):
+    """The device lines of the cell's subcircuit in a CDL schematic, each with its count (m)."""
+    devices, inside, found = [], False, False
+    for number, line in logical_lines(path, where):
+        at = f"{where}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+
+        # subcircuit frame
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if head == ".ends":
+            if inside:
+                if not devices:
+                    raise NetlistError(f"{where}: .SUBCKT {cell} holds no device")
+                return devices
+            continue
+        if not inside:
+            continue
+
+        # devices
+        if head[0] not in "mqxrcd":
+            raise NetlistError(f"{at}: cannot read '{line.strip()}'")
+        nodes, model, params = device_line(words, at)
+        count = spice_number(params.get("m", "1"))
+        if count is None or count < 1 or count != int(count):
+            raise NetlistError(f"{at}: {words[0]} gives m={params['m']}, not a whole count")
+        written = words[len(nodes) + 1]
+        devices.append(Element(words[0], nodes, None if spice_number(model) is not None else written, params,
+                               int(count), at))
+    if not found:
+        raise NetlistError(f"{where} holds no .SUBCKT {cell}")
+    raise NetlistError(f"{where}: .SUBCKT {cell} has no .ENDS")
