@@ -154,8 +154,9 @@ def read(path, cell, where, resistors=False):
             elif resistors and model in RESISTOR_MODELS and len(nodes) == 3:
                 wires.append(Resistor(words[0], tuple(nodes[:2]), model))
             else:
-                raise NetlistError(f"{at}: a device of model {model} on {len(nodes)} nodes is neither a MOS "
-                                   "of the kit nor an npn13G2")
+                kinds = "a MOS of the kit, an npn13G2 or a resistor of the kit" if resistors else \
+                    "a MOS of the kit or an npn13G2"
+                raise NetlistError(f"{at}: a device of model {model} on {len(nodes)} nodes is none of {kinds}")
         elif head.startswith("c") and len(words) == 4 and spice_number(words[3]) is not None:
             capacitors.append((words[1], words[2], spice_number(words[3])))
         elif resistors and head.startswith("r") and len(words) == 4 and spice_number(words[3]) is not None:

@@ -1,0 +1,280 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from swarf import cli, lvs
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases" / "lvs"
+STUBS = REPO / "tests" / "cases" / "drc"
+CASE = "sw_bnd_case_x1"
+CELL = "sw_bnd_inv_x8"
+
+
+def checked(netlist, schematic="driver.cdl"):
+    return lvs.device_checks(CASES / netlist, CASES / schematic, CASE, REPO)
+
+
+def one(problems):
+    assert len(problems) == 1, problems
+    return problems[0]
+
+
+# COUPLING CAPACITOR CLASSES
+
+@pytest.mark.parametrize("netlist", ["recognised.spice", "driver.spice", "pieces.spice"])
+def test_the_capacitor_is_recognised_in_both(netlist):
+    checks = checked(netlist)
+    assert checks.mismatches == [] and checks.failures == []
+    capacitor = [group for group in checks.groups.values() if group.kind == "coupling"]
+    assert [(group.gate, group.body, group.width) for group in capacitor] == [("qb", "x", 54.0)]
+
+
+def test_fingers_of_24_and_12_merge_to_one_width():
+    checks = checked("driver.spice")
+    capacitor = next(group for group in checks.groups.values() if group.kind == "coupling")
+    assert len(capacitor.names) == 12 and capacitor.width == pytest.approx(54.0)
+
+
+def test_net_pieces_fold_into_their_nets():
+    checks = checked("pieces.spice")
+    assert {node for device in checks.extracted.mos for node in (device.drain, device.gate, device.source,
+                                                                 device.body)} == {"x", "qb", "y", "a", "vdd", "vss"}
+
+
+def test_a_tied_mos_against_a_switch_names_both():
+    problem = one(checked("driver.spice", "mc_switch.cdl").mismatches)
+    assert problem.startswith("X0 and 11 more in tests/cases/lvs/driver.spice is a coupling capacitor")
+    assert "where MC in tests/cases/lvs/mc_switch.cdl is a switch" in problem
+
+
+def test_a_switch_against_a_tied_mos_names_both():
+    problem = one(checked("mc_switch.spice").mismatches)
+    assert problem.startswith("X0 and 11 more in tests/cases/lvs/mc_switch.spice is a switch")
+    assert "where MC in tests/cases/lvs/driver.cdl is a coupling capacitor" in problem
+
+
+@pytest.mark.parametrize("netlist, supply", [("body_vss.spice", "vss"), ("body_vdd.spice", "vdd")])
+def test_a_body_on_a_supply_couples_only_through_its_overlap(netlist, supply):
+    checks = checked(netlist)
+    problem = one(checks.mismatches)
+    assert f"is coupling only through its overlap (sg13_lv_pmos gate qb, drain and source x, body {supply}" in problem
+    assert "where MC in tests/cases/lvs/driver.cdl is a coupling capacitor" in problem
+
+
+@pytest.mark.parametrize("change, agrees", [(0.0005, True), (0.002, False), (-0.002, False)])
+def test_total_widths_agree_within_one_database_unit(tmp_path, change, agrees):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text((CASES / "driver.spice").read_text().replace(
+        "X3 x qb x x sg13_lv_pmos w=4.5u", f"X3 x qb x x sg13_lv_pmos w={4.5 + change:.4f}u"))
+    problems = lvs.device_checks(netlist, CASES / "driver.cdl", CASE, tmp_path).mismatches
+    if agrees:
+        assert problems == []
+    else:
+        assert one(problems).startswith(f"X0 and 11 more in netlist.spice has w = {54 + change:g} um where MC")
+
+
+# COUPLING CAPACITOR PLATES
+
+@pytest.mark.parametrize("name", ["driver", "mc_reversed"])
+def test_a_capacitor_from_the_pre_driver_node_to_the_base_passes(name):
+    assert checked(f"{name}.spice", f"{name}.cdl").mismatches == []
+
+
+@pytest.mark.parametrize("name, plates", [("mc_on_input", "qb and a"), ("mc_on_emitter", "y and x")])
+def test_a_capacitor_off_the_pre_driver_node_or_the_base_fails_in_both(name, plates):
+    problems = checked(f"{name}.spice", f"{name}.cdl").mismatches
+    assert len(problems) == 2, problems
+    assert problems[0].endswith(f"{name}.spice couples {plates}, not a pre-driver node and an npn13G2 base")
+    assert problems[1].endswith(f"{name}.cdl couples {plates}, not a pre-driver node and an npn13G2 base")
+
+
+# BASE PATH
+
+def test_a_base_with_a_bleeder_switch_passes():
+    checks = checked("driver.spice")
+    assert checks.failures == []
+    assert checks.paths == {"tests/cases/lvs/driver.spice": {"XQ1": ["X14"]},
+                            "tests/cases/lvs/driver.cdl": {"Q1": ["MBN"]}}
+
+
+def test_a_base_reached_only_through_an_rppd_passes():
+    checks = checked("rppd.spice", "rppd.cdl")
+    assert checks.failures == [] and checks.mismatches == []
+    assert checks.paths["tests/cases/lvs/rppd.spice"] == {"XQ1": ["X14"]}
+
+
+@pytest.mark.parametrize("name", ["floating", "clamp"])
+def test_a_base_without_a_path_to_its_emitter_fails(name):
+    checks = checked(f"{name}.spice", f"{name}.cdl")
+    assert checks.mismatches == []
+    assert checks.failures == [
+        f"XQ1 in tests/cases/lvs/{name}.spice: its base qb has no DC path through a switch or a resistor to its "
+        "emitter y",
+        f"Q1 in tests/cases/lvs/{name}.cdl: its base qb has no DC path through a switch or a resistor to its "
+        "emitter y"]
+
+
+def test_the_extracted_base_floats_beside_a_schematic_bleeder():
+    checks = checked("floating.spice")
+    assert len(checks.failures) == 1 and one(checks.mismatches).startswith("MBN in tests/cases/lvs/driver.cdl")
+
+
+# INPUTS THAT CANNOT BE JUDGED
+
+@pytest.mark.parametrize("netlist, reason", [
+    ("missing.spice", "no extracted netlist tests/cases/lvs/missing.spice"),
+    ("garbled.spice", "tests/cases/lvs/garbled.spice:6: cannot read the device line"),
+    ("unknown.spice", "tests/cases/lvs/unknown.spice:21: a device of model dantenna_unknown on 2 nodes is none of"),
+    ("split_wire.spice", "tests/cases/lvs/split_wire.spice: the wire resistor Rw0 joins two nets, qb and x"),
+])
+def test_an_input_that_cannot_be_read_fails(netlist, reason):
+    with pytest.raises(lvs.LvsError) as error:
+        checked(netlist)
+    assert str(error.value).startswith(reason)
+
+
+def test_an_unknown_schematic_device_fails(tmp_path):
+    schematic = tmp_path / "diode.cdl"
+    schematic.write_text((CASES / "driver.cdl").read_text().replace(".ENDS", "D1 VSS QB dantenna\n.ENDS"))
+    with pytest.raises(lvs.LvsError, match=r"diode.cdl:11: D1 of model dantenna on 2 nodes is none of a MOS"):
+        lvs.device_checks(CASES / "driver.spice", schematic, CASE, tmp_path)
+
+
+# COMMAND
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project with the case cell built and extracted, beside a stand-in for signoff."""
+    root = tmp_path / "project"
+    shutil.copytree(REPO / "signoff", root / "signoff")
+    (root / "cells").mkdir()
+    shutil.copyfile(CASES / "driver.cdl", root / "cells" / f"{CASE}.cdl")
+    (root / "cells" / f"{CASE}.py").write_text("")
+    for path in (f"build/gds/{CASE}.gds", f"lef/{CASE}.lef", "lef/swarf_site.lef"):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text("stand-in")
+    (root / "build" / "extracted").mkdir()
+    shutil.copyfile(CASES / "driver.spice", root / "build" / "extracted" / f"{CASE}.spice")
+    monkeypatch.setenv("PATH", f"{STUBS}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SWARF_LOG", str(tmp_path / "signoff.log"))
+    monkeypatch.chdir(root)
+    return root
+
+
+def signoff_run(root, folder="swarf", status="pass", age=10, emitters=True):
+    """signoff's report and netgen inputs of a run, age seconds newer than the cell's layout."""
+    report = root / "build" / "signoff" / folder / "report.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {"lvs": {"items": [
+        {"name": CASE, "status": status, "text": "7 devices and 4 ports match"},
+        {"name": f"{CASE}/port_order", "status": "pass", "text": "as the LEF's pins"}]}}}))
+    for side in ("layout", "schematic"):
+        inputs = report.parent / "cells" / CASE / f"netgen.{side}.spice"
+        inputs.parent.mkdir(parents=True, exist_ok=True)
+        inputs.write_text("*\n* npn13g2 emitters=2\n.subckt class2 p0 p1 p2 p3\n.ends\n" if emitters else "*\n")
+    layout = root / "build" / "gds" / f"{CASE}.gds"
+    os.utime(report, (layout.stat().st_mtime + age, layout.stat().st_mtime + age))
+    return report
+
+
+def lines(capsys):
+    out = capsys.readouterr()
+    return out.out.splitlines(), out.err.splitlines()
+
+
+def test_a_fresh_whole_run_and_clean_devices_pass(project, capsys):
+    signoff_run(project)
+    assert cli.main(["lvs", CASE]) == 0
+    assert lines(capsys) == (["device_mismatches = 0", "base_path_failures = 0"], [])
+    report = (project / "build" / "reports" / f"lvs_{CASE}.txt").read_text()
+    assert "signoff LVS    from build/signoff/swarf/report.json, a run whose verdict was OPEN" in report
+    assert f"  {CASE}: pass, 7 devices and 4 ports match" in report
+    assert "  npn13G2 emitters: 2 in the layout, 2 in the schematic" in report
+    assert "  X0 and 11 more as MC: a coupling capacitor, sg13_lv_pmos gate qb, plate x, w = 54 um" in report
+    assert not (project.parent / "signoff.log").exists()
+
+
+def test_a_signoff_lvs_failure_fails(project, capsys):
+    signoff_run(project, status="fail")
+    assert cli.main(["lvs", CASE]) == 1
+    assert f"signoff LVS: {CASE} did not pass" in lines(capsys)[0]
+
+
+def test_a_device_mismatch_fails_beside_a_passing_signoff_lvs(project, capsys):
+    signoff_run(project)
+    shutil.copyfile(CASES / "body_vdd.spice", project / "build" / "extracted" / f"{CASE}.spice")
+    assert cli.main(["lvs", CASE]) == 1
+    assert lines(capsys)[0][-2:] == ["device_mismatches = 1", "base_path_failures = 0"]
+
+
+def test_a_stale_report_that_cannot_be_renewed_fails(project, capsys):
+    signoff_run(project, age=-10)
+    assert cli.main(["lvs", CASE]) == 1
+    assert lines(capsys)[1] == [
+        "swarf lvs: build/signoff/swarf/report.json is older than the cell's layout, schematic or LEF, and signoff "
+        "run signoff/swarf.toml --only lvs -D variant=-lvs wrote no newer report (exit code 0)"]
+    assert not (project / "build" / "reports" / f"lvs_{CASE}.txt").exists()
+
+
+def test_a_stale_report_is_renewed_in_its_own_folder(project, capsys, monkeypatch, tmp_path):
+    signoff_run(project, age=-10)
+    fresh = signoff_run(project, folder="swarf-lvs")
+    kept = tmp_path / "fresh.json"
+    shutil.copyfile(fresh, kept)
+    monkeypatch.setenv("SWARF_REPORT", str(kept))
+    assert cli.main(["lvs", CASE]) == 0
+    assert (tmp_path / "signoff.log").read_text() == "run signoff/swarf.toml --only lvs -D variant=-lvs\n"
+    assert "signoff LVS    from build/signoff/swarf-lvs/report.json" in \
+        (project / "build" / "reports" / f"lvs_{CASE}.txt").read_text()
+
+
+def test_a_schematic_newer_than_the_report_renews_it(project, capsys):
+    report = signoff_run(project)
+    schematic = project / "cells" / f"{CASE}.cdl"
+    os.utime(schematic, (report.stat().st_mtime + 5, report.stat().st_mtime + 5))
+    assert cli.main(["lvs", CASE]) == 1
+    assert "is older than the cell's layout, schematic or LEF" in lines(capsys)[1][0]
+
+
+def test_a_run_without_emitter_counts_fails(project, capsys):
+    signoff_run(project, emitters=False)
+    assert cli.main(["lvs", CASE]) == 1
+    assert lines(capsys)[1] == [f"swarf lvs: build/signoff/swarf/cells/{CASE}/netgen.layout.spice gives no npn13G2 "
+                                "emitter count"]
+
+
+def test_a_missing_extracted_netlist_fails_before_signoff_runs(project, capsys):
+    (project / "build" / "extracted" / f"{CASE}.spice").unlink()
+    assert cli.main(["lvs", CASE]) == 1
+    assert lines(capsys)[1] == [f"swarf lvs: no extracted netlist build/extracted/{CASE}.spice"]
+    assert not (project.parent / "signoff.log").exists()
+
+
+@pytest.mark.parametrize("netlist, mismatches, failures, code", [
+    ("driver.spice", 0, 0, 0), ("mc_switch.spice", 1, 0, 1), ("floating.spice", 1, 1, 1)])
+def test_the_netlist_option_prints_the_two_figures(project, capsys, netlist, mismatches, failures, code):
+    assert cli.main(["lvs", CASE, "--netlist", str(CASES / netlist)]) == code
+    assert lines(capsys)[0][-2:] == [f"device_mismatches = {mismatches}", f"base_path_failures = {failures}"]
+    assert not (project / "build" / "reports" / f"lvs_{CASE}.txt").exists()
+    assert not (project.parent / "signoff.log").exists()
+
+
+def test_the_netlist_option_takes_one_cell(project, capsys):
+    (project / "cells" / "sw_bnd_other_x1.py").write_text("")
+    assert cli.main(["lvs", "all", "--netlist", str(CASES / "driver.spice")]) == 1
+    assert lines(capsys)[1][-1] == "swarf lvs: --netlist takes the netlist of one cell, not all"
+
+
+# THE REAL CELL
+
+def test_the_built_cell_passes_the_device_checks():
+    netlist = REPO / "build" / "extracted" / f"{CELL}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist.relative_to(REPO)} is missing: make extract writes it", pytrace=False)
+    checks = lvs.device_checks(netlist, REPO / "cells" / f"{CELL}.cdl", CELL, REPO)
+    assert checks.mismatches == [] and checks.failures == []
+    assert [group.width for group in checks.groups.values() if group.kind == "coupling"] == [pytest.approx(108)]
