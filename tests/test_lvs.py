@@ -1,11 +1,14 @@
 import json
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from swarf import cli, lvs
+from swarf.netlist import device_line, logical_lines
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "lvs"
@@ -278,3 +281,53 @@ def test_the_built_cell_passes_the_device_checks():
     checks = lvs.device_checks(netlist, REPO / "cells" / f"{CELL}.cdl", CELL, REPO)
     assert checks.mismatches == [] and checks.failures == []
     assert [group.width for group in checks.groups.values() if group.kind == "coupling"] == [pytest.approx(108)]
+
+
+# THE BLEEDER FAULT
+
+@pytest.fixture(scope="module")
+def faulted(tmp_path_factory):
+    """Magic's netlist of sw_bnd_inv_x8 built with tests/faults/bleeder_contact_removed.patch in a copy.
+
+    signoff extract writes no CELL.spice for a layout that does not match its schematic, so the
+    netlist is the flat.spice that Magic leaves in the extraction's folder.
+    """
+    copy = tmp_path_factory.mktemp("bleeder") / "project"
+    copy.mkdir()
+    tracked = subprocess.run(["git", "ls-files", "-z"], cwd=REPO, capture_output=True, check=True).stdout
+    for name in filter(None, tracked.decode().split("\0")):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(REPO / name, copy / name)
+    subprocess.run(["git", "apply", str(REPO / "tests" / "faults" / "bleeder_contact_removed.patch")],
+                   cwd=copy, check=True)
+    # python -m runs the patched swarf of the copy, not the one installed from the repository
+    built = subprocess.run([sys.executable, "-m", "swarf.cli", "build", CELL, "--keep-committed"], cwd=copy,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    subprocess.run(["signoff", "extract", "signoff/swarf.toml", "-D", "wells=", "--out", "build/extraction", CELL],
+                   cwd=copy, capture_output=True, text=True)
+    flat = copy / "build" / "extraction" / "cells" / CELL / "flat.spice"
+    if not flat.is_file():
+        pytest.fail(f"signoff extract left no {flat.relative_to(copy)} in the faulted copy", pytrace=False)
+    devices = []
+    for number, line in logical_lines(flat, flat.name):
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            devices.append((words[0], *device_line(words, f"{flat.name}:{number}")))
+    return devices
+
+
+def test_the_bleeder_fault_cuts_qb_from_both_bleeder_devices(kit, faulted):
+    capacitor = {nodes[1] for _, nodes, model, _ in faulted
+                 if model == "sg13_lv_pmos" and nodes[0] == nodes[2] == nodes[3] != nodes[1]}
+    bases = {nodes[1] for _, nodes, model, _ in faulted if model == "npn13g2"}
+    assert len(capacitor) == 1 and bases == capacitor, (capacitor, bases)
+    qb = capacitor.pop()
+
+    # MBN is the one NMOS of 0.5 um, MBP the one PMOS of 1 um length
+    bleeders = [(name, nodes) for name, nodes, model, params in faulted
+                if (model, params.get("w")) == ("sg13_lv_nmos", "0.5u")
+                or (model, params.get("l")) == ("sg13_lv_pmos", "1u")]
+    assert len(bleeders) == 2, bleeders
+    for name, nodes in bleeders:
+        assert qb not in nodes, f"{name} still reaches QB ({qb}) in the faulted netlist"
