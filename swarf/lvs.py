@@ -35,7 +35,6 @@ class Circuit:
     mos: list
     npns: list
     resistors: list
-    ports: list = field(default_factory=list)
 
 
 def extracted_circuit(path, cell, where):
@@ -62,7 +61,7 @@ def extracted_circuit(path, cell, where):
     mos = [Mos(device.name, net(device.drain), net(device.gate), net(device.source), net(device.body),
                device.model, device.params) for device in netlist.mos]
     npns = [Npn(npn.name, net(npn.collector), net(npn.base), net(npn.emitter), npn.nx) for npn in netlist.npns]
-    return Circuit(where, mos, npns, resistors, [port.lower() for port in netlist.ports])
+    return Circuit(where, mos, npns, resistors)
 
 
 def schematic_circuit(path, cell, where):
