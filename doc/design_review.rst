@@ -20,8 +20,8 @@ Findings of the first review
      - A MOS coupling capacitor with its body on a supply couples only through its overlap, and Q1 never turns on.
      - high
      - MC has only X and QB on its plates. It is a PMOS in its own NWell on X with its gate on QB, drawn so in the layout and written so in cells/sw_bnd_inv_x8.cdl.
-     - signoff lvs matches MC device by device in every whole run. The row q1_share runs the safety bench on the extracted netlist with MC's well junction and is met at typ and slow since the third sizing attempt (doc/sizing/sw_bnd_inv_x8/attempt_3.rst). `swarf size` measures MC's capacitance over its swing on its extracted devices. The body rule of `swarf lvs` is not built.
-     - built (device, share row, sizing), pending (body rule)
+     - signoff lvs matches MC device by device in every whole run. The row q1_share runs the safety bench on the extracted netlist with MC's well junction and is met at typ and slow since the third sizing attempt (doc/sizing/sw_bnd_inv_x8/attempt_3.rst). `swarf size` measures MC's capacitance over its swing on its extracted devices. `swarf lvs` reports a MOS with drain and source tied and its body on a supply as coupling only through its overlap, with a case for each supply in tests/cases/lvs, and the spec row device_mismatches runs it on the signed-off netlist.
+     - built
    * - 2
      - With the emitter centre at y = 3.33 um the npn13G2 substrate ring breaks Act.b against the lower ptap.
      - high
@@ -56,14 +56,14 @@ Findings of the first review
      - With the bleeder's contact on QB removed, the device classification still passes.
      - medium
      - A rule in `swarf lvs` asks for a DC path from every npn13G2 base to its emitter.
-     - `swarf lvs` and the fault bleeder_contact_removed are not built.
-     - pending
+     - tests/test_lvs.py runs the rule on a floating base, which fails, and on a base reached only through an rppd, which passes. The spec row base_path_failures runs it on the signed-off netlist in every whole run. The fault bleeder_contact_removed fails signoff's lvs. Its entry on base_path_failures is not caught, because no netlist of the faulted layout reaches the bench, and stands as a 'tool:' row in signoff/pending.
+     - built, tool row open
    * - 8
      - CI would run the kit DRC three times, and commands running side by side would empty each other's report.
      - medium
      - CI runs one whole `signoff run`. swarf reads a fresh report.json or runs a named variant in its own folder.
-     - `make all` runs signoff once, and doc/ci_budget.rst keeps the measured stage times. `swarf drc` reads the whole run's report.json where it is newer than every cell GDS, and otherwise runs `signoff run --only drc -D variant=-drc`, which signoff names swarf-drc and writes to build/signoff/swarf-drc. tests/test_drc.py covers both, with signoff stood in. `make qa` runs the deck alone and no kit DRC. `swarf lvs`, which will read the report the same way, is not built.
-     - built (CI, `swarf drc`), pending (`swarf lvs`)
+     - `make all` runs signoff once, and doc/ci_budget.rst keeps the measured stage times. `swarf drc` reads the whole run's report.json where it is newer than every cell GDS, and otherwise runs `signoff run --only drc -D variant=-drc`, which signoff names swarf-drc and writes to build/signoff/swarf-drc. tests/test_drc.py covers both, with signoff stood in. `make qa` runs the deck alone and no kit DRC. `swarf lvs` reads the LVS result the same way, with `-D variant=-lvs`, and tests/test_lvs.py covers it.
+     - built
    * - 9
      - With Nx = 1 the peak collector current reaches 4.1 to 4.7 mA per emitter at 2 pF.
      - low
@@ -98,13 +98,13 @@ Findings of the first review
      - Extracted net pieces (NET__*) and fingers would flip MC's classification.
      - medium
      - Fold the pieces and merge fingers before pairing.
-     - `swarf lvs` and its cases are not built.
-     - pending
+     - tests/test_lvs.py pairs MC as 24 fingers of 2.25 um against 12 of 4.5 um, with and without NET__ pieces. Magic's rc extraction of sw_bnd_inv_x8 puts MC's gate and body on such pieces, and the checks pass on it once the pieces are folded.
+     - built
 
 Findings of the second review round
 -----------------------------------
 
-The second review round read the changed plan against the first measured cell. Its finding 15 belongs to the bleeder fault and comes with that part.
+The second review round read the changed plan against the first measured cell.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +116,12 @@ The second review round read the changed plan against the first measured cell. I
      - Fix
      - Test or run
      - State
+   * - 15
+     - The bleeder is a pair, so a fault that cuts one device's contact on QB leaves a path through the other, the base-path rule rightly passes, and signoff rejects a fault that turns no passing item into a failing one.
+     - medium
+     - tests/faults/bleeder_contact_removed.patch cuts QB from both bleeder devices.
+     - tests/test_lvs.py applies the patch to a copy, builds and extracts it, and asserts that QB reaches neither MBN nor MBP. signoff's lvs catches the fault in every whole run.
+     - built
    * - 16
      - `swarf size` writes doc/sizing/CELL.rst, and the study would have kept its three attempts in the same file, so every run of the command would overwrite them.
      - medium
