@@ -93,6 +93,11 @@ Each stage that simulates one cell is measured alone below and projected to the 
      - 133 s on 2 cores for 36 arrangements
      - see below
      - 8 min
+   * - the bench devices, `swarf lvs --netlist` on the signed-off netlist
+     - three runs of `/usr/bin/time .venv/bin/swarf lvs sw_bnd_inv_x8 --netlist build/extracted_wells/sw_bnd_inv_x8.spice` at de6084b, 8 cores
+     - 2.2 to 2.4 core-s, 1.6 to 1.8 s, most of it Python's start and imports
+     - about 24 s, once for each cell and corner
+     - within the spec benches' 60 core-s per cell and corner
 
 Characterisation and the logic and arcs checks fit their budgets. The spec benches stand 10% over at typ and 13% over at slow, so signoff/pending keeps the row plan:budget:spec_benches. A second run of the same benches, on a busier machine at 9b2e71a, gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run.
 
