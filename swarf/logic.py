@@ -4,7 +4,9 @@ from dataclasses import dataclass
 
 from swarf.project import SwarfError
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+]))")
+# Liberty also writes AND as * and OR as +, as the kit does in its when strings
+SPELLINGS = {"*": "&", "+": "|"}
 
 
 class LogicError(SwarfError):
@@ -13,7 +15,7 @@ class LogicError(SwarfError):
 
 @dataclass
 class Function:
-    """A Liberty function of a cell's inputs, with NOT (!), AND (&), XOR (^) and OR (|) in that order of binding."""
+    """A Liberty function of a cell's inputs, with NOT (!), AND (& or *), XOR (^) and OR (| or +) in that order of binding."""
     text: str
     tree: tuple
 
@@ -63,7 +65,7 @@ def parse(text, where):
         found = TOKEN.match(text, position)
         if found is None:
             raise LogicError(f"{where}: '{text}' is not a function: '{text[position:].strip()}' cannot be read")
-        tokens.append(found[1] or found[2])
+        tokens.append(found[1] or SPELLINGS.get(found[2], found[2]))
         position = found.end()
     if not tokens:
         raise LogicError(f"{where}: the function is empty")
