@@ -63,32 +63,51 @@ def unit(body, name, units, where):
     return units[found[1].strip().lower()]
 
 
-def kit_figures(path, cell, output, pin, function):
-    """The kit's own tables and figures of one arc, in seconds, farads, joules and watts."""
+def kit_library(path):
+    """The library group of a kit Liberty, and its name, which is the file's."""
     library = path.stem
-    text = path.read_text(errors="replace")
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise CompareError(f"there is no kit Liberty {path}") from None
     body = liberty.group(text, "library", library)
     if body is None:
         raise CompareError(f"{path} holds no complete library ({library})")
-    where = f"the kit's Liberty {library}"
-    seconds = unit(body, "time_unit", TIME_UNITS, where)
-    watts = unit(body, "leakage_power_unit", POWER_UNITS, where)
-    farads = liberty.capacitance_unit(body, where)
-    # energy tables are in the load's unit times the square of the voltage unit
-    volts = unit(body, "voltage_unit", VOLTAGE_UNITS, where)
-    joules = farads * volts * volts
+    return library, body
+
+
+def kit_cell(library, body, cell):
     cell_body = liberty.group(body, "cell", cell)
     if cell_body is None:
-        raise CompareError(f"{where} has no cell {cell}")
-    where = f"{where}, cell {cell}"
+        raise CompareError(f"the kit's Liberty {library} has no cell {cell}")
+    return cell_body
 
-    # leakage by state
+
+def leakage_groups(library, body, cell, cell_body):
+    """Each leakage_power group of a kit cell as its when and its value in watts."""
+    watts = unit(body, "leakage_power_unit", POWER_UNITS, f"the kit's Liberty {library}")
+    where = f"the kit's Liberty {library}, cell {cell}"
     leakage = []
     for group_body in groups(cell_body, "leakage_power"):
         when = re.search(r'\bwhen\s*:\s*"([^"]*)"', group_body)
         if when is None:
             raise CompareError(f"{where}: a leakage_power group has no when")
         leakage.append((logic.parse(when[1], where), liberty.attribute(group_body, "value", where) * watts))
+    return leakage
+
+
+def kit_figures(path, cell, output, pin, function):
+    """The kit's own tables and figures of one arc, in seconds, farads, joules and watts."""
+    library, body = kit_library(path)
+    where = f"the kit's Liberty {library}"
+    seconds = unit(body, "time_unit", TIME_UNITS, where)
+    farads = liberty.capacitance_unit(body, where)
+    # energy tables are in the load's unit times the square of the voltage unit
+    volts = unit(body, "voltage_unit", VOLTAGE_UNITS, where)
+    joules = farads * volts * volts
+    cell_body = kit_cell(library, body, cell)
+    leakage = leakage_groups(library, body, cell, cell_body)
+    where = f"{where}, cell {cell}"
 
     # the arc
     output_body = liberty.group(cell_body, "pin", output)
