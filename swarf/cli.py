@@ -53,6 +53,20 @@ def routed_command(args, root):
     return run_routed(root, args.odb)
 
 
+def leakage_command(args, root):
+    from swarf import cell as cells
+    from swarf.leakage import LeakageError, run_leakage
+
+    names = cells.listed(root / "cells") if args.cell in (None, "all") else [args.cell]
+    if not names:
+        raise LeakageError("no cell descriptions in cells/")
+    if args.netlist is not None and len(names) != 1:
+        raise LeakageError("--netlist takes the netlist of one cell, not all")
+    for name in names:
+        cells.check_name(name)
+    return run_leakage(root, names, args.corner, args.netlist, args.run_dir)
+
+
 def wells_command(args, root):
     from swarf import cell as cells
     from swarf.wells import SWING, WellError, write_extracted_wells
@@ -134,6 +148,14 @@ def main(argv=None):
     flips.add_argument("--run-dir", type=Path, help="folder for the array GDS and the DRC run (default: build/flips)")
     routed = checks.add_parser("routed", help="our cells in the routed block: rows, VSS rails and the VDD grid's gaps")
     routed.add_argument("--odb", type=Path, help="the routed database (default: [routed] odb in signoff/swarf.toml)")
+    leakage = checks.add_parser("leakage", help="standby power of every static input state against the budget")
+    leakage.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
+    leakage.add_argument("--corner", required=True, help="comma-separated corners, such as typ,slow")
+    leakage.add_argument("--netlist", type=Path, metavar="PATH",
+                         help="run one cell on this netlist and print leakage_ratio for signoff's spec row, "
+                              "without the report, exiting non-zero only on a run that could not finish "
+                              "(default: [library] extracted)")
+    leakage.add_argument("--run-dir", type=Path, help="folder for the decks and logs (default: build/leakage)")
     wells = commands.add_parser("wells", help="the extracted netlist with the junction of each NWell off the supplies")
     wells.add_argument("cell", nargs="?", default="all", help="cell name, or all (the default)")
     size = commands.add_parser("size", help="the paper's sizing of C1 and the bleeder, with the kit's npn13G2")
@@ -155,7 +177,8 @@ def main(argv=None):
     try:
         root = find_root()
         if args.command == "qa":
-            return routed_command(args, root) if args.check == "routed" else flips_command(args, root)
+            qa_commands = {"routed": routed_command, "leakage": leakage_command, "flips": flips_command}
+            return qa_commands[args.check](args, root)
         if args.command == "drc":
             return drc_command(args, root)
         if args.command == "lvs":
