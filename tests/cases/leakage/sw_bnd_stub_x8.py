@@ -1,0 +1,36 @@
+from swarf.cell import Capacitor, CellDescription, Device, Npn, String
+
+CELL = CellDescription(
+    name="sw_bnd_stub_x8",
+    sites=71,
+    ports=["Y", "A", "VDD", "VSS"],
+    function={"Y": "!A"},
+    design_load=0.025,
+    nearest="sg13g2_inv_8",
+
+    npn=Npn("Q1", nx=2, collector="VDD", base="QB", emitter="Y"),
+    # 48 fingers of 2.25 um give the schematic's 108 um
+    capacitor=Capacitor("MC", gate="QB", plate="X", w=2.25, fingers=24),
+    devices={
+        "MN": Device("nmos", gate="A", w=0.74),
+        "MP": Device("pmos", gate="A", w=1.12),
+        "MBN": Device("nmos", gate="A", w=0.50),
+        "MBP": Device("pmos", gate="A", w=0.15, l=1.0),
+        "MNX": Device("nmos", gate="A", w=0.30),
+        "MPX": Device("pmos", gate="A", w=1.12),
+    },
+
+    # bleeder pair and the output stage
+    lower=[
+        String("nmos", 0.0, "QB MBN Y"),
+        String("pmos", 0.0, "QB MBP Y"),
+        String("nmos", 2.04, "Y MN VSS MN Y MN VSS MN Y MN VSS MN Y MN VSS MN Y"),
+        String("pmos", 2.04, "Y MP VDD MP Y MP VDD MP Y MP VDD MP Y MP VDD MP Y"),
+    ],
+    # pre-driver
+    upper=[
+        String("nmos", 0.51, "X MNX VSS"),
+        String("pmos", 0.0, "VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD"
+                            " MPX X MPX VDD MPX X MPX VDD"),
+    ],
+)
