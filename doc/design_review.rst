@@ -38,13 +38,13 @@ Findings of the first review
      - The standby budget was twice a mean leakage that the kit's own sg13g2_nand2_2 exceeds in its worst state.
      - high
      - The budget is twice the worst input state of the nearest kit cell, scaled by drive.
-     - `swarf qa leakage` and its tests are not built.
-     - pending
+     - `swarf qa leakage` reads the kit's leakage_power groups, and tests/test_leakage.py checks sg13g2_nand2_2's mean of 160.6 pW and worst state of 326.3 pW with A = B = 1 in the kit's typ Liberty. The spec row leakage_ratio runs it on the signed-off netlist at typ and slow in every whole run. sw_bnd_inv_x8 exceeds its budget at both corners, so the row stands in signoff/pending.
+     - built, figure not met
    * - 5
      - A disabled three-state buffer leaks through MC with the bus high and X held at VSS.
      - medium
      - X follows Y while EN = 0.
-     - sw_bnd_tbuf_x8 and its leakage states are not built.
+     - sw_bnd_tbuf_x8 is not built, and `swarf qa leakage` has no states with a disabled output held by a source until it is.
      - pending
    * - 6
      - The VCE row of 1.30 V lay below the fast corner's 1.32 V supply.
