@@ -53,6 +53,8 @@ Stages
 
 Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. The signoff stage places and routes the block twice more, once for each of the two fault entries that plant tests/faults/followpin_kept.patch, and builds the cells again for the two that plant tests/faults/middle_rail_vss.patch. Its five faults took 110 s on 2 cores and 122 s on 8. The swarf deck takes about 3 s for each of its three layouts, most of it the start of the klayout binary. Characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
 
+At commit de6084b, with `swarf lvs`, its bench and the two bleeder faults, the same 8-core command took 425 s for `make all` and 66 s for 504 tests, with 231 s in the signoff stage and 190 s in its seven faults.
+
 The block holds eight sw_bnd_inv_x8 and eight flip-flops. Each cell that joins the family adds instances to it, so its stage will grow with the family, and the two fault runs with it.
 
 Checks inside the signoff run
