@@ -391,11 +391,8 @@ def run_ngspice(job, points, round_name):
     return read_console(console, done.returncode, folder, job, points)
 
 
-def read_console(console, code, folder, job, points):
-    """The leakage of each state and the waveform of each point, or the first reason there are none."""
-    where = f"{job.subject.name} at {job.corner.name}"
-    log = folder / CONSOLE
-    errors = [line.strip() for line in console.splitlines() if ERROR.search(line)]
+def printed_values(console, where, log, error=CharError):
+    """The swarf_ figures that ngspice printed, refusing one that is not a number."""
     printed = {}
     for line in console.splitlines():
         found = PRINTED.match(line)
@@ -403,7 +400,16 @@ def read_console(console, code, folder, job, points):
             try:
                 printed[found[1]] = float(found[2])
             except ValueError:
-                raise CharError(f"{where}: ngspice printed '{line.strip()}', not a number ({log})") from None
+                raise error(f"{where}: ngspice printed '{line.strip()}', not a number ({log})") from None
+    return printed
+
+
+def read_console(console, code, folder, job, points):
+    """The leakage of each state and the waveform of each point, or the first reason there are none."""
+    where = f"{job.subject.name} at {job.corner.name}"
+    log = folder / CONSOLE
+    errors = [line.strip() for line in console.splitlines() if ERROR.search(line)]
+    printed = printed_values(console, where, log)
     done = [index for index in range(len(points)) if f"swarf_point_{index}" in printed]
     if errors:
         stopped = points[len(done)] if len(done) < len(points) else None

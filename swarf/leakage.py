@@ -5,7 +5,7 @@ from pathlib import Path
 
 from swarf import cell as cells
 from swarf import compare, kit, liberty, logic
-from swarf.char import ERROR, PRINTED, config_netlist, ends_with_parent, node, worst
+from swarf.char import ERROR, config_netlist, ends_with_parent, node, printed_values, worst
 from swarf.corners import chosen, model_lines, read_corners, spice_init
 from swarf.netlist import NetlistError, read
 from swarf.project import SwarfError, shown, write_text
@@ -135,14 +135,7 @@ def read_console(console, code, log, where, inputs):
         raise LeakageError(f"{where}: ngspice failed: {errors[0]} ({log})")
     if code != 0:
         raise LeakageError(f"{where}: ngspice exited with code {code} ({log})")
-    printed = {}
-    for line in console.splitlines():
-        found = PRINTED.match(line)
-        if found:
-            try:
-                printed[found[1]] = float(found[2])
-            except ValueError:
-                raise LeakageError(f"{where}: ngspice printed '{line.strip()}', not a number ({log})") from None
+    printed = printed_values(console, where, log, LeakageError)
     states = []
     for index, levels in enumerate(logic.states(inputs)):
         when = logic.condition(levels)
