@@ -380,15 +380,20 @@ def run_ngspice(job, points, round_name):
         stale.unlink()
     (folder / ".spiceinit").write_text(spice_init(job.osdi))
     (folder / DECK).write_text(deck(job, points))
-    where = f"{job.subject.name} at {job.corner.name}"
+    console, code = run_batch(folder, DECK, f"{job.subject.name} at {job.corner.name}")
+    return read_console(console, code, folder, job, points)
+
+
+def run_batch(folder, deck_name, where, error=CharError):
+    """ngspice in batch mode on one deck in its folder, with its console kept there as ngspice.log."""
     try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False,
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True, check=False,
                               preexec_fn=ends_with_parent)
     except FileNotFoundError:
-        raise CharError(f"{where}: ngspice is not on PATH") from None
+        raise error(f"{where}: ngspice is not on PATH") from None
     console = done.stdout + done.stderr
-    (folder / CONSOLE).write_text(console)
-    return read_console(console, done.returncode, folder, job, points)
+    (Path(folder) / CONSOLE).write_text(console)
+    return console, done.returncode
 
 
 def printed_values(console, where, log, error=CharError):

@@ -1,11 +1,10 @@
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from swarf import cell as cells
 from swarf import compare, kit, liberty, logic
-from swarf.char import ERROR, config_netlist, ends_with_parent, node, printed_values, worst
+from swarf.char import CONSOLE, ERROR, config_netlist, node, printed_values, run_batch, worst
 from swarf.corners import chosen, model_lines, read_corners, spice_init
 from swarf.netlist import NetlistError, read
 from swarf.project import SwarfError, shown, write_text
@@ -13,7 +12,6 @@ from swarf.project import SwarfError, shown, write_text
 REPORT = Path("build") / "reports" / "leakage.txt"
 FOLDER = Path("build") / "leakage"
 DECK = "leakage.sp"
-CONSOLE = "ngspice.log"
 SUPPLY = "vdd"
 GROUND = "vss"
 PROBE = "vswarf_mc"
@@ -172,15 +170,8 @@ def run_cell(description, netlist_path, corner, folder, kit_root, where_netlist)
     (folder / ".spiceinit").write_text(spice_init(kit_root / kit.NGSPICE_OSDI))
     (folder / DECK).write_text(deck(name, netlist.ports, inputs, probed.resolve(), corner,
                                     kit_root / kit.NGSPICE_MODELS))
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, check=False,
-                              preexec_fn=ends_with_parent)
-    except FileNotFoundError:
-        raise LeakageError(f"{where}: ngspice is not on PATH") from None
-    console = done.stdout + done.stderr
-    log = folder / CONSOLE
-    log.write_text(console)
-    return read_console(console, done.returncode, log, where, inputs)
+    console, code = run_batch(folder, DECK, where, LeakageError)
+    return read_console(console, code, folder / CONSOLE, where, inputs)
 
 
 # JUDGEMENT

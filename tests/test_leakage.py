@@ -24,6 +24,15 @@ def corner(name, corners=None):
     return next(item for item in corners or read_corners(find_root(CASES)) if item.name == name)
 
 
+def stub(folder):
+    """The stub inverter of tests/cases/char, named with the drive of its nearest kit cell, sg13g2_inv_8."""
+    cells_folder = folder / "cells"
+    cells_folder.mkdir()
+    text = (CASES.parent / "char" / "sw_bnd_stub_x1.py").read_text()
+    (cells_folder / f"{STUB}.py").write_text(text.replace("sw_bnd_stub_x1", STUB))
+    return cells.load(STUB, cells_folder)
+
+
 def budget(power):
     return Budget("sg13g2_inv_8", "A", power / 2, 1, power)
 
@@ -70,8 +79,8 @@ def test_the_kit_nand2_worst_state_is_not_its_mean(kit):
     assert power == pytest.approx(326.291e-12)
 
 
-def test_the_stub_budget_is_twice_the_kit_inverter_worst(kit):
-    description = cells.load(STUB, CASES)
+def test_the_stub_budget_is_twice_the_kit_inverter_worst(kit, tmp_path):
+    description = stub(tmp_path)
     found = budget_of(description, liberty.kit_file(kit, corner("typ")))
     assert (found.kit_when, found.drives) == ("A", 1)
     assert found.power == pytest.approx(2 * 659.308e-12)
@@ -101,7 +110,7 @@ def test_a_state_without_a_leakage_group_fails():
 
 @pytest.mark.parametrize("case, inside", [("stub_inside.spice", True), ("stub_outside.spice", False)])
 def test_a_cell_just_inside_and_just_outside_its_budget(kit, tmp_path, case, inside):
-    description = cells.load(STUB, CASES)
+    description = stub(tmp_path)
     at = corner("typ")
     found = budget_of(description, liberty.kit_file(kit, at))
     states = run_cell(description, CASES / case, at, tmp_path, kit, case)
@@ -112,14 +121,14 @@ def test_a_cell_just_inside_and_just_outside_its_budget(kit, tmp_path, case, ins
 
 def test_a_missing_netlist_fails(kit, tmp_path):
     with pytest.raises(LeakageError, match="no extracted netlist nowhere.spice"):
-        run_cell(cells.load(STUB, CASES), tmp_path / "nowhere.spice", corner("typ"), tmp_path, kit, "nowhere.spice")
+        run_cell(stub(tmp_path), tmp_path / "nowhere.spice", corner("typ"), tmp_path, kit, "nowhere.spice")
 
 
 def test_a_netlist_without_a_coupling_capacitor_fails(kit, tmp_path):
     path = tmp_path / "plain.spice"
     path.write_text((CASES / "stub_inside.spice").read_text().replace("XMC X QB X X", "XMC X QB VSS VSS"))
     with pytest.raises(LeakageError, match="holds no coupling capacitor"):
-        run_cell(cells.load(STUB, CASES), path, corner("typ"), tmp_path, kit, "plain.spice")
+        run_cell(stub(tmp_path), path, corner("typ"), tmp_path, kit, "plain.spice")
 
 
 # SECOND SIMULATION
