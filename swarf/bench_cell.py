@@ -5,7 +5,6 @@ import re
 import tomllib
 from pathlib import Path
 
-from swarf import cell as cells
 from swarf import kit as pdk
 from swarf import logic
 
@@ -87,6 +86,9 @@ def probed(cell):
 
 
 def described(name, folder):
+    # The descriptions bring in PDKMaster and the kit's technology, some 4 s of every bench run, so a
+    # bench that can take the cell's pins elsewhere never imports them.
+    from swarf import cell as cells
     try:
         return cells.load(name, Path(folder))
     except cells.CellError as error:
@@ -142,10 +144,12 @@ def standalone_header(corner_name, folder, kit, limits):
 # RUNS
 
 def command_line(description, cells, cload, folder):
-    """The options that both benches take: the cell, and signoff's variables or a netlist of one's own."""
+    """The options that the benches take: the cell, its descriptions' folder where the bench reads
+    one, and signoff's variables or a netlist of one's own."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell", help="the cell, as its [[bench]] names it")
-    parser.add_argument("--cells", default=str(cells), help="folder of cell descriptions (cells/)")
+    if cells is not None:
+        parser.add_argument("--cells", default=str(cells), help="folder of cell descriptions (cells/)")
     parser.add_argument("--netlist", help="run without signoff, on this netlist")
     parser.add_argument("--corner", help="a corner of signoff/swarf.limits.toml, with --netlist (typ)")
     parser.add_argument("--cload", help=f"load on the output, with --netlist ({cload})")

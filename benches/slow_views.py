@@ -1,0 +1,250 @@
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from swarf import kit as pdk
+from swarf import liberty, logic
+from swarf.bench_cell import (BenchError, command_line, edges, read_cell, signoff_variables, spice_init,
+                              standalone_header, standalone_options)
+from swarf.fragments import STATED_SLEW
+from swarf.kit_liberty import KitLibertyError, cell_pins, interpolated, kit_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "swarf.limits.toml"
+VARIABLES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CLOAD"]
+
+# STIMULUS
+# The slew and thresholds of swarf char: a straight ramp of 0.08 ns from 20% to 80%, and delays
+# at 50%. Each point raises the input and then lowers it, as swarf char does, and each edge has
+# char's window, its ramp and 3 ns per pF of load and at least 1 ns, to settle in.
+SLEW = STATED_SLEW
+RAMP = SLEW / 0.6
+START = 100e-12
+SETTLE_PER_FARAD = 3e-9 / 1e-12
+LEAST_SETTLE = 1e-9
+STEP = 1e-12
+
+# Under the truncation bounds of benches/safety.sp the step follows the truncation error near each
+# edge. At slow, 0.5 and 2 pF, a cap of 40 ps moved no delay by more than 0.1% against 10 ps.
+MAX_STEP = 40e-12
+
+# NETS
+OUTPUT = "y"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
+FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
+EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
+
+DECK = """\
+{cell} delays against the slow views
+
+.include {header}
+.include {netlist}
+.option chgtol=1e-17 trtol=1
+
+* FIXTURE
+* A starts low and settled, rises and then falls, so that Y falls and then rises.
+vsupply vdd 0 {vdd}
+vin a 0 pwl(0 0 {first} 0 {first_end} {vdd} {second} {vdd} {second_end} 0)
+xdut {nets} {cell}
+cload y 0 {cload}
+
+.control
+tran {step} {stop} 0 {max_step}
+let run_end = time[length(time) - 1]
+echo "run_end = $&run_end"
+meas tran fall trig v(a) val={half} rise=1 targ v(y) val={half} fall=1
+meas tran rise trig v(a) val={half} fall=1 targ v(y) val={half} rise=1
+.endc
+
+.end
+"""
+
+
+# INPUTS
+
+def from_signoff():
+    found = signoff_variables(VARIABLES)
+    return (Path(found["SIGNOFF_NETLIST"]), Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_DIR"]),
+            number(found["SIGNOFF_VDD"], "SIGNOFF_VDD"), number(found["SIGNOFF_CLOAD"], "SIGNOFF_CLOAD"))
+
+
+def standalone(arguments, kit):
+    folder = Path(arguments.folder)
+    header, vdd = standalone_header(arguments.corner, folder, kit, LIMITS)
+    return Path(arguments.netlist), header, folder, vdd, number(arguments.cload, "--cload")
+
+
+def number(text, name):
+    """A SPICE value such as 1.08, 0.5p or 70f."""
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip().lower())
+    if not match:
+        raise BenchError(f"{name} = {text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+# VIEWS
+
+@dataclass
+class Pins:
+    """What the benches' edges need of a cell, here from its Liberty view and its netlist."""
+    name: str
+    ports: list
+    directions: dict
+    function: dict
+
+
+def pins_of(paths, cell):
+    """The cell's inputs and output function, alike in every view, with the netlist's ports."""
+    found = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise BenchError(f"no Liberty view {path}")
+        try:
+            found[path.name] = cell_pins(path, cell.name)
+        except (KitLibertyError, liberty.LibertyError) as error:
+            raise BenchError(f"the view {path.name} cannot serve: {error}") from None
+    if not found:
+        raise BenchError("no Liberty view to compare with: give --views")
+    (first, (inputs, functions)), *others = found.items()
+    for view, pins in others:
+        if pins != (inputs, functions):
+            raise BenchError(f"the views {first} and {view} give {cell.name} different pins or functions")
+    if len(functions) != 1:
+        raise BenchError(f"{first} gives {cell.name} {len(functions)} outputs, where the bench times one")
+    stated = {pin.lower(): "INPUT" for pin in inputs} | {pin.lower(): "OUTPUT" for pin in functions}
+    ports = {port.lower(): port for port in cell.ports}
+    strangers = [pin for pin in stated if pin not in ports]
+    if strangers:
+        raise BenchError(f"{first} gives {cell.name} the pins {', '.join(strangers)}, which its netlist's ports "
+                         f"{' '.join(cell.ports)} lack")
+    return Pins(cell.name, cell.ports, {ports[pin]: kind for pin, kind in stated.items()}, functions)
+
+
+def view_tables(paths, description, pin):
+    """The cell_rise and cell_fall tables of the arc from pin in each Liberty view, by the view's file."""
+    output, text = next(iter(description.function.items()))
+    function = logic.parse(text, description.name)
+    found = {}
+    for path in map(Path, paths):
+        try:
+            figures = kit_figures(path, description.name, output, pin, function)
+        except (KitLibertyError, liberty.LibertyError) as error:
+            raise BenchError(f"the view {path.name} cannot serve: {error}") from None
+        found[path.name] = {edge: figures["tables"][kind] for edge, kind in EDGES.items()}
+    return found
+
+
+def bound(tables, edge, load):
+    """The slowest of the views at the bench's slew and this load, and the view that gives it."""
+    values = {view: interpolated(table[edge], SLEW, load) for view, table in tables.items()}
+    view = max(values, key=values.get)
+    return values[view], view
+
+
+# SIMULATION
+
+def simulate(folder, deck, kit):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder, kit)
+    (folder / "slow_views.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "slow_views.sp"], cwd=folder, capture_output=True, text=True,
+                              check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    console = done.stdout + done.stderr
+    log = folder / "slow_views.log"
+    log.write_text(console)
+
+    errors = [line.strip() for line in console.splitlines() if ERROR.search(line)]
+    failed = [match[1] for match in map(FAILED.match, console.splitlines()) if match]
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}: {errors[0] if errors else 'no message'} (see {log})")
+    if errors:
+        raise BenchError(f"ngspice: {errors[0]} (see {log})")
+    if failed:
+        raise BenchError(f"the measures {', '.join(failed)} failed (see {log})")
+    values = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", done.stdout):
+        values.setdefault(name.lower(), float(value))
+    missing = [name for name in ("run_end", *EDGES) if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)} (see {log})")
+    return values
+
+
+def picoseconds(seconds):
+    return f"{seconds * 1e12:.6g}p"
+
+
+def delays(folder, netlist, header, cell, nets, vdd, load, kit):
+    """The 50% rise and fall delays of Y at one load, each after a settled opposite edge."""
+    window = RAMP + max(LEAST_SETTLE, SETTLE_PER_FARAD * load)
+    first, second = START, START + window
+    stop = second + window
+    deck = DECK.format(cell=cell.name, header=header.resolve(), netlist=netlist.resolve(), vdd=vdd, half=vdd / 2,
+                       nets=nets, cload=f"{load * 1e15:.6g}f", first=picoseconds(first),
+                       first_end=picoseconds(first + RAMP), second=picoseconds(second),
+                       second_end=picoseconds(second + RAMP), step=picoseconds(STEP), stop=picoseconds(stop),
+                       max_step=picoseconds(MAX_STEP))
+    values = simulate(folder, deck, kit)
+    if values["run_end"] < stop * 0.9999:
+        raise BenchError(f"the transient at {load * 1e12:g} pF stopped at {values['run_end'] * 1e9:.4g} ns "
+                         f"of {stop * 1e9:.4g} ns")
+    return {edge: values[edge] for edge in EDGES}
+
+
+def worst(ratios):
+    """The greatest ratio of each edge over every input."""
+    return {f"{edge}_over_slow_views": max(found[edge] for found in ratios) for edge in EDGES}
+
+
+def run(arguments):
+    try:
+        kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
+    except pdk.KitError as error:
+        raise BenchError(str(error)) from None
+    netlist, header, folder, vdd, load = standalone(arguments, kit) if arguments.netlist else from_signoff()
+    if load <= 0:
+        raise BenchError(f"the load {load * 1e12:g} pF is not positive")
+    cell = read_cell(netlist, arguments.cell)
+    description = pins_of(arguments.views, cell)
+
+    # each input in turn
+    ratios, notes = [], []
+    for pin, ports in edges(description, cell, OUTPUT):
+        tables = view_tables(arguments.views, description, pin)
+        found = delays(folder / pin, netlist, header, cell, " ".join(ports.values()), vdd, load, kit)
+        ratio = {}
+        for edge, delay in found.items():
+            limit, view = bound(tables, edge, load)
+            ratio[edge] = delay / limit
+            notes.append(f"{pin}: {edge} {delay * 1e12:.1f} ps against {limit * 1e12:.1f} ps in {view}")
+        ratios.append(ratio)
+    return worst(ratios), notes
+
+
+def main():
+    parser = command_line("Rise and fall delay of a cell over the slowest of its slow Liberty views, as "
+                          "signoff's bench views, or on a netlist of one's own with --netlist", None,
+                          "0.5p", "build/slow_views")
+    parser.add_argument("--views", nargs="+", default=[], help="the slow Liberty views that should bound the cell")
+    arguments = parser.parse_args()
+    standalone_options("slow_views", arguments, "0.5p", "build/slow_views")
+
+    try:
+        figures, notes = run(arguments)
+    except (BenchError, OSError) as error:
+        sys.exit(f"slow_views: {' '.join(str(error).split())}")
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
