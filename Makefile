@@ -57,8 +57,8 @@ char: $(STAMPS)/char
 # With --compare it runs the kit cells beside each cell through the same bench, for the
 # comparison and the datasheet.
 $(STAMPS)/char: $(STAMPS)/extract $(SOURCES) $(wildcard cells/*.py) signoff/swarf.limits.toml
-	@echo "=== char: swarf char at typ and slow, with the kit cells beside each cell"
-	$(BIN)/swarf char --corner typ,slow --compare $(BUILD_FLAGS)
+	@echo "=== char: swarf char at typ, slow and slow_cold, with the kit cells beside each cell at typ and slow"
+	$(BIN)/swarf char --corner typ,slow,slow_cold --compare $(BUILD_FLAGS)
 	@mkdir -p $(@D) && touch $@
 
 # DATASHEETS
@@ -126,7 +126,7 @@ signoff: char datasheet qa block
 views: extract
 	@echo "=== views: lef/, lib/, verilog/ and doc/compare/"
 	$(BIN)/swarf build all
-	$(BIN)/swarf char --corner typ,slow --compare
+	$(BIN)/swarf char --corner typ,slow,slow_cold --compare
 
 test: install
 	@echo "=== test: pytest"

@@ -62,12 +62,15 @@ Supply and corners
 
 Q1's VCE reaches VDD whenever Y is low, and its base sits behind the bleeder, close to an open base. We therefore run the cells from the core supply and keep every corner below the npn13G2's minimum BVCEO of 1.4 V. For the same reason the 1.5 V corners of sg13g2_stdcell are not used.
 
-======  =======  ======  ===========
-Corner  Process  VDD     Temperature
-======  =======  ======  ===========
-typ     tt       1.20 V  25 C
-slow    ss       1.08 V  125 C
-======  =======  ======  ===========
+=========  =======  ======  ===========  ===============================
+Corner     Process  VDD     Temperature  Liberty
+=========  =======  ======  ===========  ===============================
+typ        tt       1.20 V  25 C         lib/swarf_typ_1p20V_25C.lib
+slow       ss       1.08 V  125 C        lib/swarf_slow_1p08V_125C.lib
+slow_cold  ss       1.08 V  25 C         lib/swarf_slow_1p08V_25C.lib
+=========  =======  ======  ===========  ===============================
+
+The specification names typ and slow. signoff/swarf.toml adds slow_cold, because on slow silicon the cell rises more slowly at 25 C than at 125 C. At 1.08 V QB's coupled peak stays near 1.01 V, Q1's VBE rises as the die cools, and below about 100 C Q1 hardly conducts, so the rise rests on MP alone. The usual hot slow corner therefore does not bound the cell, and a block team times maximum delay with both slow views. The standby budget and the boost's rows hold at typ and slow, since the kit ships no Liberty at slow_cold and Q1 does little work there.
 
 Building a cell
 ---------------
@@ -99,9 +102,15 @@ veb_reverse_peak     at most 0.90 V                      minimum BVEBO less 0.1 
 ic_peak_per_emitter  at most 3.5 mA                      the kit's maximum for one emitter
 q1_share             at least 10% at the design load     the npn must do measurable work
 npn_rise_ratio       at most 0.85 at 1 and 2 pF          the npn must shorten the rise
+rise_over_slow_views at most 1.05 over the range         the slow views bound the cell
+fall_over_slow_views at most 1.05 over the range         the slow views bound the cell
 ===================  ==================================  ===================================
 
+The device-safety rows run at all three corners. q1_share, npn_rise_ratio and leakage_ratio run at typ and slow, and the bench views at typ and slow over its temperatures.
+
 The bench rise runs the extracted netlist and a copy without Q1 side by side, with a 50 ps input, and divides the 50% rise with Q1 by the rise without it. 2 pF is four times the design load.
+
+The bench views holds the slow views to the cell over the whole range of the corners. At typ and slow it runs at 25, 75 and 125 C and at 1.08 and 1.2 V, every crossing of the corners' process, supply and temperature, and at 0.5 and 2 pF. It times the 50% rise and fall at swarf char's 0.08 ns slew, each after a settled opposite edge, and divides each by the slowest of lib/swarf_slow_1p08V_125C.lib and lib/swarf_slow_1p08V_25C.lib at that slew and load. The rows rise_over_slow_views and fall_over_slow_views hold each ratio at 1.05 at most, the Liberty's own 5%, which at these delays of over 40 ps is tighter than its 2 ps. The bench takes the cell's pins and function from the views, so that it never loads the description.
 
 Each bench of a cell takes the cell's name from its [[bench]] entry, and its ports, inputs and function from the cell's description. For each input in turn, the safety and rise benches drive that input and hold every other input where the output follows it, so a cell of two inputs runs the single-input edge of each, and the row takes the greatest peak or ratio and the least share over the inputs. Both benches time the rise of the output on a fall of the input, so they refuse a function that does not invert each input. signoff/swarf.toml holds one set of benches and rows for each cell, under the cell's name in capitals.
 
@@ -126,19 +135,19 @@ The routed block adds what neither array gives. Its floorplan hook fixes one dri
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-`swarf char` writes our Liberty at typ and slow from ngspice runs on the netlist that signoff signs off on. A straight ramp drives the input, and delay is taken at 50% and slew from 20% to 80%. The grid has 7 slews, 0.02 to 1.28 ns, and 7 loads scaled to the cell's design load, up to four times it, which for sw_bnd_inv_x8 is 2 pF, the largest load of the safety bench too. Where a table bends so sharply that a straight line between two points would miss the middle by more than 5% and 2 ps, the run adds that middle as a new slew or load, for at most two rounds. Each point first raises the input and then lowers it, and each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns, at whose end the output must lie within 1% of its rail.
+`swarf char` writes our Liberty at typ, slow and slow_cold from ngspice runs on the netlist that signoff signs off on. Each file is named as the kit names its own, by process, supply and temperature. A straight ramp drives the input, and delay is taken at 50% and slew from 20% to 80%. The grid has 7 slews, 0.02 to 1.28 ns, and 7 loads scaled to the cell's design load, up to four times it, which for sw_bnd_inv_x8 is 2 pF, the largest load of the safety bench too. Where a table bends so sharply that a straight line between two points would miss the middle by more than 5% and 2 ps, the run adds that middle as a new slew or load, for at most two rounds. Each point first raises the input and then lowers it, and each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns, at whose end the output must lie within 1% of its rail.
 
 - Leakage is the static power from every source in each input state, the input's source too, and cell_leakage_power is the worst state.
 - Internal energy is the supplies' energy over an edge's window, less their static current over the window and, on a rising output, less the load's C VDD squared.
 - Pin capacitance is the charge into the input over its swing at an input slew of 0.08 ns and the design load, with the range over the grid.
 - The Verilog specify delays are the typ Liberty's at the same point.
 
-`swarf char --compare` runs the nearest kit cell through the same bench, extracted at run time by signoff extract, and writes doc/compare/CELL.rst with the kit's Liberty beside its own cell. With `--keep-committed` it writes build/doc/compare/CELL.rst and leaves the committed note alone. It also runs each kit cell that the description compares and the kit buffer that it names, and keeps every kit cell's result in build/char/CELL/KITCELL_CORNER/result.json for the datasheet. Each kit cell takes its pins and function from the kit's Liberty, since the buffer beside an inverter has neither ours. `make char` runs it so, and signoff's rebuilt check compares the note with the committed one.
+`swarf char --compare` runs the nearest kit cell through the same bench, extracted at run time by signoff extract, and writes doc/compare/CELL.rst with the kit's Liberty beside its own cell, at typ and slow, where the kit ships its Liberty. With `--keep-committed` it writes build/doc/compare/CELL.rst and leaves the committed note alone. It also runs each kit cell that the description compares and the kit buffer that it names, and keeps every kit cell's result in build/char/CELL/KITCELL_CORNER/result.json for the datasheet. Each kit cell takes its pins and function from the kit's Liberty, since the buffer beside an inverter has neither ours. `make char` runs it so, and signoff's rebuilt check compares the note with the committed one.
 
 Datasheets
 ~~~~~~~~~~
 
-`swarf datasheet CELL` writes doc/datasheets/CELL.rst and four SVG plots beside it, delay and output slew against load at typ and slow. It types no figure of its own. Our cell's delays, slews, standby power, input capacitance and area come from the committed Liberty in lib/, the kit cells' from the runs that `swarf char --compare` keeps in build/char, the kit's own figures from its Liberty, Nx from the description, and the device-safety figures from signoff's spec rows. Each cell stands beside three kit cells, each extracted by signoff extract and run through our bench.
+`swarf datasheet CELL` writes doc/datasheets/CELL.rst and four SVG plots beside it, delay and output slew against load at typ and slow. A table of our cell alone gives its delay and slew at slow_cold. It types no figure of its own. Our cell's delays, slews, standby power, input capacitance and area come from the committed Liberty in lib/, the kit cells' from the runs that `swarf char --compare` keeps in build/char, the kit's own figures from its Liberty, Nx from the description, and the device-safety figures from signoff's spec rows. Each cell stands beside three kit cells, each extracted by signoff extract and run through our bench.
 
 - The nearest cell of the same function and drive, the description's `nearest`, is sg13g2_inv_8 for sw_bnd_inv_x8.
 - The kit cell nearest in input capacitance, `compared`, is sg13g2_inv_16.

@@ -232,6 +232,11 @@ Cases found in our own runs
      - A KLayout space check of the merged NWell found 16 pairs at 1.480 um in the flipped arrays of attempt 6 and four in the routed block of attempt 3. The generator now keeps MC's well 0.90 um, half of NW.b1, from the top and bottom edges. The same checks find none in attempt 7's arrays and its routed block.
      - tests/test_stacked_wells.py lays all 16 orientation pairs of our cells one above the other and finds no NWell pair under 1.80 um, and tests/cases/stack/mc_well_at_074.patch, a deliberate test bug, puts the well back and is caught.
      - fixed
+   * - 2
+     - On slow silicon at 25 C the cell rose up to 21% slower than the slow view, characterised at 125 C.
+     - A second slow view at 25 C, slow_cold.
+     - rise_over_slow_views and fall_over_slow_views.
+     - fixed
 
 Cases of the second reading
 ---------------------------

@@ -14,7 +14,7 @@ import numpy as np
 from swarf import cell as cells
 from swarf import compare, kit, liberty, logic
 from swarf.config import extracted_netlist, schematic
-from swarf.corners import Corner, chosen, model_lines, read_corners, spice_init
+from swarf.corners import LIMITS, Corner, chosen, model_lines, read_corners, spice_init
 from swarf.fragments import CHAR_FOLDER, RESULT, STATED_SLEW, fragment_path, kit_fragment_path
 from swarf.kit_liberty import KitLibertyError, cell_pins, kit_figures
 from swarf.netlist import NetlistError, devices_against_schematic, read
@@ -170,7 +170,8 @@ def check_devices(root, name, netlist):
 
 def check_nearest(kit_root, description, corners, texts, compare=False):
     """The kit cell named nearest, and with compare every kit cell compared, in the kit's LEF and in
-    its Liberty at every corner.
+    its Liberty at every corner of the specification. The kit ships no Liberty at a corner that
+    signoff/swarf.toml adds.
 
     texts keeps each Liberty read, by path, for the next cell.
     """
@@ -185,12 +186,17 @@ def check_nearest(kit_root, description, corners, texts, compare=False):
             kit.lef_area(kit_root, kit_cell)
         except kit.KitError as error:
             raise CharError(f"{naming}, but {error}") from None
-        for corner in corners:
+        for corner in kit_corners(corners):
             path = liberty.kit_file(kit_root, corner)
             if path not in texts:
                 texts[path] = path.read_text(errors="replace")
             if liberty.group(texts[path], "cell", kit_cell) is None:
                 raise CharError(f"{naming}, but the kit's Liberty {path} holds no cell {kit_cell}")
+
+
+def kit_corners(corners):
+    """The corners of the specification, where the kit ships its Liberty."""
+    return [corner for corner in corners if not corner.added]
 
 
 def check_writable(root, folders):
@@ -761,7 +767,10 @@ def report_lines(root, results, failures, written):
 # COMMAND
 
 def characterise(root, names, corner_names, keep_committed=False, compare=False):
-    corners = chosen(read_corners(root), corner_names)
+    corners = chosen(read_corners(root, added=True), corner_names)
+    if compare and not kit_corners(corners):
+        raise CharError(f"--compare needs a corner of {LIMITS}, where the kit ships its Liberty, and "
+                        f"--corner {corner_names} names none")
     kit_root = kit.check(kit.NGSPICE_MODELS, kit.NGSPICE_OSDI, kit.STDCELL_LEF, kit.STDCELL_LIBERTY,
                          *((kit.STDCELL_GDS,) if compare else ()))
     every = cells.listed(root / "cells")
@@ -841,11 +850,11 @@ def planned(root, kit_root, descriptions, corners, compare):
             try:
                 path = kit.cell_netlist(root, name, kit_cell, kit_root)
                 beside_subject = kit_subject(kit_cell, netlist_of(root, kit_cell, path),
-                                             liberty.kit_file(kit_root, corners[0]), subject.loads)
+                                             liberty.kit_file(kit_root, kit_corners(corners)[0]), subject.loads)
             except SwarfError as error:
                 failures[f"{kit_cell} beside {name}"] = str(error)
                 continue
-            for corner in corners:
+            for corner in kit_corners(corners):
                 job = Job(beside_subject, corner, str(kit_fragment_path(root, name, kit_cell, corner.name).parent),
                           models, osdi)
                 jobs.append(job)
@@ -893,11 +902,12 @@ def views(root, outputs, base, every, descriptions, corners, failures):
 
 
 def comparisons(root, outputs, base, kit_root, descriptions, corners, results, done, beside, failures):
+    """The comparison of each cell with the kit, at the corners where the kit ships its Liberty."""
     written = []
     command = f"swarf char --corner {','.join(corner.name for corner in corners)} --compare"
     for name, description in descriptions.items():
         try:
-            text = comparison(root, kit_root, command, description, corners, results, done, beside)
+            text = comparison(root, kit_root, command, description, kit_corners(corners), results, done, beside)
         except SwarfError as error:
             failures[f"comparison of {name}"] = str(error)
             continue

@@ -129,6 +129,7 @@ class Sheet:
     kits: list
     safety: list
     sources: dict = field(default_factory=dict)
+    alone: list = field(default_factory=list)  # corners of signoff/swarf.toml, where the kit ships no Liberty
 
     @property
     def loads(self):
@@ -317,8 +318,9 @@ def safety_of(root, description, corners):
         if row_name not in statuses:
             raise DatasheetError(f"{shown(report, root)} holds no spec item {row_name}")
         bound = "max" if "max" in row else "min"
+        judged_at = row.get("corners") or [corner.name for corner in corners]
         worst_at = {corner.name: row_worst(values, row_name, corner.name, bound, shown(report, root))
-                    for corner in corners}
+                    for corner in corners if corner.name in judged_at}
         # values.csv must be the report's own: its worst is the report's figure
         overall = worst([value for value, _ in worst_at.values()], lambda value: value if bound == "max" else -value)
         figure = figures.get(f"spec.{row_name}")
@@ -340,25 +342,28 @@ def gather(root, name, kit_root):
         raise DatasheetError(f"{name} has an enable, and swarf char writes no three-state arcs yet to give its "
                              "Z enable and disable times")
     output, pin, function = one_arc(name, description.function, f"cells/{name}.py")
-    corners = read_corners(root)
+    every = read_corners(root, added=True)
+    corners = [corner for corner in every if not corner.added]
 
     # Liberty and benches
-    ours = {corner.name: our_liberty(root, description, corner, output, pin, function) for corner in corners}
+    ours = {corner.name: our_liberty(root, description, corner, output, pin, function) for corner in every}
     kits = [kit_liberty_of(kit_root, description, kit_cell, role, corners) for kit_cell, role in kit_cells(description)]
     for kit_cell in kits:
         kit_cell.bench = {corner.name: bench_result(root, name, kit_cell.name, corner, kit_cell.output, kit_cell.pin)
                           for corner in corners}
-    sheet = Sheet(description, output, pin, function, corners, ours, kits, [])
+    sheet = Sheet(description, output, pin, function, corners, ours, kits, [],
+                  alone=[corner for corner in every if corner.added])
     check_spans(sheet)
 
     # spec rows, the slowest part, last
-    sheet.safety, report, bench_files = safety_of(root, description, corners)
+    sheet.safety, report, bench_files = safety_of(root, description, every)
     description_files = [f"cells/{name}.py"]
     safety_files = sorted({*description_files, *bench_files})
+    command = f"swarf char --corner {','.join(corner.name for corner in every)}"
     sources = [
-        *(Source(f"Our Liberty at {corner.name}", "swarf char --corner typ,slow",
-                 [f"{LIBRARY_FOLDER}/{liberty.library_name(corner)}.lib"]) for corner in corners),
-        Source("Kit benches", f"swarf char --corner typ,slow --compare {name}", [*BENCH_FILES, *description_files]),
+        *(Source(f"Our Liberty at {corner.name}", command, [f"{LIBRARY_FOLDER}/{liberty.library_name(corner)}.lib"])
+          for corner in every),
+        Source("Kit benches", f"{command} --compare {name}", [*BENCH_FILES, *description_files]),
         Source("Description", "written by hand", description_files),
         Source("Spec rows", "signoff run signoff/swarf.toml, its spec group", safety_files),
     ]
@@ -425,6 +430,11 @@ def timing_rows(sheet, corner, rise, fall):
     return rows
 
 
+def own_timing_rows(sheet, corner, rise, fall):
+    return [[edge, f"{load * 1e12:g}", f"{timing(sheet.ours[corner], kind, STATED_SLEW, load) * 1e12:.1f}"]
+            for edge, kind in (("rise", rise), ("fall", fall)) for load in sheet.loads]
+
+
 def chart_text(sheet, corner, name, rise, fall, title):
     """Output rising and falling side by side: ours, each kit cell on the bench and in its own Liberty."""
     panels = []
@@ -482,7 +492,7 @@ def document(sheet, charts):
                     for source in sheet.sources.values()])
     libraries = " and ".join(kits[0].figures[corner.name]["library"] for corner in sheet.corners)
     lines += ["", f"The kit's own figures come from its Liberty files {libraries}, read under PDK_ROOT."]
-    named = [source for source in sheet.sources if source.startswith("Our Liberty")] + ["Kit benches"]
+    named = [f"Our Liberty at {corner.name}" for corner in sheet.corners] + ["Kit benches"]
     ours = f"{', '.join(named[:-1])} and {named[-1]}"
 
     # cell
@@ -524,6 +534,15 @@ def document(sheet, charts):
             lines += ["", f".. figure:: {chart}", "", f"   {title} against load at {corner.name}.", ""]
             lines += [heading, "~" * len(heading), ""]
             lines += table(header, timing_rows(sheet, corner.name, rise, fall))
+    for corner in sheet.alone:
+        source = f"Our Liberty at {corner.name}"
+        lines += ["", f"The kit ships no Liberty at {corner.name}, {corner.process}, {corner.vdd:g} V and "
+                  f"{corner.temp:g} C, and no kit cell runs through our bench there, so these tables hold our cell "
+                  f"alone (source: {source})."]
+        for label, rise, fall, title in TIMING:
+            heading = f"{title} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C (ps)"
+            lines += ["", heading, "~" * len(heading), ""]
+            lines += table(["Output", "Load (pF)", name], own_timing_rows(sheet, corner.name, rise, fall))
 
     # standby
     lines += section("Standby current")
@@ -544,16 +563,18 @@ def document(sheet, charts):
 
     # device safety
     lines += section("Device safety")
-    lines += ["signoff's spec rows bound the npn13G2 on the signed-off netlist at every corner. Each figure is the "
-              "row's worst over its loads at that corner, with the load where it falls, and the last column is "
-              "signoff's verdict on the row (source: Spec rows).", ""]
-    header = ["Row", "Limit", *(f"{corner.name}" for corner in sheet.corners), "signoff"]
+    every = [*sheet.corners, *sheet.alone]
+    lines += ["signoff's spec rows bound the npn13G2 on the signed-off netlist at the corners of each row. Each figure "
+              "is the row's worst over its loads at that corner, with the load where it falls, and the last column is "
+              "signoff's verdict on the row. A row that does not run at a corner is not judged there, and "
+              "signoff/swarf.toml gives the reason (source: Spec rows).", ""]
+    header = ["Row", "Limit", *(f"{corner.name}" for corner in every), "signoff"]
     rows = []
     for safety in sheet.safety:
         unit = f" {safety.unit}" if safety.unit else ""
         rows.append([safety.row, safety.limit + unit,
                      *(f"{safety.worst[corner.name][0]:#.4g}{unit} at {safety.worst[corner.name][1] or corner.name}"
-                       for corner in sheet.corners), safety.status])
+                       if corner.name in safety.worst else "not judged" for corner in every), safety.status])
     lines += table(header, rows)
     return "\n".join(lines) + "\n"
 

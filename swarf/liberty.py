@@ -65,10 +65,10 @@ def capacitance_unit(body, where):
 
 
 def kit_file(kit_root, corner):
-    """The kit's Liberty at the corner's name, VDD and temperature, as the kit names its files."""
+    """The kit's Liberty at the corner's process, VDD and temperature, as the kit names its files."""
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     temperature = f"{corner.temp:g}".replace("-", "m")
-    path = kit_root / kit.STDCELL_LIBERTY / f"sg13g2_stdcell_{corner.name}_{volts}V_{temperature}C.lib"
+    path = kit_root / kit.STDCELL_LIBERTY / f"sg13g2_stdcell_{corner.role}_{volts}V_{temperature}C.lib"
     if not path.is_file():
         raise LibertyError(f"the kit has no Liberty for the corner {corner.name} at {corner.vdd:g} V and "
                            f"{corner.temp:g} C: there is no {path}")
@@ -101,9 +101,11 @@ def numbers(values, scale):
 
 
 def library_name(corner):
+    """Named as the kit names its files, by the process, VDD and temperature, so that two slow corners
+    of different temperatures each have their own."""
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     temperature = f"{corner.temp:g}".replace("-", "m")
-    return f"swarf_{corner.name}_{volts}V_{temperature}C"
+    return f"swarf_{corner.role}_{volts}V_{temperature}C"
 
 
 def table_lines(kind, template, slews, loads, rows, scale, indent):

@@ -241,7 +241,8 @@ def test_a_missing_extracted_netlist_fails(tmp_path, monkeypatch, capsys, kit):
 def test_an_unknown_corner_fails(monkeypatch, capsys):
     monkeypatch.chdir(REPO)
     assert cli.main(["char", "--corner", "nokit"]) == 1
-    assert "no corner nokit in signoff/swarf.limits.toml (corners: typ, slow)" in capsys.readouterr().err
+    assert ("no corner nokit in signoff/swarf.limits.toml or signoff/swarf.toml (corners: typ, slow, slow_cold)"
+            in capsys.readouterr().err)
 
 
 # HAND CALCULATION

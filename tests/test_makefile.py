@@ -92,8 +92,8 @@ def test_a_changed_description_builds_again(finished):
 
 def test_the_stages_leave_the_committed_views_alone_unless_told(finished):
     touch(finished, "swarf/char.py")
-    assert ".venv/bin/swarf char --corner typ,slow --compare --keep-committed" in planned(finished, "char")
-    assert ".venv/bin/swarf char --corner typ,slow --compare " in planned(finished, "char", BUILD_FLAGS="")
+    assert ".venv/bin/swarf char --corner typ,slow,slow_cold --compare --keep-committed" in planned(finished, "char")
+    assert ".venv/bin/swarf char --corner typ,slow,slow_cold --compare " in planned(finished, "char", BUILD_FLAGS="")
     assert ".venv/bin/swarf datasheet all --keep-committed" in planned(finished, "datasheet")
     assert ".venv/bin/swarf datasheet all " in planned(finished, "datasheet", BUILD_FLAGS="")
 

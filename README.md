@@ -79,14 +79,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 | `swarf wells CELL` or `swarf wells all` | build/extracted_wells/CELL.spice, Magic's netlist with a capacitor for the junction of each NWell off the supplies, and build/reports/wells_CELL.txt |
 | `make extract` | both of the above, for every cell |
 | `swarf size CELL` | doc/sizing/CELL.rst, the paper's sizing with the kit's npn13G2, QB's load and MC from the extracted netlist, MC's capacitance over the swing and at QB - X = 0, the standby row, and the cell beside its nearest kit cell, with the decks of each corner in build/size/CELL/CORNER. The standby row is the bench of `swarf qa leakage`, one ngspice process per corner in build/size/CELL/CORNER/leakage, with each static state's power against the budget. The command prints one line per corner with the worst state and whether it is within or over its budget, and writes the report either way, because the report is the sizing record and signoff's row leakage_ratio is the gate. It reads the netlist that `extracted` in signoff/swarf.toml names, and refuses, naming `make extract`, where that netlist is missing. Where the standby row cannot run, it prints one line and exits 1 without a report |
-| `swarf char --corner typ,slow [CELL]` | lib/swarf_typ_1p20V_25C.lib, lib/swarf_slow_1p08V_125C.lib, verilog/CELL.v with its specify delays, build/reports/char.txt, and each cell's decks, waveforms and result at each corner in build/char/CELL/CORNER |
-| `swarf char --corner typ,slow --keep-committed` | the same under build/lib and build/verilog, leaving lib/ and verilog/ as committed for signoff's rebuilt check |
-| `swarf char --corner typ,slow --compare CELL` | also runs the cell's nearest kit cell, each kit cell that `compared` in its description names and the kit buffer that `buffer` names through the same bench, extracting each to build/extracted/KITCELL.spice where needed, and keeps each kit cell's result in build/char/CELL/KITCELL_CORNER/result.json. A kit cell's pins and function come from the kit's Liberty, so a buffer beside an inverter keeps its own. It writes doc/compare/CELL.rst, or build/doc/compare/CELL.rst with `--keep-committed`, which leaves doc/compare/CELL.rst as committed, beside the nearest and the compared kit cells |
-| `make char` | `swarf char --corner typ,slow --compare --keep-committed` for every cell, after `make extract` |
-| `swarf datasheet CELL` or `swarf datasheet all` | doc/datasheets/CELL.rst with its plots, doc/datasheets/CELL_delay_CORNER.svg and CELL_slew_CORNER.svg. It gives delay and output slew against load from 0.1 to 4 times the design load, rising and falling, at typ and slow, the standby current of each input state, area, input capacitance, Nx and emitters, and the safety rows' worst figures with their limits, each beside the kit cells that `swarf char --compare` ran and the kit's own Liberty. Our figures come from the committed Liberty in lib/, the kit cells' from build/char, and the safety rows' from signoff's report.json where it is newer than the cell's netlist, layout, schematic and benches, and otherwise from `signoff run signoff/swarf.toml --only spec -D variant=-datasheet` in build/signoff/swarf-datasheet. Each source names the last commit that changed its files, or says that they have changes not yet committed, so that a datasheet written afresh from the same inputs is the same file. A shallow clone, a missing input, a cell without a description, a kit cell that the kit lacks and an unwritable folder each give one line and exit 1 before anything is written |
+| `swarf char --corner typ,slow,slow_cold [CELL]` | lib/swarf_typ_1p20V_25C.lib, lib/swarf_slow_1p08V_125C.lib, lib/swarf_slow_1p08V_25C.lib, verilog/CELL.v with its specify delays, build/reports/char.txt, and each cell's decks, waveforms and result at each corner in build/char/CELL/CORNER |
+| `swarf char --corner typ,slow,slow_cold --keep-committed` | the same under build/lib and build/verilog, leaving lib/ and verilog/ as committed for signoff's rebuilt check |
+| `swarf char --corner typ,slow,slow_cold --compare CELL` | also runs, at typ and slow, where the kit ships its Liberty, the cell's nearest kit cell, each kit cell that `compared` in its description names and the kit buffer that `buffer` names through the same bench, extracting each to build/extracted/KITCELL.spice where needed, and keeps each kit cell's result in build/char/CELL/KITCELL_CORNER/result.json. A kit cell's pins and function come from the kit's Liberty, so a buffer beside an inverter keeps its own. It writes doc/compare/CELL.rst, or build/doc/compare/CELL.rst with `--keep-committed`, which leaves doc/compare/CELL.rst as committed, beside the nearest and the compared kit cells |
+| `make char` | `swarf char --corner typ,slow,slow_cold --compare --keep-committed` for every cell, after `make extract` |
+| `swarf datasheet CELL` or `swarf datasheet all` | doc/datasheets/CELL.rst with its plots, doc/datasheets/CELL_delay_CORNER.svg and CELL_slew_CORNER.svg. It gives delay and output slew against load from 0.1 to 4 times the design load, rising and falling, at typ and slow and, for our cell alone, at slow_cold, the standby current of each input state, area, input capacitance, Nx and emitters, and the safety rows' worst figures with their limits, each beside the kit cells that `swarf char --compare` ran and the kit's own Liberty. Our figures come from the committed Liberty in lib/, the kit cells' from build/char, and the safety rows' from signoff's report.json where it is newer than the cell's netlist, layout, schematic and benches, and otherwise from `signoff run signoff/swarf.toml --only spec -D variant=-datasheet` in build/signoff/swarf-datasheet. Each source names the last commit that changed its files, or says that they have changes not yet committed, so that a datasheet written afresh from the same inputs is the same file. A shallow clone, a missing input, a cell without a description, a kit cell that the kit lacks and an unwritable folder each give one line and exit 1 before anything is written |
 | `swarf datasheet all --keep-committed` | the same under build/doc/datasheets, leaving doc/datasheets/ as committed for signoff's rebuilt check |
 | `make datasheet` | `swarf datasheet all --keep-committed`, after `make char` |
-| `make views` | lef/, lib/, verilog/ and doc/compare/ afresh, from `swarf build all` and `swarf char --corner typ,slow --compare` |
+| `make views` | lef/, lib/, verilog/ and doc/compare/ afresh, from `swarf build all` and `swarf char --corner typ,slow,slow_cold --compare` |
 | `make block` | build/block/results/ihp-sg13g2/swarf_block/base/6_final.odb and 6_final.gds, block/ placed and routed by OpenROAD-flow-scripts in one run, with its logs and reports in build/block |
 | `swarf qa routed [--odb ODB]` | build/reports/routed.txt: each sw_bnd instance of the routed block on a double row with VSS Metal1 along both outer edges, no VDD Metal1 or VDD via in its middle rail's gaps and no VDD via on its middle band's Metal2, each mapped through the instance's orientation, and the count of instances against block/*.v, with a list of what could not run. It prints each finding, each check not run, `routed_findings` and `routed_not_run`, and exits 1 on any |
 | `signoff run signoff/swarf.toml` | build/signoff/swarf/report.json. Its lock check compares signoff/swarf.limits.toml with the specification's lock in ../shared/lock where that folder exists beside the project |
@@ -97,9 +97,9 @@ A command that cannot run prints one line saying why and exits 1. Ctrl-C ends an
 
 `swarf drc` and `swarf lvs` need no kit while signoff's report.json is newer than the layouts, schematics and LEF that they judge, because they then read the kit DRC and LVS verdicts from it and run the swarf deck and the device checks on the GDS and the netlist alone. Where the report is older or missing, they run signoff, which needs the kit. `swarf drc --deck-only` and `swarf qa routed` never need the kit. Every other swarf command reads the kit under PDK_ROOT.
 
-`swarf char` runs ngspice on the netlist that signoff signs off on, the one named by `extracted` in signoff/swarf.toml, because signoff's arcs check simulates that same netlist again. Each cell at each corner is one ngspice process with one thread, and the processes run side by side on every core that the command may use. A straight ramp drives each input, with thresholds of 50% for delay and 20% to 80% for slew. The grid is 7 slews from 0.02 to 1.28 ns by 7 loads up to four times the cell's design load, and a slew or load is added in the middle of any interval where a table bends so sharply that reading it in a straight line would be more than 5% and 2 ps off. A point whose output does not come within 1% of its rail in its window, an ngspice error, and a run that ends early each name the cell, corner and point, and then no Liberty or Verilog file is written. Each cell's result at each corner stays in build/char, so that `swarf char CELL` can write libraries holding every cell.
+`swarf char --corner` takes the specification's corners, typ and slow, and slow_cold, a second slow corner at 25 C that signoff/swarf.toml adds because the cell rises more slowly there than at 125 C (doc/design.rst, Supply and corners). `swarf char` runs ngspice on the netlist that signoff signs off on, the one named by `extracted` in signoff/swarf.toml, because signoff's arcs check simulates that same netlist again. Each cell at each corner is one ngspice process with one thread, and the processes run side by side on every core that the command may use. A straight ramp drives each input, with thresholds of 50% for delay and 20% to 80% for slew. The grid is 7 slews from 0.02 to 1.28 ns by 7 loads up to four times the cell's design load, and a slew or load is added in the middle of any interval where a table bends so sharply that reading it in a straight line would be more than 5% and 2 ps off. A point whose output does not come within 1% of its rail in its window, an ngspice error, and a run that ends early each name the cell, corner and point, and then no Liberty or Verilog file is written. Each cell's result at each corner stays in build/char, so that `swarf char CELL` can write libraries holding every cell.
 
-Before any ngspice run, `swarf char` checks that every output folder can take a new file, that the kit's LEF and its Liberty at each corner hold the cell's nearest kit cell, and that the extracted netlist holds every device model of cells/CELL.cdl and as many npn13G2 emitters. Where a check fails, nothing runs and the cause is the first line on standard error. One run at a time holds build/char/lock, and a second run in the same project refuses while it is held. Each finished cell and corner gives one line on standard error with its count of points. Ctrl-C ends a run with one line and exit 130, and SIGTERM with one line and exit 143. Either ends the workers and their ngspice, and a worker also ends when the main process is killed outright.
+Before any ngspice run, `swarf char` checks that every output folder can take a new file, that the kit's LEF and its Liberty at each corner of the specification hold the cell's nearest kit cell, and that the extracted netlist holds every device model of cells/CELL.cdl and as many npn13G2 emitters. Where a check fails, nothing runs and the cause is the first line on standard error. One run at a time holds build/char/lock, and a second run in the same project refuses while it is held. Each finished cell and corner gives one line on standard error with its count of points. Ctrl-C ends a run with one line and exit 130, and SIGTERM with one line and exit 143. Either ends the workers and their ngspice, and a worker also ends when the main process is killed outright.
 
 Magic's extraction rules for the kit carry no capacitance from an NWell to the substrate, so the junction of MC's well on X would be missing from every bench. signoff therefore signs off on the netlist that `swarf wells` writes, through `extracted` in signoff/swarf.toml, and the benches run on it. `signoff extract` with `-D wells=` writes Magic's own netlist, which `swarf wells` reads. Without it, signoff copies our netlist back into build/extracted, and `swarf wells` refuses to add the wells twice.
 
