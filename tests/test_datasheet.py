@@ -62,8 +62,8 @@ def test_the_committed_datasheet_says_what_wrote_it():
 
 def test_every_source_of_the_committed_datasheet_names_its_commit():
     _, rows = sheet_table("Sources")
-    assert [row[0] for row in rows] == ["Our Liberty at typ", "Our Liberty at slow", "Kit benches", "Description",
-                                        "Spec rows"]
+    assert [row[0] for row in rows] == ["Our Liberty at typ", "Our Liberty at slow", "Our Liberty at slow_cold",
+                                        "Kit benches", "Description", "Spec rows"]
     for row in rows:
         assert re.fullmatch(r"[0-9a-f]{7}", row[-1]), row
         files = row[2].split(", ")
@@ -96,6 +96,18 @@ def test_a_delay_of_the_datasheet_is_its_liberty_table_read_by_hand():
     assert sheet_figure(heading, CELL, "rise", "0.05") == pytest.approx(rise, abs=0.051)
     assert sheet_figure(heading, CELL, "fall", "0.05") == pytest.approx(fall, abs=0.051)
     assert abs(rise - fall) > 0.05 * rise
+
+
+def test_the_cold_slow_view_stands_alone_and_is_its_own_table():
+    # At 0.5 pF the cold view's rise is over 10% slower than the slow view's, so a table read from
+    # the wrong view fails.
+    heading = "Delay at slow_cold, 1.08 V, 25 C (ps)"
+    header, _ = sheet_table(heading)
+    assert header == ["Output", "Load (pF)", CELL]
+    cold = by_hand(REPO / "lib" / "swarf_slow_1p08V_25C.lib", CELL, "Y", "!A", "cell_rise", 0.08e-9, 0.5e-12) * 1e12
+    hot = by_hand(REPO / "lib" / "swarf_slow_1p08V_125C.lib", CELL, "Y", "!A", "cell_rise", 0.08e-9, 0.5e-12) * 1e12
+    assert sheet_figure(heading, CELL, "rise", "0.5") == pytest.approx(cold, abs=0.051)
+    assert cold > 1.1 * hot
 
 
 def test_the_buffer_stands_beside_our_output_edge(kit):
