@@ -17,10 +17,10 @@ PROBED = "dut.spice"
 
 # FIGURES
 PEAKS = ["vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma"]
-SHARE = "q1_share_pct"
+SHARES = ["q1_share_pct", "q1_share_tmin_pct"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
-VERDICT = re.compile(r"^\s*(no peaks: .*|no q1_share_pct: .*|Y and QB settled .*)$")
+VERDICT = re.compile(r"^\s*(no peaks: .*|no q1_share(?:_tmin)?_pct: .*|Y and QB settled .*)$")
 
 # The deck counts a transient that stops early and prints no peaks, and leaves out the share where
 # a measure failed, so these messages are its to judge. Any other error voids the run.
@@ -74,7 +74,7 @@ def simulate(folder, deck, cell, kit):
     figures, verdicts = {}, []
     for line in done.stdout.splitlines():
         if found := FIGURE.match(line):
-            if found[1] in [*PEAKS, SHARE]:
+            if found[1] in [*PEAKS, *SHARES]:
                 figures[found[1]] = float(found[2])
         elif found := VERDICT.match(line):
             verdicts.append(found[1])
@@ -89,13 +89,14 @@ def simulate(folder, deck, cell, kit):
 
 
 def worst(runs):
-    """The greatest peaks and the least share over the inputs, each only where every input gave it."""
+    """The greatest peaks and the least shares over the inputs, each only where every input gave it."""
     figures = {}
     for name in PEAKS:
         if all(name in found for found in runs):
             figures[name] = max(found[name] for found in runs)
-    if all(SHARE in found for found in runs):
-        figures[SHARE] = min(found[SHARE] for found in runs)
+    for name in SHARES:
+        if all(name in found for found in runs):
+            figures[name] = min(found[name] for found in runs)
     return figures
 
 

@@ -25,7 +25,8 @@ cy load 0 {cload}
 * veb_reverse_peak        emitter less base of Q1
 * ic_peak_per_emitter_ma  collector current of Q1 over its Nx, both edges
 * q1_share_pct            emitter charge of Q1 over the load charge, from the start of A's
-*                         second fall until Y crosses VDD/2
+*                         second fall until Y crosses VDD/2, at 6 ns
+* q1_share_tmin_pct       the same at T_min
 .control
 * In a let line ngspice 45 reads > and < as output redirects, so that 1 > 2 gives 1 and
 * leaves a file named 2. Control lines therefore compare with gt, lt, eq, and and or.
@@ -37,6 +38,9 @@ let runs = 0
 let finished = 0
 let share_runs = 0
 let shares = 0
+let tmin_least = 1000
+let tmin_runs = 0
+let tmin_shares = 0
 let short_runs = 0
 let settled_runs = 0
 
@@ -131,24 +135,37 @@ foreach period_value 2n 6n
     * share of the second rising edge
     * The measures print "name = value", which signoff would read as figures, so they go to
     * measures.txt in the run folder. A failed measure still reports on the console, and keeps
-    * the -1 set here, so no share is taken from it.
+    * the -1 set here, so no share is taken from it. At T_min the share counts only where Y
+    * crosses VDD/2 before A's next rise.
+    let half = v(vdd)[0] / 2
+    let top = 0.99 * v(vdd)[0]
+    let edge = -1
+    let crossing = -1
+    let measured = 0
+    meas tran edge when v(a)=$&top fall=2 >> measures.txt
+    if edge gt 0
+      meas tran crossing when v(y)=$&half rise=1 td=$&edge >> measures.txt
+    end
+    if complete and crossing gt edge and edge gt 0 and crossing lt fourth
+      meas tran emitter_charge integ i(v.xdut.vq1_emitter) from=$&edge to=$&crossing >> measures.txt
+      meas tran load_charge integ i(vload) from=$&edge to=$&crossing >> measures.txt
+      let share = 100 * emitter_charge / load_charge
+      let measured = 1
+    end
     if $period_value eq 6n
       let share_runs = share_runs + 1
-      let half = v(vdd)[0] / 2
-      let top = 0.99 * v(vdd)[0]
-      let edge = -1
-      let crossing = -1
-      meas tran edge when v(a)=$&top fall=2 >> measures.txt
-      if edge gt 0
-        meas tran crossing when v(y)=$&half rise=1 td=$&edge >> measures.txt
-      end
-      if complete and crossing gt edge and edge gt 0
-        meas tran emitter_charge integ i(v.xdut.vq1_emitter) from=$&edge to=$&crossing >> measures.txt
-        meas tran load_charge integ i(vload) from=$&edge to=$&crossing >> measures.txt
-        let share = 100 * emitter_charge / load_charge
+      if measured
         let shares = shares + 1
         if share lt share_least
           let share_least = share
+        end
+      end
+    else
+      let tmin_runs = tmin_runs + 1
+      if measured
+        let tmin_shares = tmin_shares + 1
+        if share lt tmin_least
+          let tmin_least = share
         end
       end
     end
@@ -173,6 +190,11 @@ if shares eq share_runs and shares gt 0
   echo "q1_share_pct = $&share_least"
 else
   echo "no q1_share_pct: Y crossed VDD/2 in $&shares of $&share_runs runs at 6 ns"
+end
+if tmin_shares eq tmin_runs and tmin_shares gt 0
+  echo "q1_share_tmin_pct = $&tmin_least"
+else
+  echo "no q1_share_tmin_pct: Y crossed VDD/2 before A rose again in $&tmin_shares of $&tmin_runs runs at T_min"
 end
 .endc
 

@@ -1,15 +1,14 @@
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from swarf import kit as pdk
 from swarf import liberty, logic
-from swarf.bench_cell import (BenchError, command_line, edges, read_cell, signoff_variables, spice_init,
+from swarf.bench_cell import (BenchError, command_line, edges, pins_of, read_cell, signoff_variables, spice_init,
                               standalone_header, standalone_options)
 from swarf.fragments import STATED_SLEW
-from swarf.kit_liberty import KitLibertyError, cell_pins, interpolated, kit_figures
+from swarf.kit_liberty import KitLibertyError, interpolated, kit_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -87,42 +86,6 @@ def number(text, name):
 
 
 # VIEWS
-
-@dataclass
-class Pins:
-    """What the benches' edges need of a cell, here from its Liberty view and its netlist."""
-    name: str
-    ports: list
-    directions: dict
-    function: dict
-
-
-def pins_of(paths, cell):
-    """The cell's inputs and output function, alike in every view, with the netlist's ports."""
-    found = {}
-    for path in map(Path, paths):
-        if not path.is_file():
-            raise BenchError(f"no Liberty view {path}")
-        try:
-            found[path.name] = cell_pins(path, cell.name)
-        except (KitLibertyError, liberty.LibertyError) as error:
-            raise BenchError(f"the view {path.name} cannot serve: {error}") from None
-    if not found:
-        raise BenchError("no Liberty view to compare with: give --views")
-    (first, (inputs, functions)), *others = found.items()
-    for view, pins in others:
-        if pins != (inputs, functions):
-            raise BenchError(f"the views {first} and {view} give {cell.name} different pins or functions")
-    if len(functions) != 1:
-        raise BenchError(f"{first} gives {cell.name} {len(functions)} outputs, where the bench times one")
-    stated = {pin.lower(): "INPUT" for pin in inputs} | {pin.lower(): "OUTPUT" for pin in functions}
-    ports = {port.lower(): port for port in cell.ports}
-    strangers = [pin for pin in stated if pin not in ports]
-    if strangers:
-        raise BenchError(f"{first} gives {cell.name} the pins {', '.join(strangers)}, which its netlist's ports "
-                         f"{' '.join(cell.ports)} lack")
-    return Pins(cell.name, cell.ports, {ports[pin]: kind for pin, kind in stated.items()}, functions)
-
 
 def view_tables(paths, description, pin):
     """The cell_rise and cell_fall tables of the arc from pin in each Liberty view, by the view's file."""

@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 from swarf import kit as pdk
-from swarf import logic
+from swarf import liberty, logic
+from swarf.kit_liberty import KitLibertyError, cell_pins
 
 NPN = "npn13g2"
 SUPPLIES = {"vdd": "vdd", "vss": "0"}
@@ -83,6 +84,42 @@ def probed(cell):
             continue
         lines.append(line)
     return lines
+
+
+@dataclasses.dataclass(frozen=True)
+class Pins:
+    """What edges needs of a cell, taken from its Liberty view and its netlist."""
+    name: str
+    ports: list
+    directions: dict
+    function: dict
+
+
+def pins_of(paths, cell):
+    """The cell's inputs and output function, alike in every view, with the netlist's ports."""
+    found = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise BenchError(f"no Liberty view {path}")
+        try:
+            found[path.name] = cell_pins(path, cell.name)
+        except (KitLibertyError, liberty.LibertyError) as error:
+            raise BenchError(f"the view {path.name} cannot serve: {error}") from None
+    if not found:
+        raise BenchError("no Liberty view to read the cell's pins from")
+    (first, (inputs, functions)), *others = found.items()
+    for view, pins in others:
+        if pins != (inputs, functions):
+            raise BenchError(f"the views {first} and {view} give {cell.name} different pins or functions")
+    if len(functions) != 1:
+        raise BenchError(f"{first} gives {cell.name} {len(functions)} outputs, where the bench times one")
+    stated = {pin.lower(): "INPUT" for pin in inputs} | {pin.lower(): "OUTPUT" for pin in functions}
+    ports = {port.lower(): port for port in cell.ports}
+    strangers = [pin for pin in stated if pin not in ports]
+    if strangers:
+        raise BenchError(f"{first} gives {cell.name} the pins {', '.join(strangers)}, which its netlist's ports "
+                         f"{' '.join(cell.ports)} lack")
+    return Pins(cell.name, cell.ports, {ports[pin]: kind for pin, kind in stated.items()}, functions)
 
 
 def described(name, folder):

@@ -20,8 +20,8 @@ EXTRACTED = REPO / "build" / "extracted_wells" / "sw_bnd_inv_x8.spice"
 CELL = "sw_bnd_inv_x8"
 VDD = 1.2
 
-FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_pct"}
-PEAKS = FIGURES - {"q1_share_pct"}
+FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_pct", "q1_share_tmin_pct"}
+PEAKS = FIGURES - {"q1_share_pct", "q1_share_tmin_pct"}
 PERIODS = "foreach period_value 2n 6n"
 SLEWS = "foreach slew_value 20p 100p 400p"
 TRAN = "tran 1p $&stop 0 40p"
@@ -93,16 +93,17 @@ def narrowed(body, period, slew):
     return body.replace(PERIODS, f"foreach period_value {period}").replace(SLEWS, f"foreach slew_value {slew}")
 
 
-def stub_params(extreme=0, stuck_from=len(RUNS), stop_run=len(RUNS)):
-    return {"stub_extreme": extreme, "stub_stuck_from": stuck_from, "stub_stop_run": stop_run}
+def stub_params(extreme=0, stuck_from=len(RUNS), stop_run=len(RUNS), tmin_least=0):
+    return {"stub_extreme": extreme, "stub_stuck_from": stuck_from, "stub_stop_run": stop_run,
+            "stub_tmin_least": tmin_least}
 
 
-def stub(folder, extreme=0, stuck_from=len(RUNS), run=None):
+def stub(folder, extreme=0, stuck_from=len(RUNS), run=None, tmin_least=0):
     """The deck on the stub cell, over the whole sweep or one run of it in a folder of its own."""
     if run is not None:
         folder = folder / f"run{run}"
         folder.mkdir()
-    figures, code, console = simulate(folder, STUB, stub_params(extreme, stuck_from),
+    figures, code, console = simulate(folder, STUB, stub_params(extreme, stuck_from, tmin_least=tmin_least),
                                       None if run is None else RUNS[run])
     return figures, code, console
 
@@ -176,6 +177,17 @@ def test_deck_prints_the_worst_run(tmp_path, extreme):
     assert alone[least][share] < 0.9 * alone[LAST_RUN + FIRST_SHARE_RUN - least][share]
 
 
+@pytest.mark.parametrize("tmin_least", [0, FIRST_SHARE_RUN - 1], ids=["first_2ns_run", "last_2ns_run"])
+def test_share_at_tmin_is_the_least_of_the_2ns_runs(tmp_path, tmin_least):
+    figures, code, console = stub(tmp_path, tmin_least=tmin_least)
+    assert code == 0, console
+    other = FIRST_SHARE_RUN - 1 - tmin_least
+    alone = {run: stub(tmp_path, run=run, tmin_least=tmin_least)[0] for run in (tmin_least, other)}
+    share = "q1_share_tmin_pct"
+    assert figures[share] == pytest.approx(alone[tmin_least][share], rel=1e-5)
+    assert alone[tmin_least][share] < 0.9 * alone[other][share]
+
+
 # SETTLING AT T_MIN
 
 @pytest.mark.parametrize("reverse, undershoot, stop", [(False, False, "share"), (False, True, "whole"),
@@ -208,12 +220,18 @@ def test_share_of_a_settled_cell_is_that_of_whole_6ns_runs(tmp_path):
 
 # FAILED MEASUREMENTS AND MISSING INPUTS
 
-@pytest.mark.parametrize("stuck_from", [FIRST_SHARE_RUN, LAST_RUN], ids=["every_6ns_run", "last_run"])
-def test_share_is_left_out_when_y_stays_below_half(tmp_path, stuck_from):
+@pytest.mark.parametrize("stuck_from, shares", [
+    (FIRST_SHARE_RUN, {"q1_share_tmin_pct"}),
+    (LAST_RUN, {"q1_share_tmin_pct"}),
+    (0, set()),
+    (FIRST_SHARE_RUN - 1, set()),
+], ids=["every_6ns_run", "last_run", "every_run", "last_2ns_run"])
+def test_share_is_left_out_when_y_stays_below_half(tmp_path, stuck_from, shares):
+    # Each share stands only where every run of its period gave one.
     figures, code, console = stub(tmp_path, stuck_from=stuck_from)
     assert code == 0, console
     assert re.search(r"meas tran crossing .* failed!", console)
-    assert set(figures) == PEAKS
+    assert set(figures) == PEAKS | shares
 
 
 def test_sweep_leaves_no_stray_file(tmp_path):
@@ -234,8 +252,8 @@ def test_run_that_ends_early_leaves_no_peaks(tmp_path, stop_run):
     assert "Timestep too small" in console
     assert f"no peaks: {LAST_RUN} of {len(RUNS)} transients reached their stop time" in console
 
-    # the stub's 6 ns runs cross VDD/2 before they stop, and still give no share
-    assert set(figures) == ({"q1_share_pct"} if stop_run < FIRST_SHARE_RUN else set())
+    # the stub's runs cross VDD/2 before they stop, and a stopped run still gives its period no share
+    assert set(figures) == ({"q1_share_pct"} if stop_run < FIRST_SHARE_RUN else {"q1_share_tmin_pct"})
 
 
 def test_empty_sweep_prints_no_peaks(tmp_path):
@@ -413,6 +431,22 @@ def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path):
 
     assert figures["q1_share_pct"] == pytest.approx(share, abs=1.0)
     assert figures["ic_peak_per_emitter_ma"] == pytest.approx(peak, rel=0.02)
+
+
+def test_share_at_tmin_agrees_with_a_probe_in_the_schematic(tmp_path):
+    # On the schematic at 100 ps the share at T_min is 41.5% and the settled one 38.1%, so a share
+    # taken from the other period fails here.
+    cell = tmp_path / "probed.cdl"
+    cell.write_text(probed(SCHEMATIC.read_text()))
+    figures, code, console = simulate(tmp_path, cell, {"cload": "0.5p"}, runs=("2n", "100p"), mos=True,
+                                      probes="v(a) v(y) i(vload) i(v.xdut.vqe)")
+    assert code == 0, console
+    data = np.loadtxt(tmp_path / "A" / "probes.txt")
+    time, a, y, load, emitter = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    start = crossing(time, a, 0.99 * VDD, rising=False, count=2)
+    half = crossing(time, y, VDD / 2, rising=True, after=start)
+    share = 100 * charge(time, emitter, start, half) / charge(time, load, start, half)
+    assert figures["q1_share_tmin_pct"] == pytest.approx(share, abs=1.0)
 
 
 # THE CELL

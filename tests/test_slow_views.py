@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from swarf import kit as pdk
+from swarf.bench_cell import Pins
 
 REPO = Path(__file__).resolve().parent.parent
 BENCH = REPO / "benches" / "slow_views.py"
@@ -166,7 +167,7 @@ def test_bound_is_the_slowest_view_in_either_order(tmp_path, order):
     slow_views = module()
     delays = {"hot": (310, 280), "cold": (350, 270)}
     paths = [view(tmp_path, name, *delays[name]) for name in order]
-    description = slow_views.Pins(CELL, ["Y", "A", "VDD", "VSS"], {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"})
+    description = Pins(CELL, ["Y", "A", "VDD", "VSS"], {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"})
     tables = slow_views.view_tables(paths, description, "A")
     assert slow_views.bound(tables, "rise", 0.5e-12) == (pytest.approx(350e-12), "cold.lib")
     assert slow_views.bound(tables, "fall", 0.5e-12) == (pytest.approx(280e-12), "hot.lib")
@@ -177,7 +178,7 @@ def test_bound_reads_the_table_between_its_points(tmp_path):
     path = view(tmp_path, "sloped", 300, 250)
     text = path.read_text().replace('values ("0.3, 0.3", "0.3, 0.3")', 'values ("0.1, 0.5", "0.3, 0.7")')
     path.write_text(text)
-    description = slow_views.Pins(CELL, ["Y", "A"], {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"})
+    description = Pins(CELL, ["Y", "A"], {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"})
     tables = slow_views.view_tables([path], description, "A")
 
     # at 0.08 ns and 0.5 pF, 3/7 of the way in slew and 4/19 of the way in load
@@ -201,7 +202,7 @@ def test_missing_view_fails(tmp_path, kit):
 
 
 def test_no_view_fails(tmp_path, kit):
-    failure(*bench(environment=signoff_environment(tmp_path, kit, extracted())), "give --views")
+    failure(*bench(environment=signoff_environment(tmp_path, kit, extracted())), "no Liberty view")
 
 
 def test_view_without_the_cell_fails(tmp_path, kit):

@@ -8,7 +8,8 @@
 * run behaves as run 0 with its least values, and the run's own values take over by 2.05 ns.
 * The test sets stub_extreme, the run that holds the greatest VCE, reverse VEB and forward VBE
 * on the falling edge, and stub_stuck_from, the first run in which Y rises only to 0.4 VDD.
-* The least share is in the run stub_extreme, or in the first 6 ns run when that is earlier.
+* The least share of the 6 ns runs is in the run stub_extreme, or in the first 6 ns run when that
+* is earlier, and that of the 2 ns runs in the run stub_tmin_least.
 * The run stub_stop_run ends early, at A's last rise. Q1 draws its currents from the ideal sources
 * on QB and Y, so they follow its Nx alone.
 .SUBCKT sw_bnd_inv_x8 Y A VDD VSS
@@ -28,7 +29,8 @@ brun run VSS v = 3 * (v(period_held, VSS) < 0.5 * v(VDD, VSS)) + (v(slew_held, V
 * run's values
 bindex index VSS v = v(known, VSS) * v(run, VSS)
 bextreme extreme VSS v = v(known, VSS) * (abs(v(run, VSS) - {stub_extreme}) < 0.5)
-bleast least_share VSS v = v(known, VSS) * (abs(v(run, VSS) - {max(stub_extreme, 3)}) < 0.5)
+bleast least_share VSS v = v(known, VSS) * ((abs(v(run, VSS) - {max(stub_extreme, 3)}) < 0.5)
++ + (abs(v(run, VSS) - {stub_tmin_least}) < 0.5))
 bstuck stuck VSS v = v(known, VSS) * (v(run, VSS) > {stub_stuck_from - 0.5})
 bstops stops VSS v = v(known, VSS) * (abs(v(run, VSS) - {stub_stop_run}) < 0.5)
 bundershoot undershoot VSS v = {undershoot_on} * (0.01 + 0.005 * v(index, VSS) + v(extreme, VSS) * (0.07 - 0.005 * v(index, VSS)))
