@@ -14,10 +14,10 @@ Q1 VDD QB Y VSS npn13G2 le=900e-9 we=70.0n m=2
 MC X QB X X sg13_lv_pmos w=12.54u l=5.59u ng=6
 
 * bleeder pair; MBN also clamps QB to Y while A is high
-MBP QB A Y VDD sg13_lv_pmos w=0.15u l=1u
-MBN QB A Y VSS sg13_lv_nmos w=0.5u l=0.13u
+MBP QB A Y VDD sg13_lv_pmos w=0.3u l=0.13u
+MBN QB A Y VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
 
 * pre-driver
 MPX X A VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
-MNX X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MNX X A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
 .ENDS

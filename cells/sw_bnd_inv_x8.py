@@ -18,22 +18,22 @@ CELL = CellDescription(
     devices={
         "MN": Device("nmos", gate="A", w=0.74),
         "MP": Device("pmos", gate="A", w=0.98),
-        "MBN": Device("nmos", gate="A", w=0.50),
-        "MBP": Device("pmos", gate="A", w=0.15, l=1.0),
-        "MNX": Device("nmos", gate="A", w=0.30),
+        "MBN": Device("nmos", gate="A", w=0.74),
+        "MBP": Device("pmos", gate="A", w=0.30),
+        "MNX": Device("nmos", gate="A", w=0.74),
         "MPX": Device("pmos", gate="A", w=1.12),
     },
 
     # bleeder pair and the output stage
     lower=[
-        String("nmos", 0.0, "QB MBN Y"),
-        String("pmos", 0.0, "QB MBP Y"),
+        String("nmos", 0.0, "Y MBN QB MBN Y"),
+        String("pmos", 0.51, "QB MBP Y"),
         String("nmos", 2.04, "Y MN VSS MN Y MN VSS MN Y MN VSS MN Y MN VSS MN Y"),
         String("pmos", 2.04, "Y MP VDD MP Y MP VDD MP Y MP VDD MP Y MP VDD MP Y"),
     ],
     # pre-driver
     upper=[
-        String("nmos", 0.51, "X MNX VSS"),
+        String("nmos", 0.0, "VSS MNX X MNX VSS"),
         String("pmos", 0.0, "VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD"),
     ],
 )

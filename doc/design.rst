@@ -31,7 +31,9 @@ The circuit follows "A new BiCMOS circuit for driving large capacitive loads", s
 
 MC has only X and QB on its plates. It sees less than a threshold voltage, and with its body on a supply it would couple through its overlap alone, so Q1 would never turn on. MC is therefore a PMOS in its own NWell with its gate on QB and its drain, source and well on X. That well keeps 1.8 um from the VDD well (NW.b1).
 
-The bleeder returns QB to Y, never to VSS, so that the emitter-base junction never sees the whole supply in reverse. The npn13G2's minimum BVEBO is 1.0 V. The bleeder is a pair that conducts at both levels. MBP, a long PMOS, conducts while A is low. MBN conducts while A is high, and since A drives it together with MN, it clamps QB to Y as soon as A rises. The falling edge thus never rests on a delay of X.
+The bleeder returns QB to Y, never to VSS, so that the emitter-base junction never sees the whole supply in reverse. The npn13G2's minimum BVEBO is 1.0 V. The bleeder is a pair that conducts at both levels. MBP conducts while A is low. MBN conducts while A is high, and since A drives it together with MN, it clamps QB to Y as soon as A rises. The falling edge thus never rests on a delay of X.
+
+Equation (1) of the paper sizes the bleeder so that C1 decays to 10% within half the shortest period, T_min = 2 ns. MBP works against the boost, because it conducts during the rise and drains QB while Q1 needs it high, so it stays a PMOS of 0.3 um at the least length. After a fall, X and QB relax together through MNX and MBN, each two fingers of 0.74 um. A third finger of MBN loads QB until Q1's share at typ falls under its row, and a third of MNX kicks QB so hard that the reverse VEB passes its row. C1 therefore decays within T_min / 2 only after a fall at 10 fF, and signoff/pending gives the decay at each load.
 
 ====  =========  ======================================
 Port  Direction  Function
@@ -49,12 +51,12 @@ Device  Kit device    Terminals                 Size                            
 ======  ============  ========================  ==================================  =======================
 Q1      npn13G2       C VDD, B QB, E Y          Nx = 2 of 0.07 by 0.9 um            pull-up boost
 MC      sg13_lv_pmos  G QB, D, S and well X     6 fingers of 2.09 um, L = 5.59 um   coupling capacitor C1
-MBP     sg13_lv_pmos  QB to Y, G A              0.15 um, L = 1 um                   bleeder while A is low
-MBN     sg13_lv_nmos  QB to Y, G A              0.5 um                              bleeder and clamp
+MBP     sg13_lv_pmos  QB to Y, G A              0.3 um                              bleeder while A is low
+MBN     sg13_lv_nmos  QB to Y, G A              1.48 um in 2 fingers                bleeder and clamp
 MP      sg13_lv_pmos  Y to VDD, G A             7.84 um in 8 fingers                full swing
 MN      sg13_lv_nmos  Y to VSS, G A             5.92 um in 8 fingers                pull-down
 MPX     sg13_lv_pmos  X to VDD, G A             8.96 um in 8 fingers                pre-driver
-MNX     sg13_lv_nmos  X to VSS, G A             0.3 um                              pre-driver
+MNX     sg13_lv_nmos  X to VSS, G A             1.48 um in 2 fingers                pre-driver
 ======  ============  ========================  ==================================  =======================
 
 Supply and corners
@@ -101,12 +103,17 @@ vce_peak             at most 1.35 V                      minimum BVCEO less 0.05
 veb_reverse_peak     at most 0.90 V                      minimum BVEBO less 0.1 V
 ic_peak_per_emitter  at most 3.5 mA                      the kit's maximum for one emitter
 q1_share             at least 10% at the design load     the npn must do measurable work
+q1_share_tmin        at least 10% at the design load     the same on a rise T_min after the last
 npn_rise_ratio       at most 0.85 at 1 and 2 pF          the npn must shorten the rise
+c1_decay_after_rise  at most 1 ns at 10 fF to 2 pF       equation (1), C1 decays in T_min / 2
+c1_decay_after_fall  at most 1 ns at 10 fF to 2 pF       equation (1), C1 decays in T_min / 2
 rise_over_slow_views at most 1.05 over the range         the slow views bound the cell
 fall_over_slow_views at most 1.05 over the range         the slow views bound the cell
 ===================  ==================================  ===================================
 
-The device-safety rows run at all three corners. q1_share, npn_rise_ratio and leakage_ratio run at typ and slow, and the bench views at typ and slow over its temperatures.
+The device-safety rows and the decay of C1 run at all three corners. q1_share, q1_share_tmin, npn_rise_ratio and leakage_ratio run at typ and slow, and the bench views at typ and slow over its temperatures.
+
+The bench bleeder drives A at 20 and 400 ps slews and gives each output edge 64 ns. It times V(X) - V(QB) from the input's 50% crossing until it stays within 10% of its peak excursion from rest, the rest being the operating point of the state after the edge. It finds X as the plate of the MOS capacitor on Q1's base in the netlist, and takes the cell's pins from its typ Liberty view. The safety bench takes q1_share_tmin on the second rise of its 2 ns runs, as it takes q1_share on that of its 6 ns runs.
 
 The bench rise runs the extracted netlist and a copy without Q1 side by side, with a 50 ps input, and divides the 50% rise with Q1 by the rise without it. 2 pF is four times the design load.
 
@@ -121,7 +128,7 @@ swarf adds four checks that the kit lacks, and all four are built.
 
 - The double-height deck, `swarf drc`, is a KLayout deck of our own for the merged GDS and for arrays of abutted cells. SW.RAIL.1 to SW.RAIL.3 keep VSS on the outer rails, VDD on the middle rail joined across the cell, and other nets off the rail bands. SW.NPN.1 to SW.NPN.4 measure TRANS against the cell edges, every NWell and ntap, and every tap contact. SW.TAP.1 bounds the distance from each diffusion to its tap across double rows, which signoff's abutment check leaves out. `swarf drc` gives signoff's kit DRC verdict beside the deck's, and `swarf drc --deck-only` runs the deck alone on any layouts.
 - The LVS device checks, `swarf lvs`, classify every MOS in the extracted netlist and in the schematic. A MOS whose drain, source and body form one net other than a supply, with its gate on another net, is a coupling capacitor, and any other MOS is a switch. Net pieces are folded back and fingers merged before the two sides are paired device by device. Each coupling capacitor must join a pre-driver node to an npn13G2 base, and every base needs a DC path through a switch or resistor to its emitter. The bench devices runs these checks on the signed-off netlist inside signoff, under the rows device_mismatches and base_path_failures.
-- The standby leakage check, `swarf qa leakage`, solves an operating point on the extracted netlist for every static input state at both corners. The worst state must stay within twice the worst state of the nearest kit cell, scaled by drive, since the kit's cell_leakage_power is a mean over states. sw_bnd_inv_x8 since sizing attempt 7 draws 0.794 and 0.954 of its budget at typ and slow.
+- The standby leakage check, `swarf qa leakage`, solves an operating point on the extracted netlist for every static input state at both corners. The worst state must stay within twice the worst state of the nearest kit cell, scaled by drive, since the kit's cell_leakage_power is a mean over states. sw_bnd_inv_x8 draws 0.851 and 0.960 of its budget at typ and slow.
 - The flips check, `swarf qa flips`, covers flipped abutment. signoff lays a double-height cell only upright and mirrored left to right, while the placer puts our cells in R0 and MX on alternate double rows. The check lays every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180, and runs the kit's DRC deck on the arrays.
 
 The abutment check, `swarf qa abut`, gathers every abutment verdict in one report. It reads each cell's verdict from signoff's abutment check, runs the flips check, and runs SW.TAP.1 of the deck on the same arrays. The arrangements lie 21 um apart, beyond the rule's 20 um, so no tap serves two of them, and each marker of the kit DRC or of SW.TAP.1 fails the arrangement around it. The kit's deck runs in deep mode, which reports a marker that every instance of a cell shares once, in that cell, so such a marker fails every arrangement that holds the cell. signoff's report is read only where it is newer than every cell's layout and LEF, and otherwise the check runs signoff's abutment check alone, into build/signoff/swarf-abut. signoff lays every row cell of the library in one array and names its items after the row height, so each item judges every cell, and a cell whose layout is not among the run's inputs gets no verdict from it.
@@ -180,8 +187,8 @@ Cells                       sw_bnd_inv_x8, with layout, schematic,   the other c
 Checks of sw_bnd_inv_x8     kit DRC, abutment, LVS, LEF, logic,
                             Liberty, its arcs, the rebuilt views
                             and the routed block in signoff
-Figures                     every row of the table above, met at
-                            both corners
+Figures                     every row of the table above at its      c1_decay_after_rise and
+                            corners, but the decay of C1             c1_decay_after_fall, unmet
 Commands                    `swarf build`, `swarf drc`,
                             `swarf lvs`, `swarf qa flips`,
                             `swarf qa abut`,
@@ -206,7 +213,9 @@ The first layout gave Q1 2.41% of the charge at the design load after extraction
 - Attempt 4 drew MC in 8 fingers 3.9 um long and halved MPX. It met the budget, but QB's wiring to the supplies grew along the long gate poly and Q1's share fell to 8.02% at typ.
 - Attempt 5 moved 1.12 um of PMOS width from MP to MPX at the same leakage, and met every row with both of the kit's MOS models for MC.
 - Attempt 6 took MC's fingers to 5.2 um, where the kit's rfmode = 1 model and the default one agree on the share at typ, and necked MC's gate poly between the halves. It met every row at both corners, with the worst standby state at 0.794 and 0.954 of the budget, and its rise at 0.5 pF was 1.12 times attempt 3's at typ. Its MC well lay 0.74 um from the top and bottom edges, so two such cells in adjacent double rows held their MC wells 1.48 um apart, under NW.b1.
-- Attempt 7 keeps MC's well 0.90 um from both edges, which leaves each half 2.09 um of finger width, and lengthens MC's fingers to 5.59 um to keep 70.10 um2 of gate, in 80 sites. It meets every row at both corners with both models, with the same standby figures, and is the cell now.
+- Attempt 7 keeps MC's well 0.90 um from both edges, which leaves each half 2.09 um of finger width, and lengthens MC's fingers to 5.59 um to keep 70.10 um2 of gate, in 80 sites. It met every row at both corners with both models, with the same standby figures.
+
+The cell now is attempt 7 with the bleeder and MNX of the table above, sized against equation (1). The size report gives the bleeder's resistance in each static state beside R_max.
 
 Magic's extraction rules for the kit give no capacitance from an NWell to the substrate. `swarf wells` adds one capacitor from each NWell off the supplies to VSS, sized from the well's drawn area and perimeter with the kit's junction figures for the isolbox's outer junction, the only NWell junction the kit models. signoff signs off on that netlist through its `extracted` setting, and every bench runs on it. The kit has no figure for a plain NWell, whose junction may be shallower than the isolbox's, so the value is an estimate.
 

@@ -38,7 +38,7 @@ Findings of the first review
      - The standby budget was twice a mean leakage that the kit's own sg13g2_nand2_2 exceeds in its worst state.
      - high
      - The budget is twice the worst input state of the nearest kit cell, scaled by drive.
-     - `swarf qa leakage` reads the kit's leakage_power groups, and tests/test_leakage.py checks sg13g2_nand2_2's mean of 160.6 pW and worst state of 326.3 pW with A = B = 1 in the kit's typ Liberty. The spec row leakage_ratio runs it on the signed-off netlist at typ and slow in every whole run. sw_bnd_inv_x8 meets it since sizing attempt 7 (doc/sizing/sw_bnd_inv_x8/attempt_7.rst), at 0.794 and 0.954 of the budget.
+     - `swarf qa leakage` reads the kit's leakage_power groups, and tests/test_leakage.py checks sg13g2_nand2_2's mean of 160.6 pW and worst state of 326.3 pW with A = B = 1 in the kit's typ Liberty. The spec row leakage_ratio runs it on the signed-off netlist at typ and slow in every whole run. sw_bnd_inv_x8 meets it since sizing attempt 7 (doc/sizing/sw_bnd_inv_x8/attempt_7.rst), and with its bleeder resized at 0.851 and 0.960 of the budget (doc/sizing/sw_bnd_inv_x8.rst).
      - built
    * - 5
      - A disabled three-state buffer leaks through MC with the bus high and X held at VSS.
@@ -73,7 +73,7 @@ Findings of the first review
    * - 10
      - An NMOS bleeder gated by VDD leaves QB 0.1 to 0.4 V below a high Y, and the first edge after the operating point under-reads VEB.
      - high
-     - The bleeder is a pair that conducts at both levels, a long PMOS gated by A and the clamping NMOS. Benches measure each fall after a rise at T_min.
+     - The bleeder is a pair that conducts at both levels, a PMOS gated by A and the clamping NMOS. Benches measure each fall after a rise at T_min.
      - signoff lvs matches both devices. benches/safety.sp measures every fall after a rise, at T_min and at a settled 6 ns period, and benches/rise_ratio.py measures each edge after the opposite one. tests/test_safety_bench.py checks that the deck keeps the worst run in either order and prints no figure from a failed run. `swarf size` gives equation (1) for the bleeder beside the value corrected for C_BE and C_BC and 2.30 time constants.
      - built
    * - 11
@@ -206,7 +206,7 @@ The fourth round read the plan's section "Leakage in the sizing loop" and its pr
      - A long MC is judged on the kit's default MOS model, which has no gate, well or bulk resistance. The kit's rfmode = 1 model cut Q1's share from 34.0% to 28.1% on the probe's schematic.
      - high
      - Each sizing attempt also runs the share and rise benches on a copy of its netlist with rfmode = 1 on MC's devices alone, written by benches/rfmode.py. The cell takes L = 5.59 um, where the two models agree on the share within 1.8% at typ.
-     - Attempts 4 to 7 in doc/sizing/sw_bnd_inv_x8/ give both models. Attempt 7, the cell, drawn at 08df667, gives q1_share 13.66% and 13.56% at typ and 16.00% and 16.68% at slow, default and rfmode = 1, and npn_rise_ratio at 2 pF 0.743 and 0.722 at typ. tests/test_rfmode.py checks that only MC's lines change and that a netlist without MC fails.
+     - Attempts 4 to 7 in doc/sizing/sw_bnd_inv_x8/ give both models. Attempt 7, drawn at 08df667, gave q1_share 13.66% and 13.56% at typ and 16.00% and 16.68% at slow, default and rfmode = 1, and npn_rise_ratio at 2 pF 0.743 and 0.722 at typ. The cell with its bleeder resized gives q1_share 10.99% and 10.59% at typ and 14.79% and 15.56% at slow, from benches/safety.py on the netlist and its rfmode = 1 copy. tests/test_rfmode.py checks that only MC's lines change and that a netlist without MC fails.
      - built
    * - 26
      - The template gives MC at most 2.25 um of finger width in each half, so the probe's 5 um fingers cannot be drawn as they were simulated.
@@ -237,6 +237,11 @@ Cases found in our own runs
      - A second slow view at 25 C, slow_cold.
      - rise_over_slow_views and fall_over_slow_views.
      - fixed
+   * - 3
+     - C1 took 31 ns (typ) and 54 ns (slow) to decay after a rise, against T_min / 2.
+     - MBP, MBN and MNX widened, to 5 and 8 ns. Wider, they broke the share or reverse-VEB rows.
+     - c1_decay_after_rise, c1_decay_after_fall, q1_share_tmin.
+     - pending
 
 Cases of the second reading
 ---------------------------

@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 67.1395;
+    cell_leakage_power : 75.3014;
     leakage_power () {
       when : "!A";
-      value : 62.3062;
+      value : 62.3954;
     }
     leakage_power () {
       when : "A";
-      value : 67.1395;
+      value : 75.3014;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0319623, 0.0627614, 0.100713, 0.17771, 0.322556, 0.566631, 1.06396", \
-            "0.0414942, 0.0723132, 0.110368, 0.187517, 0.332316, 0.576452, 1.07364", \
-            "0.0603971, 0.0917881, 0.129891, 0.207185, 0.351973, 0.596228, 1.09307", \
-            "0.0885523, 0.131385, 0.169521, 0.246847, 0.39154, 0.635959, 1.13218", \
-            "0.128807, 0.196352, 0.248166, 0.326709, 0.46908, 0.711613, 1.20629", \
-            "0.183541, 0.290669, 0.372436, 0.482823, 0.622816, 0.855024, 1.33937", \
-            "0.253291, 0.422349, 0.552279, 0.725865, 0.920653, 1.15901, 1.62094" \
+            "0.0329994, 0.0635355, 0.100668, 0.175809, 0.319486, 0.580093, 1.09224", \
+            "0.0424901, 0.0731046, 0.110351, 0.185696, 0.329355, 0.589455, 1.10093", \
+            "0.061494, 0.0924974, 0.12986, 0.205442, 0.34911, 0.608684, 1.11924", \
+            "0.0903084, 0.132127, 0.169454, 0.245124, 0.389155, 0.648239, 1.15809", \
+            "0.131312, 0.197422, 0.248125, 0.325009, 0.467361, 0.723694, 1.2316", \
+            "0.187179, 0.292249, 0.372522, 0.481162, 0.622674, 0.86659, 1.36164", \
+            "0.259114, 0.424778, 0.552575, 0.724204, 0.923784, 1.17088, 1.6415" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0229277, 0.0680418, 0.12403, 0.234208, 0.45052, 0.88172, 1.74755", \
-            "0.023366, 0.0679727, 0.123964, 0.234189, 0.450536, 0.881681, 1.74727", \
-            "0.0300322, 0.068446, 0.123869, 0.234181, 0.450474, 0.881692, 1.74735", \
-            "0.0483393, 0.0791402, 0.1269, 0.234196, 0.450449, 0.881503, 1.74753", \
-            "0.0781765, 0.116306, 0.152766, 0.242563, 0.450439, 0.881679, 1.74715", \
-            "0.127903, 0.185562, 0.230737, 0.29879, 0.476637, 0.889669, 1.74758", \
-            "0.207184, 0.300358, 0.368363, 0.455813, 0.614018, 0.997234, 1.79414" \
+            "0.0235419, 0.0675357, 0.122184, 0.230064, 0.443347, 0.872052, 1.73405", \
+            "0.0238993, 0.0674857, 0.122017, 0.230082, 0.443358, 0.871918, 1.7341", \
+            "0.030356, 0.0680213, 0.122163, 0.230038, 0.443314, 0.871774, 1.73362", \
+            "0.0483618, 0.0783849, 0.125144, 0.230073, 0.443335, 0.871931, 1.73382", \
+            "0.0787283, 0.1154, 0.150588, 0.238654, 0.443466, 0.871792, 1.73354", \
+            "0.129019, 0.184673, 0.228549, 0.295263, 0.468379, 0.87569, 1.73317", \
+            "0.208559, 0.299015, 0.365947, 0.452358, 0.601569, 0.971563, 1.7658" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.028589, 0.05198, 0.0791254, 0.133136, 0.241051, 0.456877, 0.88685", \
-            "0.0383803, 0.0619244, 0.0891351, 0.143256, 0.25121, 0.467075, 0.89699", \
-            "0.0568242, 0.0820953, 0.109377, 0.163559, 0.271591, 0.487475, 0.917322", \
-            "0.0849697, 0.121661, 0.150219, 0.204423, 0.312507, 0.528408, 0.95811", \
-            "0.125744, 0.184611, 0.227318, 0.286662, 0.394628, 0.610474, 1.04017", \
-            "0.182791, 0.278087, 0.346163, 0.437607, 0.559633, 0.775197, 1.20453", \
-            "0.257911, 0.411942, 0.521887, 0.667911, 0.857524, 1.1057, 1.53445" \
+            "0.0287891, 0.0515816, 0.078085, 0.130982, 0.233252, 0.435589, 0.852677", \
+            "0.0385562, 0.0615536, 0.0881686, 0.141128, 0.243395, 0.445766, 0.862909", \
+            "0.0570581, 0.0817116, 0.108358, 0.161453, 0.263715, 0.466197, 0.883423", \
+            "0.0851421, 0.121219, 0.149248, 0.202343, 0.304553, 0.507009, 0.924276", \
+            "0.126081, 0.183888, 0.22602, 0.284611, 0.386748, 0.589163, 1.00628", \
+            "0.183229, 0.276903, 0.344137, 0.43479, 0.55211, 0.754082, 1.17087", \
+            "0.258835, 0.409738, 0.518581, 0.663457, 0.848137, 1.08613, 1.50154" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0175353, 0.0478115, 0.0835279, 0.155305, 0.298942, 0.584796, 1.14729", \
-            "0.0182377, 0.0478281, 0.0836051, 0.15525, 0.298887, 0.584775, 1.14716", \
-            "0.0255308, 0.0493296, 0.0836817, 0.155263, 0.298925, 0.584547, 1.14717", \
-            "0.0420471, 0.060918, 0.0887222, 0.155336, 0.298948, 0.584635, 1.147", \
-            "0.0706588, 0.0967872, 0.117544, 0.16881, 0.299432, 0.584466, 1.14704", \
-            "0.119191, 0.158779, 0.188706, 0.231791, 0.330299, 0.586951, 1.14711", \
-            "0.199971, 0.264446, 0.309247, 0.371831, 0.461199, 0.65185, 1.15247" \
+            "0.0179917, 0.0477085, 0.082817, 0.149976, 0.282069, 0.559312, 1.13918", \
+            "0.0187672, 0.0478558, 0.0828706, 0.149913, 0.281922, 0.559302, 1.13925", \
+            "0.0257583, 0.0490677, 0.0827681, 0.149777, 0.281868, 0.559431, 1.13937", \
+            "0.042596, 0.0611937, 0.0882917, 0.149942, 0.282008, 0.559516, 1.13898", \
+            "0.0707077, 0.0965681, 0.1174, 0.163845, 0.282929, 0.559364, 1.13952", \
+            "0.118798, 0.158449, 0.188153, 0.228124, 0.314722, 0.561445, 1.13934", \
+            "0.198155, 0.263058, 0.307927, 0.367712, 0.448335, 0.628166, 1.1434" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0726368, 0.0737904, 0.0742725, 0.0747365, 0.0746717, 0.0742721, 0.0731945", \
-            "0.0719624, 0.073234, 0.07388, 0.074497, 0.074548, 0.0741906, 0.0731593", \
-            "0.0713671, 0.0725133, 0.0732714, 0.0740641, 0.0743077, 0.0740492, 0.0730772", \
-            "0.0709017, 0.0717704, 0.072488, 0.073391, 0.0738781, 0.0737811, 0.0729329", \
-            "0.0706891, 0.0712077, 0.0717445, 0.0725633, 0.0732497, 0.0733612, 0.0727097", \
-            "0.071014, 0.0710885, 0.071356, 0.0718901, 0.0725553, 0.072814, 0.0724254", \
-            "0.0725133, 0.0719417, 0.071801, 0.0718701, 0.0721845, 0.0723523, 0.0721457" \
+            "0.0771019, 0.0780951, 0.0782992, 0.0779304, 0.0763983, 0.0750318, 0.0733612", \
+            "0.0761516, 0.0772827, 0.0776729, 0.0774949, 0.0761232, 0.0748259, 0.0732086", \
+            "0.0751844, 0.0762048, 0.0767248, 0.0767865, 0.0756807, 0.0745055, 0.0729713", \
+            "0.0743485, 0.0750816, 0.0755705, 0.0758004, 0.0750409, 0.0740622, 0.0726804", \
+            "0.0738847, 0.0742656, 0.0745732, 0.0747621, 0.0742924, 0.0735473, 0.0724168", \
+            "0.0741203, 0.0740735, 0.074132, 0.0741109, 0.0737226, 0.0731346, 0.072339", \
+            "0.0757303, 0.0750825, 0.0747858, 0.0744213, 0.0738745, 0.0732417, 0.0727051" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0294942, 0.0135228, 0.00671082, 0.00621978, 0.00633028, 0.00639944, 0.00641631", \
-            "0.0260275, 0.0113851, 0.0058003, 0.00559039, 0.00578097, 0.00588665, 0.00593538", \
-            "0.0222121, 0.00892231, 0.00461188, 0.00472622, 0.00505126, 0.00523444, 0.00532231", \
-            "0.0207685, 0.00673851, 0.00333, 0.00371393, 0.00422341, 0.00453946, 0.00470458", \
-            "0.0237045, 0.00589445, 0.00219518, 0.00266591, 0.00334767, 0.00384477, 0.00414327", \
-            "0.0303291, 0.00788348, 0.00167745, 0.00179159, 0.00247344, 0.00312432, 0.00359717", \
-            "0.0411054, 0.0125332, 0.00234765, 0.00157486, 0.00192101, 0.00250097, 0.00308957" \
+            "0.00532102, 0.0061727, 0.00643524, 0.0065906, 0.00668471, 0.0067561, 0.00677625", \
+            "0.00407412, 0.00522786, 0.00566628, 0.00594903, 0.00612322, 0.0062353, 0.00628172", \
+            "0.00278202, 0.00399749, 0.00460812, 0.00507508, 0.00538393, 0.00557073, 0.00566456", \
+            "0.00181462, 0.00274611, 0.00341923, 0.00406208, 0.00455882, 0.00488158, 0.00505123", \
+            "0.00139417, 0.00184345, 0.00237993, 0.0030636, 0.00372971, 0.00423511, 0.00453421", \
+            "0.00178367, 0.00163178, 0.00187968, 0.00235714, 0.00302196, 0.00367471, 0.00415713", \
+            "0.0037084, 0.00269748, 0.00253021, 0.00257255, 0.00291255, 0.00349037, 0.0040829" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0378394;
-      rise_capacitance : 0.037877;
-      rise_capacitance_range (0.0378043, 0.0378982);
-      fall_capacitance : 0.0378017;
-      fall_capacitance_range (0.0377047, 0.0378333);
+      capacitance : 0.0408719;
+      rise_capacitance : 0.0409076;
+      rise_capacitance_range (0.0408876, 0.0409122);
+      fall_capacitance : 0.0408361;
+      fall_capacitance_range (0.0408296, 0.0408876);
       max_transition : 1.28;
     }
   }

@@ -107,21 +107,39 @@ def coupling_charge(results, description):
     ]
 
 
-def bleeder(results):
-    """Equation (1) and its bound corrected for QB's whole capacitance."""
+def bleeder(results, roles):
+    """Equation (1) and its bound corrected for QB's whole capacitance, with C1 by equation (5) and with MC, beside
+    the cell's bleeder in each static state."""
     corners = [result.corner.name for result in results]
+    names = [device.name for device in roles.bleeders]
+    devices = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    rows = [
+        corner_row(results, "R_max by equation (1), C1 by equation (5) (kohm)",
+                   lambda result: result.sizing.r_paper / 1e3, 2),
+        corner_row(results, "Corrected bound, C1 by equation (5) (kohm)",
+                   lambda result: result.sizing.r_corrected / 1e3, 2),
+        corner_row(results, "R_max by equation (1), MC at QB - X = 0 (kohm)",
+                   lambda result: (T_MIN / 2) / (PAPER_DECAY * result.mc_zero) / 1e3, 2),
+        corner_row(results, "Corrected bound, MC at QB - X = 0 (kohm)",
+                   lambda result: (T_MIN / 2) / (TRUE_DECAY * (result.mc_zero + result.rest)) / 1e3, 2),
+    ]
+    for index, state in enumerate(results[0].states):
+        label = f"The bleeder at {state_name(state)} (kohm)"
+        rows.append(corner_row(results, label, lambda result: result.states[index].bleeder / 1e3, 2))
     return [
         *section("Bleeder"),
         f"Equation (1) bounds the bleeder, R_max = (T_min / 2) / ({PAPER_DECAY:g} C1), so that C1 decays to 10% "
         f"within half the shortest period, T_min = {T_MIN * 1e9:g} ns. The bleeder discharges C1 + C_BE + C_BC, "
         f"and a decay to 10% takes ln 10 = {TRUE_DECAY:.2f} time constants, so the corrected bound is "
-        f"(T_min / 2) / ({TRUE_DECAY:.2f} (C1 + C_BE + C_BC)). Both take C1 from equation (5). The cell's "
-        "bleeder is a pair of MOS switches from QB to Y, which the same benches size.",
+        f"(T_min / 2) / ({TRUE_DECAY:.2f} (C1 + C_BE + C_BC)). We give both with C1 from equation (5), and again "
+        "with the cell's own MC at QB - X = 0, where the corrected bound counts the whole of C_QB below.",
         "",
-        *table(["Corner", *corners], [
-            corner_row(results, "R_max by equation (1) (kohm)", lambda result: result.sizing.r_paper / 1e3, 2),
-            corner_row(results, "Corrected bound (kohm)", lambda result: result.sizing.r_corrected / 1e3, 2),
-        ]),
+        f"The cell's bleeder is every MOS of the netlist from QB to Y, here {devices}. Its resistance in each "
+        "static state is the inverse of their drain-source conductance summed at the operating point, where QB "
+        "and Y sit at one level. A transient bench, benches/bleeder.py, measures the decay itself under signoff's rows "
+        "c1_decay_after_rise and c1_decay_after_fall, since during an edge the devices leave that point.",
+        "",
+        *table(["Corner", *corners], rows),
     ]
 
 
@@ -301,7 +319,7 @@ def report(cell, description, netlist, roles, results, standby, well, beside):
         *opening(cell, description, netlist),
         *npn_at_peak_ft(results),
         *coupling_charge(results, description),
-        *bleeder(results),
+        *bleeder(results, roles),
         *qb_capacitance(results, description, roles),
         *gate_leakage(results, description, roles),
         *standby_leakage(description, standby),

@@ -58,7 +58,7 @@ NPN_DEVICE = "qnpn13g2"
 NPN_CARD = "npn13g2_nx_vbic"
 NPN_VARIABLES = ("gm", "cbe", "cbex", "cbc", "cbcx", "cbep")
 CARD_VARIABLES = ("tf", "cbeo", "cbco", "xtf", "itf")
-BLEEDER_VARIABLES = ("cjs", "cjd", "css", "cdd", "cgsol", "cgdol")
+BLEEDER_VARIABLES = ("cjs", "cjd", "css", "cdd", "cgsol", "cgdol", "gds")
 
 # our own nodes, clear of every net that Magic names
 GATE_PROBE = "swarf_mc_gate"
@@ -519,6 +519,7 @@ class State:
     leakage: float
     base: float
     emitter: float
+    bleeder: float = math.inf  # resistance of the bleeder devices together, QB to the emitter
 
 
 def static_states(console, corner, inputs, roles):
@@ -532,11 +533,14 @@ def static_states(console, corner, inputs, roles):
     if states[low].emitter > 0.1 * corner.vdd:
         raise SizeError(f"at {corner.name} no static state holds the npn's emitter low")
 
-    # bleeder at QB in that state
+    # bleeder at QB: its capacitance in that state, and its conductance in each
     devices = {device.name: device for device in roles.bleeders}
-    bleeders = {}
-    for keys, (cjs, cjd, css, cdd, cgsol, cgdol) in tagged(console, "bleeder", corner, len(BLEEDER_VARIABLES)):
-        if int(keys[0]) != low or keys[1] not in devices:
+    bleeders, conductances = {}, {}
+    for keys, (cjs, cjd, css, cdd, cgsol, cgdol, gds) in tagged(console, "bleeder", corner, len(BLEEDER_VARIABLES)):
+        if keys[1] not in devices:
+            continue
+        conductances.setdefault(int(keys[0]), {})[keys[1]] = gds
+        if int(keys[0]) != low:
             continue
         device = devices[keys[1]]
         junction = gate = 0.0
@@ -545,9 +549,13 @@ def static_states(console, corner, inputs, roles):
         if device.drain.lower() == roles.base:
             junction, gate = junction + cjd, gate + cdd + cgdol
         bleeders[device.name] = (junction, gate)
-    if len(bleeders) != len(devices):
+    if len(bleeders) != len(devices) or any(len(conductances.get(index, {})) != len(devices)
+                                            for index in range(len(states))):
         raise SizeError(f"ngspice at {corner.name} gave the capacitance of {len(bleeders)} of "
-                        f"{len(devices)} bleeder devices")
+                        f"{len(devices)} bleeder devices, or not their conductance in every state")
+    # QB and the emitter sit at one level, so each device works at the origin of its linear region.
+    for index, found in conductances.items():
+        states[index].bleeder = 1 / sum(found.values()) if sum(found.values()) > 0 else math.inf
     return states, low, bleeders
 
 

@@ -40,7 +40,8 @@ def resistance_for(decay_ns):
 
 # SECOND CALCULATION
 # A plain deck on the extracted cell, with a pulse source in place of the bench's piecewise-linear
-# one: A falls at 0.1 ns and rises 128 ns later, each ramp 20 ps from 20% to 80%. Rest is the value
+# one: A starts to fall at 0.1 ns and to rise at 128.1 ns, each ramp 20 ps from 20% to 80%, so the
+# pulse is low for 128 ns less one ramp. Rest is the value
 # at the end of each edge's 128 ns, twice the bench's window, where the cell has long settled, and
 # .meas finds the last time that V(X) - V(QB) lies more than 10% of its peak from rest.
 SECOND_DECK = """\
@@ -51,7 +52,7 @@ sw_bnd_inv_x8 decay of C1 at typ and 10 fF, second calculation
 .temp 25
 .include {cell}
 vsupply vdd 0 {vdd}
-vin a 0 pulse({vdd} 0 100p 33.333p 33.333p 128n 400n)
+vin a 0 pulse({vdd} 0 100p 33.333p 33.333p 127.96667n 400n)
 xdut y a vdd 0 sw_bnd_inv_x8
 cload y 0 10f
 .control

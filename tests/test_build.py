@@ -181,7 +181,7 @@ def test_description_without_cell_fails(refusing, capsys):
 
 
 def test_description_naming_an_undefined_device_fails(refusing, capsys):
-    description(refusing, '"QB MBN Y"', '"QB MZZ Y"')
+    description(refusing, '"Y MBN QB MBN Y"', '"Y MZZ QB MBN Y"')
     assert cli.main(["build", CELL]) == 1
     assert "MZZ" in capsys.readouterr().err
     assert not (refusing / "build" / "gds" / f"{CELL}.gds").exists()
@@ -215,8 +215,8 @@ MC = "w=2.09, fingers=3"
     ("nx=2", "nx=0", "Q1 nx = 0, where the npn13G2 PCell takes 1 to 10"),
     ("nx=2", "nx=11", "Q1 nx = 11, where the npn13G2 PCell takes 1 to 10"),
     ("sites=80", "sites=0", "sw_bnd_inv_x8 sites = 0, where a cell takes at least 1"),
-    ('"MNX": Device("nmos", gate="A", w=0.30),',
-     '"MNX": Device("nmos", gate="A", w=0.30),\n        "MZZ": Device("nmos", gate="A", w=0.30),',
+    ('"MNX": Device("nmos", gate="A", w=0.74),',
+     '"MNX": Device("nmos", gate="A", w=0.74),\n        "MZZ": Device("nmos", gate="A", w=0.30),',
      "MZZ stands in devices but in no string"),
 ])
 def test_a_value_the_drawing_cannot_take_is_refused_by_name(refusing, capsys, old, new, message):
@@ -228,7 +228,7 @@ def test_a_value_the_drawing_cannot_take_is_refused_by_name(refusing, capsys, ol
 
 def test_least_values_are_drawn(project_root, capsys):
     description(project_root, MN, MN.replace("w=0.74", "w=0.74, l=0.13"))
-    description(project_root, '"MNX": Device("nmos", gate="A", w=0.30)', '"MNX": Device("nmos", gate="A", w=0.15)')
+    description(project_root, '"MBP": Device("pmos", gate="A", w=0.30)', '"MBP": Device("pmos", gate="A", w=0.15)')
     assert cli.main(["build", CELL, "--keep-committed"]) == 0, capsys.readouterr().err
 
 

@@ -418,10 +418,12 @@ def test_the_bleeder_fault_cuts_qb_from_both_bleeder_devices(kit, faulted):
     assert len(capacitor) == 1 and bases == capacitor, (capacitor, bases)
     qb = capacitor.pop()
 
-    # MBN is the one NMOS of 0.5 um, MBP the one PMOS of 1 um length
-    bleeders = [(name, nodes) for name, nodes, model, params in faulted
-                if (model, params.get("w")) == ("sg13_lv_nmos", "0.5u")
-                or (model, params.get("l")) == ("sg13_lv_pmos", "1u")]
-    assert len(bleeders) == 2, bleeders
+    # The bleeder's fingers, MBN's two and MBP's one, are the switches with no diffusion on a supply.
+    # Magic names the nets of this netlist by place, so the supplies are found as the switches' bodies.
+    switches = [(name, nodes) for name, nodes, model, _ in faulted
+                if model.startswith("sg13_lv_") and not nodes[0] == nodes[2] == nodes[3]]
+    supplies = {nodes[3] for _, nodes in switches}
+    bleeders = [(name, nodes) for name, nodes in switches if not {nodes[0], nodes[2]} & supplies]
+    assert len(bleeders) == 3, bleeders
     for name, nodes in bleeders:
         assert qb not in nodes, f"{name} still reaches QB ({qb}) in the faulted netlist"

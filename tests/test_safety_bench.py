@@ -451,9 +451,9 @@ def test_share_at_tmin_agrees_with_a_probe_in_the_schematic(tmp_path):
 
 # THE CELL
 
-# signoff sim signoff/swarf.toml safety --corner typ -D variant=-before at 01aa24d, the deck with
-# its own copy of Q1 at Nx = 2
-TODAY = {"10f": (1.2683, 0.27278, 0.52069), "2p": (1.2023, 0.37655, 2.7961)}
+# The safety deck of 01aa24d, with its own copy of Q1 at Nx = 2, run by ngspice at typ on the
+# extracted netlist of the cell whose MBN and MNX are two fingers of 0.74 um
+TODAY = {"10f": (1.2720, 0.24610, 0.083745), "2p": (1.2027, 0.81979, 3.2775)}
 
 
 @pytest.mark.parametrize("cload", list(TODAY))

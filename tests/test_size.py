@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -390,6 +391,62 @@ def test_mc_at_zero_bias_is_an_ac_run_of_its_devices(sized, kit, tmp_path):
     assert not agrees(reported, printed["at_plate"]), "terminal swapped"
     assert not agrees(2 * reported, printed["at_base"]), "twice"
     assert not agrees(reported / 2, printed["at_base"]), "half"
+
+
+# The bleeder's resistance at A = 0, from the devices of the extracted netlist between QB and Y,
+# by a DC run with QB 5 mV either side of Y at VDD. At A = 1 the bleeder is more than ten times
+# stronger, so a row read from the other state fails here.
+SPLIT = 0.005
+
+
+def bleeder_devices(path, base):
+    """MOS lines with the drain or the source on the base, and neither all three on one net."""
+    text = path.read_text().lower().replace("\n+", " ")
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith(("x", "m")) or "mos" not in words[5]:
+            continue
+        drain, gate, source, body = words[1:5]
+        if base in (drain, source) and not drain == source == body:
+            found.append(words)
+    return found
+
+
+def test_bleeder_resistance_is_a_dc_run_of_its_devices(sized, kit, tmp_path):
+    description = cells.load(CELL, REPO / "cells")
+    base, emitter = description.npn.base.lower(), description.npn.emitter.lower()
+    devices = bleeder_devices(REPO / BUILT[0], base)
+    assert devices and all({words[1], words[3]} == {base, emitter} for words in devices), devices
+    typ = next(corner for corner in read_corners(REPO) if corner.name == "typ")
+    deck = [f"* {CELL} bleeder at A = 0, DC",
+            *model_lines(typ, kit / pdk.NGSPICE_MODELS),
+            f"vvdd vdd 0 {typ.vdd:g}", "vvss vss 0 0", "va a 0 0",
+            f"vemitter {emitter} 0 {typ.vdd:g}",
+            f"vbase {base} 0 {typ.vdd:g}",
+            *[" ".join(words) for words in devices],
+            ".control", "option numdgt = 12",
+            f"dc vbase {typ.vdd - SPLIT:g} {typ.vdd + SPLIT:g} {2 * SPLIT:g}",
+            f"let resistance = {2 * SPLIT:g} / (i(vbase)[0] - i(vbase)[1])", "print resistance", ".endc", ".end"]
+    (tmp_path / "bleeder.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text(spice_init(kit / pdk.NGSPICE_OSDI))
+    done = subprocess.run(["ngspice", "-b", "bleeder.sp"], cwd=tmp_path, capture_output=True, text=True, check=False)
+    found = re.search(r"^resistance = (\S+)$", done.stdout, re.MULTILINE)
+    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
+
+    simulated = float(found[1]) / 1e3
+    reported = figure(sized, "The bleeder at A = 0 (kohm)")
+    assert reported == pytest.approx(simulated, rel=0.02)
+    assert figure(sized, "The bleeder at A = 1 (kohm)") < simulated / 10
+
+
+def test_r_max_with_mc_is_equation_1_by_hand(sized):
+    mc = figure(sized, f"MC at QB - {cells.load(CELL, REPO / 'cells').capacitor.plate} = 0 (fF)")
+    rest = figure(sized, "C_QB, X excluded (fF)")
+    by_hand = 1000 / (2.2 * mc)  # kohm, for T_min / 2 = 1 ns
+    assert figure(sized, "R_max by equation (1), MC at QB - X = 0 (kohm)") == pytest.approx(by_hand, abs=0.006)
+    corrected = 1000 / (math.log(10) * (mc + rest))
+    assert figure(sized, "Corrected bound, MC at QB - X = 0 (kohm)") == pytest.approx(corrected, abs=0.006)
 
 
 def ramp(slope, curvature, points=501):

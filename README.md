@@ -8,7 +8,7 @@ Our design note, doc/design.rst, describes the template, the driver circuit, the
 
 Every cell is two kit rows tall (7.56 um) on its own site, SwarfDoubleSite (0.48 by 7.56 um, lef/swarf_site.lef). VSS runs on Metal1 along the top and bottom edges over ptaps, and VDD along the middle over an ntap and the shared NWell, so the cell abuts kit rows above and below. The middle rail is broken over the bipolar column, where the npn13G2's emitter pad lies across it, and a Metal3 bridge carries VDD over the column. The npn13G2 sits at the left with its emitter centre at y = 3.55 um, in a column filled with pSD between its substrate ring and the ptaps. Its TRANS layer keeps 1.45 um from the side edges and 1.21 um from every NWell.
 
-The driver circuit follows "A new BiCMOS circuit for driving large capacitive loads", sections 3 and 4, ported to BiNMOS. A pre-driver node X rises when the output must rise and couples charge into the npn13G2's base QB through MC, a PMOS in its own NWell with its gate on QB and its drain, source and well on X. The npn13G2 (collector on VDD, emitter on Y) speeds up the first part of the rising edge. A parallel PMOS carries Y to the rail and an NMOS pulls it down. QB returns to Y through a bleeder pair that conducts at both levels: a long PMOS, and an NMOS gated by A that also clamps QB to Y as soon as A rises, so the falling edge never relies on a delay in the pre-driver.
+The driver circuit follows "A new BiCMOS circuit for driving large capacitive loads", sections 3 and 4, ported to BiNMOS. A pre-driver node X rises when the output must rise and couples charge into the npn13G2's base QB through MC, a PMOS in its own NWell with its gate on QB and its drain, source and well on X. The npn13G2 (collector on VDD, emitter on Y) speeds up the first part of the rising edge. A parallel PMOS carries Y to the rail and an NMOS pulls it down. QB returns to Y through a bleeder pair that conducts at both levels: a PMOS gated by A, and an NMOS gated by A that also clamps QB to Y as soon as A rises, so the falling edge never relies on a delay in the pre-driver.
 
 `swarf build` draws each cell from its description in cells/CELL.py. The schematic, cells/CELL.cdl, is written by hand apart from the layout, so LVS compares two independent sources.
 
