@@ -72,7 +72,7 @@ slow       ss       1.08 V  125 C        lib/swarf_slow_1p08V_125C.lib
 slow_cold  ss       1.08 V  25 C         lib/swarf_slow_1p08V_25C.lib
 =========  =======  ======  ===========  ===============================
 
-The specification names typ and slow. signoff/swarf.toml adds slow_cold, because on slow silicon the cell rises more slowly at 25 C than at 125 C. At 1.08 V QB's coupled peak stays near 1.01 V, Q1's VBE rises as the die cools, and below about 100 C Q1 hardly conducts, so the rise rests on MP alone. The usual hot slow corner therefore does not bound the cell, and a block team times maximum delay with both slow views. The standby budget and the boost's rows hold at typ and slow, since the kit ships no Liberty at slow_cold and Q1 does little work there.
+The cells are specified from 1.08 to 1.20 V and from 25 to 125 C on tt and ss silicon, the span of the typ and slow corners. The rows rise_over_slow_views and fall_over_slow_views find the shipped slow views bounding the cell at every corner of that range and at 75 C, so no part of it is known to fail. The specification names typ and slow. signoff/swarf.toml adds slow_cold, because on slow silicon the cell rises more slowly at 25 C than at 125 C. At 1.08 V QB's coupled peak stays below VDD at any temperature while Q1's VBE rises as the die cools, so Q1 does less of the rise the colder the die, and at 25 C the rise rests almost on MP alone. The usual hot slow corner therefore does not bound the cell, and a block team times maximum delay with both slow views. The standby budget and the boost's rows hold at typ and slow, since the kit ships no Liberty at slow_cold and Q1 does little work there.
 
 Building a cell
 ---------------
@@ -142,7 +142,7 @@ The routed block adds what neither array gives. Its floorplan hook fixes one dri
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-`swarf char` writes our Liberty at typ, slow and slow_cold from ngspice runs on the netlist that signoff signs off on. Each file is named as the kit names its own, by process, supply and temperature. A straight ramp drives the input, and delay is taken at 50% and slew from 20% to 80%. The grid has 7 slews, 0.02 to 1.28 ns, and 7 loads scaled to the cell's design load, up to four times it, which for sw_bnd_inv_x8 is 2 pF, the largest load of the safety bench too. Where a table bends so sharply that a straight line between two points would miss the middle by more than 5% and 2 ps, the run adds that middle as a new slew or load, for at most two rounds. Each point first raises the input and then lowers it, and each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns, at whose end the output must lie within 1% of its rail.
+`swarf char` writes our Liberty at typ, slow and slow_cold from ngspice runs on the netlist that signoff signs off on. Each file is named as the kit names its own, by process, supply and temperature. A straight ramp drives the input, and delay is taken at 50% and slew from 20% to 80%. The grid has 7 slews, 0.02 to 1.28 ns, and 7 loads scaled to the cell's design load, up to four times it, which for sw_bnd_inv_x8 is 2 pF, the largest load of the safety bench too. The run adds the middle of an interval as a new slew or load where the curvature of three neighbouring points predicts that a straight line would miss it by more than 5% and 2 ps, for at most two rounds. That prediction sees only those three points, so a sharper bend between them can remain in the tables. Each point first raises the input and then lowers it, and each edge has a window of its ramp and 3 ns per pF of load, at least 1 ns, at whose end the output must lie within 1% of its rail.
 
 - Leakage is the static power from every source in each input state, the input's source too, and cell_leakage_power is the worst state.
 - Internal energy is the supplies' energy over an edge's window, less their static current over the window and, on a rising output, less the load's C VDD squared.

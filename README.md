@@ -97,7 +97,7 @@ A command that cannot run prints one line saying why and exits 1. Ctrl-C ends an
 
 `swarf drc` and `swarf lvs` need no kit while signoff's report.json is newer than the layouts, schematics and LEF that they judge, because they then read the kit DRC and LVS verdicts from it and run the swarf deck and the device checks on the GDS and the netlist alone. Where the report is older or missing, they run signoff, which needs the kit. `swarf drc --deck-only` and `swarf qa routed` never need the kit. Every other swarf command reads the kit under PDK_ROOT.
 
-`swarf char --corner` takes the specification's corners, typ and slow, and slow_cold, a second slow corner at 25 C that signoff/swarf.toml adds because the cell rises more slowly there than at 125 C (doc/design.rst, Supply and corners). `swarf char` runs ngspice on the netlist that signoff signs off on, the one named by `extracted` in signoff/swarf.toml, because signoff's arcs check simulates that same netlist again. Each cell at each corner is one ngspice process with one thread, and the processes run side by side on every core that the command may use. A straight ramp drives each input, with thresholds of 50% for delay and 20% to 80% for slew. The grid is 7 slews from 0.02 to 1.28 ns by 7 loads up to four times the cell's design load, and a slew or load is added in the middle of any interval where a table bends so sharply that reading it in a straight line would be more than 5% and 2 ps off. A point whose output does not come within 1% of its rail in its window, an ngspice error, and a run that ends early each name the cell, corner and point, and then no Liberty or Verilog file is written. Each cell's result at each corner stays in build/char, so that `swarf char CELL` can write libraries holding every cell.
+`swarf char --corner` takes the specification's corners, typ and slow, and slow_cold, a second slow corner at 25 C that signoff/swarf.toml adds because the cell rises more slowly there than at 125 C (doc/design.rst, Supply and corners). `swarf char` runs ngspice on the netlist that signoff signs off on, the one named by `extracted` in signoff/swarf.toml, because signoff's arcs check simulates that same netlist again. Each cell at each corner is one ngspice process with one thread, and the processes run side by side on every core that the command may use. A straight ramp drives each input, with thresholds of 50% for delay and 20% to 80% for slew. The grid is 7 slews from 0.02 to 1.28 ns by 7 loads up to four times the cell's design load. A slew or load is added in the middle of an interval where the curvature of three neighbouring points predicts that reading the table there in a straight line would be more than 5% and 2 ps off, for at most two rounds, so a sharper bend between those points can remain. A point whose output does not come within 1% of its rail in its window, an ngspice error, and a run that ends early each name the cell, corner and point, and then no Liberty or Verilog file is written. Each cell's result at each corner stays in build/char, so that `swarf char CELL` can write libraries holding every cell.
 
 Before any ngspice run, `swarf char` checks that every output folder can take a new file, that the kit's LEF and its Liberty at each corner of the specification hold the cell's nearest kit cell, and that the extracted netlist holds every device model of cells/CELL.cdl and as many npn13G2 emitters. Where a check fails, nothing runs and the cause is the first line on standard error. One run at a time holds build/char/lock, and a second run in the same project refuses while it is held. Each finished cell and corner gives one line on standard error with its count of points. Ctrl-C ends a run with one line and exit 130, and SIGTERM with one line and exit 143. Either ends the workers and their ngspice, and a worker also ends when the main process is killed outright.
 
