@@ -1,17 +1,15 @@
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, edges, pins_of, read_cell, signoff_variables, spice_init,
-                              standalone_header, standalone_options)
+from swarf.bench_cell import (NUMBER, BenchError, command_line, edges, finish, pins_of, point_inputs, read_cell,
+                              spice_init, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
-VARIABLES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CLOAD"]
 
 # STIMULUS
 # The extremes of the safety bench's slews, each the 20% to 80% time of a straight ramp. A starts
@@ -34,8 +32,6 @@ DECAYED = 0.1
 OUTPUT = "y"
 SUPPLIES = {"vdd", "vss", "0"}
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
 EDGES = ("rise", "fall")
 
@@ -80,27 +76,7 @@ wrdata c1_{index}.txt v(xdut.{plate}) v(xdut.{base})
 """
 
 
-# INPUTS
-
-def from_signoff():
-    found = signoff_variables(VARIABLES)
-    return (Path(found["SIGNOFF_NETLIST"]), Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_DIR"]),
-            number(found["SIGNOFF_VDD"], "SIGNOFF_VDD"), number(found["SIGNOFF_CLOAD"], "SIGNOFF_CLOAD"))
-
-
-def standalone(arguments, kit):
-    folder = Path(arguments.folder)
-    header, vdd = standalone_header(arguments.corner, folder, kit, LIMITS)
-    return Path(arguments.netlist), header, folder, vdd, number(arguments.cload, "--cload")
-
-
-def number(text, name):
-    """A SPICE value such as 1.08, 0.5p or 70f."""
-    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip().lower())
-    if not match:
-        raise BenchError(f"{name} = {text!r} is not a number")
-    return float(match[1]) * SCALE.get(match[2], 1)
-
+# NETS
 
 def plate_of(cell):
     """The net on the other plate of the MOS capacitor whose gate is Q1's base: drain, source and body of
@@ -240,9 +216,7 @@ def run(arguments):
         kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
     except pdk.KitError as error:
         raise BenchError(str(error)) from None
-    netlist, header, folder, vdd, load = standalone(arguments, kit) if arguments.netlist else from_signoff()
-    if load <= 0:
-        raise BenchError(f"the load {load * 1e12:g} pF is not positive")
+    netlist, header, folder, vdd, load = point_inputs(arguments, kit, LIMITS)
     cell = read_cell(netlist, arguments.cell)
     description = pins_of([arguments.view], cell)
     plate = plate_of(cell)
@@ -267,15 +241,7 @@ def main():
     parser.add_argument("--view", required=True, help="a Liberty view of the cell, for its pins and function")
     arguments = parser.parse_args()
     standalone_options("bleeder", arguments, "0.5p", "build/bleeder")
-
-    try:
-        figures, notes = run(arguments)
-    except (BenchError, OSError) as error:
-        sys.exit(f"bleeder: {' '.join(str(error).split())}")
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    finish("bleeder", run, arguments)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,11 @@ import dataclasses
 import math
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, described, edges, probed, read_cell, signoff_variables,
-                              spice_init, standalone_header, standalone_options)
+from swarf.bench_cell import (NUMBER, BenchError, command_line, described, edges, finish, number, probed, read_cell,
+                              signoff_variables, spice_init, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -39,8 +38,6 @@ MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
 SUPPLIES = {"vdd", "vss"}
 
 # NUMBERS
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
 FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
 
@@ -107,14 +104,6 @@ def standalone(arguments, kit):
     folder = Path(arguments.folder)
     header, vdd = standalone_header(arguments.corner, folder, kit, LIMITS)
     return Path(arguments.netlist), header, folder, vdd, arguments.cload
-
-
-def number(text, name):
-    """A SPICE value such as 1.2, 0.5p or 70f."""
-    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip().lower())
-    if not match:
-        raise BenchError(f"{name} = {text!r} is not a number")
-    return float(match[1]) * SCALE.get(match[2], 1)
 
 
 # NETLIST
@@ -286,15 +275,7 @@ def main():
 
     # the sizing study's options, or signoff's variables
     standalone_options("rise_ratio", arguments, "1p", "build/rise_ratio")
-
-    try:
-        figures, notes = run(arguments)
-    except (BenchError, OSError) as error:
-        sys.exit(f"rise_ratio: {' '.join(str(error).split())}")
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    finish("rise_ratio", run, arguments)
 
 
 if __name__ == "__main__":

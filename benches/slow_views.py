@@ -1,18 +1,16 @@
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from swarf import kit as pdk
 from swarf import liberty, logic
-from swarf.bench_cell import (BenchError, command_line, edges, pins_of, read_cell, signoff_variables, spice_init,
-                              standalone_header, standalone_options)
+from swarf.bench_cell import (NUMBER, BenchError, command_line, edges, finish, pins_of, point_inputs, read_cell,
+                              spice_init, standalone_options)
 from swarf.fragments import STATED_SLEW
 from swarf.kit_liberty import KitLibertyError, interpolated, kit_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
-VARIABLES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CLOAD"]
 
 # STIMULUS
 # The slew and thresholds of swarf char: a straight ramp of 0.08 ns from 20% to 80%, and delays
@@ -31,8 +29,6 @@ MAX_STEP = 40e-12
 
 # NETS
 OUTPUT = "y"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
 FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
@@ -61,28 +57,6 @@ meas tran rise trig v(a) val={half} fall=1 targ v(y) val={half} rise=1
 
 .end
 """
-
-
-# INPUTS
-
-def from_signoff():
-    found = signoff_variables(VARIABLES)
-    return (Path(found["SIGNOFF_NETLIST"]), Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_DIR"]),
-            number(found["SIGNOFF_VDD"], "SIGNOFF_VDD"), number(found["SIGNOFF_CLOAD"], "SIGNOFF_CLOAD"))
-
-
-def standalone(arguments, kit):
-    folder = Path(arguments.folder)
-    header, vdd = standalone_header(arguments.corner, folder, kit, LIMITS)
-    return Path(arguments.netlist), header, folder, vdd, number(arguments.cload, "--cload")
-
-
-def number(text, name):
-    """A SPICE value such as 1.08, 0.5p or 70f."""
-    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip().lower())
-    if not match:
-        raise BenchError(f"{name} = {text!r} is not a number")
-    return float(match[1]) * SCALE.get(match[2], 1)
 
 
 # VIEWS
@@ -171,9 +145,7 @@ def run(arguments):
         kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
     except pdk.KitError as error:
         raise BenchError(str(error)) from None
-    netlist, header, folder, vdd, load = standalone(arguments, kit) if arguments.netlist else from_signoff()
-    if load <= 0:
-        raise BenchError(f"the load {load * 1e12:g} pF is not positive")
+    netlist, header, folder, vdd, load = point_inputs(arguments, kit, LIMITS)
     cell = read_cell(netlist, arguments.cell)
     description = pins_of(arguments.views, cell)
 
@@ -198,15 +170,7 @@ def main():
     parser.add_argument("--views", nargs="+", default=[], help="the slow Liberty views that should bound the cell")
     arguments = parser.parse_args()
     standalone_options("slow_views", arguments, "0.5p", "build/slow_views")
-
-    try:
-        figures, notes = run(arguments)
-    except (BenchError, OSError) as error:
-        sys.exit(f"slow_views: {' '.join(str(error).split())}")
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    finish("slow_views", run, arguments)
 
 
 if __name__ == "__main__":

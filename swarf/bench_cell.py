@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -12,6 +13,8 @@ from swarf.kit_liberty import KitLibertyError, cell_pins
 NPN = "npn13g2"
 SUPPLIES = {"vdd": "vdd", "vss": "0"}
 DRIVEN = "a"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(Exception):
@@ -202,6 +205,44 @@ def standalone_options(bench, arguments, cload, folder):
     arguments.corner = arguments.corner or "typ"
     arguments.cload = arguments.cload or cload
     arguments.folder = arguments.folder or folder
+
+
+def number(text, name):
+    """A SPICE value such as 1.08, 0.5p or 70f."""
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip().lower())
+    if not match:
+        raise BenchError(f"{name} = {text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+def point_inputs(arguments, kit, limits):
+    """The netlist, header, folder, VDD and load in farads of one point, from signoff's variables or,
+    with --netlist, from the options."""
+    if arguments.netlist:
+        folder = Path(arguments.folder)
+        header, vdd = standalone_header(arguments.corner, folder, kit, limits)
+        load = number(arguments.cload, "--cload")
+        netlist = Path(arguments.netlist)
+    else:
+        found = signoff_variables(["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                   "SIGNOFF_CLOAD"])
+        netlist, header, folder = (Path(found[name]) for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
+        vdd, load = number(found["SIGNOFF_VDD"], "SIGNOFF_VDD"), number(found["SIGNOFF_CLOAD"], "SIGNOFF_CLOAD")
+    if load <= 0:
+        raise BenchError(f"the load {load * 1e12:g} pF is not positive")
+    return netlist, header, folder, vdd, load
+
+
+def finish(bench, run, arguments):
+    """Runs the bench and prints its notes and figures, or one line naming why it could not, and exit 1."""
+    try:
+        figures, notes = run(arguments)
+    except (BenchError, OSError) as error:
+        sys.exit(f"{bench}: {' '.join(str(error).split())}")
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def signoff_variables(names):

@@ -414,10 +414,13 @@ def test_ports_unlike_the_description_fail(tmp_path):
 
 # SECOND CALCULATION
 
-def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path):
+# On the schematic at 100 ps the share at T_min is 41.5% and the settled one 38.1%, so a share
+# taken from the other period fails here.
+@pytest.mark.parametrize("period, share_name", [("6n", "q1_share_pct"), ("2n", "q1_share_tmin_pct")])
+def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path, period, share_name):
     cell = tmp_path / "probed.cdl"
     cell.write_text(probed(SCHEMATIC.read_text()))
-    figures, code, console = simulate(tmp_path, cell, {"cload": "0.5p"}, runs=("6n", "100p"), mos=True,
+    figures, code, console = simulate(tmp_path, cell, {"cload": "0.5p"}, runs=(period, "100p"), mos=True,
                                       probes="v(a) v(y) i(vload) i(v.xdut.vqc) i(v.xdut.vqe)")
     assert code == 0, console
 
@@ -429,24 +432,8 @@ def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path):
     share = 100 * charge(time, emitter, start, half) / charge(time, load, start, half)
     peak = 1000 * collector.max() / int(re.search(r"Nx=(\d+)", cell.read_text())[1])
 
-    assert figures["q1_share_pct"] == pytest.approx(share, abs=1.0)
+    assert figures[share_name] == pytest.approx(share, abs=1.0)
     assert figures["ic_peak_per_emitter_ma"] == pytest.approx(peak, rel=0.02)
-
-
-def test_share_at_tmin_agrees_with_a_probe_in_the_schematic(tmp_path):
-    # On the schematic at 100 ps the share at T_min is 41.5% and the settled one 38.1%, so a share
-    # taken from the other period fails here.
-    cell = tmp_path / "probed.cdl"
-    cell.write_text(probed(SCHEMATIC.read_text()))
-    figures, code, console = simulate(tmp_path, cell, {"cload": "0.5p"}, runs=("2n", "100p"), mos=True,
-                                      probes="v(a) v(y) i(vload) i(v.xdut.vqe)")
-    assert code == 0, console
-    data = np.loadtxt(tmp_path / "A" / "probes.txt")
-    time, a, y, load, emitter = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    start = crossing(time, a, 0.99 * VDD, rising=False, count=2)
-    half = crossing(time, y, VDD / 2, rising=True, after=start)
-    share = 100 * charge(time, emitter, start, half) / charge(time, load, start, half)
-    assert figures["q1_share_tmin_pct"] == pytest.approx(share, abs=1.0)
 
 
 # THE CELL

@@ -346,18 +346,17 @@ def agrees(sized, simulated):
     return abs(sized - simulated) <= CV_TOLERANCE * abs(simulated)
 
 
+def mos_lines(path):
+    """The netlist's MOS lines, lower-case and split into words, continuations joined."""
+    text = path.read_text().lower().replace("\n+", " ")
+    return [words for words in map(str.split, text.splitlines())
+            if len(words) >= 6 and words[0].startswith(("x", "m")) and "mos" in words[5]]
+
+
 def coupling_devices(path, base):
     """MOS lines with drain, source and body on one net and the gate on the base."""
-    text = path.read_text().lower().replace("\n+", " ")
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].startswith(("x", "m")) or "mos" not in words[5]:
-            continue
-        drain, gate, source, body = words[1:5]
-        if drain == source == body and gate == base and drain != gate:
-            found.append(words)
-    return found
+    return [words for words in mos_lines(path)
+            if words[1] == words[3] == words[4] and words[2] == base and words[1] != base]
 
 
 def test_mc_at_zero_bias_is_an_ac_run_of_its_devices(sized, kit, tmp_path):
@@ -401,16 +400,8 @@ SPLIT = 0.005
 
 def bleeder_devices(path, base):
     """MOS lines with the drain or the source on the base, and neither all three on one net."""
-    text = path.read_text().lower().replace("\n+", " ")
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].startswith(("x", "m")) or "mos" not in words[5]:
-            continue
-        drain, gate, source, body = words[1:5]
-        if base in (drain, source) and not drain == source == body:
-            found.append(words)
-    return found
+    return [words for words in mos_lines(path)
+            if base in (words[1], words[3]) and not words[1] == words[3] == words[4]]
 
 
 def test_bleeder_resistance_is_a_dc_run_of_its_devices(sized, kit, tmp_path):
