@@ -1,12 +1,11 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from swarf import kit as pdk
-from swarf.bench_cell import (NUMBER, BenchError, command_line, edges, finish, pins_of, point_inputs, read_cell,
-                              spice_init, standalone_options)
+from swarf.bench_cell import (BenchError, command_line, edges, finish, pins_of, point_inputs, printed_run, read_cell,
+                              standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -32,7 +31,6 @@ DECAYED = 0.1
 OUTPUT = "y"
 SUPPLIES = {"vdd", "vss", "0"}
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
 EDGES = ("rise", "fall")
 
 DECK = """\
@@ -122,32 +120,10 @@ def deck_text(cell, header, netlist, nets, vdd, load, plate):
 
 def simulate(folder, deck, kit):
     folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder, kit)
     for old in folder.glob("c1_*.txt"):
         old.unlink()
-    (folder / "bleeder.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "bleeder.sp"], cwd=folder, capture_output=True, text=True,
-                              check=False)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    console = done.stdout + done.stderr
-    log = folder / "bleeder.log"
-    log.write_text(console)
-
-    errors = [line.strip() for line in console.splitlines() if ERROR.search(line)]
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}: {errors[0] if errors else 'no message'} (see {log})")
-    if errors:
-        raise BenchError(f"ngspice: {errors[0]} (see {log})")
-    values = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", done.stdout):
-        values.setdefault(name.lower(), float(value))
-    missing = [name for name in ("rest_rise", "rest_fall", *(f"run_end_{index}" for index in range(len(SLEWS))))
-               if name not in values]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)} (see {log})")
-    return values
+    wanted = ["rest_rise", "rest_fall", *(f"run_end_{index}" for index in range(len(SLEWS)))]
+    return printed_run(folder, "bleeder", deck, kit, wanted)
 
 
 def waveform(path):

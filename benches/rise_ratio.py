@@ -1,12 +1,11 @@
 import dataclasses
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from swarf import kit as pdk
-from swarf.bench_cell import (NUMBER, BenchError, command_line, described, edges, finish, number, probed, read_cell,
-                              signoff_variables, spice_init, standalone_header, standalone_options)
+from swarf.bench_cell import (BenchError, command_line, described, edges, finish, number, printed_run, probed,
+                              read_cell, signoff_variables, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -38,8 +37,6 @@ MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
 SUPPLIES = {"vdd", "vss"}
 
 # NUMBERS
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
-FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
 
 # A failed measure also prints errors of its own and of the measures that use its value.
 FOLLOW_ON = re.compile(r"(?i)^\s*error: (measure\s|&\w+: no such variable|rhs .* invalid)")
@@ -175,32 +172,7 @@ def picoseconds(seconds):
 
 
 def simulate(folder, deck, kit):
-    spice_init(folder, kit)
-    (folder / "rise_ratio.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "rise_ratio.sp"], cwd=folder, capture_output=True, text=True, check=False)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    log = folder / "rise_ratio.log"
-    log.write_text(done.stdout + done.stderr)
-
-    # errors first, then failed or missing measures
-    console = (done.stdout + done.stderr).splitlines()
-    errors = [line.strip() for line in console if ERROR.search(line) and not FOLLOW_ON.search(line)]
-    failed = [match[1] for match in map(FAILED.match, console) if match]
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}: {errors[0] if errors else 'no message'} (see {log})")
-    if errors:
-        raise BenchError(f"ngspice: {errors[0]} (see {log})")
-    if failed:
-        raise BenchError(f"the measures {', '.join(failed)} failed (see {log})")
-    values = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", done.stdout):
-        values.setdefault(name.lower(), float(value))
-    missing = [name for name in MEASURES if name not in values]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)} (see {log})")
-    return values
+    return printed_run(folder, "rise_ratio", deck, kit, MEASURES, follow_on=FOLLOW_ON)
 
 
 def figures_of(values):

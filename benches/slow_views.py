@@ -1,11 +1,9 @@
-import re
-import subprocess
 from pathlib import Path
 
 from swarf import kit as pdk
 from swarf import liberty, logic
-from swarf.bench_cell import (NUMBER, BenchError, command_line, edges, finish, pins_of, point_inputs, read_cell,
-                              spice_init, standalone_options)
+from swarf.bench_cell import (BenchError, command_line, edges, finish, pins_of, point_inputs, printed_run,
+                              read_cell, standalone_options)
 from swarf.fragments import STATED_SLEW
 from swarf.kit_liberty import KitLibertyError, interpolated, kit_figures
 
@@ -29,8 +27,6 @@ MAX_STEP = 40e-12
 
 # NETS
 OUTPUT = "y"
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
-FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
 
 DECK = """\
@@ -84,36 +80,6 @@ def bound(tables, edge, load):
 
 # SIMULATION
 
-def simulate(folder, deck, kit):
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder, kit)
-    (folder / "slow_views.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "slow_views.sp"], cwd=folder, capture_output=True, text=True,
-                              check=False)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    console = done.stdout + done.stderr
-    log = folder / "slow_views.log"
-    log.write_text(console)
-
-    errors = [line.strip() for line in console.splitlines() if ERROR.search(line)]
-    failed = [match[1] for match in map(FAILED.match, console.splitlines()) if match]
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}: {errors[0] if errors else 'no message'} (see {log})")
-    if errors:
-        raise BenchError(f"ngspice: {errors[0]} (see {log})")
-    if failed:
-        raise BenchError(f"the measures {', '.join(failed)} failed (see {log})")
-    values = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", done.stdout):
-        values.setdefault(name.lower(), float(value))
-    missing = [name for name in ("run_end", *EDGES) if name not in values]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)} (see {log})")
-    return values
-
-
 def picoseconds(seconds):
     return f"{seconds * 1e12:.6g}p"
 
@@ -128,7 +94,7 @@ def delays(folder, netlist, header, cell, nets, vdd, load, kit):
                        first_end=picoseconds(first + RAMP), second=picoseconds(second),
                        second_end=picoseconds(second + RAMP), step=picoseconds(STEP), stop=picoseconds(stop),
                        max_step=picoseconds(MAX_STEP))
-    values = simulate(folder, deck, kit)
+    values = printed_run(folder, "slow_views", deck, kit, ["run_end", *EDGES])
     if values["run_end"] < stop * 0.9999:
         raise BenchError(f"the transient at {load * 1e12:g} pF stopped at {values['run_end'] * 1e9:.4g} ns "
                          f"of {stop * 1e9:.4g} ns")

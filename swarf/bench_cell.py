@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +16,8 @@ SUPPLIES = {"vdd": "vdd", "vss": "0"}
 DRIVEN = "a"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|no such|unable to open")
+FAILED = re.compile(r"(?i)^\s*meas\w*\s+tran\s+(\w+)\s.*failed!")
 
 
 class BenchError(Exception):
@@ -253,6 +256,41 @@ def signoff_variables(names):
     if not Path(os.environ["SIGNOFF_DIR"]).is_dir():
         raise BenchError(f"SIGNOFF_DIR {os.environ['SIGNOFF_DIR']} is not a folder")
     return {name: os.environ[name] for name in names}
+
+
+def printed_run(folder, name, deck, kit, wanted, follow_on=None):
+    """ngspice in batch mode on the deck, written to folder as name.sp with its console in name.log, and
+    the values it prints as "name = value". An error line, unless follow_on marks it as the echo of a
+    failed measure, a failed measure or a value of wanted that is not printed fails the run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder, kit)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+
+    # errors first, then failed or missing measures
+    console = (done.stdout + done.stderr).splitlines()
+    errors = [line.strip() for line in console
+              if ERROR.search(line) and not (follow_on and follow_on.search(line))]
+    failed = [match[1] for match in map(FAILED.match, console) if match]
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}: {errors[0] if errors else 'no message'} (see {log})")
+    if errors:
+        raise BenchError(f"ngspice: {errors[0]} (see {log})")
+    if failed:
+        raise BenchError(f"the measures {', '.join(failed)} failed (see {log})")
+    values = {}
+    for found, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", done.stdout):
+        values.setdefault(found.lower(), float(value))
+    missing = [found for found in wanted if found not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)} (see {log})")
+    return values
 
 
 def spice_init(folder, kit):
