@@ -17,11 +17,10 @@ SLEWS = (20e-12, 400e-12)
 START = 100e-12
 STEP = 1e-12
 
-# Each edge has 64 ns, past the 54 ns that C1 took to decay at slow with the bleeder of 476e159,
-# so that a slow decay is measured rather than cut off. The step follows the truncation error near
-# the edges, and a cap of 100 ps moved no decay time by more than 0.6% against 20 ps, at typ and
-# slow, from 10 fF to 2 pF.
-WINDOW = 64e-9
+# Each edge has 16 ns, eight times T_min, and a decay that the window cannot hold fails the run. The
+# step follows the truncation error near the edges, and a cap of 100 ps moved no decay time by more
+# than 0.6% against 20 ps, at typ and slow, from 10 fF to 2 pF.
+WINDOW = 16e-9
 MAX_STEP = 100e-12
 
 # C1 has decayed once V(X) - V(QB) stays within this share of its peak excursion from rest.
@@ -212,9 +211,8 @@ def run(arguments):
 
 def main():
     parser = command_line("Decay of the coupling capacitor C1, V(X) - V(QB), after each output edge, as "
-                          "signoff's bench bleeder, or on a netlist of one's own with --netlist", None,
+                          "signoff's bench bleeder, or on a netlist of one's own with --netlist",
                           "0.5p", "build/bleeder")
-    parser.add_argument("--view", required=True, help="a Liberty view of the cell, for its pins and function")
     arguments = parser.parse_args()
     standalone_options("bleeder", arguments, "0.5p", "build/bleeder")
     finish("bleeder", run, arguments)

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, described, edges, finish, number, printed_run, probed,
+from swarf.bench_cell import (BenchError, command_line, edges, finish, number, pins_of, printed_run, probed,
                               read_cell, signoff_variables, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -199,12 +199,12 @@ def run(arguments):
         kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
     except pdk.KitError as error:
         raise BenchError(str(error)) from None
-    description = described(arguments.cell, arguments.cells)
     netlist, header, folder, vdd, cload = standalone(arguments, kit) if arguments.netlist else from_signoff()
     farads = number(cload, "--cload" if arguments.netlist else "SIGNOFF_CLOAD")
 
     # both copies of the cell
     cell = read_cell(netlist, arguments.cell)
+    description = pins_of([arguments.view], cell)
     if arguments.coupling:
         cell = coupled(cell, arguments.coupling, kit)
     driven = edges(description, cell, OUTPUT)
@@ -241,7 +241,7 @@ def run(arguments):
 
 def main():
     parser = command_line("Rise and fall delay of a cell with and without Q1, as signoff's bench rise, "
-                          "or on a netlist of one's own with --netlist", ROOT / "cells", "1p", "build/rise_ratio")
+                          "or on a netlist of one's own with --netlist", "1p", "build/rise_ratio")
     parser.add_argument("--coupling", help="ideal:70f or cmim:70f in place of MC's MOS capacitors")
     arguments = parser.parse_args()
 

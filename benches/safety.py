@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, described, edges, probed, read_cell, signoff_variables,
+from swarf.bench_cell import (BenchError, command_line, edges, pins_of, probed, read_cell, signoff_variables,
                               spice_init, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,9 +105,9 @@ def run(arguments):
         kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
     except pdk.KitError as error:
         raise BenchError(str(error)) from None
-    description = described(arguments.cell, arguments.cells)
     netlist, header, folder, cload = standalone(arguments, kit) if arguments.netlist else from_signoff()
     cell = read_cell(netlist, arguments.cell)
+    description = pins_of([arguments.view], cell)
 
     # one sweep for each input
     runs, notes = [], []
@@ -121,8 +121,7 @@ def run(arguments):
 
 def main():
     parser = command_line("Peaks of Q1 and its share of the rise, on the cell's own npn13G2, as signoff's "
-                          "bench safety, or on a netlist of one's own with --netlist", ROOT / "cells", "0.5p",
-                          "build/safety")
+                          "bench safety, or on a netlist of one's own with --netlist", "0.5p", "build/safety")
     parser.add_argument("--deck", default=str(ROOT / "benches" / "safety.sp"), help="the deck (benches/safety.sp)")
     arguments = parser.parse_args()
     standalone_options("safety", arguments, "0.5p", "build/safety")

@@ -131,8 +131,8 @@ def run(arguments):
 
 def main():
     parser = command_line("Rise and fall delay of a cell over the slowest of its slow Liberty views, as "
-                          "signoff's bench views, or on a netlist of one's own with --netlist", None,
-                          "0.5p", "build/slow_views")
+                          "signoff's bench views, or on a netlist of one's own with --netlist",
+                          "0.5p", "build/slow_views", view=False)
     parser.add_argument("--views", nargs="+", default=[], help="the slow Liberty views that should bound the cell")
     arguments = parser.parse_args()
     standalone_options("slow_views", arguments, "0.5p", "build/slow_views")

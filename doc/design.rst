@@ -113,13 +113,13 @@ fall_over_slow_views at most 1.05 over the range         the slow views bound th
 
 The device-safety rows and the decay of C1 run at all three corners. q1_share, q1_share_tmin, npn_rise_ratio and leakage_ratio run at typ and slow, and the bench views at typ and slow over its temperatures.
 
-The bench bleeder drives A at 20 and 400 ps slews and gives each output edge 64 ns. It times V(X) - V(QB) from the input's 50% crossing until it stays within 10% of its peak excursion from rest, the rest being the operating point of the state after the edge. It finds X as the plate of the MOS capacitor on Q1's base in the netlist, and takes the cell's pins from its typ Liberty view. The safety bench takes q1_share_tmin on the second rise of its 2 ns runs, as it takes q1_share on that of its 6 ns runs.
+The bench bleeder drives A at 20 and 400 ps slews and gives each output edge 16 ns, eight times T_min, failing a decay that does not end within it. It times V(X) - V(QB) from the input's 50% crossing until it stays within 10% of its peak excursion from rest, the rest being the operating point of the state after the edge. It finds X as the plate of the MOS capacitor on Q1's base in the netlist. The safety bench takes q1_share_tmin on the second rise of its 2 ns runs, as it takes q1_share on that of its 6 ns runs.
 
 The bench rise runs the extracted netlist and a copy without Q1 side by side, with a 50 ps input, and divides the 50% rise with Q1 by the rise without it. 2 pF is four times the design load.
 
-The bench views holds the slow views to the cell over the whole range of the corners. At typ and slow it runs at 25, 75 and 125 C and at 1.08 and 1.2 V, every crossing of the corners' process, supply and temperature, and at 0.5 and 2 pF. It times the 50% rise and fall at swarf char's 0.08 ns slew, each after a settled opposite edge, and divides each by the slowest of lib/swarf_slow_1p08V_125C.lib and lib/swarf_slow_1p08V_25C.lib at that slew and load. The rows rise_over_slow_views and fall_over_slow_views hold each ratio at 1.05 at most, the Liberty's own 5%, which at these delays of over 40 ps is tighter than its 2 ps. The bench takes the cell's pins and function from the views, so that it never loads the description.
+The bench views holds the slow views to the cell over the whole range of the corners. At typ and slow it runs at 25, 75 and 125 C and at 1.08 and 1.2 V, every crossing of the corners' process, supply and temperature, and at 0.5 and 2 pF. It times the 50% rise and fall at swarf char's 0.08 ns slew, each after a settled opposite edge, and divides each by the slowest of lib/swarf_slow_1p08V_125C.lib and lib/swarf_slow_1p08V_25C.lib at that slew and load. The rows rise_over_slow_views and fall_over_slow_views hold each ratio at 1.05 at most, the Liberty's own 5%, which at these delays of over 40 ps is tighter than its 2 ps. The bench takes the cell's pins and function from these views.
 
-Each bench of a cell takes the cell's name from its [[bench]] entry, and its ports, inputs and function from the cell's description. For each input in turn, the safety and rise benches drive that input and hold every other input where the output follows it, so a cell of two inputs runs the single-input edge of each, and the row takes the greatest peak or ratio and the least share over the inputs. Both benches time the rise of the output on a fall of the input, so they refuse a function that does not invert each input. signoff/swarf.toml holds one set of benches and rows for each cell, under the cell's name in capitals.
+Each bench of a cell takes the cell's name from its [[bench]] entry, its ports from the netlist, and its inputs and function from the cell's Liberty view that the entry names, since loading the description brings in PDKMaster and the kit's technology, some 4 s of every run. For each input in turn, the safety and rise benches drive that input and hold every other input where the output follows it, so a cell of two inputs runs the single-input edge of each, and the row takes the greatest peak or ratio and the least share over the inputs. Both benches time the rise of the output on a fall of the input, so they refuse a function that does not invert each input. signoff/swarf.toml holds one set of benches and rows for each cell, under the cell's name in capitals.
 
 The swarf checks
 ~~~~~~~~~~~~~~~~

@@ -121,21 +121,10 @@ def pins_of(paths, cell):
         raise BenchError(f"{first} gives {cell.name} {len(functions)} outputs, where the bench times one")
     stated = {pin.lower(): "INPUT" for pin in inputs} | {pin.lower(): "OUTPUT" for pin in functions}
     ports = {port.lower(): port for port in cell.ports}
-    strangers = [pin for pin in stated if pin not in ports]
-    if strangers:
-        raise BenchError(f"{first} gives {cell.name} the pins {', '.join(strangers)}, which its netlist's ports "
-                         f"{' '.join(cell.ports)} lack")
+    if set(ports) - set(SUPPLIES) != set(stated):
+        raise BenchError(f"the netlist's ports {' '.join(cell.ports)} are not those of {cell.name} in {first}, "
+                         f"{', '.join(sorted(stated))} and the supplies")
     return Pins(cell.name, cell.ports, {ports[pin]: kind for pin, kind in stated.items()}, functions)
-
-
-def described(name, folder):
-    # The descriptions bring in PDKMaster and the kit's technology, some 4 s of every bench run, so a
-    # bench that can take the cell's pins elsewhere never imports them.
-    from swarf import cell as cells
-    try:
-        return cells.load(name, Path(folder))
-    except cells.CellError as error:
-        raise BenchError(str(error)) from None
 
 
 def edges(description, cell, output_net):
@@ -186,13 +175,13 @@ def standalone_header(corner_name, folder, kit, limits):
 
 # RUNS
 
-def command_line(description, cells, cload, folder):
-    """The options that the benches take: the cell, its descriptions' folder where the bench reads
-    one, and signoff's variables or a netlist of one's own."""
+def command_line(description, cload, folder, view=True):
+    """The options that the benches share: the cell, with view a Liberty view of it for its pins and
+    function, and signoff's variables or a netlist of one's own."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell", help="the cell, as its [[bench]] names it")
-    if cells is not None:
-        parser.add_argument("--cells", default=str(cells), help="folder of cell descriptions (cells/)")
+    if view:
+        parser.add_argument("--view", required=True, help="a Liberty view of the cell, for its pins and function")
     parser.add_argument("--netlist", help="run without signoff, on this netlist")
     parser.add_argument("--corner", help="a corner of signoff/swarf.limits.toml, with --netlist (typ)")
     parser.add_argument("--cload", help=f"load on the output, with --netlist ({cload})")

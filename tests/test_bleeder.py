@@ -42,7 +42,7 @@ def resistance_for(decay_ns):
 # A plain deck on the extracted cell, with a pulse source in place of the bench's piecewise-linear
 # one: A starts to fall at 0.1 ns and to rise at 128.1 ns, each ramp 20 ps from 20% to 80%, so the
 # pulse is low for 128 ns less one ramp. Rest is the value
-# at the end of each edge's 128 ns, twice the bench's window, where the cell has long settled, and
+# at the end of each edge's 128 ns, eight times the bench's window, where the cell has long settled, and
 # .meas finds the last time that V(X) - V(QB) lies more than 10% of its peak from rest.
 SECOND_DECK = """\
 sw_bnd_inv_x8 decay of C1 at typ and 10 fF, second calculation
@@ -173,7 +173,7 @@ def test_worst_takes_the_longest_of_each_edge(order):
     assert worst == {"c1_decay_after_rise_ns": pytest.approx(2.5), "c1_decay_after_fall_ns": pytest.approx(0.9)}
 
 
-def exponential(rest, peak, tau, end=64e-9):
+def exponential(rest, peak, tau, end=16e-9):
     time = np.linspace(0, end, 64001)
     return time, rest + peak * np.exp(-time / tau)
 
@@ -181,21 +181,27 @@ def exponential(rest, peak, tau, end=64e-9):
 @pytest.mark.parametrize("rest", [0.0, 0.05, -0.05])
 def test_decay_is_measured_from_rest(rest):
     time, voltage = exponential(rest, 0.1, 1e-9)
-    peak, decay = module().decay(time, voltage, rest, 0.0, 0.0, 64e-9, "a test")
+    peak, decay = module().decay(time, voltage, rest, 0.0, 0.0, 16e-9, "a test")
     assert peak == pytest.approx(0.1)
     assert decay == pytest.approx(math.log(10) * 1e-9, rel=1e-4)
 
 
-def test_a_decay_past_the_window_fails():
-    time, voltage = exponential(0.0, 0.1, 40e-9)
-    with pytest.raises(module().BenchError, match="still .* mV from rest 64 ns after the edge"):
-        module().decay(time, voltage, 0.0, 0.0, 0.0, 64e-9, "a test")
+@pytest.mark.parametrize("tau, decays", [(6.5e-9, True), (7.5e-9, False)])
+def test_a_decay_past_the_window_fails(tau, decays):
+    # ln 10 time constants of 6.5 ns fit the bench's 16 ns window, and of 7.5 ns do not
+    bench = module()
+    time, voltage = exponential(0.0, 0.1, tau, end=bench.WINDOW)
+    if decays:
+        assert bench.decay(time, voltage, 0.0, 0.0, 0.0, bench.WINDOW, "a test")[1] < bench.WINDOW
+        return
+    with pytest.raises(bench.BenchError, match="still .* mV from rest 16 ns after the edge"):
+        bench.decay(time, voltage, 0.0, 0.0, 0.0, bench.WINDOW, "a test")
 
 
 def test_a_waveform_short_of_the_window_fails():
-    time, voltage = exponential(0.0, 0.1, 1e-9, end=30e-9)
-    with pytest.raises(module().BenchError, match="no waveform to 64 ns"):
-        module().decay(time, voltage, 0.0, 0.0, 0.0, 64e-9, "a test")
+    time, voltage = exponential(0.0, 0.1, 1e-9, end=10e-9)
+    with pytest.raises(module().BenchError, match="no waveform to 16 ns"):
+        module().decay(time, voltage, 0.0, 0.0, 0.0, 16e-9, "a test")
 
 
 # MISSING AND GARBLED INPUTS

@@ -14,7 +14,8 @@ EXTRACTED = REPO / "build" / "extracted" / "sw_bnd_inv_x8.spice"
 CASES = REPO / "tests" / "cases" / "rise"
 CELL = "sw_bnd_inv_x8"
 NAND = "sw_bnd_stub_nand2_x4"
-NAND_CELLS = REPO / "tests" / "cases" / "safety"
+NAND_VIEW = REPO / "tests" / "cases" / "safety" / f"{NAND}.lib"
+VIEW = REPO / "lib" / "swarf_typ_1p20V_25C.lib"
 VDD = 1.2
 
 FIGURES = {"rise_ratio", "fall_ratio", "q1_share_pct", "rise_with_q1_ps", "rise_without_q1_ps",
@@ -42,18 +43,19 @@ cload y 0 1p
 
 # RUNNING THE BENCH
 
-def bench(*arguments, environment=None, cell=CELL):
+def bench(*arguments, environment=None, cell=CELL, view=VIEW):
     """The bench's exit code, figures and stderr."""
-    done = subprocess.run([sys.executable, BENCH, cell, *map(str, arguments)], cwd=REPO, capture_output=True,
+    done = subprocess.run([sys.executable, BENCH, cell, "--view", view, *map(str, arguments)], cwd=REPO,
+                          capture_output=True,
                           text=True, env=environment, check=False)
     figures = {name: float(value) for name, value in re.findall(FIGURE_LINE, done.stdout)}
     return done.returncode, figures, done.stderr
 
 
-def notes(arguments, cell):
+def notes(arguments, cell, view):
     """The figures of each input, which the bench notes for a cell of several inputs."""
-    done = subprocess.run([sys.executable, BENCH, cell, *map(str, arguments)], cwd=REPO, capture_output=True,
-                          text=True, check=False)
+    done = subprocess.run([sys.executable, BENCH, cell, "--view", view, *map(str, arguments)], cwd=REPO,
+                          capture_output=True, text=True, check=False)
     assert done.returncode == 0, done.stderr
     found = re.findall(r"(?m)^(\w+): rise ratio (\S+), share (\S+)%$", done.stdout)
     figures = {name: float(value) for name, value in re.findall(FIGURE_LINE, done.stdout)}
@@ -198,8 +200,7 @@ def test_each_input_has_its_own_edge(tmp_path, pulse_a, pulse_b):
     text = (CASES / "rc_nand2.spice").read_text()
     text = re.sub(r"(?m)^\.param pulse_a = .*$", f".param pulse_a = {pulse_a}", text)
     netlist.write_text(re.sub(r"(?m)^\.param pulse_b = .*$", f".param pulse_b = {pulse_b}", text))
-    alone, figures = notes(["--cells", NAND_CELLS, "--netlist", netlist, "--cload", "1p", "--folder", tmp_path / "run"],
-                           NAND)
+    alone, figures = notes(["--netlist", netlist, "--cload", "1p", "--folder", tmp_path / "run"], NAND, NAND_VIEW)
     assert set(alone) == {"A", "B"} and set(figures) == FIGURES
 
     # the other input held high, where Y follows the driven one
@@ -216,9 +217,14 @@ def test_each_input_has_its_own_edge(tmp_path, pulse_a, pulse_b):
 
 def test_other_cell_fails(tmp_path):
     failure(*bench("--netlist", CASES / "rc_inverter.spice", "--folder", tmp_path, cell="sw_bnd_other_x8"),
-            "unknown cell 'sw_bnd_other_x8'")
+            "holds the subcircuit sw_bnd_inv_x8, not sw_bnd_other_x8")
+
+
+def test_view_without_the_cell_fails(tmp_path):
+    failure(*bench("--netlist", CASES / "rc_inverter.spice", "--folder", tmp_path, view=NAND_VIEW),
+            f"the view {NAND_VIEW.name} cannot serve", "no cell sw_bnd_inv_x8")
 
 
 def test_netlist_of_another_cell_fails(tmp_path):
-    failure(*bench("--cells", NAND_CELLS, "--netlist", CASES / "rc_inverter.spice", "--folder", tmp_path, cell=NAND),
+    failure(*bench("--netlist", CASES / "rc_inverter.spice", "--folder", tmp_path, cell=NAND, view=NAND_VIEW),
             "holds the subcircuit sw_bnd_inv_x8, not sw_bnd_stub_nand2_x4")

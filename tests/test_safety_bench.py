@@ -16,6 +16,7 @@ CASES = REPO / "tests" / "cases" / "safety"
 STUB = REPO / "tests" / "cases" / "safety_stub.cdl"
 REDIRECT = REPO / "tests" / "cases" / "safety_redirect.patch"
 SCHEMATIC = REPO / "cells" / "sw_bnd_inv_x8.cdl"
+VIEW = REPO / "lib" / "swarf_typ_1p20V_25C.lib"
 EXTRACTED = REPO / "build" / "extracted_wells" / "sw_bnd_inv_x8.spice"
 CELL = "sw_bnd_inv_x8"
 VDD = 1.2
@@ -48,7 +49,7 @@ def ngspice_kit():
         pytest.fail(str(error), pytrace=False)
 
 
-def simulate(folder, cell, params=None, runs=None, probes="", mos=False, deck=DECK, name=CELL, cells=REPO / "cells"):
+def simulate(folder, cell, params=None, runs=None, probes="", mos=False, deck=DECK, name=CELL, view=VIEW):
     """Run the bench at typ as signoff does, with the kit's models, vdd and the given parameters in
     its header, on a copy of its deck cut to the given runs. Returns the figures, the bench's exit
     code and the console of the bench and of ngspice, whose folder is folder / "A"."""
@@ -69,7 +70,7 @@ def simulate(folder, cell, params=None, runs=None, probes="", mos=False, deck=DE
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")} | {
         "SIGNOFF_NETLIST": str(cell), "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_DIR": str(folder),
         "SIGNOFF_CLOAD": str((params or {}).get("cload", "0.5p"))}
-    done = subprocess.run([sys.executable, BENCH, name, "--deck", folder / "deck.sp", "--cells", cells], cwd=REPO,
+    done = subprocess.run([sys.executable, BENCH, name, "--deck", folder / "deck.sp", "--view", view], cwd=REPO,
                           capture_output=True, text=True, env=environment, check=False)
     logs = sorted(folder.glob("*/safety.log"))
     console = done.stdout + done.stderr + "".join(log.read_text() for log in logs)
@@ -360,6 +361,7 @@ def test_m_multiplies_the_emitters(tmp_path):
 # CELLS OF TWO INPUTS
 
 NAND = "sw_bnd_stub_nand2_x4"
+NAND_VIEW = CASES / f"{NAND}.lib"
 
 
 def nand_stub(folder, pulse_a, pulse_b):
@@ -378,7 +380,7 @@ def logged(folder):
 
 @pytest.mark.parametrize("pulse_a, pulse_b", [(0.7, 0.95), (0.95, 0.7)], ids=["b_drives_harder", "a_drives_harder"])
 def test_each_input_has_its_own_edge(tmp_path, pulse_a, pulse_b):
-    figures, code, console = simulate(tmp_path, nand_stub(tmp_path, pulse_a, pulse_b), name=NAND, cells=CASES)
+    figures, code, console = simulate(tmp_path, nand_stub(tmp_path, pulse_a, pulse_b), name=NAND, view=NAND_VIEW)
     assert code == 0, console
     assert set(figures) == FIGURES
 
@@ -398,18 +400,17 @@ def test_each_input_has_its_own_edge(tmp_path, pulse_a, pulse_b):
 
 
 def test_input_that_does_not_invert_fails(tmp_path):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    text = (CASES / f"{NAND}.py").read_text().replace('"!(A&B)"', '"A&B"')
-    (cells / f"{NAND}.py").write_text(text)
-    failure(*simulate(tmp_path, nand_stub(tmp_path, 0.7, 0.95), name=NAND, cells=cells),
+    view = tmp_path / f"{NAND}.lib"
+    view.write_text(NAND_VIEW.read_text().replace('"!(A&B)"', '"A&B"'))
+    failure(*simulate(tmp_path, nand_stub(tmp_path, 0.7, 0.95), name=NAND, view=view),
             "Y of sw_bnd_stub_nand2_x4 does not fall with A")
 
 
-def test_ports_unlike_the_description_fail(tmp_path):
+def test_ports_unlike_the_view_fail(tmp_path):
     cell = tmp_path / "ports.cdl"
     cell.write_text(STUB.read_text().replace(f".SUBCKT {CELL} Y A VDD VSS", f".SUBCKT {CELL} Y A B VDD VSS"))
-    failure(*simulate(tmp_path, cell, stub_params()), "the netlist's ports Y A B VDD VSS are not those of")
+    failure(*simulate(tmp_path, cell, stub_params()),
+            f"the netlist's ports Y A B VDD VSS are not those of {CELL} in {VIEW.name}, a, y and the supplies")
 
 
 # SECOND CALCULATION
