@@ -3,9 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, edges, finish, pins_of, point_inputs, printed_run, read_cell,
-                              standalone_options)
+from swarf.bench_cell import (BenchError, command_line, edges, finish, ngspice_kit, pins_of, point_inputs, printed_run,
+                              read_cell, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -187,10 +186,7 @@ def worst(decays):
 
 
 def run(arguments):
-    try:
-        kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
-    except pdk.KitError as error:
-        raise BenchError(str(error)) from None
+    kit = ngspice_kit()
     netlist, header, folder, vdd, load = point_inputs(arguments, kit, LIMITS)
     cell = read_cell(netlist, arguments.cell)
     description = pins_of([arguments.view], cell)

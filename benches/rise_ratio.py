@@ -4,8 +4,8 @@ import re
 from pathlib import Path
 
 from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, edges, finish, number, pins_of, printed_run, probed,
-                              read_cell, signoff_variables, standalone_header, standalone_options)
+from swarf.bench_cell import (BenchError, command_line, edges, finish, ngspice_kit, number, pins_of, printed_run,
+                              probed, read_cell, signoff_variables, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -195,10 +195,7 @@ def worst(found):
 
 
 def run(arguments):
-    try:
-        kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
-    except pdk.KitError as error:
-        raise BenchError(str(error)) from None
+    kit = ngspice_kit()
     netlist, header, folder, vdd, cload = standalone(arguments, kit) if arguments.netlist else from_signoff()
     farads = number(cload, "--cload" if arguments.netlist else "SIGNOFF_CLOAD")
 

@@ -3,9 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from swarf import kit as pdk
-from swarf.bench_cell import (BenchError, command_line, edges, pins_of, probed, read_cell, signoff_variables,
-                              spice_init, standalone_header, standalone_options)
+from swarf.bench_cell import (BenchError, command_line, edges, finish, ngspice_kit, pins_of, probed, read_cell,
+                              signoff_variables, spice_init, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "swarf.limits.toml"
@@ -101,10 +100,7 @@ def worst(runs):
 
 
 def run(arguments):
-    try:
-        kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
-    except pdk.KitError as error:
-        raise BenchError(str(error)) from None
+    kit = ngspice_kit()
     netlist, header, folder, cload = standalone(arguments, kit) if arguments.netlist else from_signoff()
     cell = read_cell(netlist, arguments.cell)
     description = pins_of([arguments.view], cell)
@@ -126,14 +122,7 @@ def main():
     arguments = parser.parse_args()
     standalone_options("safety", arguments, "0.5p", "build/safety")
 
-    try:
-        figures, notes = run(arguments)
-    except (BenchError, OSError) as error:
-        sys.exit(f"safety: {' '.join(str(error).split())}")
-    for note in notes:
-        print(note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures = finish("safety", run, arguments)
 
     # A transient that stopped early voids the peaks, and signoff takes no figure from a failed command.
     missing = [name for name in PEAKS if name not in figures]

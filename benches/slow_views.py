@@ -1,8 +1,7 @@
 from pathlib import Path
 
-from swarf import kit as pdk
 from swarf import liberty, logic
-from swarf.bench_cell import (BenchError, command_line, edges, finish, pins_of, point_inputs, printed_run,
+from swarf.bench_cell import (BenchError, command_line, edges, finish, ngspice_kit, pins_of, point_inputs, printed_run,
                               read_cell, standalone_options)
 from swarf.fragments import STATED_SLEW
 from swarf.kit_liberty import KitLibertyError, interpolated, kit_figures
@@ -107,10 +106,7 @@ def worst(ratios):
 
 
 def run(arguments):
-    try:
-        kit = pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
-    except pdk.KitError as error:
-        raise BenchError(str(error)) from None
+    kit = ngspice_kit()
     netlist, header, folder, vdd, load = point_inputs(arguments, kit, LIMITS)
     cell = read_cell(netlist, arguments.cell)
     description = pins_of(arguments.views, cell)

@@ -226,7 +226,8 @@ def point_inputs(arguments, kit, limits):
 
 
 def finish(bench, run, arguments):
-    """Runs the bench and prints its notes and figures, or one line naming why it could not, and exit 1."""
+    """Runs the bench and prints its notes and figures, which it returns, or one line naming why it could not,
+    and exit 1."""
     try:
         figures, notes = run(arguments)
     except (BenchError, OSError) as error:
@@ -235,6 +236,15 @@ def finish(bench, run, arguments):
         print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return figures
+
+
+def ngspice_kit():
+    """The kit's folder, holding the ngspice models and their compiled PSP."""
+    try:
+        return pdk.check(pdk.NGSPICE_MODELS, pdk.NGSPICE_OSDI)
+    except pdk.KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def signoff_variables(names):
