@@ -11,6 +11,8 @@ import pytest
 
 from swarf import kit as pdk
 
+from bench_runs import one_line_failure
+
 REPO = Path(__file__).resolve().parent.parent
 BENCH = REPO / "benches" / "bleeder.py"
 EXTRACTED = REPO / "build" / "extracted_wells" / "sw_bnd_inv_x8.spice"
@@ -86,13 +88,7 @@ def bench(*arguments, environment=None):
 
 
 def failure(code, figures, stderr, *words):
-    """A failed run: a non-zero exit, one line on stderr that names the cause, and no figure."""
-    assert code != 0
-    assert not figures
-    lines = stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("bleeder: "), stderr
-    for word in words:
-        assert word in lines[0], stderr
+    one_line_failure("bleeder", code, figures, stderr, *words)
 
 
 def signoff_environment(folder, kit, netlist, resistance=None, **changed):

@@ -8,6 +8,8 @@ import pytest
 
 from swarf import kit as pdk
 
+from bench_runs import one_line_failure
+
 REPO = Path(__file__).resolve().parent.parent
 BENCH = REPO / "benches" / "rise_ratio.py"
 EXTRACTED = REPO / "build" / "extracted" / "sw_bnd_inv_x8.spice"
@@ -91,13 +93,7 @@ def rise_delay(folder, cell, kit):
 
 
 def failure(code, figures, stderr, *words):
-    """A failed run: a non-zero exit, one line on stderr that names the cause, and no figure."""
-    assert code != 0
-    assert not figures
-    lines = stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("rise_ratio: "), stderr
-    for word in words:
-        assert word in lines[0], stderr
+    one_line_failure("rise_ratio", code, figures, stderr, *words)
 
 
 def with_fake_ngspice(folder, changed):

@@ -11,6 +11,8 @@ import pytest
 from swarf import kit as pdk
 from swarf.bench_cell import Pins
 
+from bench_runs import one_line_failure
+
 REPO = Path(__file__).resolve().parent.parent
 BENCH = REPO / "benches" / "slow_views.py"
 EXTRACTED = REPO / "build" / "extracted_wells" / "sw_bnd_inv_x8.spice"
@@ -55,13 +57,7 @@ def bench(*arguments, environment=None):
 
 
 def failure(code, figures, notes, stderr, *words):
-    """A failed run: a non-zero exit, one line on stderr that names the cause, and no figure."""
-    assert code != 0
-    assert not figures
-    lines = stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("slow_views: "), stderr
-    for word in words:
-        assert word in lines[0], stderr
+    one_line_failure("slow_views", code, figures, stderr, *words)
 
 
 def view(folder, name, rise_ps, fall_ps, function="!A"):
