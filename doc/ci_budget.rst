@@ -3,10 +3,10 @@ CI budget
 
 The plan asks CI to end within 60 minutes on a 2-core machine. .ci/run runs the README's two commands, `make all` and `make test`, and prints the time of each stage that they run. We measured it in fresh clones of main with an empty HOME and a copy of shared/ beside them:
 
-- 2 cores: commit 3c3b806, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores. Other work ran on the machine's cores 0 to 5 at the same time.
-- 8 cores: commit 3c3b806, the same command without taskset, run first, with little else on the machine.
+- 2 cores: commit b75fa2a, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores, with little else on the machine.
+- 8 cores: commit b75fa2a, the same command without taskset, run first, alone on the machine.
 
-Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8.
+Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8, characterised at three corners, typ, slow and slow_cold.
 
 Stages
 ------
@@ -20,42 +20,42 @@ Stages
      - Measured on 8 cores
    * - install
      - 3 min
-     - 32 s
-     - 25 s
+     - 45 s
+     - 51 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
-     - 7 s
-     - 7 s
+     - 15 s
+     - 11 s
    * - characterise with the kit cells beside it (plan: 10 cells at 2 corners)
      - 12 min
-     - 33 s
-     - 22 s
+     - 61 s
+     - 36 s
    * - datasheets, `make datasheet`
      - within the characterisation's 12 min
-     - 19 s
-     - 11 s
+     - 77 s
+     - 34 s
    * - `make qa`, `swarf qa abut` on the flipped arrays, then the swarf deck on the cells, the arrays and the routed block
      - 8 min
-     - 75 s and 11 s
-     - 60 s and 10 s
+     - 152 s and 20 s
+     - 107 s and 18 s
    * - block place and route, `make block`
      - 5 min
-     - 54 s
-     - 51 s
+     - 116 s
+     - 89 s
    * - signoff run, faults included
      - 25 min
-     - 168 s
-     - 121 s
-   * - own tests (840 tests)
+     - 354 s
+     - 235 s
+   * - own tests (956 tests)
      - 3 min
-     - 120 s
-     - 119 s
+     - 294 s
+     - 280 s
    * - whole run
      - 60 min
-     - 519 s
-     - 426 s
+     - 1134 s
+     - 861 s
 
-At commit bc564e8, once the safety and rise benches ran on the cell's own Q1 and on the edge of each input, the same 8-core command took 308 s for `make all` and 223 s for 898 tests, past the plan's 3 minutes for the own tests, which it sets on 2 cores. We have not measured that commit on 2 cores. signoff/pending holds the row plan:budget:own_tests until the tests fit.
+The own tests take 294 s on 2 cores, past the plan's 3 minutes, and signoff/pending holds the row plan:budget:own_tests until they fit. Every other stage fits its budget. Against the runs at 3c3b806 the stages grew with the third corner, slow_cold, which characterisation and signoff's logic, liberty and arcs now run, and with the benches bleeder and views in the spec group, which the datasheet stage runs once more.
 
 Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. The signoff stage places and routes the block twice more, once for each of the two fault entries that plant tests/faults/followpin_kept.patch, and builds the cells again for the two that plant tests/faults/middle_rail_vss.patch. Its seven faults took 116 s on 2 cores and 105 s on 8 at 3c3b806. The swarf deck takes about 3 s for each of its three layouts, most of it the start of the klayout binary. At d32ad1b characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
 
@@ -88,11 +88,11 @@ Each stage that simulates one cell is measured alone below and projected to the 
      - 38.1 core-s at typ (63 points), 56.1 at slow (81 points)
      - 471 s
      - 12 min
-   * - spec benches, safety and rise
-     - `taskset -c 6 signoff sim signoff/swarf.toml safety --corner typ -j 1`, then the rise bench, with slow on core 7 at the same time, three rounds at 2a9d494 while other work ran on the machine's other cores
-     - typ 18.2 to 21.9 + 4.2 to 4.8 core-s, at most 26.7, slow 19.7 to 20.4 + 4.5 to 4.8 core-s, at most 25.2
-     - 260 s
-     - 60 core-s per cell and corner, 10 min
+   * - spec benches, safety, rise, views, bleeder, leakage and devices
+     - `/usr/bin/time taskset -c N signoff sim signoff/swarf.toml safety rise views bleeder leakage devices --corner C -j 1`, the three corners side by side on cores 0 to 2, at b98e7a2
+     - 55.2 core-s at typ, 57.8 at slow, 55.6 at slow_cold with every bench there, where the whole run leaves rise, views and leakage out
+     - at most 843 s
+     - 60 core-s per cell and corner, 10 min for two corners
    * - signoff's logic and arcs
      - `taskset -c 0,1 signoff run signoff/swarf.toml --only logic,liberty,arcs,rebuilt` at 89b7b6f
      - 18.6 core-s for both corners
@@ -109,7 +109,7 @@ Each stage that simulates one cell is measured alone below and projected to the 
      - about 24 s, once for each cell and corner
      - within the spec benches' 60 core-s per cell and corner
 
-Every stage of the table fits its budget for one cell. The spec benches ran about twice as fast in the rounds at 2a9d494 as in the earlier runs of the other rows. At 27c6a26 the same commands took 57.3 and 58.9 core-s for the safety bench and 8.7 and 9.2 for the rise bench at typ and slow, and a second run at 9b2e71a gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run. In each round we also ran the safety deck of 7d200a7, which differs from that of 27c6a26 only in the words its control lines compare with, and it took 26.6 to 31.9 core-s at typ and 27.4 to 33.3 at slow. Over the three rounds the new deck took 0.68 of its time at typ and 0.66 at slow. At that ratio the run at 27c6a26 would have given 47.8 core-s for the spec benches at typ and 48.1 at slow, 20% under the budget.
+Every stage of the table fits its budget for one cell. Ten cells' spec benches at three corners would take up to 843 s on 2 cores, past the 10 minutes that the plan projected for two corners and within 60 core-s per cell and corner. The spec benches ran about twice as fast in the rounds at 2a9d494 as in the earlier runs of the other rows. At 27c6a26 the same commands took 57.3 and 58.9 core-s for the safety bench and 8.7 and 9.2 for the rise bench at typ and slow, and a second run at 9b2e71a gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run. In each round we also ran the safety deck of 7d200a7, which differs from that of 27c6a26 only in the words its control lines compare with, and it took 26.6 to 31.9 core-s at typ and 27.4 to 33.3 at slow. Over the three rounds the new deck took 0.68 of its time at typ and 0.66 at slow. At that ratio the run at 27c6a26 would have given 47.8 core-s for the spec benches at typ and 48.1 at slow, 20% under the budget.
 
 Benches on the cell's own Q1
 ----------------------------
@@ -133,6 +133,11 @@ At commit 19f1093 the safety bench became a command, benches/safety.py, that mea
      - 6.7 core-s
 
 The spec benches of the cell take 27.9 core-s at typ and 25.8 at slow, within 60. Ten cells would take 268 s on 2 cores, within 10 minutes. Most of the increase is the start of each command, which loads the cell's description, and with it the kit's technology through PDKMaster, about 2 s for each load and corner. Over all 36 figures of the five rows at typ and slow, from `signoff sim signoff/swarf.toml safety --corner typ,slow -j 3` and the same for rise, the new benches moved none by more than 0.04% from the deck of 01aa24d, well within the step-halving tolerance of 1%.
+
+The third corner and the benches of the bleeder and the slow views
+------------------------------------------------------------------
+
+The benches views and bleeder joined the spec group with the corner slow_cold. Each bench run of safety and rise had loaded the cell's description, and with it PDKMaster and the kit's technology, 4.2 s of Python imports a run. Every bench now takes the cell's pins from its Liberty view, which needs none of them. The bleeder bench gives each edge 16 ns. The same command as in the table above gave 72.6, 76.6 and 65.7 core-s at typ, slow and slow_cold at 931518a, before these two changes, and the figures of the table after them. Run alone, one bench at a time on one core at slow, the benches took 25.5 core-s for safety, 7.1 for rise, 13.9 for views, 7.7 for bleeder, 6.0 for leakage and 4.8 for devices, each with signoff's own start.
 
 What made the benches faster
 ----------------------------
