@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from swarf.bench_cell import (BenchError, command_line, edges, finish, ngspice_kit, pins_of, probed, read_cell,
+from swarf.bench_cell import (NUMBER, BenchError, command_line, edges, finish, ngspice_kit, pins_of, probed, read_cell,
                               signoff_variables, spice_init, standalone_header, standalone_options)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +17,6 @@ PROBED = "dut.spice"
 # FIGURES
 PEAKS = ["vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma"]
 SHARES = ["q1_share_pct", "q1_share_tmin_pct"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 VERDICT = re.compile(r"^\s*(no peaks: .*|no q1_share(?:_tmin)?_pct: .*|Y and QB settled .*)$")
 

@@ -64,11 +64,16 @@ def capacitance_unit(body, where):
     return float(unit[1]) * CAPACITANCE_UNITS[unit[2].lower()]
 
 
-def kit_file(kit_root, corner):
-    """The kit's Liberty at the corner's process, VDD and temperature, as the kit names its files."""
+def corner_tag(corner):
+    """The corner's process, VDD and temperature as the kit writes them in its file names."""
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     temperature = f"{corner.temp:g}".replace("-", "m")
-    path = kit_root / kit.STDCELL_LIBERTY / f"sg13g2_stdcell_{corner.role}_{volts}V_{temperature}C.lib"
+    return f"{corner.role}_{volts}V_{temperature}C"
+
+
+def kit_file(kit_root, corner):
+    """The kit's Liberty at the corner's process, VDD and temperature, as the kit names its files."""
+    path = kit_root / kit.STDCELL_LIBERTY / f"sg13g2_stdcell_{corner_tag(corner)}.lib"
     if not path.is_file():
         raise LibertyError(f"the kit has no Liberty for the corner {corner.name} at {corner.vdd:g} V and "
                            f"{corner.temp:g} C: there is no {path}")
@@ -101,11 +106,8 @@ def numbers(values, scale):
 
 
 def library_name(corner):
-    """Named as the kit names its files, by the process, VDD and temperature, so that two slow corners
-    of different temperatures each have their own."""
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    temperature = f"{corner.temp:g}".replace("-", "m")
-    return f"swarf_{corner.role}_{volts}V_{temperature}C"
+    """Named as the kit names its files, so that two slow corners of different temperatures each have their own."""
+    return f"swarf_{corner_tag(corner)}"
 
 
 def table_lines(kind, template, slews, loads, rows, scale, indent):

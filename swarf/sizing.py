@@ -59,6 +59,8 @@ NPN_CARD = "npn13g2_nx_vbic"
 NPN_VARIABLES = ("gm", "cbe", "cbex", "cbc", "cbcx", "cbep")
 CARD_VARIABLES = ("tf", "cbeo", "cbco", "xtf", "itf")
 BLEEDER_VARIABLES = ("cjs", "cjd", "css", "cdd", "cgsol", "cgdol", "gds")
+# QB within this of the emitter, in V, for the bleeder's resistance in a static state
+BLEEDER_LEVEL = 1e-3
 
 # our own nodes, clear of every net that Magic names
 GATE_PROBE = "swarf_mc_gate"
@@ -519,7 +521,7 @@ class State:
     leakage: float
     base: float
     emitter: float
-    bleeder: float = math.inf  # resistance of the bleeder devices together, QB to the emitter
+    bleeder: float = None  # resistance of the bleeder devices together, QB to the emitter
 
 
 def static_states(console, corner, inputs, roles):
@@ -553,9 +555,16 @@ def static_states(console, corner, inputs, roles):
                                             for index in range(len(states))):
         raise SizeError(f"ngspice at {corner.name} gave the capacitance of {len(bleeders)} of "
                         f"{len(devices)} bleeder devices, or not their conductance in every state")
-    # QB and the emitter sit at one level, so each device works at the origin of its linear region.
+    # With QB and the emitter at one level each device works at the origin of its linear region, where
+    # its conductance is its resistance's inverse.
     for index, found in conductances.items():
-        states[index].bleeder = 1 / sum(found.values()) if sum(found.values()) > 0 else math.inf
+        state = states[index]
+        if abs(state.base - state.emitter) > BLEEDER_LEVEL:
+            raise SizeError(f"at {corner.name} QB lies {abs(state.base - state.emitter) * 1e3:.3g} mV from the "
+                            f"emitter in the static state {index}, so the bleeder has no resistance of its own there")
+        if sum(found.values()) <= 0:
+            raise SizeError(f"ngspice at {corner.name} gave the bleeder no conductance in the static state {index}")
+        state.bleeder = 1 / sum(found.values())
     return states, low, bleeders
 
 

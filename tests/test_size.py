@@ -14,8 +14,9 @@ from swarf.corners import model_lines, read_corners, spice_init
 from swarf.leakage import Budget, LeakageError, State
 from swarf.size import standby, standby_line
 from swarf.size_report import standby_leakage, standby_verdict
-from swarf.sizing import (INPUT_RAMP, INPUT_WINDOW, Corner, SizeError, design_point, edge_capacitance,
-                          input_edges, sweep_points, zero_bias_slope)
+from swarf.netlist import Mos
+from swarf.sizing import (INPUT_RAMP, INPUT_WINDOW, Corner, Inputs, Roles, SizeError, design_point, edge_capacitance,
+                          input_edges, static_states, sweep_points, zero_bias_slope)
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "size"
@@ -429,6 +430,39 @@ def test_bleeder_resistance_is_a_dc_run_of_its_devices(sized, kit, tmp_path):
     reported = figure(sized, "The bleeder at A = 0 (kohm)")
     assert reported == pytest.approx(simulated, rel=0.02)
     assert figure(sized, "The bleeder at A = 1 (kohm)") < simulated / 10
+
+
+# Two static states, Y low and high, each with QB on Y, and two bleeder devices, MBN on in the first
+# and MBP in the second. Each line of the console is what the size deck echoes.
+BLEEDER_ROLES = Roles("qb", "x", [], [Mos("mbn", "qb", "a", "y", "vss", "sg13_lv_nmos", {}),
+                                      Mos("mbp", "qb", "a", "y", "vdd", "sg13_lv_pmos", {})], {}, 0.0)
+BLEEDER_INPUTS = Inputs(["A"], [(1,), (0,)])
+
+
+def bleeder_console(base_high=1.2, mbn_on=1e-3, mbp_on=2e-4):
+    lines = ["state 0 1e-12 0 0", f"state 1 1e-12 {base_high} 1.2"]
+    for index, (mbn, mbp) in enumerate(((mbn_on, 1e-12), (1e-12, mbp_on))):
+        lines += [f"bleeder {index} mbn 0 0 0 0 0 0 {mbn}", f"bleeder {index} mbp 0 0 0 0 0 0 {mbp}"]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("base_high", [1.2, 1.1991], ids=["on_the_emitter", "0.9_mV_off"])
+def test_bleeder_resistance_is_the_inverse_of_its_summed_conductance(base_high):
+    typ = Corner("typ", "tt", "typ", 1.2, 25)
+    states, low, _ = static_states(bleeder_console(base_high), typ, BLEEDER_INPUTS, BLEEDER_ROLES)
+    assert low == 0
+    assert states[0].bleeder == pytest.approx(1 / (1e-3 + 1e-12))
+    assert states[1].bleeder == pytest.approx(1 / (2e-4 + 1e-12))
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"base_high": 1.1989}, "QB lies 1.1 mV from the emitter in the static state 1"),
+    ({"mbp_on": -1e-12}, "no conductance in the static state 1"),
+], ids=["qb_off_the_emitter", "no_conductance"])
+def test_a_bleeder_without_a_resistance_of_its_own_fails(changed, message):
+    typ = Corner("typ", "tt", "typ", 1.2, 25)
+    with pytest.raises(SizeError, match=message):
+        static_states(bleeder_console(**changed), typ, BLEEDER_INPUTS, BLEEDER_ROLES)
 
 
 def test_r_max_with_mc_is_equation_1_by_hand(sized):
