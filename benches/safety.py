@@ -1,6 +1,5 @@
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from swarf.bench_cell import (NUMBER, BenchError, command_line, edges, finish, ngspice_kit, pins_of, probed, read_cell,
@@ -105,10 +104,15 @@ def run(arguments):
     description = pins_of([arguments.view], cell)
 
     # one sweep for each input
+    # A sweep whose deck printed no peaks fails the bench with the deck's reason, so that no share
+    # stands without the peaks of the same runs.
     runs, notes = [], []
     for pin, ports in edges(description, cell, OUTPUT):
         nets = " ".join(ports.values())
         found, verdicts = simulate(folder / pin, deck_text(Path(arguments.deck), header, cell, nets, cload), cell, kit)
+        void = [verdict for verdict in verdicts if verdict.startswith("no peaks")]
+        if void:
+            raise BenchError(f"{pin}: {void[0]}")
         runs.append(found)
         notes += [f"{pin}: {verdict}" for verdict in verdicts]
     return worst(runs), notes
@@ -121,12 +125,7 @@ def main():
     arguments = parser.parse_args()
     standalone_options("safety", arguments, "0.5p", "build/safety")
 
-    figures = finish("safety", run, arguments)
-
-    # A transient that stopped early voids the peaks, and signoff takes no figure from a failed command.
-    missing = [name for name in PEAKS if name not in figures]
-    if missing:
-        sys.exit(f"safety: no {', '.join(missing)}, since a transient stopped early")
+    finish("safety", run, arguments)
 
 
 if __name__ == "__main__":

@@ -24,10 +24,13 @@ VDD = 1.2
 FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_pct", "q1_share_tmin_pct"}
 PEAKS = FIGURES - {"q1_share_pct", "q1_share_tmin_pct"}
 PERIODS = "foreach period_value 2n 6n"
+RESTS = "foreach rest_value $rest_values"
 SLEWS = "foreach slew_value 20p 100p 400p"
 TRAN = "tran 1p $&stop 0 40p"
-RUNS = [(period, slew) for period in ("2n", "6n") for slew in ("20p", "100p", "400p")]
-FIRST_SHARE_RUN = 3
+RUNS = [(period, rest, slew) for period, rests in (("2n", "1 0"), ("6n", "1")) for rest in rests.split()
+        for slew in ("20p", "100p", "400p")]
+FIRST_REST_LOW_RUN = 3
+FIRST_SHARE_RUN = 6
 LAST_RUN = len(RUNS) - 1
 
 # what tests/cases/safety_stub.cdl gives its extreme run
@@ -37,6 +40,18 @@ REVERSE = 0.7
 # the deck's line when its 6 ns runs serve the share alone, and where those runs end
 SETTLED = "settled before every edge at T_min"
 STOPS = {"whole": 10.6e-9, "share": 7.1e-9}
+
+# the collector current per emitter that the deck reads
+CURRENT = "v(xdut.q1_collector_ma)"
+
+# steps of the stub's forward VBE from period to period
+# A step of 2 mV raises the peak by at least 1.4% a period in runs 0 and 3, up to the 32nd period.
+# In run 3, 0.6 mV and 0.27 mV raise the fourth period's peak by 1.29% and 0.70%. Q1's self-heating
+# raises the stub's peaks too, by up to 0.7% from one period to the next early in a run, and is in
+# these figures.
+GROWTH_STEP = 2e-3
+PAST_TOLERANCE_STEP = 0.6e-3
+INSIDE_TOLERANCE_STEP = 0.27e-3
 
 
 # RUNNING THE BENCH
@@ -88,15 +103,33 @@ def failure(figures, code, console, *words):
         assert word in lines[0], console
 
 
-def narrowed(body, period, slew):
-    """The deck with its sweep cut to one run."""
-    assert PERIODS in body and SLEWS in body
-    return body.replace(PERIODS, f"foreach period_value {period}").replace(SLEWS, f"foreach slew_value {slew}")
+def narrowed(body, period, rest, slew):
+    """The deck with its sweep cut to the given periods, resting levels of A and slews."""
+    assert PERIODS in body and RESTS in body and SLEWS in body
+    return (body.replace(PERIODS, f"foreach period_value {period}").replace(RESTS, f"foreach rest_value {rest}")
+            .replace(SLEWS, f"foreach slew_value {slew}"))
 
 
-def stub_params(extreme=0, stuck_from=len(RUNS), stop_run=len(RUNS), tmin_least=0):
+def stub_params(extreme=0, stuck_from=len(RUNS), stop_run=len(RUNS), tmin_least=0, growth_periods=0, growth_step=0):
     return {"stub_extreme": extreme, "stub_stuck_from": stuck_from, "stub_stop_run": stop_run,
-            "stub_tmin_least": tmin_least}
+            "stub_tmin_least": tmin_least, "stub_growth_periods": growth_periods, "stub_growth_step": growth_step}
+
+
+def logged(folder):
+    """The figures that the deck printed for one input."""
+    text = (folder / "safety.log").read_text()
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text) if name in FIGURES}
+
+
+def end_of(periods):
+    """End of a 2 ns run of that many periods, which start at A's first edge."""
+    return 100e-12 + periods * 2e-9
+
+
+def last_transient(folder):
+    """Time and the probed current of the run's last transient, which wrdata keeps."""
+    data = np.loadtxt(folder / "A" / "probes.txt")
+    return data[:, 0], data[:, 1]
 
 
 def stub(folder, extreme=0, stuck_from=len(RUNS), run=None, tmin_least=0):
@@ -109,11 +142,15 @@ def stub(folder, extreme=0, stuck_from=len(RUNS), run=None, tmin_least=0):
     return figures, code, console
 
 
-def settling_stub(folder, reverse, undershoot):
-    """The stub, with its reverse VEB between edges or its undershoot of Y set to 0 where these are False."""
+def settling_stub(folder, reverse_from, undershoot):
+    """The stub, with its reverse VEB between edges from the given time on, or never where that is
+    None, and its undershoot of Y set to 0 where undershoot is False."""
     text = STUB.read_text()
-    if not reverse:
+    if reverse_from is None:
         text = re.sub(r"(?m)^\.param reverse_on = .*$", ".param reverse_on = 0", text)
+    else:
+        assert "v = {reverse_on} *" in text
+        text = text.replace("v = {reverse_on} *", f"v = {{reverse_on}} * (time > {reverse_from}) *")
     if not undershoot:
         text = re.sub(r"(?m)^\.param undershoot_on = .*$", ".param undershoot_on = 0", text)
     cell = folder / "settling_stub.cdl"
@@ -154,7 +191,7 @@ def probed(schematic):
 
 # WORST OF THE SWEEP
 
-@pytest.mark.parametrize("extreme", [0, LAST_RUN], ids=["first_run", "last_run"])
+@pytest.mark.parametrize("extreme", [0, FIRST_REST_LOW_RUN, LAST_RUN], ids=["first_run", "rest_low_run", "last_run"])
 def test_deck_prints_the_worst_run(tmp_path, extreme):
     figures, code, console = stub(tmp_path, extreme)
     assert code == 0, console
@@ -191,11 +228,13 @@ def test_share_at_tmin_is_the_least_of_the_2ns_runs(tmp_path, tmin_least):
 
 # SETTLING AT T_MIN
 
-@pytest.mark.parametrize("reverse, undershoot, stop", [(False, False, "share"), (False, True, "whole"),
-                                                       (True, False, "whole")],
-                         ids=["settled", "y_off_its_rail", "qb_below_y"])
-def test_6ns_runs_are_whole_unless_every_edge_starts_settled(tmp_path, reverse, undershoot, stop):
-    cell = settling_stub(tmp_path, reverse, undershoot)
+# From 6.5 ns QB sits below Y before the last edge of the 2 ns runs resting high, and before no
+# earlier edge of any run.
+@pytest.mark.parametrize("reverse_from, undershoot, stop", [(None, False, "share"), (None, True, "whole"),
+                                                            (0, False, "whole"), (6.5e-9, False, "whole")],
+                         ids=["settled", "y_off_its_rail", "qb_below_y", "qb_below_y_at_last_edge"])
+def test_6ns_runs_are_whole_unless_every_edge_starts_settled(tmp_path, reverse_from, undershoot, stop):
+    cell = settling_stub(tmp_path, reverse_from, undershoot)
     figures, code, console = simulate(tmp_path, cell, stub_params(), probes="v(a)")
     assert code == 0, console
     assert set(figures) == FIGURES
@@ -206,7 +245,7 @@ def test_6ns_runs_are_whole_unless_every_edge_starts_settled(tmp_path, reverse, 
 
 
 def test_share_of_a_settled_cell_is_that_of_whole_6ns_runs(tmp_path):
-    cell = settling_stub(tmp_path, reverse=False, undershoot=False)
+    cell = settling_stub(tmp_path, reverse_from=None, undershoot=False)
     params = stub_params()
     (tmp_path / "sweep").mkdir()
     (tmp_path / "whole").mkdir()
@@ -214,9 +253,58 @@ def test_share_of_a_settled_cell_is_that_of_whole_6ns_runs(tmp_path):
     assert SETTLED in console
 
     # the 6 ns runs alone, with no 2 ns run to find them settled
-    whole, _, console = simulate(tmp_path / "whole", cell, params, runs=("6n", "20p 100p 400p"))
+    whole, _, console = simulate(tmp_path / "whole", cell, params, runs=("6n", "1", "20p 100p 400p"))
     assert SETTLED not in console
     assert sweep["q1_share_pct"] == pytest.approx(whole["q1_share_pct"], rel=1e-3)
+
+
+# RUNNING ON AT T_MIN
+
+@pytest.mark.parametrize("run", [0, FIRST_REST_LOW_RUN], ids=["rest_high", "rest_low"])
+def test_run_at_tmin_goes_on_while_its_peak_grows(tmp_path, run):
+    # The peak grows until the sixth period, so the run goes on from 4 to 8 periods and no further.
+    params = stub_params(growth_periods=5, growth_step=GROWTH_STEP)
+    figures, code, console = simulate(tmp_path, STUB, params, RUNS[run], probes=CURRENT)
+    assert code == 0, console
+    time, current = last_transient(tmp_path)
+    assert time[-1] == pytest.approx(end_of(8), rel=1e-3)
+
+    # the later peak, past that of the first four periods
+    assert figures["ic_peak_per_emitter_ma"] == pytest.approx(current.max(), rel=1e-5)
+    assert current.max() > 1.02 * current[time < end_of(4)].max()
+
+
+@pytest.mark.parametrize("step, periods", [(PAST_TOLERANCE_STEP, 8), (INSIDE_TOLERANCE_STEP, 4)],
+                         ids=["past_1pct", "inside_1pct"])
+def test_growth_past_1pct_in_the_last_period_runs_on(tmp_path, step, periods):
+    params = stub_params(growth_periods=3, growth_step=step)
+    figures, code, console = simulate(tmp_path, STUB, params, RUNS[FIRST_REST_LOW_RUN], probes=CURRENT)
+    assert code == 0, console
+    time, current = last_transient(tmp_path)
+    assert time[-1] == pytest.approx(end_of(periods), rel=1e-3)
+
+    # growth of the fourth period's peak, a little either side of 1%
+    # The first four periods of a run of 8 repeat those of its first transient sample for sample.
+    fourth = (time >= end_of(3)) & (time < end_of(4))
+    growth = 100 * (current[fourth].max() / current[time < end_of(3)].max() - 1)
+    assert (growth > 1) == (periods == 8)
+    assert abs(growth - 1) < 0.5
+
+
+@pytest.mark.parametrize("growth_periods, verdict", [
+    (30, None),
+    (31, "no peaks: the peak collector current still grew in the 32nd period in 2 of 2 runs at T_min"),
+], ids=["flat_in_32nd_period", "growing_in_32nd_period"])
+def test_peak_growing_in_the_32nd_period_fails_the_bench(tmp_path, growth_periods, verdict):
+    # a run of each resting state at T_min, through 4, 8, 16 and 32 periods, and one 6 ns run
+    params = stub_params(growth_periods=growth_periods, growth_step=GROWTH_STEP)
+    figures, code, console = simulate(tmp_path, STUB, params, ("2n 6n", "$rest_values", "20p"))
+    assert (tmp_path / "A" / "safety.log").read_text().count("No. of Data Rows") == 9
+    if verdict:
+        failure(figures, code, console, f"safety: A: {verdict}")
+    else:
+        assert code == 0, console
+        assert set(figures) == FIGURES
 
 
 # FAILED MEASUREMENTS AND MISSING INPUTS
@@ -245,23 +333,19 @@ def test_sweep_leaves_no_stray_file(tmp_path):
 
 # RUNS THAT END EARLY
 
-@pytest.mark.parametrize("stop_run", [0, FIRST_SHARE_RUN, LAST_RUN], ids=["first_run", "first_6ns_run", "last_run"])
-def test_run_that_ends_early_leaves_no_peaks(tmp_path, stop_run):
+@pytest.mark.parametrize("stop_run", [0, FIRST_REST_LOW_RUN, FIRST_SHARE_RUN, LAST_RUN],
+                         ids=["first_run", "first_rest_low_run", "first_6ns_run", "last_run"])
+def test_run_that_ends_early_fails_the_bench(tmp_path, stop_run):
     figures, code, console = simulate(tmp_path, STUB, stub_params(stop_run=stop_run))
-    assert code != 0
-    assert "safety: no vce_peak, veb_reverse_peak, ic_peak_per_emitter_ma, since a transient stopped early" in console
+    failure(figures, code, console, f"safety: A: no peaks: {LAST_RUN} of {len(RUNS)} runs reached their stop time")
     assert "Timestep too small" in console
-    assert f"no peaks: {LAST_RUN} of {len(RUNS)} transients reached their stop time" in console
 
-    # the stub's runs cross VDD/2 before they stop, and a stopped run still gives its period no share
-    assert set(figures) == ({"q1_share_pct"} if stop_run < FIRST_SHARE_RUN else {"q1_share_tmin_pct"})
+    # the stub's runs cross VDD/2 before they stop, and the deck still gives a stopped run's period no share
+    assert set(logged(tmp_path / "A")) == ({"q1_share_pct"} if stop_run < FIRST_SHARE_RUN else {"q1_share_tmin_pct"})
 
 
-def test_empty_sweep_prints_no_peaks(tmp_path):
-    figures, code, console = simulate(tmp_path, STUB, stub_params(), runs=("", ""))
-    assert code != 0
-    assert "no peaks: 0 of 0 transients" in console
-    assert not figures
+def test_empty_sweep_fails(tmp_path):
+    failure(*simulate(tmp_path, STUB, stub_params(), runs=("", "", "")), "safety: A: no peaks: 0 of 0 runs")
 
 
 def test_redirect_in_the_finished_test_counts_every_run(tmp_path):
@@ -314,7 +398,7 @@ def test_missing_probe_fails(tmp_path):
                                              "let veb = v(xdut.q1_emitter) - v(xdut.q1_bse)"))
     assert "q1_bse" in deck.read_text()
     (tmp_path / "run").mkdir()
-    failure(*simulate(tmp_path / "run", STUB, stub_params(), runs=("2n", "20p"), deck=deck), "ngspice: ")
+    failure(*simulate(tmp_path / "run", STUB, stub_params(), runs=RUNS[0], deck=deck), "ngspice: ")
 
 
 def test_base_net_is_read_from_q1(tmp_path):
@@ -338,7 +422,7 @@ def test_current_is_divided_by_the_cells_own_nx(tmp_path, emitters):
     cell = tmp_path / "stub.cdl"
     cell.write_text(STUB.read_text().replace("XQ1 VDD QB Y VSS npn13G2 Nx=2",
                                              f"VQC VDD QC 0\nXQ1 QC QB Y VSS npn13G2 Nx={emitters}"))
-    figures, code, console = simulate(tmp_path, cell, stub_params(), runs=("2n", "20p"), probes="i(v.xdut.vqc)")
+    figures, code, console = simulate(tmp_path, cell, stub_params(), runs=RUNS[0], probes="i(v.xdut.vqc)")
     assert code == 0, console
     total = np.loadtxt(tmp_path / "A" / "probes.txt")[:, 1].max()
     assert figures["ic_peak_per_emitter_ma"] == pytest.approx(1000 * total / emitters, rel=1e-3)
@@ -352,7 +436,7 @@ def test_m_multiplies_the_emitters(tmp_path):
     found = []
     for cell in (one, two):
         (tmp_path / cell.stem).mkdir()
-        figures, code, console = simulate(tmp_path / cell.stem, cell, stub_params(), runs=("2n", "20p"))
+        figures, code, console = simulate(tmp_path / cell.stem, cell, stub_params(), runs=RUNS[0])
         assert code == 0, console
         found.append(figures["ic_peak_per_emitter_ma"])
     assert found[0] == pytest.approx(found[1], rel=0.02)
@@ -370,12 +454,6 @@ def nand_stub(folder, pulse_a, pulse_b):
     text = re.sub(r"(?m)^\.param pulse_a = .*$", f".param pulse_a = {pulse_a}", text)
     cell.write_text(re.sub(r"(?m)^\.param pulse_b = .*$", f".param pulse_b = {pulse_b}", text))
     return cell
-
-
-def logged(folder):
-    """The figures that the deck printed for one input."""
-    text = (folder / "safety.log").read_text()
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text) if name in FIGURES}
 
 
 @pytest.mark.parametrize("pulse_a, pulse_b", [(0.7, 0.95), (0.95, 0.7)], ids=["b_drives_harder", "a_drives_harder"])
@@ -421,7 +499,7 @@ def test_ports_unlike_the_view_fail(tmp_path):
 def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path, period, share_name):
     cell = tmp_path / "probed.cdl"
     cell.write_text(probed(SCHEMATIC.read_text()))
-    figures, code, console = simulate(tmp_path, cell, {"cload": "0.5p"}, runs=(period, "100p"), mos=True,
+    figures, code, console = simulate(tmp_path, cell, {"cload": "0.5p"}, runs=(period, "1", "100p"), mos=True,
                                       probes="v(a) v(y) i(vload) i(v.xdut.vqc) i(v.xdut.vqe)")
     assert code == 0, console
 
@@ -439,9 +517,10 @@ def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path, period, share_name)
 
 # THE CELL
 
-# The safety deck of 01aa24d, with its own copy of Q1 at Nx = 2, run by ngspice at typ on the
-# extracted netlist of the cell whose MBN and MNX are two fingers of 0.74 um
-TODAY = {"10f": (1.2720, 0.24610, 0.083745), "2p": (1.2027, 0.81979, 3.2775)}
+# tests/cases/safety/copy_clock.sp, with its own copy of Q1 at Nx = 2 and 16 periods in every run
+# at T_min, run by ngspice with the header that simulate writes, on the extracted netlist of the cell
+# whose MNX is two fingers of 0.74 um
+TODAY = {"10f": (1.2720, 0.24610, 0.091596), "2p": (1.2027, 0.81979, 3.9821)}
 
 
 @pytest.mark.parametrize("cload", list(TODAY))
@@ -451,6 +530,7 @@ def test_cell_figures_are_those_of_the_deck_with_a_copy(tmp_path, cload):
     figures, code, console = simulate(tmp_path, EXTRACTED, {"cload": cload}, mos=True)
     assert code == 0, console
 
-    # The copy and the cell's own Q1 differ by the step alone; halving the step moved no figure by 1%.
+    # The copy keeps every run at T_min for 16 periods, so a bench that stopped before the peak
+    # current no longer grew would read low here.
     found = tuple(figures[name] for name in ("vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma"))
     assert found == pytest.approx(TODAY[cload], rel=0.01)
