@@ -20,7 +20,7 @@ CELL = CellDescription(
         "MP": Device("pmos", gate="A", w=0.98),
         "MBN": Device("nmos", gate="A", w=0.74),
         "MBP": Device("pmos", gate="A", w=0.30),
-        "MNX": Device("nmos", gate="A", w=0.74),
+        "MNX": Device("nmos", gate="A", w=0.52),
         "MPX": Device("pmos", gate="A", w=1.12),
     },
 
@@ -33,7 +33,7 @@ CELL = CellDescription(
     ],
     # pre-driver
     upper=[
-        String("nmos", 0.0, "VSS MNX X MNX VSS"),
+        String("nmos", 0.51, "X MNX VSS"),
         String("pmos", 0.0, "VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD"),
     ],
 )

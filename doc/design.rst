@@ -33,7 +33,7 @@ MC has only X and QB on its plates. It sees less than a threshold voltage, and w
 
 The bleeder returns QB to Y, never to VSS, so that the emitter-base junction never sees the whole supply in reverse. The npn13G2's minimum BVEBO is 1.0 V. The bleeder is a pair that conducts at both levels. MBP conducts while A is low. MBN conducts while A is high, and since A drives it together with MN, it clamps QB to Y as soon as A rises. The falling edge thus never rests on a delay of X.
 
-Equation (1) of the paper sizes the bleeder so that C1 decays to 10% within half the shortest period, T_min = 2 ns. MBP works against the boost, because it conducts during the rise and drains QB while Q1 needs it high, so it stays a PMOS of 0.3 um at the least length. After a fall, X and QB relax together through MNX and MBN, each two fingers of 0.74 um. A third finger of MBN loads QB until Q1's share at typ falls under its row, and a third of MNX kicks QB so hard that the reverse VEB passes its row. C1 therefore decays within T_min / 2 only after a fall at 10 fF, and signoff/pending gives the decay at each load.
+Equation (1) of the paper sizes the bleeder so that C1 decays to 10% within half the shortest period, T_min = 2 ns. MBP works against the boost, because it conducts during the rise and drains QB while Q1 needs it high, so it stays a PMOS of 0.3 um at the least length. After a fall, X and QB relax together through MNX and MBN. MBN is two fingers of 0.74 um, since a third loads QB until Q1's share at typ falls under its row. MNX is one finger of 0.52 um, which sets how far X falls within T_min / 2. At T_min into 2 pF, Y is still up to 0.2 V above VSS when it rises again, with QB above it, and an X already at VSS would couple its whole swing onto QB and drive Q1 past 3.5 mA per emitter. A narrower MNX leaves X too high for Q1's share on a rise T_min after the last. C1 therefore decays within T_min / 2 after neither edge, and signoff/pending gives the decay at each load.
 
 ====  =========  ======================================
 Port  Direction  Function
@@ -56,7 +56,7 @@ MBN     sg13_lv_nmos  QB to Y, G A              1.48 um in 2 fingers            
 MP      sg13_lv_pmos  Y to VDD, G A             7.84 um in 8 fingers                full swing
 MN      sg13_lv_nmos  Y to VSS, G A             5.92 um in 8 fingers                pull-down
 MPX     sg13_lv_pmos  X to VDD, G A             8.96 um in 8 fingers                pre-driver
-MNX     sg13_lv_nmos  X to VSS, G A             1.48 um in 2 fingers                pre-driver
+MNX     sg13_lv_nmos  X to VSS, G A             0.52 um                             pre-driver
 ======  ============  ========================  ==================================  =======================
 
 Supply and corners
@@ -128,7 +128,7 @@ swarf adds four checks that the kit lacks, and all four are built.
 
 - The double-height deck, `swarf drc`, is a KLayout deck of our own for the merged GDS and for arrays of abutted cells. SW.RAIL.1 to SW.RAIL.3 keep VSS on the outer rails, VDD on the middle rail joined across the cell, and other nets off the rail bands. SW.NPN.1 to SW.NPN.4 measure TRANS against the cell edges, every NWell and ntap, and every tap contact. SW.TAP.1 bounds the distance from each diffusion to its tap across double rows, which signoff's abutment check leaves out. `swarf drc` gives signoff's kit DRC verdict beside the deck's, and `swarf drc --deck-only` runs the deck alone on any layouts.
 - The LVS device checks, `swarf lvs`, classify every MOS in the extracted netlist and in the schematic. A MOS whose drain, source and body form one net other than a supply, with its gate on another net, is a coupling capacitor, and any other MOS is a switch. Net pieces are folded back and fingers merged before the two sides are paired device by device. Each coupling capacitor must join a pre-driver node to an npn13G2 base, and every base needs a DC path through a switch or resistor to its emitter. The bench devices runs these checks on the signed-off netlist inside signoff, under the rows device_mismatches and base_path_failures.
-- The standby leakage check, `swarf qa leakage`, solves an operating point on the extracted netlist for every static input state at both corners. The worst state must stay within twice the worst state of the nearest kit cell, scaled by drive, since the kit's cell_leakage_power is a mean over states. sw_bnd_inv_x8 draws 0.851 and 0.960 of its budget at typ and slow.
+- The standby leakage check, `swarf qa leakage`, solves an operating point on the extracted netlist for every static input state at both corners. The worst state must stay within twice the worst state of the nearest kit cell, scaled by drive, since the kit's cell_leakage_power is a mean over states. sw_bnd_inv_x8 draws 0.826 and 0.959 of its budget at typ and slow.
 - The flips check, `swarf qa flips`, covers flipped abutment. signoff lays a double-height cell only upright and mirrored left to right, while the placer puts our cells in R0 and MX on alternate double rows. The check lays every pair of our cells, and each cell beside stacked kit rows, in R0, MX, MY and R180, and runs the kit's DRC deck on the arrays.
 
 The abutment check, `swarf qa abut`, gathers every abutment verdict in one report. It reads each cell's verdict from signoff's abutment check, runs the flips check, and runs SW.TAP.1 of the deck on the same arrays. The arrangements lie 21 um apart, beyond the rule's 20 um, so no tap serves two of them, and each marker of the kit DRC or of SW.TAP.1 fails the arrangement around it. The kit's deck runs in deep mode, which reports a marker that every instance of a cell shares once, in that cell, so such a marker fails every arrangement that holds the cell. signoff's report is read only where it is newer than every cell's layout and LEF, and otherwise the check runs signoff's abutment check alone, into build/signoff/swarf-abut. signoff lays every row cell of the library in one array and names its items after the row height, so each item judges every cell, and a cell whose layout is not among the run's inputs gets no verdict from it.

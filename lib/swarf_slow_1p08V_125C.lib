@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_125C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 7337.42;
+    cell_leakage_power : 7331.88;
     leakage_power () {
       when : "!A";
-      value : 1498.67;
+      value : 1323.7;
     }
     leakage_power () {
       when : "A";
-      value : 7337.42;
+      value : 7331.88;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0322508, 0.0626366, 0.0996093, 0.170184, 0.280301, 0.493374, 0.926049", \
-            "0.0407902, 0.0713675, 0.108439, 0.179183, 0.289225, 0.50172, 0.933651", \
-            "0.0573268, 0.0891205, 0.126289, 0.19729, 0.307458, 0.519314, 0.950527", \
-            "0.0801458, 0.124807, 0.162579, 0.233745, 0.344367, 0.555392, 0.985808", \
-            "0.109459, 0.178331, 0.232307, 0.30527, 0.411983, 0.620174, 1.04816", \
-            "0.145557, 0.249448, 0.332926, 0.437267, 0.548236, 0.743303, 1.15691", \
-            "0.187912, 0.339848, 0.466232, 0.621104, 0.785125, 1.01745, 1.41007" \
+            "0.0322397, 0.0627988, 0.100005, 0.172233, 0.280316, 0.48719, 0.923848", \
+            "0.040857, 0.0714683, 0.10884, 0.18113, 0.289104, 0.495734, 0.9317", \
+            "0.0574648, 0.0892682, 0.126662, 0.199085, 0.307029, 0.513461, 0.948584", \
+            "0.0800889, 0.124982, 0.162931, 0.235203, 0.343178, 0.549653, 0.983173", \
+            "0.10948, 0.178461, 0.232638, 0.306297, 0.409844, 0.613997, 1.04451", \
+            "0.14535, 0.24945, 0.333146, 0.437462, 0.545205, 0.737618, 1.15234", \
+            "0.18692, 0.339254, 0.466016, 0.618391, 0.77984, 1.01272, 1.40646" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0239867, 0.0683877, 0.123434, 0.228694, 0.431669, 0.854101, 1.71117", \
-            "0.0248017, 0.0683109, 0.123402, 0.228637, 0.431618, 0.853889, 1.71104", \
-            "0.0330298, 0.0696539, 0.123409, 0.228737, 0.431697, 0.853571, 1.70998", \
-            "0.0524679, 0.0829949, 0.128493, 0.228916, 0.432038, 0.853471, 1.70968", \
-            "0.0828663, 0.124647, 0.160423, 0.241895, 0.436048, 0.853733, 1.70905", \
-            "0.129085, 0.194474, 0.244644, 0.309617, 0.485958, 0.885203, 1.71762", \
-            "0.201492, 0.303984, 0.381648, 0.472381, 0.664042, 1.04575, 1.84014" \
+            "0.0240009, 0.0686245, 0.123846, 0.230415, 0.432065, 0.851123, 1.71122", \
+            "0.0247761, 0.068608, 0.123805, 0.230355, 0.431954, 0.850875, 1.71066", \
+            "0.0333327, 0.0698508, 0.123785, 0.230197, 0.431714, 0.850655, 1.70966", \
+            "0.052488, 0.0832777, 0.128563, 0.230046, 0.431753, 0.850418, 1.70902", \
+            "0.0828265, 0.124765, 0.160717, 0.242409, 0.435589, 0.850998, 1.70803", \
+            "0.129598, 0.195118, 0.244903, 0.310164, 0.486921, 0.884565, 1.7173", \
+            "0.202496, 0.305637, 0.382563, 0.474629, 0.669449, 1.05059, 1.84401" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0289144, 0.0529989, 0.080967, 0.136766, 0.24419, 0.456534, 0.893849", \
-            "0.0377491, 0.0620278, 0.0901119, 0.146, 0.253441, 0.465813, 0.903292", \
-            "0.0536986, 0.0803668, 0.108513, 0.164501, 0.271903, 0.484337, 0.921909", \
-            "0.0761808, 0.115633, 0.145923, 0.201875, 0.309258, 0.521686, 0.959287", \
-            "0.106095, 0.167394, 0.213396, 0.277308, 0.384513, 0.59686, 1.03425", \
-            "0.144791, 0.238469, 0.309816, 0.408266, 0.53656, 0.748038, 1.18488", \
-            "0.192367, 0.331712, 0.440957, 0.593428, 0.793521, 1.05326, 1.48816" \
+            "0.0291661, 0.0538053, 0.0823008, 0.139094, 0.252561, 0.477664, 0.916636", \
+            "0.0380904, 0.0628594, 0.0914107, 0.148314, 0.261865, 0.486852, 0.925826", \
+            "0.0542509, 0.0811907, 0.109844, 0.166825, 0.280435, 0.5054, 0.944435", \
+            "0.0768143, 0.1166, 0.14722, 0.204201, 0.317817, 0.542637, 0.981751", \
+            "0.107301, 0.16888, 0.215152, 0.279573, 0.392991, 0.617688, 1.05669", \
+            "0.146442, 0.24084, 0.312477, 0.411374, 0.544371, 0.768571, 1.20707", \
+            "0.195002, 0.335163, 0.445033, 0.598116, 0.803115, 1.07245, 1.5098" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0195868, 0.051519, 0.0889054, 0.160222, 0.300665, 0.595864, 1.21532", \
-            "0.0210352, 0.0515569, 0.088872, 0.160034, 0.300547, 0.596009, 1.21544", \
-            "0.0296816, 0.0539067, 0.0890816, 0.16005, 0.300449, 0.596051, 1.21552", \
-            "0.0479585, 0.0686458, 0.0961029, 0.160494, 0.300473, 0.596056, 1.21566", \
-            "0.0776159, 0.107639, 0.131156, 0.178717, 0.302271, 0.596045, 1.21553", \
-            "0.12485, 0.171144, 0.206352, 0.253224, 0.34285, 0.600171, 1.21548", \
-            "0.201583, 0.272902, 0.329281, 0.401591, 0.495772, 0.684796, 1.22539" \
+            "0.0232496, 0.0533912, 0.0915321, 0.168956, 0.320747, 0.612325, 1.20925", \
+            "0.0238302, 0.0532372, 0.0915316, 0.168904, 0.32055, 0.612114, 1.20935", \
+            "0.0320542, 0.055203, 0.0914307, 0.168832, 0.32042, 0.611815, 1.20955", \
+            "0.0523044, 0.0698415, 0.0984045, 0.169148, 0.320348, 0.611688, 1.20917", \
+            "0.0876489, 0.109624, 0.132857, 0.187097, 0.321865, 0.61187, 1.20958", \
+            "0.158633, 0.175094, 0.208378, 0.260284, 0.360907, 0.616496, 1.20974", \
+            "0.304391, 0.282586, 0.332423, 0.408507, 0.512379, 0.698739, 1.21892" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0770291, 0.0780866, 0.0783168, 0.0778817, 0.0760495, 0.0746791, 0.0726499", \
-            "0.0760788, 0.0772421, 0.077668, 0.0774338, 0.0757829, 0.0744831, 0.0725012", \
-            "0.0752647, 0.0761973, 0.0767273, 0.0767335, 0.0753757, 0.0741909, 0.0722838", \
-            "0.0749277, 0.0753556, 0.0757519, 0.0758819, 0.0748885, 0.0738726, 0.072098", \
-            "0.0758506, 0.0755338, 0.0755172, 0.0754242, 0.0746665, 0.0737786, 0.0722015", \
-            "0.0795426, 0.0781278, 0.0774256, 0.0766546, 0.0756341, 0.0745748, 0.0731784", \
-            "0.0893187, 0.0861312, 0.0842964, 0.0822445, 0.0801068, 0.0781165, 0.0763951" \
+            "0.0751817, 0.0763062, 0.0766685, 0.0766636, 0.0753828, 0.0733673, 0.0713159", \
+            "0.0743957, 0.075626, 0.0761682, 0.076343, 0.0752068, 0.0732783, 0.0712804", \
+            "0.073743, 0.0747628, 0.0754131, 0.0757947, 0.0748922, 0.0731172, 0.0712037", \
+            "0.0734962, 0.0740231, 0.0745516, 0.0750171, 0.0744143, 0.0728771, 0.0711103", \
+            "0.0743178, 0.0740892, 0.0741943, 0.0743869, 0.0739423, 0.0726842, 0.0711376", \
+            "0.0775805, 0.0762296, 0.0756058, 0.0750074, 0.0741963, 0.0729715, 0.0716285", \
+            "0.0861918, 0.0830301, 0.0812179, 0.0792193, 0.0771489, 0.0751109, 0.0734414" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.00737506, 0.00628329, 0.00658496, 0.00676063, 0.0068677, 0.0069572, 0.00698303", \
-            "0.00585573, 0.00523339, 0.00572046, 0.00603679, 0.00623447, 0.00637032, 0.00642913", \
-            "0.00438437, 0.00399248, 0.00462381, 0.00511825, 0.00545758, 0.00567244, 0.00577576", \
-            "0.00452065, 0.00306408, 0.00363548, 0.00423462, 0.00473331, 0.00507572, 0.00525137", \
-            "0.00689067, 0.00330521, 0.00347819, 0.00389247, 0.00441569, 0.00486449, 0.00513224", \
-            "0.0129938, 0.00615388, 0.00556033, 0.00526461, 0.00535152, 0.00565349, 0.00594752", \
-            "0.026605, 0.0145979, 0.0127593, 0.0110598, 0.00982734, 0.00921224, 0.00902968" \
+            "0.0209242, 0.00879838, 0.00674784, 0.00681489, 0.00695233, 0.00701615, 0.00702985", \
+            "0.0183549, 0.00736935, 0.0058785, 0.00611498, 0.00634217, 0.00645296, 0.00649812", \
+            "0.0158417, 0.00574701, 0.0047651, 0.00520337, 0.00556882, 0.00575848, 0.00585685", \
+            "0.0173426, 0.00451438, 0.00369983, 0.00425417, 0.0047743, 0.00508812, 0.00526171", \
+            "0.0243144, 0.0054223, 0.00331351, 0.00365991, 0.0041994, 0.00462559, 0.00489206", \
+            "0.0370705, 0.0104308, 0.00489861, 0.00436389, 0.00445152, 0.00473245, 0.005009", \
+            "0.0604461, 0.0238012, 0.0111033, 0.00858922, 0.00732034, 0.00666926, 0.00647455" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0408203;
-      rise_capacitance : 0.0408552;
-      rise_capacitance_range (0.0408353, 0.0408595);
-      fall_capacitance : 0.0407854;
-      fall_capacitance_range (0.0407738, 0.0408314);
+      capacitance : 0.0392192;
+      rise_capacitance : 0.0392548;
+      rise_capacitance_range (0.0391966, 0.0392572);
+      fall_capacitance : 0.0391836;
+      fall_capacitance_range (0.0391488, 0.0392128);
       max_transition : 1.28;
     }
   }

@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 75.3014;
+    cell_leakage_power : 71.7551;
     leakage_power () {
       when : "!A";
-      value : 62.3954;
+      value : 61.2752;
     }
     leakage_power () {
       when : "A";
-      value : 75.3014;
+      value : 71.7551;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0329994, 0.0635355, 0.100668, 0.175809, 0.319486, 0.580093, 1.09224", \
-            "0.0424901, 0.0731046, 0.110351, 0.185696, 0.329355, 0.589455, 1.10093", \
-            "0.061494, 0.0924974, 0.12986, 0.205442, 0.34911, 0.608684, 1.11924", \
-            "0.0903084, 0.132127, 0.169454, 0.245124, 0.389155, 0.648239, 1.15809", \
-            "0.131312, 0.197422, 0.248125, 0.325009, 0.467361, 0.723694, 1.2316", \
-            "0.187179, 0.292249, 0.372522, 0.481162, 0.622674, 0.86659, 1.36164", \
-            "0.259114, 0.424778, 0.552575, 0.724204, 0.923784, 1.17088, 1.6415" \
+            "0.0330571, 0.0636784, 0.10096, 0.176459, 0.31892, 0.577206, 1.0911", \
+            "0.0424725, 0.0731319, 0.110647, 0.186299, 0.328733, 0.58664, 1.09988", \
+            "0.0614224, 0.0925916, 0.130153, 0.205993, 0.348465, 0.605861, 1.11809", \
+            "0.0902243, 0.132234, 0.169731, 0.245614, 0.388367, 0.645463, 1.15633", \
+            "0.131392, 0.197565, 0.248374, 0.325403, 0.466168, 0.720417, 1.22852", \
+            "0.187156, 0.29228, 0.372722, 0.481405, 0.62094, 0.86296, 1.35683", \
+            "0.258566, 0.424711, 0.55264, 0.724149, 0.92142, 1.16743, 1.63726" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0235419, 0.0675357, 0.122184, 0.230064, 0.443347, 0.872052, 1.73405", \
-            "0.0238993, 0.0674857, 0.122017, 0.230082, 0.443358, 0.871918, 1.7341", \
-            "0.030356, 0.0680213, 0.122163, 0.230038, 0.443314, 0.871774, 1.73362", \
-            "0.0483618, 0.0783849, 0.125144, 0.230073, 0.443335, 0.871931, 1.73382", \
-            "0.0787283, 0.1154, 0.150588, 0.238654, 0.443466, 0.871792, 1.73354", \
-            "0.129019, 0.184673, 0.228549, 0.295263, 0.468379, 0.87569, 1.73317", \
-            "0.208559, 0.299015, 0.365947, 0.452358, 0.601569, 0.971563, 1.7658" \
+            "0.0234723, 0.067744, 0.122543, 0.230562, 0.443232, 0.871693, 1.73419", \
+            "0.0238485, 0.0677351, 0.12254, 0.230514, 0.443219, 0.871741, 1.73409", \
+            "0.0304336, 0.0681883, 0.122488, 0.23048, 0.443232, 0.871516, 1.73392", \
+            "0.0487036, 0.0784828, 0.125103, 0.230387, 0.443133, 0.871428, 1.73376", \
+            "0.0788156, 0.115509, 0.150833, 0.238751, 0.443084, 0.871477, 1.7333", \
+            "0.128957, 0.184759, 0.228635, 0.295215, 0.468863, 0.876246, 1.73292", \
+            "0.209313, 0.299886, 0.36636, 0.452331, 0.604486, 0.974692, 1.76727" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0287891, 0.0515816, 0.078085, 0.130982, 0.233252, 0.435589, 0.852677", \
-            "0.0385562, 0.0615536, 0.0881686, 0.141128, 0.243395, 0.445766, 0.862909", \
-            "0.0570581, 0.0817116, 0.108358, 0.161453, 0.263715, 0.466197, 0.883423", \
-            "0.0851421, 0.121219, 0.149248, 0.202343, 0.304553, 0.507009, 0.924276", \
-            "0.126081, 0.183888, 0.22602, 0.284611, 0.386748, 0.589163, 1.00628", \
-            "0.183229, 0.276903, 0.344137, 0.43479, 0.55211, 0.754082, 1.17087", \
-            "0.258835, 0.409738, 0.518581, 0.663457, 0.848137, 1.08613, 1.50154" \
+            "0.0291209, 0.0523684, 0.0792832, 0.133086, 0.240572, 0.454423, 0.871309", \
+            "0.038879, 0.0623058, 0.0893617, 0.143243, 0.25076, 0.464584, 0.881439", \
+            "0.0574895, 0.0824549, 0.109612, 0.163547, 0.271171, 0.484909, 0.901818", \
+            "0.0859422, 0.122092, 0.150438, 0.204453, 0.312083, 0.525746, 0.942648", \
+            "0.127178, 0.185268, 0.227681, 0.286709, 0.39423, 0.607801, 1.02467", \
+            "0.184971, 0.279099, 0.34665, 0.437662, 0.559305, 0.772527, 1.18902", \
+            "0.261735, 0.413368, 0.522561, 0.667897, 0.857005, 1.10327, 1.51901" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0179917, 0.0477085, 0.082817, 0.149976, 0.282069, 0.559312, 1.13918", \
-            "0.0187672, 0.0478558, 0.0828706, 0.149913, 0.281922, 0.559302, 1.13925", \
-            "0.0257583, 0.0490677, 0.0827681, 0.149777, 0.281868, 0.559431, 1.13937", \
-            "0.042596, 0.0611937, 0.0882917, 0.149942, 0.282008, 0.559516, 1.13898", \
-            "0.0707077, 0.0965681, 0.1174, 0.163845, 0.282929, 0.559364, 1.13952", \
-            "0.118798, 0.158449, 0.188153, 0.228124, 0.314722, 0.561445, 1.13934", \
-            "0.198155, 0.263058, 0.307927, 0.367712, 0.448335, 0.628166, 1.1434" \
+            "0.0182849, 0.0487979, 0.0848526, 0.156843, 0.299512, 0.573089, 1.13284", \
+            "0.019091, 0.0490268, 0.0848661, 0.156918, 0.299447, 0.573079, 1.13273", \
+            "0.0260109, 0.0499696, 0.0849061, 0.156922, 0.299352, 0.572962, 1.13277", \
+            "0.0428388, 0.0623097, 0.0897094, 0.156984, 0.299264, 0.572875, 1.13291", \
+            "0.0712671, 0.097456, 0.118813, 0.170591, 0.299693, 0.572873, 1.13282", \
+            "0.120408, 0.159581, 0.188979, 0.233434, 0.330556, 0.575112, 1.13294", \
+            "0.201615, 0.265176, 0.309672, 0.373146, 0.461898, 0.64062, 1.13817" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0771019, 0.0780951, 0.0782992, 0.0779304, 0.0763983, 0.0750318, 0.0733612", \
-            "0.0761516, 0.0772827, 0.0776729, 0.0774949, 0.0761232, 0.0748259, 0.0732086", \
-            "0.0751844, 0.0762048, 0.0767248, 0.0767865, 0.0756807, 0.0745055, 0.0729713", \
-            "0.0743485, 0.0750816, 0.0755705, 0.0758004, 0.0750409, 0.0740622, 0.0726804", \
-            "0.0738847, 0.0742656, 0.0745732, 0.0747621, 0.0742924, 0.0735473, 0.0724168", \
-            "0.0741203, 0.0740735, 0.074132, 0.0741109, 0.0737226, 0.0731346, 0.072339", \
-            "0.0757303, 0.0750825, 0.0747858, 0.0744213, 0.0738745, 0.0732417, 0.0727051" \
+            "0.0753848, 0.0764328, 0.0767414, 0.0766822, 0.075424, 0.073706, 0.0721057", \
+            "0.0745906, 0.0757768, 0.0762654, 0.0763744, 0.0752496, 0.0736153, 0.0720606", \
+            "0.0738106, 0.0748902, 0.0755035, 0.0758235, 0.0749324, 0.0734453, 0.0719742", \
+            "0.0731036, 0.0739232, 0.0745114, 0.074974, 0.074393, 0.0731467, 0.0718244", \
+            "0.0727056, 0.0731656, 0.07357, 0.0739611, 0.0736438, 0.0727224, 0.0716468", \
+            "0.0729454, 0.072954, 0.0730778, 0.0731874, 0.0729127, 0.0722715, 0.0715464", \
+            "0.0744008, 0.0737818, 0.0735146, 0.0732037, 0.0727084, 0.0720955, 0.071628" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.00532102, 0.0061727, 0.00643524, 0.0065906, 0.00668471, 0.0067561, 0.00677625", \
-            "0.00407412, 0.00522786, 0.00566628, 0.00594903, 0.00612322, 0.0062353, 0.00628172", \
-            "0.00278202, 0.00399749, 0.00460812, 0.00507508, 0.00538393, 0.00557073, 0.00566456", \
-            "0.00181462, 0.00274611, 0.00341923, 0.00406208, 0.00455882, 0.00488158, 0.00505123", \
-            "0.00139417, 0.00184345, 0.00237993, 0.0030636, 0.00372971, 0.00423511, 0.00453421", \
-            "0.00178367, 0.00163178, 0.00187968, 0.00235714, 0.00302196, 0.00367471, 0.00415713", \
-            "0.0037084, 0.00269748, 0.00253021, 0.00257255, 0.00291255, 0.00349037, 0.0040829" \
+            "0.00933905, 0.00627534, 0.00645598, 0.0066352, 0.00674991, 0.00680642, 0.00681745", \
+            "0.00760246, 0.00534567, 0.00571761, 0.00602398, 0.00621817, 0.0063135, 0.00635491", \
+            "0.00565014, 0.0041319, 0.00469612, 0.00518347, 0.00551105, 0.00568183, 0.00577259", \
+            "0.00511519, 0.00289591, 0.00353483, 0.00419657, 0.00470873, 0.00501386, 0.00518012", \
+            "0.00627166, 0.00199692, 0.00248137, 0.0031814, 0.00386093, 0.00434792, 0.0046482", \
+            "0.00877233, 0.00176402, 0.00188019, 0.00236588, 0.00303989, 0.00368065, 0.00415707", \
+            "0.0137996, 0.0027129, 0.00223547, 0.00226922, 0.00260954, 0.00317703, 0.00376674" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0408719;
-      rise_capacitance : 0.0409076;
-      rise_capacitance_range (0.0408876, 0.0409122);
-      fall_capacitance : 0.0408361;
-      fall_capacitance_range (0.0408296, 0.0408876);
+      capacitance : 0.0392648;
+      rise_capacitance : 0.0393006;
+      rise_capacitance_range (0.039255, 0.039302);
+      fall_capacitance : 0.039229;
+      fall_capacitance_range (0.0392086, 0.0392655);
       max_transition : 1.28;
     }
   }

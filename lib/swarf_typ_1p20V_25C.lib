@@ -40,14 +40,14 @@ library (swarf_typ_1p20V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 1121.67;
+    cell_leakage_power : 1088.95;
     leakage_power () {
       when : "!A";
-      value : 472.077;
+      value : 445.901;
     }
     leakage_power () {
       when : "A";
-      value : 1121.67;
+      value : 1088.95;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0230538, 0.0428336, 0.066687, 0.114207, 0.191712, 0.330942, 0.61603", \
-            "0.0313833, 0.0512273, 0.0750753, 0.122723, 0.200079, 0.339046, 0.623509", \
-            "0.0427832, 0.0684089, 0.0921863, 0.139906, 0.217425, 0.355988, 0.640395", \
-            "0.0576227, 0.0960225, 0.126551, 0.174288, 0.249986, 0.387971, 0.671393", \
-            "0.07581, 0.132441, 0.178584, 0.241691, 0.313396, 0.445442, 0.722569", \
-            "0.0977892, 0.17868, 0.247081, 0.340676, 0.438613, 0.57596, 0.840406", \
-            "0.123364, 0.236117, 0.334329, 0.470022, 0.617334, 0.821946, 1.1181" \
+            "0.0230953, 0.0428411, 0.0667401, 0.114337, 0.19078, 0.330065, 0.615394", \
+            "0.0313465, 0.05122, 0.0751575, 0.122862, 0.19913, 0.338187, 0.622982", \
+            "0.0428621, 0.0684204, 0.0922556, 0.140024, 0.216458, 0.355135, 0.639301", \
+            "0.0576614, 0.0960347, 0.12662, 0.174327, 0.248657, 0.386331, 0.669599", \
+            "0.0756014, 0.132358, 0.178597, 0.241461, 0.311638, 0.443317, 0.719845", \
+            "0.0972708, 0.178352, 0.246979, 0.339379, 0.436041, 0.573714, 0.838014", \
+            "0.122217, 0.235723, 0.334131, 0.466127, 0.612678, 0.819575, 1.11852" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0152239, 0.0440334, 0.0795097, 0.149411, 0.284933, 0.560962, 1.12079", \
-            "0.0189307, 0.0441176, 0.079435, 0.149385, 0.28473, 0.560754, 1.12104", \
-            "0.0290409, 0.0497493, 0.0808853, 0.149403, 0.284779, 0.560621, 1.12033", \
-            "0.0446308, 0.0699856, 0.0941483, 0.153124, 0.285092, 0.560608, 1.12032", \
-            "0.0677552, 0.106019, 0.136009, 0.182323, 0.302842, 0.569354, 1.12101", \
-            "0.103385, 0.161145, 0.206202, 0.265338, 0.382478, 0.637748, 1.16527", \
-            "0.161386, 0.245467, 0.3134, 0.401665, 0.568847, 0.839598, 1.34376" \
+            "0.0152538, 0.0440866, 0.0796212, 0.149618, 0.284657, 0.560857, 1.12143", \
+            "0.0188463, 0.0441289, 0.0795776, 0.149463, 0.284581, 0.560648, 1.1209", \
+            "0.0289938, 0.0498838, 0.0810375, 0.149583, 0.284559, 0.560331, 1.12061", \
+            "0.044308, 0.0700546, 0.0943311, 0.15327, 0.284677, 0.56031, 1.11988", \
+            "0.0680454, 0.106267, 0.136231, 0.182354, 0.303242, 0.569527, 1.12077", \
+            "0.103864, 0.161915, 0.207024, 0.265553, 0.384869, 0.640668, 1.16782", \
+            "0.163192, 0.247655, 0.315466, 0.403841, 0.577502, 0.848092, 1.34887" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0205111, 0.0350923, 0.0519598, 0.0854068, 0.149573, 0.276565, 0.538135", \
-            "0.0286004, 0.0439613, 0.0609059, 0.0944071, 0.158522, 0.285494, 0.547159", \
-            "0.0397213, 0.0615458, 0.0789381, 0.112493, 0.176615, 0.303735, 0.565401", \
-            "0.0548495, 0.0880662, 0.113147, 0.149032, 0.213139, 0.340222, 0.601858", \
-            "0.0745649, 0.124235, 0.162551, 0.215866, 0.286768, 0.413561, 0.674761", \
-            "0.0986823, 0.171878, 0.229715, 0.311093, 0.418674, 0.561476, 0.821882", \
-            "0.127819, 0.232462, 0.317377, 0.439892, 0.605833, 0.822209, 1.11847" \
+            "0.0206838, 0.0355382, 0.0526406, 0.086698, 0.154652, 0.289008, 0.551516", \
+            "0.0288923, 0.0444051, 0.0615498, 0.0956662, 0.163685, 0.29792, 0.560471", \
+            "0.0401987, 0.0621273, 0.0796436, 0.113802, 0.181812, 0.31603, 0.578452", \
+            "0.0553903, 0.0888905, 0.114031, 0.1503, 0.218292, 0.352476, 0.615016", \
+            "0.0751705, 0.125309, 0.163826, 0.217378, 0.291683, 0.425699, 0.688115", \
+            "0.0997891, 0.17349, 0.231676, 0.313352, 0.424004, 0.572985, 0.834823", \
+            "0.129503, 0.234711, 0.320175, 0.443266, 0.612001, 0.836516, 1.1302" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0117995, 0.0308114, 0.0538851, 0.0964909, 0.181199, 0.359782, 0.734482", \
-            "0.0157966, 0.0316115, 0.0537437, 0.0964742, 0.181261, 0.360031, 0.734593", \
-            "0.0249954, 0.0383518, 0.0565655, 0.0964486, 0.181088, 0.359625, 0.734523", \
-            "0.0398293, 0.0575835, 0.0716286, 0.103124, 0.181662, 0.35984, 0.734659", \
-            "0.0626615, 0.0892082, 0.110312, 0.136823, 0.197173, 0.360591, 0.734822", \
-            "0.0993664, 0.140042, 0.171506, 0.212379, 0.266967, 0.393221, 0.735362", \
-            "0.159163, 0.219325, 0.268036, 0.332882, 0.414221, 0.534912, 0.80452" \
+            "0.0131273, 0.0318658, 0.0552138, 0.102147, 0.193405, 0.369131, 0.730232", \
+            "0.0166484, 0.0325023, 0.055335, 0.102148, 0.19329, 0.369105, 0.729629", \
+            "0.0262483, 0.0388358, 0.0577619, 0.10222, 0.193143, 0.368925, 0.729856", \
+            "0.041657, 0.0581929, 0.0726168, 0.108874, 0.193363, 0.369042, 0.729713", \
+            "0.0683302, 0.0903911, 0.11079, 0.141687, 0.20872, 0.370041, 0.729731", \
+            "0.12709, 0.142024, 0.172499, 0.216734, 0.277234, 0.40183, 0.731165", \
+            "0.258547, 0.225235, 0.269877, 0.337275, 0.427197, 0.541815, 0.79785" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0954544, 0.0970105, 0.097575, 0.0975742, 0.0970733, 0.0969953, 0.0978285", \
-            "0.0943633, 0.095685, 0.0964228, 0.0967237, 0.0964757, 0.0965584, 0.0974739", \
-            "0.0938848, 0.0945496, 0.0951669, 0.095626, 0.0956817, 0.0960158, 0.0970993", \
-            "0.094976, 0.0946417, 0.0947307, 0.0948918, 0.0950308, 0.0955961, 0.096877", \
-            "0.09948, 0.0977534, 0.0969406, 0.0961656, 0.0956757, 0.0960714, 0.0973975", \
-            "0.111468, 0.107602, 0.105362, 0.102887, 0.10067, 0.0997142, 0.100309", \
-            "0.139485, 0.13231, 0.127724, 0.122384, 0.116961, 0.112658, 0.11045" \
+            "0.0938339, 0.0953968, 0.0960156, 0.0961535, 0.0956954, 0.0955456, 0.0963929", \
+            "0.0929431, 0.0942935, 0.0950749, 0.0954774, 0.0952767, 0.0952833, 0.0962157", \
+            "0.092549, 0.0932725, 0.0939523, 0.0945214, 0.0946004, 0.0948626, 0.0959535", \
+            "0.0934238, 0.0931704, 0.0933362, 0.0936279, 0.0938167, 0.0943426, 0.0956291", \
+            "0.0972632, 0.0955952, 0.094848, 0.0941847, 0.0937757, 0.0941773, 0.0955312", \
+            "0.10767, 0.103835, 0.101614, 0.0991761, 0.0970031, 0.0960636, 0.0966989", \
+            "0.132064, 0.124897, 0.120286, 0.114905, 0.109422, 0.105046, 0.102815" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.00412916, 0.00482416, 0.00539132, 0.00575485, 0.00597008, 0.00610334, 0.00615862", \
-            "0.0022743, 0.00324276, 0.00403086, 0.00461596, 0.00498911, 0.00520725, 0.00531908", \
-            "0.00168144, 0.00187742, 0.00267697, 0.00344867, 0.00402684, 0.00437401, 0.0045664", \
-            "0.00339603, 0.00178276, 0.00217422, 0.00281936, 0.00350285, 0.00398837, 0.00429025", \
-            "0.00922849, 0.00466182, 0.00413129, 0.00400239, 0.00430505, 0.00473978, 0.00506845", \
-            "0.0236411, 0.014001, 0.011908, 0.010081, 0.00892531, 0.00846217, 0.00841205", \
-            "0.0558123, 0.0375128, 0.0327645, 0.027844, 0.023465, 0.0201957, 0.0182124" \
+            "0.0169191, 0.00543912, 0.00546074, 0.00583107, 0.00605392, 0.00618163, 0.00623607", \
+            "0.013421, 0.00371265, 0.0041134, 0.00470837, 0.00508865, 0.0053012, 0.0054137", \
+            "0.0135103, 0.0021771, 0.00269508, 0.00347804, 0.00405453, 0.00440511, 0.00459943", \
+            "0.0195745, 0.00199097, 0.00193049, 0.00258168, 0.00325877, 0.00374533, 0.00405615", \
+            "0.0316875, 0.00518728, 0.00319508, 0.00304307, 0.0033276, 0.00375267, 0.00408549", \
+            "0.0553042, 0.0161327, 0.00929826, 0.00737499, 0.00616737, 0.00568542, 0.00561737", \
+            "0.101852, 0.0469679, 0.0265098, 0.0211342, 0.0166434, 0.0133169, 0.0113316" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0424623;
-      rise_capacitance : 0.0424845;
-      rise_capacitance_range (0.0424643, 0.042489);
-      fall_capacitance : 0.0424402;
-      fall_capacitance_range (0.0424316, 0.0424827);
+      capacitance : 0.0407771;
+      rise_capacitance : 0.040801;
+      rise_capacitance_range (0.0407789, 0.0408026);
+      fall_capacitance : 0.0407533;
+      fall_capacitance_range (0.0407438, 0.040795);
       max_transition : 1.28;
     }
   }
