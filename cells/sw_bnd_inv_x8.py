@@ -20,7 +20,7 @@ CELL = CellDescription(
         "MP": Device("pmos", gate="A", w=0.98),
         "MBN": Device("nmos", gate="A", w=0.74),
         "MBP": Device("pmos", gate="A", w=0.30),
-        "MNX": Device("nmos", gate="A", w=0.52),
+        "MNX": Device("nmos", gate="A", w=0.54),
         "MPX": Device("pmos", gate="A", w=1.12),
     },
 

@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_125C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 7331.88;
+    cell_leakage_power : 7332.02;
     leakage_power () {
       when : "!A";
-      value : 1323.7;
+      value : 1327.87;
     }
     leakage_power () {
       when : "A";
-      value : 7331.88;
+      value : 7332.02;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0322397, 0.0627988, 0.100005, 0.172233, 0.280316, 0.48719, 0.923848", \
-            "0.040857, 0.0714683, 0.10884, 0.18113, 0.289104, 0.495734, 0.9317", \
-            "0.0574648, 0.0892682, 0.126662, 0.199085, 0.307029, 0.513461, 0.948584", \
-            "0.0800889, 0.124982, 0.162931, 0.235203, 0.343178, 0.549653, 0.983173", \
-            "0.10948, 0.178461, 0.232638, 0.306297, 0.409844, 0.613997, 1.04451", \
-            "0.14535, 0.24945, 0.333146, 0.437462, 0.545205, 0.737618, 1.15234", \
-            "0.18692, 0.339254, 0.466016, 0.618391, 0.77984, 1.01272, 1.40646" \
+            "0.0322592, 0.0628012, 0.0999896, 0.172051, 0.27997, 0.487493, 0.924059", \
+            "0.0408571, 0.0714912, 0.10881, 0.180981, 0.288748, 0.496059, 0.932004", \
+            "0.0573624, 0.0892285, 0.126657, 0.1989, 0.306712, 0.513747, 0.948704", \
+            "0.0801011, 0.124944, 0.1629, 0.235046, 0.342968, 0.549975, 0.983581", \
+            "0.109443, 0.178387, 0.232622, 0.306149, 0.409688, 0.614224, 1.04468", \
+            "0.145161, 0.249436, 0.333116, 0.437339, 0.545131, 0.737843, 1.1527", \
+            "0.186791, 0.339126, 0.465987, 0.618321, 0.779898, 1.01301, 1.40651" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0240009, 0.0686245, 0.123846, 0.230415, 0.432065, 0.851123, 1.71122", \
-            "0.0247761, 0.068608, 0.123805, 0.230355, 0.431954, 0.850875, 1.71066", \
-            "0.0333327, 0.0698508, 0.123785, 0.230197, 0.431714, 0.850655, 1.70966", \
-            "0.052488, 0.0832777, 0.128563, 0.230046, 0.431753, 0.850418, 1.70902", \
-            "0.0828265, 0.124765, 0.160717, 0.242409, 0.435589, 0.850998, 1.70803", \
-            "0.129598, 0.195118, 0.244903, 0.310164, 0.486921, 0.884565, 1.7173", \
-            "0.202496, 0.305637, 0.382563, 0.474629, 0.669449, 1.05059, 1.84401" \
+            "0.0240283, 0.0686227, 0.123856, 0.230265, 0.431903, 0.851308, 1.71128", \
+            "0.0246345, 0.0686009, 0.12377, 0.230166, 0.431733, 0.851123, 1.71053", \
+            "0.032972, 0.0698968, 0.12377, 0.230087, 0.431534, 0.850841, 1.70973", \
+            "0.0526349, 0.0830314, 0.12867, 0.229992, 0.431584, 0.850534, 1.70899", \
+            "0.0828502, 0.124577, 0.160417, 0.242347, 0.435477, 0.851142, 1.70804", \
+            "0.129206, 0.195098, 0.244856, 0.310006, 0.486857, 0.88482, 1.71737", \
+            "0.202454, 0.305083, 0.382717, 0.474263, 0.669251, 1.05055, 1.84422" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0291661, 0.0538053, 0.0823008, 0.139094, 0.252561, 0.477664, 0.916636", \
-            "0.0380904, 0.0628594, 0.0914107, 0.148314, 0.261865, 0.486852, 0.925826", \
-            "0.0542509, 0.0811907, 0.109844, 0.166825, 0.280435, 0.5054, 0.944435", \
-            "0.0768143, 0.1166, 0.14722, 0.204201, 0.317817, 0.542637, 0.981751", \
-            "0.107301, 0.16888, 0.215152, 0.279573, 0.392991, 0.617688, 1.05669", \
-            "0.146442, 0.24084, 0.312477, 0.411374, 0.544371, 0.768571, 1.20707", \
-            "0.195002, 0.335163, 0.445033, 0.598116, 0.803115, 1.07245, 1.5098" \
+            "0.0291611, 0.0537704, 0.0822702, 0.139041, 0.252469, 0.477066, 0.915471", \
+            "0.0380813, 0.0628258, 0.0913615, 0.148261, 0.261772, 0.486245, 0.924721", \
+            "0.0542604, 0.0811756, 0.109813, 0.166773, 0.280352, 0.504786, 0.943295", \
+            "0.0767991, 0.116583, 0.14719, 0.204149, 0.317715, 0.542044, 0.980594", \
+            "0.107229, 0.168845, 0.215113, 0.279521, 0.392909, 0.617059, 1.0555", \
+            "0.146413, 0.240785, 0.312414, 0.411299, 0.544278, 0.767959, 1.206", \
+            "0.194941, 0.335084, 0.444938, 0.598002, 0.802981, 1.07191, 1.5087" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0232496, 0.0533912, 0.0915321, 0.168956, 0.320747, 0.612325, 1.20925", \
-            "0.0238302, 0.0532372, 0.0915316, 0.168904, 0.32055, 0.612114, 1.20935", \
-            "0.0320542, 0.055203, 0.0914307, 0.168832, 0.32042, 0.611815, 1.20955", \
-            "0.0523044, 0.0698415, 0.0984045, 0.169148, 0.320348, 0.611688, 1.20917", \
-            "0.0876489, 0.109624, 0.132857, 0.187097, 0.321865, 0.61187, 1.20958", \
-            "0.158633, 0.175094, 0.208378, 0.260284, 0.360907, 0.616496, 1.20974", \
-            "0.304391, 0.282586, 0.332423, 0.408507, 0.512379, 0.698739, 1.21892" \
+            "0.022934, 0.0533742, 0.0915412, 0.168836, 0.320096, 0.611275, 1.20869", \
+            "0.0236293, 0.0532358, 0.0914494, 0.168785, 0.319907, 0.611084, 1.20895", \
+            "0.0319534, 0.0550475, 0.0915252, 0.168705, 0.319722, 0.610803, 1.20899", \
+            "0.0519153, 0.0698581, 0.0984892, 0.169029, 0.319665, 0.610931, 1.20882", \
+            "0.0868378, 0.109511, 0.13276, 0.186989, 0.321333, 0.610945, 1.20911", \
+            "0.155921, 0.174798, 0.208305, 0.260197, 0.360293, 0.615431, 1.20924", \
+            "0.298594, 0.28166, 0.332159, 0.408391, 0.511868, 0.697968, 1.21876" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0751817, 0.0763062, 0.0766685, 0.0766636, 0.0753828, 0.0733673, 0.0713159", \
-            "0.0743957, 0.075626, 0.0761682, 0.076343, 0.0752068, 0.0732783, 0.0712804", \
-            "0.073743, 0.0747628, 0.0754131, 0.0757947, 0.0748922, 0.0731172, 0.0712037", \
-            "0.0734962, 0.0740231, 0.0745516, 0.0750171, 0.0744143, 0.0728771, 0.0711103", \
-            "0.0743178, 0.0740892, 0.0741943, 0.0743869, 0.0739423, 0.0726842, 0.0711376", \
-            "0.0775805, 0.0762296, 0.0756058, 0.0750074, 0.0741963, 0.0729715, 0.0716285", \
-            "0.0861918, 0.0830301, 0.0812179, 0.0792193, 0.0771489, 0.0751109, 0.0734414" \
+            "0.0752701, 0.0763909, 0.0767496, 0.0767339, 0.0753994, 0.0733881, 0.0713579", \
+            "0.0744767, 0.075705, 0.0762502, 0.076412, 0.0752196, 0.0732973, 0.0713101", \
+            "0.0738207, 0.0748401, 0.0754841, 0.075853, 0.0748999, 0.0731331, 0.0712376", \
+            "0.0735696, 0.0740944, 0.074616, 0.0750683, 0.0744204, 0.0728942, 0.0711412", \
+            "0.074384, 0.0741526, 0.074258, 0.0744354, 0.073954, 0.0727056, 0.0711716", \
+            "0.0776566, 0.0763002, 0.0756683, 0.0750643, 0.0742261, 0.073006, 0.0716681", \
+            "0.0862851, 0.0831216, 0.0813073, 0.0793031, 0.0772204, 0.0751857, 0.0735148" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0209242, 0.00879838, 0.00674784, 0.00681489, 0.00695233, 0.00701615, 0.00702985", \
-            "0.0183549, 0.00736935, 0.0058785, 0.00611498, 0.00634217, 0.00645296, 0.00649812", \
-            "0.0158417, 0.00574701, 0.0047651, 0.00520337, 0.00556882, 0.00575848, 0.00585685", \
-            "0.0173426, 0.00451438, 0.00369983, 0.00425417, 0.0047743, 0.00508812, 0.00526171", \
-            "0.0243144, 0.0054223, 0.00331351, 0.00365991, 0.0041994, 0.00462559, 0.00489206", \
-            "0.0370705, 0.0104308, 0.00489861, 0.00436389, 0.00445152, 0.00473245, 0.005009", \
-            "0.0604461, 0.0238012, 0.0111033, 0.00858922, 0.00732034, 0.00666926, 0.00647455" \
+            "0.0203369, 0.00847868, 0.00672253, 0.00681792, 0.00695149, 0.00701405, 0.00702886", \
+            "0.0178067, 0.00709641, 0.00585715, 0.00611747, 0.00634082, 0.00645045, 0.00649665", \
+            "0.0152385, 0.00552292, 0.00474993, 0.00520582, 0.00556754, 0.00575606, 0.00585538", \
+            "0.0167892, 0.00432233, 0.00368927, 0.00425831, 0.00477565, 0.00508768, 0.00526218", \
+            "0.0235351, 0.00512938, 0.00330767, 0.00367076, 0.00420747, 0.00463295, 0.0049001", \
+            "0.0359515, 0.00984556, 0.00487936, 0.00439302, 0.00447873, 0.00475924, 0.0050365", \
+            "0.0587684, 0.0226865, 0.0110176, 0.00866132, 0.00739371, 0.00674329, 0.00654998" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0392192;
-      rise_capacitance : 0.0392548;
-      rise_capacitance_range (0.0391966, 0.0392572);
-      fall_capacitance : 0.0391836;
-      fall_capacitance_range (0.0391488, 0.0392128);
+      capacitance : 0.039251;
+      rise_capacitance : 0.0392866;
+      rise_capacitance_range (0.0392319, 0.0392891);
+      fall_capacitance : 0.0392155;
+      fall_capacitance_range (0.0391826, 0.039243);
       max_transition : 1.28;
     }
   }

@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 71.7551;
+    cell_leakage_power : 71.8419;
     leakage_power () {
       when : "!A";
-      value : 61.2752;
+      value : 61.3123;
     }
     leakage_power () {
       when : "A";
-      value : 71.7551;
+      value : 71.8419;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0330571, 0.0636784, 0.10096, 0.176459, 0.31892, 0.577206, 1.0911", \
-            "0.0424725, 0.0731319, 0.110647, 0.186299, 0.328733, 0.58664, 1.09988", \
-            "0.0614224, 0.0925916, 0.130153, 0.205993, 0.348465, 0.605861, 1.11809", \
-            "0.0902243, 0.132234, 0.169731, 0.245614, 0.388367, 0.645463, 1.15633", \
-            "0.131392, 0.197565, 0.248374, 0.325403, 0.466168, 0.720417, 1.22852", \
-            "0.187156, 0.29228, 0.372722, 0.481405, 0.62094, 0.86296, 1.35683", \
-            "0.258566, 0.424711, 0.55264, 0.724149, 0.92142, 1.16743, 1.63726" \
+            "0.0329966, 0.0636683, 0.100922, 0.176396, 0.318818, 0.577367, 1.09119", \
+            "0.0425126, 0.0730888, 0.110592, 0.186252, 0.328607, 0.586807, 1.09995", \
+            "0.0614222, 0.0925367, 0.130135, 0.205946, 0.348364, 0.606049, 1.11819", \
+            "0.0902854, 0.132227, 0.169707, 0.245565, 0.388263, 0.645611, 1.15669", \
+            "0.131411, 0.197483, 0.248342, 0.325346, 0.466159, 0.720634, 1.22844", \
+            "0.18702, 0.292295, 0.3727, 0.481354, 0.620926, 0.863242, 1.35697", \
+            "0.258636, 0.424608, 0.552615, 0.724213, 0.921459, 1.16759, 1.63753" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0234723, 0.067744, 0.122543, 0.230562, 0.443232, 0.871693, 1.73419", \
-            "0.0238485, 0.0677351, 0.12254, 0.230514, 0.443219, 0.871741, 1.73409", \
-            "0.0304336, 0.0681883, 0.122488, 0.23048, 0.443232, 0.871516, 1.73392", \
-            "0.0487036, 0.0784828, 0.125103, 0.230387, 0.443133, 0.871428, 1.73376", \
-            "0.0788156, 0.115509, 0.150833, 0.238751, 0.443084, 0.871477, 1.7333", \
-            "0.128957, 0.184759, 0.228635, 0.295215, 0.468863, 0.876246, 1.73292", \
-            "0.209313, 0.299886, 0.36636, 0.452331, 0.604486, 0.974692, 1.76727" \
+            "0.0235426, 0.0677281, 0.122517, 0.23053, 0.443281, 0.871863, 1.7342", \
+            "0.0238132, 0.0676916, 0.122481, 0.2305, 0.443242, 0.871736, 1.73397", \
+            "0.0304762, 0.0682725, 0.122443, 0.230463, 0.4432, 0.871467, 1.734", \
+            "0.0483866, 0.0784172, 0.125268, 0.230371, 0.443156, 0.871522, 1.73369", \
+            "0.0783825, 0.115641, 0.150929, 0.238791, 0.443065, 0.871484, 1.73344", \
+            "0.128673, 0.184685, 0.228596, 0.295229, 0.468951, 0.876232, 1.73283", \
+            "0.209007, 0.299857, 0.366183, 0.452581, 0.60439, 0.97455, 1.76742" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0291209, 0.0523684, 0.0792832, 0.133086, 0.240572, 0.454423, 0.871309", \
-            "0.038879, 0.0623058, 0.0893617, 0.143243, 0.25076, 0.464584, 0.881439", \
-            "0.0574895, 0.0824549, 0.109612, 0.163547, 0.271171, 0.484909, 0.901818", \
-            "0.0859422, 0.122092, 0.150438, 0.204453, 0.312083, 0.525746, 0.942648", \
-            "0.127178, 0.185268, 0.227681, 0.286709, 0.39423, 0.607801, 1.02467", \
-            "0.184971, 0.279099, 0.34665, 0.437662, 0.559305, 0.772527, 1.18902", \
-            "0.261735, 0.413368, 0.522561, 0.667897, 0.857005, 1.10327, 1.51901" \
+            "0.0290982, 0.0523555, 0.0792554, 0.133037, 0.240485, 0.453908, 0.870278", \
+            "0.0388741, 0.0622718, 0.0893315, 0.143193, 0.250673, 0.464061, 0.880423", \
+            "0.0574753, 0.0824362, 0.109584, 0.163492, 0.271086, 0.484376, 0.900767", \
+            "0.0859312, 0.122071, 0.150411, 0.204404, 0.311996, 0.525222, 0.941673", \
+            "0.127151, 0.185235, 0.227646, 0.286661, 0.394146, 0.607249, 1.02361", \
+            "0.184933, 0.27905, 0.346591, 0.437594, 0.559219, 0.771985, 1.18803", \
+            "0.261666, 0.413281, 0.522464, 0.667786, 0.856882, 1.10274, 1.51802" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0182849, 0.0487979, 0.0848526, 0.156843, 0.299512, 0.573089, 1.13284", \
-            "0.019091, 0.0490268, 0.0848661, 0.156918, 0.299447, 0.573079, 1.13273", \
-            "0.0260109, 0.0499696, 0.0849061, 0.156922, 0.299352, 0.572962, 1.13277", \
-            "0.0428388, 0.0623097, 0.0897094, 0.156984, 0.299264, 0.572875, 1.13291", \
-            "0.0712671, 0.097456, 0.118813, 0.170591, 0.299693, 0.572873, 1.13282", \
-            "0.120408, 0.159581, 0.188979, 0.233434, 0.330556, 0.575112, 1.13294", \
-            "0.201615, 0.265176, 0.309672, 0.373146, 0.461898, 0.64062, 1.13817" \
+            "0.0182727, 0.0487278, 0.0847572, 0.156745, 0.299025, 0.572139, 1.13236", \
+            "0.019077, 0.0490147, 0.0846406, 0.156825, 0.298939, 0.572147, 1.13232", \
+            "0.0259894, 0.0499599, 0.0848383, 0.156834, 0.29884, 0.572033, 1.1322", \
+            "0.0428152, 0.0622898, 0.0898528, 0.15689, 0.298749, 0.571978, 1.13249", \
+            "0.071276, 0.097395, 0.118616, 0.170504, 0.299182, 0.571949, 1.13255", \
+            "0.120348, 0.159522, 0.188973, 0.233373, 0.330067, 0.574092, 1.1324", \
+            "0.201455, 0.264981, 0.309694, 0.37309, 0.461489, 0.6389, 1.1374" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0753848, 0.0764328, 0.0767414, 0.0766822, 0.075424, 0.073706, 0.0721057", \
-            "0.0745906, 0.0757768, 0.0762654, 0.0763744, 0.0752496, 0.0736153, 0.0720606", \
-            "0.0738106, 0.0748902, 0.0755035, 0.0758235, 0.0749324, 0.0734453, 0.0719742", \
-            "0.0731036, 0.0739232, 0.0745114, 0.074974, 0.074393, 0.0731467, 0.0718244", \
-            "0.0727056, 0.0731656, 0.07357, 0.0739611, 0.0736438, 0.0727224, 0.0716468", \
-            "0.0729454, 0.072954, 0.0730778, 0.0731874, 0.0729127, 0.0722715, 0.0715464", \
-            "0.0744008, 0.0737818, 0.0735146, 0.0732037, 0.0727084, 0.0720955, 0.071628" \
+            "0.0754628, 0.0765115, 0.0768177, 0.0767431, 0.0754423, 0.0737365, 0.0721392", \
+            "0.0746668, 0.0758498, 0.0763369, 0.0764302, 0.0752658, 0.0736438, 0.0720915", \
+            "0.0738813, 0.0749584, 0.0755659, 0.0758731, 0.0749453, 0.0734704, 0.072003", \
+            "0.0731671, 0.0739829, 0.0745664, 0.0750168, 0.0744031, 0.0731678, 0.0718476", \
+            "0.0727632, 0.0732186, 0.0736176, 0.0739974, 0.0736524, 0.072741, 0.0716637", \
+            "0.0729944, 0.072999, 0.0731197, 0.07322, 0.0729265, 0.0722905, 0.071564", \
+            "0.074444, 0.0738228, 0.0735529, 0.0732368, 0.0727329, 0.0721216, 0.0716516" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.00933905, 0.00627534, 0.00645598, 0.0066352, 0.00674991, 0.00680642, 0.00681745", \
-            "0.00760246, 0.00534567, 0.00571761, 0.00602398, 0.00621817, 0.0063135, 0.00635491", \
-            "0.00565014, 0.0041319, 0.00469612, 0.00518347, 0.00551105, 0.00568183, 0.00577259", \
-            "0.00511519, 0.00289591, 0.00353483, 0.00419657, 0.00470873, 0.00501386, 0.00518012", \
-            "0.00627166, 0.00199692, 0.00248137, 0.0031814, 0.00386093, 0.00434792, 0.0046482", \
-            "0.00877233, 0.00176402, 0.00188019, 0.00236588, 0.00303989, 0.00368065, 0.00415707", \
-            "0.0137996, 0.0027129, 0.00223547, 0.00226922, 0.00260954, 0.00317703, 0.00376674" \
+            "0.00909789, 0.00626253, 0.00645981, 0.00663792, 0.00674898, 0.00680494, 0.00681632", \
+            "0.00738071, 0.00533571, 0.00572062, 0.00602595, 0.00621657, 0.00631147, 0.00635344", \
+            "0.00546513, 0.00412471, 0.00469819, 0.00518463, 0.00550874, 0.00567914, 0.00577053", \
+            "0.00490318, 0.00288995, 0.00353624, 0.00419707, 0.00470606, 0.00501081, 0.00517867", \
+            "0.00597244, 0.00198798, 0.00248299, 0.00318221, 0.0038588, 0.00434567, 0.00464677", \
+            "0.00834694, 0.00174181, 0.0018839, 0.00236924, 0.00304106, 0.00368184, 0.00415891", \
+            "0.0131807, 0.00266644, 0.00224645, 0.00228116, 0.00262025, 0.00318778, 0.00377834" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0392648;
-      rise_capacitance : 0.0393006;
-      rise_capacitance_range (0.039255, 0.039302);
-      fall_capacitance : 0.039229;
-      fall_capacitance_range (0.0392086, 0.0392655);
+      capacitance : 0.0392962;
+      rise_capacitance : 0.0393322;
+      rise_capacitance_range (0.03929, 0.0393336);
+      fall_capacitance : 0.0392602;
+      fall_capacitance_range (0.0392441, 0.0392964);
       max_transition : 1.28;
     }
   }

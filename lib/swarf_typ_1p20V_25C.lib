@@ -40,14 +40,14 @@ library (swarf_typ_1p20V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 1088.95;
+    cell_leakage_power : 1089.76;
     leakage_power () {
       when : "!A";
-      value : 445.901;
+      value : 446.496;
     }
     leakage_power () {
       when : "A";
-      value : 1088.95;
+      value : 1089.76;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0230953, 0.0428411, 0.0667401, 0.114337, 0.19078, 0.330065, 0.615394", \
-            "0.0313465, 0.05122, 0.0751575, 0.122862, 0.19913, 0.338187, 0.622982", \
-            "0.0428621, 0.0684204, 0.0922556, 0.140024, 0.216458, 0.355135, 0.639301", \
-            "0.0576614, 0.0960347, 0.12662, 0.174327, 0.248657, 0.386331, 0.669599", \
-            "0.0756014, 0.132358, 0.178597, 0.241461, 0.311638, 0.443317, 0.719845", \
-            "0.0972708, 0.178352, 0.246979, 0.339379, 0.436041, 0.573714, 0.838014", \
-            "0.122217, 0.235723, 0.334131, 0.466127, 0.612678, 0.819575, 1.11852" \
+            "0.0230576, 0.0428311, 0.0667339, 0.114307, 0.190771, 0.330133, 0.615595", \
+            "0.0313533, 0.0511685, 0.0751387, 0.122832, 0.199128, 0.338236, 0.623124", \
+            "0.0429207, 0.0684067, 0.0922489, 0.140003, 0.216379, 0.355222, 0.63937", \
+            "0.0575473, 0.0960417, 0.126617, 0.17431, 0.248592, 0.386376, 0.669461", \
+            "0.0757911, 0.132406, 0.178588, 0.241404, 0.311695, 0.443449, 0.719709", \
+            "0.0972816, 0.17838, 0.246967, 0.339427, 0.436098, 0.573727, 0.838048", \
+            "0.121987, 0.235687, 0.33414, 0.466102, 0.612763, 0.819525, 1.11846" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0152538, 0.0440866, 0.0796212, 0.149618, 0.284657, 0.560857, 1.12143", \
-            "0.0188463, 0.0441289, 0.0795776, 0.149463, 0.284581, 0.560648, 1.1209", \
-            "0.0289938, 0.0498838, 0.0810375, 0.149583, 0.284559, 0.560331, 1.12061", \
-            "0.044308, 0.0700546, 0.0943311, 0.15327, 0.284677, 0.56031, 1.11988", \
-            "0.0680454, 0.106267, 0.136231, 0.182354, 0.303242, 0.569527, 1.12077", \
-            "0.103864, 0.161915, 0.207024, 0.265553, 0.384869, 0.640668, 1.16782", \
-            "0.163192, 0.247655, 0.315466, 0.403841, 0.577502, 0.848092, 1.34887" \
+            "0.0152155, 0.0440776, 0.0795469, 0.149577, 0.28465, 0.560883, 1.12101", \
+            "0.0188919, 0.0441901, 0.0795626, 0.14956, 0.284581, 0.560667, 1.12053", \
+            "0.0290172, 0.0499481, 0.0809933, 0.14954, 0.284416, 0.560345, 1.12053", \
+            "0.0447634, 0.0699409, 0.0944827, 0.153191, 0.284856, 0.56023, 1.12037", \
+            "0.0680013, 0.106238, 0.136235, 0.182415, 0.303436, 0.569302, 1.12032", \
+            "0.103846, 0.162007, 0.206848, 0.265825, 0.385224, 0.640768, 1.16713", \
+            "0.163339, 0.248255, 0.315005, 0.403914, 0.57742, 0.848324, 1.34856" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0206838, 0.0355382, 0.0526406, 0.086698, 0.154652, 0.289008, 0.551516", \
-            "0.0288923, 0.0444051, 0.0615498, 0.0956662, 0.163685, 0.29792, 0.560471", \
-            "0.0401987, 0.0621273, 0.0796436, 0.113802, 0.181812, 0.31603, 0.578452", \
-            "0.0553903, 0.0888905, 0.114031, 0.1503, 0.218292, 0.352476, 0.615016", \
-            "0.0751705, 0.125309, 0.163826, 0.217378, 0.291683, 0.425699, 0.688115", \
-            "0.0997891, 0.17349, 0.231676, 0.313352, 0.424004, 0.572985, 0.834823", \
-            "0.129503, 0.234711, 0.320175, 0.443266, 0.612001, 0.836516, 1.1302" \
+            "0.0206796, 0.0355273, 0.0526194, 0.0866684, 0.154601, 0.288642, 0.550772", \
+            "0.028884, 0.0443964, 0.0615351, 0.0956254, 0.163629, 0.297548, 0.559842", \
+            "0.0401871, 0.0621106, 0.0796207, 0.113776, 0.181766, 0.315622, 0.577912", \
+            "0.0553697, 0.088873, 0.114007, 0.150258, 0.218211, 0.352102, 0.614255", \
+            "0.0751418, 0.125285, 0.163795, 0.217343, 0.291633, 0.425323, 0.687281", \
+            "0.0997665, 0.173456, 0.231633, 0.3133, 0.423941, 0.572621, 0.834018", \
+            "0.129467, 0.234663, 0.320115, 0.443188, 0.611907, 0.835956, 1.12958" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0131273, 0.0318658, 0.0552138, 0.102147, 0.193405, 0.369131, 0.730232", \
-            "0.0166484, 0.0325023, 0.055335, 0.102148, 0.19329, 0.369105, 0.729629", \
-            "0.0262483, 0.0388358, 0.0577619, 0.10222, 0.193143, 0.368925, 0.729856", \
-            "0.041657, 0.0581929, 0.0726168, 0.108874, 0.193363, 0.369042, 0.729713", \
-            "0.0683302, 0.0903911, 0.11079, 0.141687, 0.20872, 0.370041, 0.729731", \
-            "0.12709, 0.142024, 0.172499, 0.216734, 0.277234, 0.40183, 0.731165", \
-            "0.258547, 0.225235, 0.269877, 0.337275, 0.427197, 0.541815, 0.79785" \
+            "0.0130189, 0.0317881, 0.0551931, 0.102076, 0.192985, 0.368524, 0.729736", \
+            "0.0165796, 0.0324421, 0.0551047, 0.102104, 0.192866, 0.368499, 0.729999", \
+            "0.0261585, 0.0388273, 0.0576507, 0.102153, 0.192681, 0.368403, 0.730045", \
+            "0.0414166, 0.0580728, 0.0726692, 0.108788, 0.192797, 0.368456, 0.730024", \
+            "0.0677293, 0.0903063, 0.110783, 0.141627, 0.208287, 0.369224, 0.729948", \
+            "0.124541, 0.141878, 0.172462, 0.216637, 0.276879, 0.401698, 0.730997", \
+            "0.25315, 0.224808, 0.269839, 0.337361, 0.426906, 0.541681, 0.796738" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0938339, 0.0953968, 0.0960156, 0.0961535, 0.0956954, 0.0955456, 0.0963929", \
-            "0.0929431, 0.0942935, 0.0950749, 0.0954774, 0.0952767, 0.0952833, 0.0962157", \
-            "0.092549, 0.0932725, 0.0939523, 0.0945214, 0.0946004, 0.0948626, 0.0959535", \
-            "0.0934238, 0.0931704, 0.0933362, 0.0936279, 0.0938167, 0.0943426, 0.0956291", \
-            "0.0972632, 0.0955952, 0.094848, 0.0941847, 0.0937757, 0.0941773, 0.0955312", \
-            "0.10767, 0.103835, 0.101614, 0.0991761, 0.0970031, 0.0960636, 0.0966989", \
-            "0.132064, 0.124897, 0.120286, 0.114905, 0.109422, 0.105046, 0.102815" \
+            "0.0939008, 0.0954611, 0.0960731, 0.0961999, 0.0957261, 0.0955844, 0.0964248", \
+            "0.0930073, 0.0943484, 0.0951257, 0.0955222, 0.0952979, 0.0953175, 0.0962467", \
+            "0.0926078, 0.0933286, 0.0939987, 0.0945513, 0.0946207, 0.0948921, 0.0959792", \
+            "0.0934827, 0.0932208, 0.0933854, 0.0936672, 0.0938425, 0.09437, 0.0956636", \
+            "0.0973334, 0.0956612, 0.09491, 0.0942381, 0.0938172, 0.0942234, 0.0955728", \
+            "0.107773, 0.103936, 0.101712, 0.0992691, 0.0970892, 0.0961471, 0.0967847", \
+            "0.132248, 0.125082, 0.120472, 0.115091, 0.109606, 0.105232, 0.102995" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0169191, 0.00543912, 0.00546074, 0.00583107, 0.00605392, 0.00618163, 0.00623607", \
-            "0.013421, 0.00371265, 0.0041134, 0.00470837, 0.00508865, 0.0053012, 0.0054137", \
-            "0.0135103, 0.0021771, 0.00269508, 0.00347804, 0.00405453, 0.00440511, 0.00459943", \
-            "0.0195745, 0.00199097, 0.00193049, 0.00258168, 0.00325877, 0.00374533, 0.00405615", \
-            "0.0316875, 0.00518728, 0.00319508, 0.00304307, 0.0033276, 0.00375267, 0.00408549", \
-            "0.0553042, 0.0161327, 0.00929826, 0.00737499, 0.00616737, 0.00568542, 0.00561737", \
-            "0.101852, 0.0469679, 0.0265098, 0.0211342, 0.0166434, 0.0133169, 0.0113316" \
+            "0.016345, 0.00532798, 0.00546054, 0.00583154, 0.00605229, 0.00618004, 0.00623477", \
+            "0.0129101, 0.00363572, 0.00411349, 0.00470895, 0.00508692, 0.00529951, 0.00541228", \
+            "0.0129715, 0.00212136, 0.00269731, 0.00348007, 0.0040545, 0.00440519, 0.00459988", \
+            "0.018894, 0.00191016, 0.00193877, 0.00259071, 0.00326578, 0.00375238, 0.00406512", \
+            "0.030661, 0.00494311, 0.00322043, 0.00307086, 0.00335477, 0.00377957, 0.00411295", \
+            "0.053802, 0.0154602, 0.00935901, 0.0074489, 0.0062418, 0.00576284, 0.00569395", \
+            "0.0995042, 0.0454418, 0.0265918, 0.0213122, 0.0168246, 0.0135009, 0.0115193" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0407771;
-      rise_capacitance : 0.040801;
-      rise_capacitance_range (0.0407789, 0.0408026);
-      fall_capacitance : 0.0407533;
-      fall_capacitance_range (0.0407438, 0.040795);
+      capacitance : 0.0408104;
+      rise_capacitance : 0.0408337;
+      rise_capacitance_range (0.0408115, 0.0408353);
+      fall_capacitance : 0.0407871;
+      fall_capacitance_range (0.0407783, 0.0408275);
       max_transition : 1.28;
     }
   }

@@ -215,8 +215,8 @@ MC = "w=2.09, fingers=3"
     ("nx=2", "nx=0", "Q1 nx = 0, where the npn13G2 PCell takes 1 to 10"),
     ("nx=2", "nx=11", "Q1 nx = 11, where the npn13G2 PCell takes 1 to 10"),
     ("sites=80", "sites=0", "sw_bnd_inv_x8 sites = 0, where a cell takes at least 1"),
-    ('"MNX": Device("nmos", gate="A", w=0.52),',
-     '"MNX": Device("nmos", gate="A", w=0.52),\n        "MZZ": Device("nmos", gate="A", w=0.30),',
+    ('"MNX": Device("nmos", gate="A", w=0.54),',
+     '"MNX": Device("nmos", gate="A", w=0.54),\n        "MZZ": Device("nmos", gate="A", w=0.30),',
      "MZZ stands in devices but in no string"),
 ])
 def test_a_value_the_drawing_cannot_take_is_refused_by_name(refusing, capsys, old, new, message):

@@ -519,8 +519,8 @@ def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path, period, share_name)
 
 # tests/cases/safety/copy_clock.sp, with its own copy of Q1 at Nx = 2 and 16 periods in every run
 # at T_min, run by ngspice with the header that simulate writes, on the extracted netlist of the cell
-# whose MNX is one finger of 0.52 um
-TODAY = {"10f": (1.2730, 0.24301, 0.42778), "2p": (1.2027, 0.51045, 3.2312)}
+# whose MNX is one finger of 0.54 um
+TODAY = {"10f": (1.2729, 0.24257, 0.41966), "2p": (1.2027, 0.52213, 3.2896)}
 
 
 @pytest.mark.parametrize("cload", list(TODAY))
