@@ -66,8 +66,9 @@ def simulate(folder, deck, cell, kit):
     log.write_text(console)
 
     # the deck's verdicts, then errors it does not judge
-    # When the last transient stops early, ngspice adds that it ran nothing, so a sweep whose deck
-    # found a stopped transient fails on that alone.
+    # A deck that printed no peaks fails the bench with its own reason, so that no share stands
+    # without the peaks of the same runs. When the last transient stops early, ngspice adds that it
+    # ran nothing, so such a sweep fails on the deck's reason alone.
     figures, verdicts = {}, []
     for line in done.stdout.splitlines():
         if found := FIGURE.match(line):
@@ -75,22 +76,20 @@ def simulate(folder, deck, cell, kit):
                 figures[found[1]] = float(found[2])
         elif found := VERDICT.match(line):
             verdicts.append(found[1])
-    stopped = any(verdict.startswith("no peaks") for verdict in verdicts)
+    void = [verdict for verdict in verdicts if verdict.startswith("no peaks")]
+    if void:
+        raise BenchError(f"{folder.name}: {void[0]}")
     errors = [line.strip() for line in console.splitlines() if ERROR.search(line) and not EXPECTED.search(line)]
-    if errors and not stopped:
+    if errors:
         raise BenchError(f"ngspice: {errors[0]} (see {log})")
-    peaks = [name for name in PEAKS if name in figures]
-    if len(peaks) != (0 if stopped else len(PEAKS)):
+    if any(name not in figures for name in PEAKS):
         raise BenchError(f"ngspice printed neither the peaks nor why there are none (see {log})")
     return figures, verdicts
 
 
 def worst(runs):
-    """The greatest peaks and the least shares over the inputs, each only where every input gave it."""
-    figures = {}
-    for name in PEAKS:
-        if all(name in found for found in runs):
-            figures[name] = max(found[name] for found in runs)
+    """The greatest peaks over the inputs, and the least shares, each only where every input gave it."""
+    figures = {name: max(found[name] for found in runs) for name in PEAKS}
     for name in SHARES:
         if all(name in found for found in runs):
             figures[name] = min(found[name] for found in runs)
@@ -104,15 +103,10 @@ def run(arguments):
     description = pins_of([arguments.view], cell)
 
     # one sweep for each input
-    # A sweep whose deck printed no peaks fails the bench with the deck's reason, so that no share
-    # stands without the peaks of the same runs.
     runs, notes = [], []
     for pin, ports in edges(description, cell, OUTPUT):
         nets = " ".join(ports.values())
         found, verdicts = simulate(folder / pin, deck_text(Path(arguments.deck), header, cell, nets, cload), cell, kit)
-        void = [verdict for verdict in verdicts if verdict.startswith("no peaks")]
-        if void:
-            raise BenchError(f"{pin}: {void[0]}")
         runs.append(found)
         notes += [f"{pin}: {verdict}" for verdict in verdicts]
     return worst(runs), notes
