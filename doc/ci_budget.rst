@@ -109,7 +109,7 @@ Each stage that simulates one cell is measured alone below and projected to the 
      - about 24 s, once for each cell and corner
      - within the spec benches' 60 core-s per cell and corner
 
-Every stage of the table but the spec benches fits its budget for one cell. The spec benches pass their 60 core-s per cell and corner at every corner since the safety bench clocks A at T_min from both resting states (see below), and signoff/pending holds plan:budget:spec_benches until they fit. The spec benches ran about twice as fast in the rounds at 2a9d494 as in the earlier runs of the other rows. At 27c6a26 the same commands took 57.3 and 58.9 core-s for the safety bench and 8.7 and 9.2 for the rise bench at typ and slow, and a second run at 9b2e71a gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run. In each round we also ran the safety deck of 7d200a7, which differs from that of 27c6a26 only in the words its control lines compare with, and it took 26.6 to 31.9 core-s at typ and 27.4 to 33.3 at slow. Over the three rounds the new deck took 0.68 of its time at typ and 0.66 at slow. At that ratio the run at 27c6a26 would have given 47.8 core-s for the spec benches at typ and 48.1 at slow, 20% under the budget.
+Every stage of the table but the spec benches fits its budget for one cell. The spec benches exceed their 60 core-s per cell and corner at every corner since the safety bench clocks A at T_min from both resting states (see below), and signoff/pending holds plan:budget:spec_benches until they fit. The spec benches ran about twice as fast in the rounds at 2a9d494 as in the earlier runs of the other rows. At 27c6a26 the same commands took 57.3 and 58.9 core-s for the safety bench and 8.7 and 9.2 for the rise bench at typ and slow, and a second run at 9b2e71a gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run. In each round we also ran the safety deck of 7d200a7, which differs from that of 27c6a26 only in the words its control lines compare with, and it took 26.6 to 31.9 core-s at typ and 27.4 to 33.3 at slow. Over the three rounds the new deck took 0.68 of its time at typ and 0.66 at slow. At that ratio the run at 27c6a26 would have given 47.8 core-s for the spec benches at typ and 48.1 at slow, 20% under the budget.
 
 Benches on the cell's own Q1
 ----------------------------
