@@ -48,14 +48,21 @@ let undecided = 0
 
 * SWEEP
 * The 2 ns period is T_min. Its runs start from each resting state of A and go on until the peak
-* collector current no longer grows. The 6 ns period lets Y settle at 1 pF and above, where the
-* T_min run under-reads the reverse VEB, and lets QB come nearer Y before Y falls, where the
-* T_min run under-reads the collector current at small loads. The share is taken from it,
-* since at 2 pF and a slow input Y may not reach VDD/2 within T_min.
-foreach period_value 2n 6n
+* collector current no longer grows. The periods from 2.2 to 3 ns give A one pulse of 1.1 to
+* 1.5 ns from rest low. The rise after such a pulse starts while Y is still falling at 2 pF, from
+* X and QB where the pulse left them, so a single pulse can drive Q1 harder than any clock. The
+* 6 ns period lets Y settle at 1 pF and above, where the T_min run under-reads the reverse VEB,
+* and lets QB come nearer Y before Y falls, where the T_min run under-reads the collector current
+* at small loads. The share is taken from it, since at 2 pF and a slow input Y may not reach
+* VDD/2 within T_min.
+foreach period_value 2n 2.2n 2.4n 2.5n 2.6n 2.8n 3n 6n
+  let pulse = $period_value gt 2n and $period_value lt 6n
   set rest_values = ( 1 )
   if $period_value eq 2n
     set rest_values = ( 1 0 )
+  end
+  if pulse
+    set rest_values = ( 0 )
   end
   foreach rest_value $rest_values
     foreach slew_value 20p 100p 400p
@@ -79,8 +86,11 @@ foreach period_value 2n 6n
 
       * periods of the run
       * A T_min run first gives A four periods, then twice as many while its last period raised the
-      * peak current by more than 1%, up to 32.
+      * peak current by more than 1%, up to 32. A pulse ends where A's next period would start.
       let periods = 4
+      if pulse
+        let periods = 1
+      end
       let growing = 1
       while growing
 
@@ -168,39 +178,41 @@ foreach period_value 2n 6n
       end
 
       * share of the rise on A's second fall
-      * The measures print "name = value", which signoff would read as figures, so they go to
-      * measures.txt in the run folder. A failed measure still reports on the console, and keeps
-      * the -1 set here, so no share is taken from it. At T_min the share counts only where Y
-      * crosses VDD/2 before A's next rise.
-      let half = v(vdd)[0] / 2
-      let top = 0.99 * v(vdd)[0]
-      let edge = -1
-      let crossing = -1
-      let measured = 0
-      meas tran edge when v(a)=$&top fall=2 >> measures.txt
-      if edge gt 0
-        meas tran crossing when v(y)=$&half rise=1 td=$&edge >> measures.txt
-      end
-      if complete and crossing gt edge and edge gt 0 and crossing lt next_edge
-        meas tran emitter_charge integ i(v.xdut.vq1_emitter) from=$&edge to=$&crossing >> measures.txt
-        meas tran load_charge integ i(vload) from=$&edge to=$&crossing >> measures.txt
-        let share = 100 * emitter_charge / load_charge
-        let measured = 1
-      end
-      if $period_value eq 6n
-        let share_runs = share_runs + 1
-        if measured
-          let shares = shares + 1
-          if share lt share_least
-            let share_least = share
-          end
+      if not pulse
+        * The measures print "name = value", which signoff would read as figures, so they go to
+        * measures.txt in the run folder. A failed measure still reports on the console, and keeps
+        * the -1 set here, so no share is taken from it. At T_min the share counts only where Y
+        * crosses VDD/2 before A's next rise.
+        let half = v(vdd)[0] / 2
+        let top = 0.99 * v(vdd)[0]
+        let edge = -1
+        let crossing = -1
+        let measured = 0
+        meas tran edge when v(a)=$&top fall=2 >> measures.txt
+        if edge gt 0
+          meas tran crossing when v(y)=$&half rise=1 td=$&edge >> measures.txt
         end
-      else
-        let tmin_runs = tmin_runs + 1
-        if measured
-          let tmin_shares = tmin_shares + 1
-          if share lt tmin_least
-            let tmin_least = share
+        if complete and crossing gt edge and edge gt 0 and crossing lt next_edge
+          meas tran emitter_charge integ i(v.xdut.vq1_emitter) from=$&edge to=$&crossing >> measures.txt
+          meas tran load_charge integ i(vload) from=$&edge to=$&crossing >> measures.txt
+          let share = 100 * emitter_charge / load_charge
+          let measured = 1
+        end
+        if $period_value eq 6n
+          let share_runs = share_runs + 1
+          if measured
+            let shares = shares + 1
+            if share lt share_least
+              let share_least = share
+            end
+          end
+        else
+          let tmin_runs = tmin_runs + 1
+          if measured
+            let tmin_shares = tmin_shares + 1
+            if share lt tmin_least
+              let tmin_least = share
+            end
           end
         end
       end

@@ -94,7 +94,7 @@ What signoff judges
 
 `signoff run signoff/swarf.toml` is the sign-off, and only a run whose last line is SIGNOFF PASS signs a cell off. signoff runs the kit's DRC on each cell, lays it beside a list of sg13g2_stdcell cells, and runs LVS against the schematic with the npn13G2 emitter counts compared. It also checks the LEF, simulates the extracted netlist against the Verilog and Liberty in ngspice at both corners, reads our Liberty with OpenSTA and Yosys, simulates its tables again at a grid point and at each sharp bend, compares the committed LEF, Liberty and Verilog with fresh ones, and makes sure no cell equals a kit cell. Its routed check takes the block of block/, placed and routed with our cells, and runs the kit's DRC and LVS on its GDS. swarf never reimplements or rejudges any of these checks.
 
-Our own figures enter as benches with specification rows, and our faults as entries that must turn a passing item into a failing one. The fault npn_nx_changed alters Q1's emitter count and must fail LVS. The safety bench runs on the extracted netlist at each corner, over loads from 10 fF to 2 pF, input slews of 20, 100 and 400 ps, and periods of 2 and 6 ns, with every falling edge after a rising one. At T_min, 2 ns, A runs as a clock from each of its resting states, first for four periods and then for twice as many while the last period raised the peak collector current by more than 1%. A run whose last period still raises it at 32 periods leaves the bench without peaks. It measures the cell's own Q1 through 0 V sources that it puts in series with Q1's collector, base and emitter in a copy of the netlist, and divides the collector current by the emitters that the netlist gives Q1, Nx times m. A netlist without one npn13G2, or whose npn13G2 gives no whole Nx, fails the bench with one line.
+Our own figures enter as benches with specification rows, and our faults as entries that must turn a passing item into a failing one. The fault npn_nx_changed alters Q1's emitter count and must fail LVS. The safety bench runs on the extracted netlist at each corner, over loads from 10 fF to 2 pF, input slews of 20, 100 and 400 ps, and periods of 2 and 6 ns, with every falling edge after a rising one. At T_min, 2 ns, A runs as a clock from each of its resting states, first for four periods and then for twice as many while the last period raised the peak collector current by more than 1%. A run whose last period still raises it at 32 periods leaves the bench without peaks. From rest low, A also gives one pulse at each period of 2.2, 2.4, 2.5, 2.6, 2.8 and 3 ns, high for half of it, and the run ends where the next period would start. The rise after such a pulse depends only on how long A was high, and it meets Y still falling at 2 pF with X and QB where the pulse left them. It measures the cell's own Q1 through 0 V sources that it puts in series with Q1's collector, base and emitter in a copy of the netlist, and divides the collector current by the emitters that the netlist gives Q1, Nx times m. A netlist without one npn13G2, or whose npn13G2 gives no whole Nx, fails the bench with one line.
 
 ===================  ==================================  ===================================
 Row                  Limit                               Basis

@@ -23,15 +23,21 @@ VDD = 1.2
 
 FIGURES = {"vce_peak", "veb_reverse_peak", "ic_peak_per_emitter_ma", "q1_share_pct", "q1_share_tmin_pct"}
 PEAKS = FIGURES - {"q1_share_pct", "q1_share_tmin_pct"}
-PERIODS = "foreach period_value 2n 6n"
+PERIODS = "foreach period_value 2n 2.2n 2.4n 2.5n 2.6n 2.8n 3n 6n"
 RESTS = "foreach rest_value $rest_values"
 SLEWS = "foreach slew_value 20p 100p 400p"
 TRAN = "tran 1p $&stop 0 40p"
+
+# the clock runs, which the stub numbers 0 to 8 in the order of the sweep
 RUNS = [(period, rest, slew) for period, rests in (("2n", "1 0"), ("6n", "1")) for rest in rests.split()
         for slew in ("20p", "100p", "400p")]
 FIRST_REST_LOW_RUN = 3
 FIRST_SHARE_RUN = 6
 LAST_RUN = len(RUNS) - 1
+
+# one pulse of A from rest low at each period from 2.2 to 3 ns, between the 2 and 6 ns runs
+PULSES = ["2.2n", "2.4n", "2.5n", "2.6n", "2.8n", "3n"]
+SWEEP = len(RUNS) + 3 * len(PULSES)
 
 # what tests/cases/safety_stub.cdl gives its extreme run
 UNDERSHOOT = 0.08
@@ -110,9 +116,11 @@ def narrowed(body, period, rest, slew):
             .replace(SLEWS, f"foreach slew_value {slew}"))
 
 
-def stub_params(extreme=0, stuck_from=len(RUNS), stop_run=len(RUNS), tmin_least=0, growth_periods=0, growth_step=0):
+def stub_params(extreme=0, stuck_from=len(RUNS), stop_run=len(RUNS), tmin_least=0, growth_periods=0, growth_step=0,
+                pulse_step=0, pulse_window=(0, 0)):
     return {"stub_extreme": extreme, "stub_stuck_from": stuck_from, "stub_stop_run": stop_run,
-            "stub_tmin_least": tmin_least, "stub_growth_periods": growth_periods, "stub_growth_step": growth_step}
+            "stub_tmin_least": tmin_least, "stub_growth_periods": growth_periods, "stub_growth_step": growth_step,
+            "stub_pulse_step": pulse_step, "stub_pulse_from": pulse_window[0], "stub_pulse_to": pulse_window[1]}
 
 
 def logged(folder):
@@ -307,6 +315,55 @@ def test_peak_growing_in_the_32nd_period_fails_the_bench(tmp_path, growth_period
         assert set(figures) == FIGURES
 
 
+# PULSES FROM REST LOW
+
+def test_pulse_is_one_period_from_rest_low_with_no_share(tmp_path):
+    body = narrowed(DECK.read_text(), "2.5n", "$rest_values", "20p 100p 400p")
+    (tmp_path / "run").mkdir()
+    deck = tmp_path / "pulse.sp"
+    deck.write_text(body)
+    figures, code, console = simulate(tmp_path / "run", STUB, stub_params(), deck=deck, probes="v(a)")
+    assert code == 0, console
+    assert set(figures) == PEAKS
+    assert "in 0 of 0 runs at 6 ns" in console
+    assert "in 0 of 0 runs at T_min" in console
+
+    # the last of the three runs, from A low until A's next period would start
+    data = np.loadtxt(tmp_path / "run" / "A" / "probes.txt")
+    assert data[0, 1] == pytest.approx(0, abs=1e-6)
+    assert data[-1, 0] == pytest.approx(100e-12 + 2.5e-9, rel=1e-3)
+
+
+# A step of 0.15 V, past the stub's extreme run, lifts Y's rise after a high phase of A of 1.05 to
+# 1.15 ns, the pulse at 2.2 ns alone, or of 1.45 to 1.55 ns, the pulse at 3 ns alone. Without it
+# the pulses read low.
+@pytest.mark.parametrize("window, pulse", [((1.05, 1.15), "2.2n"), ((1.45, 1.55), "3n"), (None, None)],
+                         ids=["first_pulse", "last_pulse", "no_step"])
+def test_peak_of_a_pulse_is_in_the_worst(tmp_path, window, pulse):
+    params = stub_params(pulse_step=0.15 if window else 0, pulse_window=window or (0, 0))
+    (tmp_path / "sweep").mkdir()
+    figures, code, console = simulate(tmp_path / "sweep", STUB, params)
+    assert code == 0, console
+    assert set(figures) == FIGURES
+
+    current = "ic_peak_per_emitter_ma"
+    pulses = {}
+    for period in PULSES:
+        (tmp_path / period).mkdir()
+        found, code, console = simulate(tmp_path / period, STUB, params, runs=(period, "$rest_values", "20p 100p 400p"))
+        assert code == 0, console
+        pulses[period] = found[current]
+    clocks, code, console = simulate(tmp_path, STUB, params, runs=("2n 6n", "$rest_values", "20p 100p 400p"))
+    assert code == 0, console
+
+    if pulse:
+        assert figures[current] == pytest.approx(pulses[pulse], rel=1e-5)
+        assert pulses[pulse] > 1.1 * max([clocks[current]] + [pulses[other] for other in PULSES if other != pulse])
+    else:
+        assert figures[current] == pytest.approx(clocks[current], rel=1e-5)
+        assert clocks[current] > 1.1 * max(pulses.values())
+
+
 # FAILED MEASUREMENTS AND MISSING INPUTS
 
 @pytest.mark.parametrize("stuck_from, shares", [
@@ -337,7 +394,7 @@ def test_sweep_leaves_no_stray_file(tmp_path):
                          ids=["first_run", "first_rest_low_run", "first_6ns_run", "last_run"])
 def test_run_that_ends_early_fails_the_bench(tmp_path, stop_run):
     figures, code, console = simulate(tmp_path, STUB, stub_params(stop_run=stop_run))
-    failure(figures, code, console, f"safety: A: no peaks: {LAST_RUN} of {len(RUNS)} runs reached their stop time")
+    failure(figures, code, console, f"safety: A: no peaks: {SWEEP - 1} of {SWEEP} runs reached their stop time")
     assert "Timestep too small" in console
 
     # the stub's runs cross VDD/2 before they stop, and the deck still gives a stopped run's period no share
@@ -517,10 +574,10 @@ def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path, period, share_name)
 
 # THE CELL
 
-# tests/cases/safety/copy_clock.sp, with its own copy of Q1 at Nx = 2 and 16 periods in every run
-# at T_min, run by ngspice with the header that simulate writes, on the extracted netlist of the cell
-# whose MNX is one finger of 0.54 um
-TODAY = {"10f": (1.2729, 0.24257, 0.41966), "2p": (1.2027, 0.52213, 3.2896)}
+# tests/cases/safety/copy_clock.sp, with its own copy of Q1 at Nx = 2, 16 periods in every run at
+# T_min and single pulses that run on past the bench's, run by ngspice with the header that
+# simulate writes, on the extracted netlist of the cell whose MNX is one finger of 0.54 um
+TODAY = {"10f": (1.2729, 0.24257, 0.41966), "2p": (1.2027, 0.52213, 3.8624)}
 
 
 @pytest.mark.parametrize("cload", list(TODAY))

@@ -15,6 +15,9 @@
 * The forward VBE on the falling edge of a 2 ns run rises by stub_growth_step in each of its
 * periods 1 to stub_growth_periods, counting from 0, and stays flat after them. Each step comes
 * 30 ps before its period starts, while A is at a rail.
+* The forward VBE on Y's rise grows by stub_pulse_step where the high phase of A before it lasted
+* from stub_pulse_from to stub_pulse_to ns, timed between A's crossings of VDD/2, as in a pulse
+* of the bench's periods from 2.2 to 3 ns.
 * The run stub_stop_run ends early, at 7.1 ns in a 2 ns run, one edge before its fourth period
 * ends, and at 9.1 ns, A's last rise, in a 6 ns run. Q1 draws its currents from the ideal
 * sources on QB and Y, so they follow its Nx alone.
@@ -44,11 +47,22 @@ bstuck stuck VSS v = v(known, VSS) * (v(run, VSS) > {stub_stuck_from - 0.5})
 bstops stops VSS v = v(known, VSS) * (abs(v(run, VSS) - {stub_stop_run}) < 0.5)
 bgrowth growth VSS v = v(known, VSS) * (v(run, VSS) < 5.5) * {stub_growth_step}
 + * min(max(floor((time - 70p) / 2n), 0), {stub_growth_periods})
+* length of A's last high phase, 1 V a ns
+* high_time counts while A is high and drops to 0 when A falls. phase follows it while A is high
+* and holds it after. Both start from 0 at the operating point, where neither node may float. The
+* step waits for A's fall to cross VDD/2, so that it never takes the length of a phase still counting.
+bhigh_count VSS high_time i = (v(A, VSS) > 0.5 * v(VDD, VSS) ? (time > 0 ? 1u : -1m * v(high_time, VSS))
++ : -1m * v(high_time, VSS))
+chigh_time high_time VSS 1f
+bphase_follow VSS phase i = (v(A, VSS) > 0.5 * v(VDD, VSS) || time <= 0 ? 1m : 0) * v(high_time, phase)
+cphase phase VSS 1f
+bpulse pulse_step VSS v = {stub_pulse_step} * (v(A, VSS) < 0.5 * v(VDD, VSS))
++ * (v(phase, VSS) > {stub_pulse_from}) * (v(phase, VSS) < {stub_pulse_to})
 bundershoot undershoot VSS v = {undershoot_on} * (0.01 + 0.005 * v(index, VSS) + v(extreme, VSS) * (0.07 - 0.005 * v(index, VSS)))
 breverse reverse VSS v = {reverse_on} * (0.3 + 0.03 * v(index, VSS) + v(extreme, VSS) * (0.4 - 0.03 * v(index, VSS)))
 bfall fall_forward VSS v = 0.86 + 0.005 * v(index, VSS) + v(extreme, VSS) * (0.09 - 0.005 * v(index, VSS))
 + + v(growth, VSS)
-brise rise_forward VSS v = 0.84 - 0.34 * v(least_share, VSS)
+brise rise_forward VSS v = 0.84 - 0.34 * v(least_share, VSS) + v(pulse_step, VSS)
 bswing swing VSS v = 1 - 0.6 * v(stuck, VSS)
 
 * lags of A
