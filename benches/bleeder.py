@@ -17,10 +17,12 @@ START = 100e-12
 STEP = 1e-12
 
 # Each edge has 16 ns, eight times T_min, and a decay that the window cannot hold fails the run. The
-# step follows the truncation error near the edges, and a cap of 100 ps moved no decay time by more
-# than 0.6% against 20 ps, at typ and slow, from 10 fF to 2 pF.
+# step follows the truncation error near the edges, and the cap bounds it between them. A cap of
+# 100 ps moved no decay time by more than 0.6% against 20 ps, from 10 fF to 2 pF at typ and slow,
+# but on the cell's netlist at typ and 50 fF it let Q1's self-heating go to NaN during the fall of
+# Y and stopped the run. The cap is 40 ps, as in the safety deck.
 WINDOW = 16e-9
-MAX_STEP = 100e-12
+MAX_STEP = 40e-12
 
 # C1 has decayed once V(X) - V(QB) stays within this share of its peak excursion from rest.
 DECAYED = 0.1
