@@ -20,4 +20,5 @@ MBN QB A Y VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
 * pre-driver
 MPX X A VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8
 MNX X A VSS VSS sg13_lv_nmos w=0.54u l=0.13u
+MNXY X A Y VSS sg13_lv_nmos w=2.22u l=0.13u ng=3
 .ENDS

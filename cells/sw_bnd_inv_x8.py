@@ -21,6 +21,7 @@ CELL = CellDescription(
         "MBN": Device("nmos", gate="A", w=0.74),
         "MBP": Device("pmos", gate="A", w=0.30),
         "MNX": Device("nmos", gate="A", w=0.54),
+        "MNXY": Device("nmos", gate="A", w=0.74),
         "MPX": Device("pmos", gate="A", w=1.12),
     },
 
@@ -32,8 +33,12 @@ CELL = CellDescription(
         String("pmos", 2.04, "Y MP VDD MP Y MP VDD MP Y MP VDD MP Y MP VDD MP Y"),
     ],
     # pre-driver
+    # MNXY resets X onto Y, so that X stays near Y while Y falls, and the narrow MNX finishes X's
+    # fall to VSS. Y's Metal2 bar takes the gap between the rows, so the columns of X join on a
+    # Metal2 track of their own.
+    tracks={"X": 5.36},
     upper=[
-        String("nmos", 0.51, "X MNX VSS"),
+        String("nmos", 0.0, "VSS MNX X MNXY Y MNXY X MNXY Y"),
         String("pmos", 0.0, "VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD MPX X MPX VDD"),
     ],
 )

@@ -27,13 +27,15 @@ The signal pins are Metal1 outside the bipolar column, so the router never reach
 Driver circuit
 --------------
 
-The circuit follows "A new BiCMOS circuit for driving large capacitive loads", sections 3 and 4. SG13G2 gives us no vertical pnp, so we port it as BiNMOS. The pre-driver, MPX and MNX, inverts A onto node X, which rises whenever Y must rise. X couples charge through MC into QB, the base of Q1, and Q1 with its collector on VDD drives the first part of the rising edge of Y. An emitter follower alone stops about one VBE short of VDD, so MP carries Y to the rail, and MN pulls Y down.
+The circuit follows "A new BiCMOS circuit for driving large capacitive loads", sections 3 and 4. SG13G2 gives us no vertical pnp, so we port it as BiNMOS. The pre-driver inverts A onto node X, which rises whenever Y must rise. MPX pulls X up, and MNXY and MNX pull it down, onto Y and onto VSS. X couples charge through MC into QB, the base of Q1, and Q1 with its collector on VDD drives the first part of the rising edge of Y. An emitter follower alone stops about one VBE short of VDD, so MP carries Y to the rail, and MN pulls Y down.
 
 MC has only X and QB on its plates. It sees less than a threshold voltage, and with its body on a supply it would couple through its overlap alone, so Q1 would never turn on. MC is therefore a PMOS in its own NWell with its gate on QB and its drain, source and well on X. That well keeps 1.8 um from the VDD well (NW.b1).
 
 The bleeder returns QB to Y, never to VSS, so that the emitter-base junction never sees the whole supply in reverse. The npn13G2's minimum BVEBO is 1.0 V. The bleeder is a pair that conducts at both levels. MBP conducts while A is low. MBN conducts while A is high, and since A drives it together with MN, it clamps QB to Y as soon as A rises. The falling edge thus never rests on a delay of X.
 
-Equation (1) of the paper sizes the bleeder so that C1 decays to 10% within half the shortest period, T_min = 2 ns. MBP works against the boost, because it conducts during the rise and drains QB while Q1 needs it high, so it stays a PMOS of 0.3 um at the least length. After a fall, X and QB relax together through MNX and MBN. MBN is two fingers of 0.74 um, since a third loads QB until Q1's share at typ falls under its row. MNX is one finger of 0.54 um, which sets how far X falls within T_min / 2. At T_min into 2 pF, Y is still up to 0.2 V above VSS when it rises again, with QB above it, and an X already at VSS would couple its whole swing onto QB and drive Q1 past 3.5 mA per emitter. A narrower MNX leaves X higher after each period, so that Q1's share on later rises at T_min settles under its row. C1 therefore decays within T_min / 2 after neither edge, and signoff/pending gives the decay at each load.
+Equation (1) of the paper sizes the bleeder so that C1 decays to 10% within half the shortest period, T_min = 2 ns. MBP works against the boost, because it conducts during the rise and drains QB while Q1 needs it high, so it stays a PMOS of 0.3 um at the least length. After a fall, X and QB relax together through the pre-driver's NMOS and MBN. MBN is two fingers of 0.74 um, since a third loads QB until Q1's share at typ falls under its row.
+
+X falls through MNXY, three fingers of 0.74 um from X to Y, and through MNX, one finger of 0.54 um to VSS. Into 2 pF, Y is still falling when a pulse of A of 1.1 to 1.5 ns ends, with QB near it. An X already at VSS would then couple its whole swing onto QB from that higher start and drive Q1 past 3.5 mA per emitter. MNXY holds X near Y while Y falls, so a shorter high phase of A leaves X a smaller swing and Q1 less current, not more. At light loads, where Y falls fast, MNXY brings X down with it. MNX takes X the rest of the way to VSS, so that X's swing, and with it Q1's share on the later rises of a T_min clock, stays close to that of a settled edge. MNXY adds to A's capacitance and to the energy of a cycle, as doc/compare/sw_bnd_inv_x8.rst gives. C1 comes within 10% of its rest within T_min / 2 after a fall at 10 fF at every corner and at 0.5 pF at typ, and after no rise. signoff/pending gives the decay at each load.
 
 ====  =========  ======================================
 Port  Direction  Function
@@ -56,6 +58,7 @@ MBN     sg13_lv_nmos  QB to Y, G A              1.48 um in 2 fingers            
 MP      sg13_lv_pmos  Y to VDD, G A             7.84 um in 8 fingers                full swing
 MN      sg13_lv_nmos  Y to VSS, G A             5.92 um in 8 fingers                pull-down
 MPX     sg13_lv_pmos  X to VDD, G A             8.96 um in 8 fingers                pre-driver
+MNXY    sg13_lv_nmos  X to Y, G A               2.22 um in 3 fingers                pre-driver onto Y
 MNX     sg13_lv_nmos  X to VSS, G A             0.54 um                             pre-driver
 ======  ============  ========================  ==================================  =======================
 
@@ -113,7 +116,7 @@ fall_over_slow_views at most 1.05 over the range         the slow views bound th
 
 The device-safety rows and the decay of C1 run at all three corners. q1_share, q1_share_tmin, npn_rise_ratio and leakage_ratio run at typ and slow, and the bench views at typ and slow over its temperatures.
 
-The bench bleeder drives A at 20 and 400 ps slews and gives each output edge 16 ns, eight times T_min, failing a decay that does not end within it. It times V(X) - V(QB) from the input's 50% crossing until it stays within 10% of its peak excursion from rest, the rest being the operating point of the state after the edge. It finds X as the plate of the MOS capacitor on Q1's base in the netlist. The safety bench takes q1_share_tmin on the rise that follows A's second fall in each 2 ns run, from either resting state, as it takes q1_share on that of its 6 ns runs. It takes no share on the later rises. A probe deck of 16 periods at 0.5 pF, run by ngspice on the extracted netlist and not committed, found the share on those rises settling at 10.93% at typ and 11.99% at slow with MNX at 0.54 um, and at 8.51% at slow in a copy edited to MNX of 0.5 um.
+The bench bleeder drives A at 20 and 400 ps slews and gives each output edge 16 ns, eight times T_min, failing a decay that does not end within it. It times V(X) - V(QB) from the input's 50% crossing until it stays within 10% of its peak excursion from rest, the rest being the operating point of the state after the edge. It finds X as the plate of the MOS capacitor on Q1's base in the netlist. The safety bench takes q1_share_tmin on the rise that follows A's second fall in each 2 ns run, from either resting state, as it takes q1_share on that of its 6 ns runs. It takes no share on the later rises. A probe deck of 16 periods at 0.5 pF, from both resting states and at the bench's three slews, run by ngspice on the extracted netlist and not committed, found the least share on those rises at 11.10% at typ and 14.37% at slow.
 
 The bench rise runs the extracted netlist and a copy without Q1 side by side, with a 50 ps input, and divides the 50% rise with Q1 by the rise without it. 2 pF is four times the design load.
 

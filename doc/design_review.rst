@@ -206,7 +206,7 @@ The fourth round read the plan's section "Leakage in the sizing loop" and its pr
      - A long MC is judged on the kit's default MOS model, which has no gate, well or bulk resistance. The kit's rfmode = 1 model cut Q1's share from 34.0% to 28.1% on the probe's schematic.
      - high
      - Each sizing attempt also runs the share and rise benches on a copy of its netlist with rfmode = 1 on MC's devices alone, written by benches/rfmode.py. The cell takes L = 5.59 um, where the two models agree on the share within 1.8% at typ.
-     - Attempts 4 to 7 in doc/sizing/sw_bnd_inv_x8/ give both models. Attempt 7, drawn at 08df667, gave q1_share 13.66% and 13.56% at typ and 16.00% and 16.68% at slow, default and rfmode = 1, and npn_rise_ratio at 2 pF 0.743 and 0.722 at typ. The cell with its bleeder resized and MNX of 0.54 um gives q1_share 11.29% and 10.91% at typ and 15.11% and 15.83% at slow, and q1_share_tmin 10.93% and 10.16% at typ, from benches/safety.py on the netlist and its rfmode = 1 copy. tests/test_rfmode.py checks that only MC's lines change and that a netlist without MC fails.
+     - Attempts 4 to 7 in doc/sizing/sw_bnd_inv_x8/ give both models. Attempt 7, drawn at 08df667, gave q1_share 13.66% and 13.56% at typ and 16.00% and 16.68% at slow, default and rfmode = 1, and npn_rise_ratio at 2 pF 0.743 and 0.722 at typ. The cell with MNXY gives q1_share 11.11% and 10.76% at typ and 14.87% and 15.61% at slow, and q1_share_tmin 11.10% and 10.66% at typ, from benches/safety.py on the netlist and its rfmode = 1 copy. tests/test_rfmode.py checks that only MC's lines change and that a netlist without MC fails.
      - built
    * - 26
      - The template gives MC at most 2.25 um of finger width in each half, so the probe's 5 um fingers cannot be drawn as they were simulated.
@@ -245,6 +245,11 @@ Cases found in our own runs
    * - 4
      - A T_min clock into 2 pF after A rested low drove Q1 to 3.98 mA per emitter at typ.
      - The safety bench clocks from both resting states until the peak stops growing. MNX cut to one 0.54 um finger.
+     - ic_peak_per_emitter.
+     - fixed
+   * - 5
+     - One pulse of A of 1.1 to 1.5 ns from rest low drove Q1 to 3.86 mA per emitter at typ into 2 pF.
+     - The safety bench adds these pulses. MNXY now resets X onto Y.
      - ic_peak_per_emitter.
      - fixed
 

@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_125C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 7332.02;
+    cell_leakage_power : 7344.06;
     leakage_power () {
       when : "!A";
-      value : 1327.87;
+      value : 1331.53;
     }
     leakage_power () {
       when : "A";
-      value : 7332.02;
+      value : 7344.06;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0322592, 0.0628012, 0.0999896, 0.172051, 0.27997, 0.487493, 0.924059", \
-            "0.0408571, 0.0714912, 0.10881, 0.180981, 0.288748, 0.496059, 0.932004", \
-            "0.0573624, 0.0892285, 0.126657, 0.1989, 0.306712, 0.513747, 0.948704", \
-            "0.0801011, 0.124944, 0.1629, 0.235046, 0.342968, 0.549975, 0.983581", \
-            "0.109443, 0.178387, 0.232622, 0.306149, 0.409688, 0.614224, 1.04468", \
-            "0.145161, 0.249436, 0.333116, 0.437339, 0.545131, 0.737843, 1.1527", \
-            "0.186791, 0.339126, 0.465987, 0.618321, 0.779898, 1.01301, 1.40651" \
+            "0.0355138, 0.0661257, 0.103316, 0.174988, 0.288263, 0.498078, 0.92971", \
+            "0.0440973, 0.0747097, 0.112097, 0.183982, 0.297016, 0.506409, 0.937455", \
+            "0.0613323, 0.0923869, 0.12981, 0.201946, 0.314897, 0.523948, 0.954313", \
+            "0.0854976, 0.128189, 0.165817, 0.238085, 0.351189, 0.55993, 0.990169", \
+            "0.116933, 0.182549, 0.23562, 0.309242, 0.418538, 0.625399, 1.05352", \
+            "0.155201, 0.254585, 0.336522, 0.441488, 0.553578, 0.748565, 1.16277", \
+            "0.19976, 0.345222, 0.469454, 0.62536, 0.790428, 1.02137, 1.41394" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0240283, 0.0686227, 0.123856, 0.230265, 0.431903, 0.851308, 1.71128", \
-            "0.0246345, 0.0686009, 0.12377, 0.230166, 0.431733, 0.851123, 1.71053", \
-            "0.032972, 0.0698968, 0.12377, 0.230087, 0.431534, 0.850841, 1.70973", \
-            "0.0526349, 0.0830314, 0.12867, 0.229992, 0.431584, 0.850534, 1.70899", \
-            "0.0828502, 0.124577, 0.160417, 0.242347, 0.435477, 0.851142, 1.70804", \
-            "0.129206, 0.195098, 0.244856, 0.310006, 0.486857, 0.88482, 1.71737", \
-            "0.202454, 0.305083, 0.382717, 0.474263, 0.669251, 1.05055, 1.84422" \
+            "0.0265334, 0.0710251, 0.126357, 0.232566, 0.437352, 0.857847, 1.71456", \
+            "0.0266404, 0.0710032, 0.126342, 0.232496, 0.437208, 0.85741, 1.71397", \
+            "0.0341456, 0.0715702, 0.126338, 0.232422, 0.43708, 0.85723, 1.71371", \
+            "0.0538509, 0.084471, 0.130672, 0.2325, 0.437093, 0.857039, 1.71332", \
+            "0.0852078, 0.126078, 0.162096, 0.244717, 0.439992, 0.857125, 1.71264", \
+            "0.134387, 0.197748, 0.247451, 0.31241, 0.487729, 0.886588, 1.72011", \
+            "0.21057, 0.311497, 0.387973, 0.478787, 0.663335, 1.0439, 1.83818" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0291611, 0.0537704, 0.0822702, 0.139041, 0.252469, 0.477066, 0.915471", \
-            "0.0380813, 0.0628258, 0.0913615, 0.148261, 0.261772, 0.486245, 0.924721", \
-            "0.0542604, 0.0811756, 0.109813, 0.166773, 0.280352, 0.504786, 0.943295", \
-            "0.0767991, 0.116583, 0.14719, 0.204149, 0.317715, 0.542044, 0.980594", \
-            "0.107229, 0.168845, 0.215113, 0.279521, 0.392909, 0.617059, 1.0555", \
-            "0.146413, 0.240785, 0.312414, 0.411299, 0.544278, 0.767959, 1.206", \
-            "0.194941, 0.335084, 0.444938, 0.598002, 0.802981, 1.07191, 1.5087" \
+            "0.0322013, 0.0569473, 0.0854332, 0.142193, 0.255518, 0.477366, 0.904767", \
+            "0.0409756, 0.0659173, 0.0945255, 0.15138, 0.264792, 0.486446, 0.913831", \
+            "0.0579396, 0.0841047, 0.112802, 0.16981, 0.283349, 0.504789, 0.932178", \
+            "0.0821009, 0.119889, 0.150089, 0.207072, 0.320637, 0.541863, 0.969212", \
+            "0.1146, 0.173442, 0.218634, 0.282345, 0.395741, 0.616766, 1.04403", \
+            "0.15672, 0.246991, 0.317247, 0.414805, 0.546976, 0.767655, 1.19464", \
+            "0.209344, 0.344174, 0.451728, 0.603057, 0.806478, 1.0719, 1.49762" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.022934, 0.0533742, 0.0915412, 0.168836, 0.320096, 0.611275, 1.20869", \
-            "0.0236293, 0.0532358, 0.0914494, 0.168785, 0.319907, 0.611084, 1.20895", \
-            "0.0319534, 0.0550475, 0.0915252, 0.168705, 0.319722, 0.610803, 1.20899", \
-            "0.0519153, 0.0698581, 0.0984892, 0.169029, 0.319665, 0.610931, 1.20882", \
-            "0.0868378, 0.109511, 0.13276, 0.186989, 0.321333, 0.610945, 1.20911", \
-            "0.155921, 0.174798, 0.208305, 0.260197, 0.360293, 0.615431, 1.20924", \
-            "0.298594, 0.28166, 0.332159, 0.408391, 0.511868, 0.697968, 1.21876" \
+            "0.0259442, 0.0582653, 0.0979615, 0.177167, 0.323425, 0.604121, 1.16816", \
+            "0.0259408, 0.0578106, 0.0979627, 0.177014, 0.323103, 0.603618, 1.16776", \
+            "0.0332458, 0.0592388, 0.0978154, 0.176969, 0.32275, 0.603538, 1.16747", \
+            "0.0533008, 0.073819, 0.104289, 0.17706, 0.322483, 0.603107, 1.16739", \
+            "0.0867426, 0.11246, 0.137579, 0.194029, 0.323936, 0.603014, 1.1678", \
+            "0.147912, 0.177779, 0.213217, 0.265997, 0.362446, 0.607325, 1.16782", \
+            "0.278501, 0.28454, 0.337021, 0.414025, 0.513286, 0.689483, 1.17788" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_125C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0752701, 0.0763909, 0.0767496, 0.0767339, 0.0753994, 0.0733881, 0.0713579", \
-            "0.0744767, 0.075705, 0.0762502, 0.076412, 0.0752196, 0.0732973, 0.0713101", \
-            "0.0738207, 0.0748401, 0.0754841, 0.075853, 0.0748999, 0.0731331, 0.0712376", \
-            "0.0735696, 0.0740944, 0.074616, 0.0750683, 0.0744204, 0.0728942, 0.0711412", \
-            "0.074384, 0.0741526, 0.074258, 0.0744354, 0.073954, 0.0727056, 0.0711716", \
-            "0.0776566, 0.0763002, 0.0756683, 0.0750643, 0.0742261, 0.073006, 0.0716681", \
-            "0.0862851, 0.0831216, 0.0813073, 0.0793031, 0.0772204, 0.0751857, 0.0735148" \
+            "0.0837759, 0.0849166, 0.0852212, 0.0850177, 0.0835683, 0.081897, 0.0797119", \
+            "0.0826756, 0.0839792, 0.0845185, 0.0845643, 0.083325, 0.0817645, 0.0796321", \
+            "0.0815763, 0.0827364, 0.0834423, 0.0837875, 0.0828874, 0.0815249, 0.0795233", \
+            "0.0808444, 0.0815373, 0.0821549, 0.0826736, 0.0821968, 0.0811418, 0.0793686", \
+            "0.0812773, 0.0812058, 0.0813913, 0.0816596, 0.0814206, 0.0806926, 0.0792577", \
+            "0.0842642, 0.0831025, 0.0825396, 0.0819962, 0.0813588, 0.0806122, 0.0795151", \
+            "0.0928026, 0.0899089, 0.0881618, 0.0861814, 0.0841647, 0.0823857, 0.0809792" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0203369, 0.00847868, 0.00672253, 0.00681792, 0.00695149, 0.00701405, 0.00702886", \
-            "0.0178067, 0.00709641, 0.00585715, 0.00611747, 0.00634082, 0.00645045, 0.00649665", \
-            "0.0152385, 0.00552292, 0.00474993, 0.00520582, 0.00556754, 0.00575606, 0.00585538", \
-            "0.0167892, 0.00432233, 0.00368927, 0.00425831, 0.00477565, 0.00508768, 0.00526218", \
-            "0.0235351, 0.00512938, 0.00330767, 0.00367076, 0.00420747, 0.00463295, 0.0049001", \
-            "0.0359515, 0.00984556, 0.00487936, 0.00439302, 0.00447873, 0.00475924, 0.0050365", \
-            "0.0587684, 0.0226865, 0.0110176, 0.00866132, 0.00739371, 0.00674329, 0.00654998" \
+            "0.0101334, 0.00692696, 0.00692079, 0.00712514, 0.00726, 0.00734398, 0.00737305", \
+            "0.00799288, 0.0056285, 0.00591341, 0.00629865, 0.00654551, 0.00668927, 0.00675613", \
+            "0.00580767, 0.00406052, 0.00459112, 0.00520659, 0.00562363, 0.00586994, 0.00600114", \
+            "0.00660869, 0.00275495, 0.00327535, 0.00403266, 0.00465383, 0.00505556, 0.00528437", \
+            "0.0113855, 0.00277525, 0.00263005, 0.00319808, 0.0038797, 0.00443818, 0.0047948", \
+            "0.0212195, 0.00572468, 0.00391808, 0.00368217, 0.00392447, 0.00437968, 0.00479159", \
+            "0.0414517, 0.0153013, 0.00964517, 0.00775795, 0.00661713, 0.00614369, 0.0061219" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.039251;
-      rise_capacitance : 0.0392866;
-      rise_capacitance_range (0.0392319, 0.0392891);
-      fall_capacitance : 0.0392155;
-      fall_capacitance_range (0.0391826, 0.039243);
+      capacitance : 0.0453174;
+      rise_capacitance : 0.0453575;
+      rise_capacitance_range (0.0453366, 0.0453597);
+      fall_capacitance : 0.0452772;
+      fall_capacitance_range (0.0452726, 0.0453312);
       max_transition : 1.28;
     }
   }

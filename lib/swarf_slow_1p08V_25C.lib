@@ -40,14 +40,14 @@ library (swarf_slow_1p08V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 71.8419;
+    cell_leakage_power : 79.5618;
     leakage_power () {
       when : "!A";
-      value : 61.3123;
+      value : 61.9212;
     }
     leakage_power () {
       when : "A";
-      value : 71.8419;
+      value : 79.5618;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0329966, 0.0636683, 0.100922, 0.176396, 0.318818, 0.577367, 1.09119", \
-            "0.0425126, 0.0730888, 0.110592, 0.186252, 0.328607, 0.586807, 1.09995", \
-            "0.0614222, 0.0925367, 0.130135, 0.205946, 0.348364, 0.606049, 1.11819", \
-            "0.0902854, 0.132227, 0.169707, 0.245565, 0.388263, 0.645611, 1.15669", \
-            "0.131411, 0.197483, 0.248342, 0.325346, 0.466159, 0.720634, 1.22844", \
-            "0.18702, 0.292295, 0.3727, 0.481354, 0.620926, 0.863242, 1.35697", \
-            "0.258636, 0.424608, 0.552615, 0.724213, 0.921459, 1.16759, 1.63753" \
+            "0.0363567, 0.0669952, 0.104345, 0.179928, 0.324549, 0.584444, 1.09627", \
+            "0.0458128, 0.0765033, 0.113988, 0.189821, 0.334429, 0.593764, 1.10501", \
+            "0.0652616, 0.09577, 0.133422, 0.209536, 0.354154, 0.613049, 1.12359", \
+            "0.0955144, 0.135312, 0.172811, 0.24903, 0.393918, 0.652784, 1.16271", \
+            "0.138937, 0.201811, 0.251535, 0.32856, 0.472056, 0.728664, 1.23676", \
+            "0.198393, 0.298203, 0.376891, 0.484725, 0.627017, 0.871765, 1.3671", \
+            "0.275243, 0.432748, 0.558057, 0.728496, 0.928681, 1.17566, 1.64755" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0235426, 0.0677281, 0.122517, 0.23053, 0.443281, 0.871863, 1.7342", \
-            "0.0238132, 0.0676916, 0.122481, 0.2305, 0.443242, 0.871736, 1.73397", \
-            "0.0304762, 0.0682725, 0.122443, 0.230463, 0.4432, 0.871467, 1.734", \
-            "0.0483866, 0.0784172, 0.125268, 0.230371, 0.443156, 0.871522, 1.73369", \
-            "0.0783825, 0.115641, 0.150929, 0.238791, 0.443065, 0.871484, 1.73344", \
-            "0.128673, 0.184685, 0.228596, 0.295229, 0.468951, 0.876232, 1.73283", \
-            "0.209007, 0.299857, 0.366183, 0.452581, 0.60439, 0.97455, 1.76742" \
+            "0.0259486, 0.0702164, 0.124996, 0.233338, 0.446838, 0.875224, 1.73742", \
+            "0.0260456, 0.0701297, 0.125053, 0.233312, 0.446849, 0.87512, 1.73699", \
+            "0.0313963, 0.0701812, 0.124994, 0.233294, 0.446815, 0.875201, 1.73711", \
+            "0.0494555, 0.079724, 0.127242, 0.233235, 0.446763, 0.874935, 1.73697", \
+            "0.0804201, 0.116149, 0.152075, 0.241162, 0.44665, 0.874981, 1.73691", \
+            "0.1318, 0.186123, 0.22993, 0.29695, 0.470303, 0.878564, 1.73612", \
+            "0.215072, 0.302803, 0.369155, 0.455206, 0.602308, 0.97205, 1.76781" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0290982, 0.0523555, 0.0792554, 0.133037, 0.240485, 0.453908, 0.870278", \
-            "0.0388741, 0.0622718, 0.0893315, 0.143193, 0.250673, 0.464061, 0.880423", \
-            "0.0574753, 0.0824362, 0.109584, 0.163492, 0.271086, 0.484376, 0.900767", \
-            "0.0859312, 0.122071, 0.150411, 0.204404, 0.311996, 0.525222, 0.941673", \
-            "0.127151, 0.185235, 0.227646, 0.286661, 0.394146, 0.607249, 1.02361", \
-            "0.184933, 0.27905, 0.346591, 0.437594, 0.559219, 0.771985, 1.18803", \
-            "0.261666, 0.413281, 0.522464, 0.667786, 0.856882, 1.10274, 1.51802" \
+            "0.0319608, 0.0553716, 0.0822388, 0.135979, 0.243334, 0.454609, 0.859919", \
+            "0.0416524, 0.0652464, 0.0922833, 0.146089, 0.253518, 0.464673, 0.869977", \
+            "0.060867, 0.0852052, 0.112446, 0.166377, 0.273899, 0.484885, 0.890165", \
+            "0.0906977, 0.12517, 0.153202, 0.207181, 0.314744, 0.525592, 0.930919", \
+            "0.13445, 0.189707, 0.230871, 0.289346, 0.396825, 0.607488, 1.01272", \
+            "0.196072, 0.285415, 0.351306, 0.440895, 0.561772, 0.772099, 1.17699", \
+            "0.278238, 0.422536, 0.529149, 0.672478, 0.860117, 1.10288, 1.50722" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0182727, 0.0487278, 0.0847572, 0.156745, 0.299025, 0.572139, 1.13236", \
-            "0.019077, 0.0490147, 0.0846406, 0.156825, 0.298939, 0.572147, 1.13232", \
-            "0.0259894, 0.0499599, 0.0848383, 0.156834, 0.29884, 0.572033, 1.1322", \
-            "0.0428152, 0.0622898, 0.0898528, 0.15689, 0.298749, 0.571978, 1.13249", \
-            "0.071276, 0.097395, 0.118616, 0.170504, 0.299182, 0.571949, 1.13255", \
-            "0.120348, 0.159522, 0.188973, 0.233373, 0.330067, 0.574092, 1.1324", \
-            "0.201455, 0.264981, 0.309694, 0.37309, 0.461489, 0.6389, 1.1374" \
+            "0.0215954, 0.0527085, 0.0894383, 0.162972, 0.30227, 0.565244, 1.09297", \
+            "0.0216379, 0.0527149, 0.08972, 0.162998, 0.301964, 0.564888, 1.09283", \
+            "0.0279853, 0.0534346, 0.0894856, 0.162974, 0.301726, 0.564626, 1.09237", \
+            "0.0447943, 0.0646943, 0.094146, 0.162844, 0.301539, 0.564585, 1.0921", \
+            "0.0733521, 0.099658, 0.121919, 0.175703, 0.301729, 0.564214, 1.09244", \
+            "0.123571, 0.161696, 0.191821, 0.237355, 0.331823, 0.566475, 1.09245", \
+            "0.206589, 0.267824, 0.313315, 0.376147, 0.462465, 0.631099, 1.09824" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_slow_1p08V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0754628, 0.0765115, 0.0768177, 0.0767431, 0.0754423, 0.0737365, 0.0721392", \
-            "0.0746668, 0.0758498, 0.0763369, 0.0764302, 0.0752658, 0.0736438, 0.0720915", \
-            "0.0738813, 0.0749584, 0.0755659, 0.0758731, 0.0749453, 0.0734704, 0.072003", \
-            "0.0731671, 0.0739829, 0.0745664, 0.0750168, 0.0744031, 0.0731678, 0.0718476", \
-            "0.0727632, 0.0732186, 0.0736176, 0.0739974, 0.0736524, 0.072741, 0.0716637", \
-            "0.0729944, 0.072999, 0.0731197, 0.07322, 0.0729265, 0.0722905, 0.071564", \
-            "0.074444, 0.0738228, 0.0735529, 0.0732368, 0.0727329, 0.0721216, 0.0716516" \
+            "0.0838168, 0.0849002, 0.0851831, 0.0849659, 0.0835961, 0.0820419, 0.0803475", \
+            "0.0827273, 0.0840092, 0.0845177, 0.0845376, 0.0833619, 0.0819092, 0.0802749", \
+            "0.0815175, 0.0827612, 0.0834519, 0.0837793, 0.0829255, 0.0816702, 0.0801556", \
+            "0.0803668, 0.0813496, 0.0820521, 0.0826114, 0.0821898, 0.0812519, 0.0799601", \
+            "0.079599, 0.0801873, 0.0806942, 0.0812173, 0.081146, 0.080613, 0.0796805", \
+            "0.0795343, 0.079657, 0.0798627, 0.0800947, 0.080072, 0.0798431, 0.0794038", \
+            "0.080757, 0.0802714, 0.0800776, 0.079871, 0.0795739, 0.0793006, 0.0792046" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.00909789, 0.00626253, 0.00645981, 0.00663792, 0.00674898, 0.00680494, 0.00681632", \
-            "0.00738071, 0.00533571, 0.00572062, 0.00602595, 0.00621657, 0.00631147, 0.00635344", \
-            "0.00546513, 0.00412471, 0.00469819, 0.00518463, 0.00550874, 0.00567914, 0.00577053", \
-            "0.00490318, 0.00288995, 0.00353624, 0.00419707, 0.00470606, 0.00501081, 0.00517867", \
-            "0.00597244, 0.00198798, 0.00248299, 0.00318221, 0.0038588, 0.00434567, 0.00464677", \
-            "0.00834694, 0.00174181, 0.0018839, 0.00236924, 0.00304106, 0.00368184, 0.00415891", \
-            "0.0131807, 0.00266644, 0.00224645, 0.00228116, 0.00262025, 0.00318778, 0.00377834" \
+            "0.00588267, 0.00646291, 0.00676759, 0.00696673, 0.00708316, 0.00715702, 0.00718129", \
+            "0.00434816, 0.00537917, 0.0058924, 0.00624951, 0.00646327, 0.00658802, 0.00664457", \
+            "0.00274823, 0.00395195, 0.00467363, 0.00525355, 0.00563183, 0.00584883, 0.00595894", \
+            "0.00165101, 0.00246367, 0.00327345, 0.0040675, 0.00466998, 0.00505136, 0.00526147", \
+            "0.00149957, 0.00131881, 0.00197875, 0.00282748, 0.00364049, 0.0042463, 0.00462215", \
+            "0.00249235, 0.000849677, 0.00117171, 0.00178825, 0.00261489, 0.00341382, 0.0040087", \
+            "0.00558024, 0.00154072, 0.00137728, 0.00150962, 0.0019821, 0.00272202, 0.00346916" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0392962;
-      rise_capacitance : 0.0393322;
-      rise_capacitance_range (0.03929, 0.0393336);
-      fall_capacitance : 0.0392602;
-      fall_capacitance_range (0.0392441, 0.0392964);
+      capacitance : 0.0453783;
+      rise_capacitance : 0.0454186;
+      rise_capacitance_range (0.0453978, 0.0454213);
+      fall_capacitance : 0.0453379;
+      fall_capacitance_range (0.0453311, 0.0453971);
       max_transition : 1.28;
     }
   }

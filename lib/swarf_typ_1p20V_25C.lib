@@ -40,14 +40,14 @@ library (swarf_typ_1p20V_25C) {
   }
   cell (sw_bnd_inv_x8) {
     area : 290.304;
-    cell_leakage_power : 1089.76;
+    cell_leakage_power : 1160.95;
     leakage_power () {
       when : "!A";
-      value : 446.496;
+      value : 450.542;
     }
     leakage_power () {
       when : "A";
-      value : 1089.76;
+      value : 1160.95;
     }
     pin (Y) {
       direction : output;
@@ -61,52 +61,52 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0230576, 0.0428311, 0.0667339, 0.114307, 0.190771, 0.330133, 0.615595", \
-            "0.0313533, 0.0511685, 0.0751387, 0.122832, 0.199128, 0.338236, 0.623124", \
-            "0.0429207, 0.0684067, 0.0922489, 0.140003, 0.216379, 0.355222, 0.63937", \
-            "0.0575473, 0.0960417, 0.126617, 0.17431, 0.248592, 0.386376, 0.669461", \
-            "0.0757911, 0.132406, 0.178588, 0.241404, 0.311695, 0.443449, 0.719709", \
-            "0.0972816, 0.17838, 0.246967, 0.339427, 0.436098, 0.573727, 0.838048", \
-            "0.121987, 0.235687, 0.33414, 0.466102, 0.612763, 0.819525, 1.11846" \
+            "0.0251683, 0.0450322, 0.069022, 0.11675, 0.194317, 0.333373, 0.618402", \
+            "0.0337048, 0.0533106, 0.077338, 0.12524, 0.202668, 0.341439, 0.626097", \
+            "0.0460848, 0.0703653, 0.094271, 0.142279, 0.220128, 0.358728, 0.643136", \
+            "0.0618228, 0.0984669, 0.128505, 0.176391, 0.252778, 0.390823, 0.674617", \
+            "0.0811959, 0.135272, 0.180605, 0.243629, 0.316229, 0.44895, 0.726566", \
+            "0.103801, 0.181565, 0.248783, 0.3424, 0.441469, 0.578282, 0.842755", \
+            "0.130019, 0.238541, 0.335001, 0.469968, 0.618019, 0.821104, 1.11615" \
           );
         }
         rise_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0152155, 0.0440776, 0.0795469, 0.149577, 0.28465, 0.560883, 1.12101", \
-            "0.0188919, 0.0441901, 0.0795626, 0.14956, 0.284581, 0.560667, 1.12053", \
-            "0.0290172, 0.0499481, 0.0809933, 0.14954, 0.284416, 0.560345, 1.12053", \
-            "0.0447634, 0.0699409, 0.0944827, 0.153191, 0.284856, 0.56023, 1.12037", \
-            "0.0680013, 0.106238, 0.136235, 0.182415, 0.303436, 0.569302, 1.12032", \
-            "0.103846, 0.162007, 0.206848, 0.265825, 0.385224, 0.640768, 1.16713", \
-            "0.163339, 0.248255, 0.315005, 0.403914, 0.57742, 0.848324, 1.34856" \
+            "0.0167823, 0.045695, 0.0812895, 0.151471, 0.286987, 0.562882, 1.12308", \
+            "0.0197887, 0.0456918, 0.0813753, 0.151468, 0.286935, 0.562668, 1.12261", \
+            "0.0298953, 0.0507425, 0.0822866, 0.151486, 0.286821, 0.562433, 1.12249", \
+            "0.0460145, 0.0709436, 0.0955531, 0.155028, 0.28719, 0.562593, 1.12247", \
+            "0.0707086, 0.108014, 0.137708, 0.18445, 0.304181, 0.570708, 1.1229", \
+            "0.108948, 0.165472, 0.210166, 0.26914, 0.382607, 0.637831, 1.16567", \
+            "0.171247, 0.254545, 0.321633, 0.409696, 0.569789, 0.839188, 1.34355" \
           );
         }
         cell_fall (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0206796, 0.0355273, 0.0526194, 0.0866684, 0.154601, 0.288642, 0.550772", \
-            "0.028884, 0.0443964, 0.0615351, 0.0956254, 0.163629, 0.297548, 0.559842", \
-            "0.0401871, 0.0621106, 0.0796207, 0.113776, 0.181766, 0.315622, 0.577912", \
-            "0.0553697, 0.088873, 0.114007, 0.150258, 0.218211, 0.352102, 0.614255", \
-            "0.0751418, 0.125285, 0.163795, 0.217343, 0.291633, 0.425323, 0.687281", \
-            "0.0997665, 0.173456, 0.231633, 0.3133, 0.423941, 0.572621, 0.834018", \
-            "0.129467, 0.234663, 0.320115, 0.443188, 0.611907, 0.835956, 1.12958" \
+            "0.0224554, 0.0374022, 0.0545326, 0.0885486, 0.156397, 0.288521, 0.543892", \
+            "0.0309891, 0.046184, 0.0634518, 0.0975134, 0.165443, 0.29743, 0.552801", \
+            "0.0430451, 0.0639512, 0.0814204, 0.115583, 0.183545, 0.315387, 0.570693", \
+            "0.0592831, 0.0912519, 0.115994, 0.152029, 0.219928, 0.351673, 0.607209", \
+            "0.0805166, 0.128799, 0.166464, 0.219412, 0.293297, 0.424911, 0.680203", \
+            "0.107422, 0.178189, 0.235168, 0.316009, 0.425974, 0.572259, 0.827267", \
+            "0.139786, 0.241473, 0.325374, 0.44688, 0.61465, 0.836681, 1.12291" \
           );
         }
         fall_transition (sw_bnd_inv_x8_timing) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0130189, 0.0317881, 0.0551931, 0.102076, 0.192985, 0.368524, 0.729736", \
-            "0.0165796, 0.0324421, 0.0551047, 0.102104, 0.192866, 0.368499, 0.729999", \
-            "0.0261585, 0.0388273, 0.0576507, 0.102153, 0.192681, 0.368403, 0.730045", \
-            "0.0414166, 0.0580728, 0.0726692, 0.108788, 0.192797, 0.368456, 0.730024", \
-            "0.0677293, 0.0903063, 0.110783, 0.141627, 0.208287, 0.369224, 0.729948", \
-            "0.124541, 0.141878, 0.172462, 0.216637, 0.276879, 0.401698, 0.730997", \
-            "0.25315, 0.224808, 0.269839, 0.337361, 0.426906, 0.541681, 0.796738" \
+            "0.0146098, 0.0352424, 0.0594483, 0.107499, 0.194681, 0.363638, 0.704315", \
+            "0.0177866, 0.0352322, 0.0596869, 0.107453, 0.194368, 0.363427, 0.704492", \
+            "0.0272732, 0.0415908, 0.0621798, 0.107246, 0.194306, 0.363482, 0.704348", \
+            "0.0427645, 0.0606651, 0.0767504, 0.113723, 0.194227, 0.363308, 0.704391", \
+            "0.0681435, 0.092605, 0.114073, 0.145816, 0.209012, 0.363924, 0.704154", \
+            "0.114832, 0.143992, 0.175538, 0.220269, 0.277386, 0.396019, 0.706", \
+            "0.234018, 0.226998, 0.27276, 0.340316, 0.428623, 0.535996, 0.772577" \
           );
         }
       }
@@ -116,37 +116,37 @@ library (swarf_typ_1p20V_25C) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.0939008, 0.0954611, 0.0960731, 0.0961999, 0.0957261, 0.0955844, 0.0964248", \
-            "0.0930073, 0.0943484, 0.0951257, 0.0955222, 0.0952979, 0.0953175, 0.0962467", \
-            "0.0926078, 0.0933286, 0.0939987, 0.0945513, 0.0946207, 0.0948921, 0.0959792", \
-            "0.0934827, 0.0932208, 0.0933854, 0.0936672, 0.0938425, 0.09437, 0.0956636", \
-            "0.0973334, 0.0956612, 0.09491, 0.0942381, 0.0938172, 0.0942234, 0.0955728", \
-            "0.107773, 0.103936, 0.101712, 0.0992691, 0.0970892, 0.0961471, 0.0967847", \
-            "0.132248, 0.125082, 0.120472, 0.115091, 0.109606, 0.105232, 0.102995" \
+            "0.103647, 0.105399, 0.10612, 0.106283, 0.105897, 0.105828, 0.106706", \
+            "0.102219, 0.103838, 0.104809, 0.105354, 0.105321, 0.105484, 0.106486", \
+            "0.101223, 0.102264, 0.103173, 0.103986, 0.104381, 0.104928, 0.106158", \
+            "0.10167, 0.101691, 0.102061, 0.102628, 0.103213, 0.104154, 0.105727", \
+            "0.105279, 0.103897, 0.103286, 0.102809, 0.102747, 0.103626, 0.105397", \
+            "0.115741, 0.112249, 0.110137, 0.107781, 0.105752, 0.105123, 0.106167", \
+            "0.140778, 0.134037, 0.129525, 0.124112, 0.118482, 0.113981, 0.111754" \
           );
         }
         fall_power (sw_bnd_inv_x8_energy) {
           index_1 ("0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28");
           index_2 ("0.01, 0.0625, 0.125, 0.25, 0.5, 1, 2");
           values ( \
-            "0.016345, 0.00532798, 0.00546054, 0.00583154, 0.00605229, 0.00618004, 0.00623477", \
-            "0.0129101, 0.00363572, 0.00411349, 0.00470895, 0.00508692, 0.00529951, 0.00541228", \
-            "0.0129715, 0.00212136, 0.00269731, 0.00348007, 0.0040545, 0.00440519, 0.00459988", \
-            "0.018894, 0.00191016, 0.00193877, 0.00259071, 0.00326578, 0.00375238, 0.00406512", \
-            "0.030661, 0.00494311, 0.00322043, 0.00307086, 0.00335477, 0.00377957, 0.00411295", \
-            "0.053802, 0.0154602, 0.00935901, 0.0074489, 0.0062418, 0.00576284, 0.00569395", \
-            "0.0995042, 0.0454418, 0.0265918, 0.0213122, 0.0168246, 0.0135009, 0.0115193" \
+            "0.00583683, 0.00499165, 0.00563914, 0.00609097, 0.00635458, 0.00651207, 0.00658391", \
+            "0.00316329, 0.00310793, 0.00403188, 0.00475635, 0.00521434, 0.00548364, 0.00562229", \
+            "0.00271505, 0.00132319, 0.00228842, 0.00326011, 0.0039695, 0.00440976, 0.00465972", \
+            "0.00619502, 0.000675674, 0.0012006, 0.00206397, 0.00292923, 0.00356037, 0.00395795", \
+            "0.0147993, 0.00276975, 0.00219753, 0.00223647, 0.00273805, 0.00336278, 0.00383906", \
+            "0.0344306, 0.010902, 0.0081099, 0.00635795, 0.00533982, 0.00508152, 0.0052198", \
+            "0.0766182, 0.0344385, 0.0250375, 0.0200332, 0.0156775, 0.0125435, 0.0107803" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0408104;
-      rise_capacitance : 0.0408337;
-      rise_capacitance_range (0.0408115, 0.0408353);
-      fall_capacitance : 0.0407871;
-      fall_capacitance_range (0.0407783, 0.0408275);
+      capacitance : 0.0470782;
+      rise_capacitance : 0.047103;
+      rise_capacitance_range (0.0470823, 0.0471069);
+      fall_capacitance : 0.0470534;
+      fall_capacitance_range (0.0470517, 0.0471002);
       max_transition : 1.28;
     }
   }

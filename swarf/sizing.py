@@ -42,8 +42,9 @@ INPUT_SLEW = 50e-12  # 20% to 80%
 INPUT_RAMP = INPUT_SLEW / 0.6
 INPUT_START = 100e-12
 INPUT_SPACING = 4e-9
-# At slow our X settles through the small pre-driver NMOS, and the last quarter of a 2 ns window
-# still held 0.11% of A's charge. The window runs 3 ns, and that share must stay below INPUT_SETTLED.
+# At slow X settles slowly through the pre-driver's NMOS, and on the cell with MNX alone the last
+# quarter of a 2 ns window still held 0.11% of A's charge. The window runs 3 ns, and that share
+# must stay below INPUT_SETTLED.
 INPUT_WINDOW = 3e-9
 INPUT_SETTLED = 1e-3
 INPUT_STEP = 1e-12

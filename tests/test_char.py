@@ -246,22 +246,30 @@ def test_an_unknown_corner_fails(monkeypatch, capsys):
 
 
 # HAND CALCULATION
-# With a fast input the output falls through MN alone: the PMOS is off, Q1's base follows Y through
-# MBN, and the load dwarfs the cell's own. So the time from VDD to V is C times the integral of
-# dV / I(V), I being MN's drain current at VGS = VDD and VDS = V. We read I from a DC sweep of
-# MN's fingers as drawn, m of them. One device as wide as all of them together carries 18% more
-# at VDS = VDD, since the kit's model narrows the current of a 0.74 um finger.
+# With a fast input the output falls through MN, and through MNXY and MNX in series beside it: the
+# PMOS are off, Q1's base follows Y through MBN, and the load dwarfs the cell's own. So the time
+# from VDD to V is near C times the integral of dV / I(V), I being the current that these fingers
+# draw from Y at VGS = VDD and Y at V. We read I from DC sweeps of the fingers as drawn, m of
+# each. One device as wide as MN's fingers together carries 18% more at VDS = VDD, since the
+# kit's model narrows the current of a 0.74 um finger. We take I twice, through MN alone and
+# through MN with the pair at its operating point, X settled between Y and VSS. X comes down from
+# VDD during the fall, so the pair draws less than that from Y at first and may even return
+# charge into it, and the fall's time lies between the two or a little past MN alone.
 
-def nmos_current(tmp_path, kit, width, fingers):
+def pull_down_current(tmp_path, kit, groups, series):
+    """Current from Y over a DC sweep of Y, with gate A at VDD, through groups of (width, fingers):
+    the first from Y to VSS, and with series the second from Y to X and the third from X to VSS."""
     ngspice = kit / "libs.tech" / "ngspice"
-    folder = tmp_path / "nmos"
+    folder = tmp_path / ("series" if series else "alone")
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice_init(ngspice / "osdi"))
-    deck = ["* MN alone", *model_lines(corner(), ngspice / "models"),
-            f"xmn d g 0 0 sg13_lv_nmos w={width:.4g}u l=0.13u m={fingers}", "vg g 0 1.2", "vd d 0 1.2",
+    ends = [("d", "0"), ("d", "x"), ("x", "0")][:3 if series else 1]
+    devices = [f"xm{index} {drain} g {source} 0 sg13_lv_nmos w={width:.4g}u l=0.13u m={fingers}"
+               for index, ((drain, source), (width, fingers)) in enumerate(zip(ends, groups))]
+    deck = ["* pull-down of Y", *model_lines(corner(), ngspice / "models"), *devices, "vg g 0 1.2", "vd d 0 1.2",
             ".control", "set wr_singlescale", "dc vd 0 1.2 0.005", "wrdata current.txt -i(vd)", ".endc", ".end"]
-    (folder / "nmos.sp").write_text("\n".join(deck) + "\n")
-    subprocess.run(["ngspice", "-b", "nmos.sp"], cwd=folder, check=True, capture_output=True)
+    (folder / "pull_down.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "pull_down.sp"], cwd=folder, check=True, capture_output=True)
     data = np.loadtxt(folder / "current.txt")
     return data[:, 0], data[:, 1]
 
@@ -271,13 +279,20 @@ def discharge_time(volts, current, load, high, low):
     return load * np.trapezoid(1 / current[inside], volts[inside])
 
 
-def test_the_largest_load_falls_as_mn_alone_discharges_it(tmp_path, kit):
-    netlist = read(REPO / "build" / "extracted_wells" / f"{CELL}.spice", CELL, CELL)
+def fingers_between(netlist, one, other):
+    """Width and count of the NMOS fingers on A between two nets, all of one width."""
     fingers = [device for device in netlist.mos if device.model == "sg13_lv_nmos" and device.gate.lower() == "a"
-               and {device.drain.lower(), device.source.lower()} == {"y", "vss"}]
+               and {device.drain.lower(), device.source.lower()} == {one, other}]
     widths = {device.params["w"] for device in fingers}
-    assert widths == {"0.74u"}
-    volts, current = nmos_current(tmp_path, kit, 0.74, len(fingers))
+    assert len(widths) == 1, (one, other, widths)
+    return float(widths.pop().rstrip("u")), len(fingers)
+
+
+def test_the_largest_load_falls_as_its_nmos_discharge_it(tmp_path, kit):
+    netlist = read(REPO / "build" / "extracted_wells" / f"{CELL}.spice", CELL, CELL)
+    groups = [fingers_between(netlist, "y", "vss"), fingers_between(netlist, "y", "x"),
+              fingers_between(netlist, "x", "vss")]
+    assert groups == [(0.74, 8), (0.74, 3), (0.54, 1)]
 
     figures = kit_liberty.kit_figures(TYPICAL, CELL, "Y", "A", logic.parse("!A", CELL))
     slews, loads, delays = figures["tables"]["cell_fall"]
@@ -285,16 +300,18 @@ def test_the_largest_load_falls_as_mn_alone_discharges_it(tmp_path, kit):
     delay = delays[0, -1]
     slew = figures["tables"]["fall_transition"][2][0, -1]
     rise_slew = figures["tables"]["rise_transition"][2][0, -1]
-    by_hand_delay = discharge_time(volts, current, load, 1.2, 0.6)
-    by_hand_slew = discharge_time(volts, current, load, 0.96, 0.24)
+    bounds = {}
+    for series in (False, True):
+        volts, current = pull_down_current(tmp_path, kit, groups, series)
+        bounds[series] = (discharge_time(volts, current, load, 1.2, 0.6), discharge_time(volts, current, load, 0.96, 0.24))
+    (slow_delay, slow_slew), (fast_delay, fast_slew) = bounds[False], bounds[True]
 
-    assert len(fingers) == 8
     # The cell's own capacitance on Y, left out by hand, makes the delay about 3% longer.
-    assert 0.95 < delay / by_hand_delay < 1.05
-    assert 0.95 < slew / by_hand_slew < 1.05
-    # The rise and fall delays lie 1% apart here, but the rising slew is 35% off the falling one
-    # by hand, so a swapped edge shows in the slews.
-    assert not 0.95 < rise_slew / by_hand_slew < 1.05
+    assert 0.95 * fast_delay < delay < 1.05 * slow_delay
+    assert 0.95 * fast_slew < slew < 1.05 * slow_slew
+    # The rise and fall delays lie 1% apart here, but the rising slew is 51% past the slower bound
+    # of the falling one by hand, so a swapped edge shows in the slews.
+    assert not 0.95 * fast_slew < rise_slew < 1.05 * slow_slew
 
 
 # VERILOG

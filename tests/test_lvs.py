@@ -412,18 +412,20 @@ def faulted(tmp_path_factory):
 
 
 def test_the_bleeder_fault_cuts_qb_from_both_bleeder_devices(kit, faulted):
-    capacitor = {nodes[1] for _, nodes, model, _ in faulted
-                 if model == "sg13_lv_pmos" and nodes[0] == nodes[2] == nodes[3] != nodes[1]}
+    fingers = [nodes for _, nodes, model, _ in faulted
+               if model == "sg13_lv_pmos" and nodes[0] == nodes[2] == nodes[3] != nodes[1]]
+    capacitor, plates = {nodes[1] for nodes in fingers}, {nodes[0] for nodes in fingers}
     bases = {nodes[1] for _, nodes, model, _ in faulted if model == "npn13g2"}
     assert len(capacitor) == 1 and bases == capacitor, (capacitor, bases)
     qb = capacitor.pop()
 
-    # The bleeder's fingers, MBN's two and MBP's one, are the switches with no diffusion on a supply.
-    # Magic names the nets of this netlist by place, so the supplies are found as the switches' bodies.
+    # The bleeder's fingers, MBN's two and MBP's one, are the switches with no diffusion on a supply
+    # or on X, the capacitor's plate, which MNXY's three join to Y. Magic names the nets of this
+    # netlist by place, so the supplies are found as the switches' bodies.
     switches = [(name, nodes) for name, nodes, model, _ in faulted
                 if model.startswith("sg13_lv_") and not nodes[0] == nodes[2] == nodes[3]]
     supplies = {nodes[3] for _, nodes in switches}
-    bleeders = [(name, nodes) for name, nodes in switches if not {nodes[0], nodes[2]} & supplies]
+    bleeders = [(name, nodes) for name, nodes in switches if not {nodes[0], nodes[2]} & (supplies | plates)]
     assert len(bleeders) == 3, bleeders
     for name, nodes in bleeders:
         assert qb not in nodes, f"{name} still reaches QB ({qb}) in the faulted netlist"

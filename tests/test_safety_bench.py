@@ -576,8 +576,8 @@ def test_copy_agrees_with_a_probe_in_the_schematic(tmp_path, period, share_name)
 
 # tests/cases/safety/copy_clock.sp, with its own copy of Q1 at Nx = 2, 16 periods in every run at
 # T_min and single pulses that run on past the bench's, run by ngspice with the header that
-# simulate writes, on the extracted netlist of the cell whose MNX is one finger of 0.54 um
-TODAY = {"10f": (1.2729, 0.24257, 0.41966), "2p": (1.2027, 0.52213, 3.8624)}
+# simulate writes, on the extracted netlist of the cell whose MNXY resets X onto Y
+TODAY = {"10f": (1.2917, 0.19619, 0.1771), "2p": (1.2038, 0.48026, 2.3412)}
 
 
 @pytest.mark.parametrize("cload", list(TODAY))

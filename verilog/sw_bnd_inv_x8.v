@@ -9,7 +9,7 @@ module sw_bnd_inv_x8 (Y, A);
 	assign Y = ~A;
 
 	specify
-		(A => Y) = (0.216, 0.182);
+		(A => Y) = (0.220, 0.184);
 	endspecify
 endmodule
 `endcelldefine
