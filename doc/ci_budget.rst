@@ -89,9 +89,9 @@ Each stage that simulates one cell is measured alone below and projected to the 
      - 471 s
      - 12 min
    * - spec benches, safety, rise, views, bleeder, leakage and devices
-     - `/usr/bin/time taskset -c N signoff sim signoff/swarf.toml safety rise views bleeder leakage devices --corner C -j 1`, the three corners side by side on cores 0 to 2, at c9814fe
-     - 79.8 core-s at typ, 81.8 at slow, 70.2 at slow_cold with every bench there, where the whole run leaves rise, views and leakage out
-     - at most 1159 s
+     - `/usr/bin/time taskset -c N signoff sim signoff/swarf.toml safety rise views bleeder leakage devices --corner C -j 1 --out build/signoff/budget_C`, the three corners side by side on cores 5 to 7 while the own tests ran, at ef57a3c
+     - 122.1 core-s at typ, 123.6 at slow, 127.4 at slow_cold with every bench there, where the whole run leaves rise, views and leakage out
+     - at most 1866 s
      - 60 core-s per cell and corner, 10 min for two corners
    * - signoff's logic and arcs
      - `taskset -c 0,1 signoff run signoff/swarf.toml --only logic,liberty,arcs,rebuilt` at 89b7b6f
@@ -109,7 +109,7 @@ Each stage that simulates one cell is measured alone below and projected to the 
      - about 24 s, once for each cell and corner
      - within the spec benches' 60 core-s per cell and corner
 
-Every stage of the table but the spec benches fits its budget for one cell. The spec benches exceed their 60 core-s per cell and corner at every corner since the safety bench clocks A at T_min from both resting states (see below), and signoff/pending holds plan:budget:spec_benches until they fit. The spec benches ran about twice as fast in the rounds at 2a9d494 as in the earlier runs of the other rows. At 27c6a26 the same commands took 57.3 and 58.9 core-s for the safety bench and 8.7 and 9.2 for the rise bench at typ and slow, and a second run at 9b2e71a gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run. In each round we also ran the safety deck of 7d200a7, which differs from that of 27c6a26 only in the words its control lines compare with, and it took 26.6 to 31.9 core-s at typ and 27.4 to 33.3 at slow. Over the three rounds the new deck took 0.68 of its time at typ and 0.66 at slow. At that ratio the run at 27c6a26 would have given 47.8 core-s for the spec benches at typ and 48.1 at slow, 20% under the budget.
+Every stage of the table but the spec benches fits its budget for one cell. The spec benches exceed their 60 core-s per cell and corner at every corner since the safety bench clocks A at T_min from both resting states and gives it single pulses, and the bleeder bench caps its step at 40 ps (see below), and signoff/pending holds plan:budget:spec_benches until they fit. The spec benches ran about twice as fast in the rounds at 2a9d494 as in the earlier runs of the other rows. At 27c6a26 the same commands took 57.3 and 58.9 core-s for the safety bench and 8.7 and 9.2 for the rise bench at typ and slow, and a second run at 9b2e71a gave 50.3 and 53.2 core-s for the safety bench, so the figures vary by about 10% from run to run. In each round we also ran the safety deck of 7d200a7, which differs from that of 27c6a26 only in the words its control lines compare with, and it took 26.6 to 31.9 core-s at typ and 27.4 to 33.3 at slow. Over the three rounds the new deck took 0.68 of its time at typ and 0.66 at slow. At that ratio the run at 27c6a26 would have given 47.8 core-s for the spec benches at typ and 48.1 at slow, 20% under the budget.
 
 Benches on the cell's own Q1
 ----------------------------
@@ -143,6 +143,11 @@ The safety bench at T_min from both resting states
 --------------------------------------------------
 
 At 9c9b2f3 the safety bench drives A at T_min as a clock from each resting state, for four periods and then for twice as many while the peak current still grows. Its six T_min runs now simulate at least 24 periods of A, where the three before simulated 6, and at 2 pF they ran again with twice the periods 3 times at typ and 4 times at slow. At c9814fe, on core 4 while the three corners of the table ran on cores 0 to 2, `/usr/bin/time taskset -c 4 signoff sim signoff/swarf.toml safety --corner slow -j 1` took 50.4 core-s, where the bench took 25.5 at slow at b98e7a2. The spec group took the figures of the table.
+
+Pulses of A and the bleeder's step
+----------------------------------
+
+At f9d5a47 the safety bench gives A one pulse from rest low at each of six periods from 2.2 to 3 ns and each slew, 18 short runs more at each load, and at 6909ca1 the bleeder bench caps its step at 40 ps, where it capped it at 100 ps. At ef57a3c the command of the table, run for one bench at a time at slow with its own --out, the six benches side by side on cores 2 to 7, took 83.9 core-s for safety, 16.3 for bleeder, 8.6 for rise, 17.2 for views, 8.0 for leakage and 5.5 for devices. The spec group took the figures of the table.
 
 What made the benches faster
 ----------------------------
