@@ -251,10 +251,10 @@ def test_an_unknown_corner_fails(monkeypatch, capsys):
 # from VDD to V is near C times the integral of dV / I(V), I being the current that these fingers
 # draw from Y at VGS = VDD and Y at V. We read I from DC sweeps of the fingers as drawn, m of
 # each. One device as wide as MN's fingers together carries 18% more at VDS = VDD, since the
-# kit's model narrows the current of a 0.74 um finger. We take I twice, through MN alone and
-# through MN with the pair at its operating point, X settled between Y and VSS. X comes down from
-# VDD during the fall, so the pair draws less than that from Y at first and may even return
-# charge into it, and the fall's time lies between the two or a little past MN alone.
+# kit's model narrows the current of a 0.74 um finger. X comes down from VDD in the first part of
+# the fall and returns charge into Y through MNXY, so the delay from VDD takes MN alone. From 80%
+# of VDD down X sits near its operating point between Y and VSS, so the slew takes MN with the
+# pair there.
 
 def pull_down_current(tmp_path, kit, groups, series):
     """Current from Y over a DC sweep of Y, with gate A at VDD, through groups of (width, fingers):
@@ -300,18 +300,16 @@ def test_the_largest_load_falls_as_its_nmos_discharge_it(tmp_path, kit):
     delay = delays[0, -1]
     slew = figures["tables"]["fall_transition"][2][0, -1]
     rise_slew = figures["tables"]["rise_transition"][2][0, -1]
-    bounds = {}
-    for series in (False, True):
-        volts, current = pull_down_current(tmp_path, kit, groups, series)
-        bounds[series] = (discharge_time(volts, current, load, 1.2, 0.6), discharge_time(volts, current, load, 0.96, 0.24))
-    (slow_delay, slow_slew), (fast_delay, fast_slew) = bounds[False], bounds[True]
+    volts, current = pull_down_current(tmp_path, kit, groups, series=False)
+    by_hand_delay = discharge_time(volts, current, load, 1.2, 0.6)
+    volts, current = pull_down_current(tmp_path, kit, groups, series=True)
+    by_hand_slew = discharge_time(volts, current, load, 0.96, 0.24)
 
-    # The cell's own capacitance on Y, left out by hand, makes the delay about 3% longer.
-    assert 0.95 * fast_delay < delay < 1.05 * slow_delay
-    assert 0.95 * fast_slew < slew < 1.05 * slow_slew
-    # The rise and fall delays lie 1% apart here, but the rising slew is 51% past the slower bound
-    # of the falling one by hand, so a swapped edge shows in the slews.
-    assert not 0.95 * fast_slew < rise_slew < 1.05 * slow_slew
+    assert 0.95 < delay / by_hand_delay < 1.05
+    assert 0.95 < slew / by_hand_slew < 1.05
+    # The rise and fall delays lie 1% apart here, but the rising slew is 63% off the falling one
+    # by hand, so a swapped edge shows in the slews.
+    assert not 0.95 < rise_slew / by_hand_slew < 1.05
 
 
 # VERILOG
