@@ -1,13 +1,14 @@
 * Stand-in for sw_bnd_inv_x8 with ideal waveforms and the kit's npn13G2 as Q1, for the tests of the
 * safety bench
 
-* A's resting level, period and slew pick the run, 0 to 8 in the order of the bench's sweep. The
-* stub reads them from A, because the bench alters A's source in place of its parameters. Until
-* 100 ps A sits at its resting level. At 140 ps A has left that level by all of VDD at a 20 ps
-* slew, by near 0.24 VDD at 100 ps and by near 0.06 VDD at 400 ps. At 2 ns a run resting high has
-* A high again at the 2 ns period and still low at 6 ns, and a run resting low is always at 2 ns.
-* Until 2 ns every run behaves as run 0 with its least values, and the run's own values take over
-* by 2.05 ns.
+* A's resting level, period and slew pick the run, 0 to 8 in the order of the bench's sweep of its
+* 2 and 6 ns periods. The stub reads them from A, because the bench alters A's source in place of
+* its parameters. Until 100 ps A sits at its resting level. At 140 ps A has left that level by all
+* of VDD at a 20 ps slew, by near 0.24 VDD at 100 ps and by near 0.06 VDD at 400 ps. At 2 ns a run
+* resting high has A high again at the 2 ns period and still low at 6 ns, and a run resting low is
+* taken as one at 2 ns. Until 2 ns every run behaves as run 0 with its least values, and the run's
+* own values take over by 2.05 ns. A pulse of the periods from 2.2 to 3 ns, from rest low, thus
+* has both its edges as run 0 and then rests as the run at 2 ns of its slew.
 * The test sets stub_extreme, the run that holds the greatest VCE, reverse VEB and forward VBE
 * on the falling edge, and stub_stuck_from, the first run in which Y rises only to 0.4 VDD.
 * The least share of the 6 ns runs is in the run stub_extreme, or in the first 6 ns run when that
