@@ -3,8 +3,8 @@ CI budget
 
 The plan asks CI to end within 60 minutes on a 2-core machine. .ci/run runs the README's two commands, `make all` and `make test`, and prints the time of each stage that they run. We measured it in fresh clones of main with an empty HOME and a copy of shared/ beside them:
 
-- 2 cores: commit 79b33ec, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores, with little else on the machine.
-- 8 cores: commit 79b33ec, the same command without taskset, run first, alone on the machine.
+- 2 cores: commit 9acf6e5, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run`, so that `nproc`, every worker pool and every tool see two cores, with little else on the machine.
+- 8 cores: commit 0f56f56, the same command without taskset and with little else on the machine. The two commits differ in tests/test_char.py's hand calculation and a comment of the safety stub, and give the same 973 tests.
 
 Both runs ended with SIGNOFF OPEN and exit 0. The library held one cell, sw_bnd_inv_x8, characterised at three corners, typ, slow and slow_cold.
 
@@ -20,42 +20,42 @@ Stages
      - Measured on 8 cores
    * - install
      - 3 min
-     - 49 s
-     - 54 s
+     - 41 s
+     - 56 s
    * - build and extract, with `swarf wells` (plan: 10 cells)
      - 2 min
-     - 10 s
-     - 13 s
+     - 7 s
+     - 14 s
    * - characterise with the kit cells beside it (plan: 10 cells at 2 corners)
      - 12 min
-     - 77 s
-     - 36 s
+     - 56 s
+     - 41 s
    * - datasheets, `make datasheet`
      - within the characterisation's 12 min
-     - 124 s
-     - 37 s
+     - 202 s
+     - 62 s
    * - `make qa`, `swarf qa abut` on the flipped arrays, then the swarf deck on the cells, the arrays and the routed block
      - 8 min
-     - 131 s and 21 s
-     - 98 s and 16 s
+     - 213 s and 20 s
+     - 125 s and 21 s
    * - block place and route, `make block`
      - 5 min
-     - 93 s
-     - 75 s
+     - 126 s
+     - 108 s
    * - signoff run, faults included
      - 25 min
-     - 463 s
-     - 251 s
-   * - own tests (969 tests)
+     - 443 s
+     - 312 s
+   * - own tests (973 tests)
      - 3 min
-     - 322 s
-     - 351 s
+     - 440 s
+     - 430 s
    * - whole run
      - 60 min
-     - 1290 s
-     - 931 s
+     - 1548 s
+     - 1169 s
 
-The own tests take 322 s on 2 cores, past the plan's 3 minutes, and signoff/pending holds the row plan:budget:own_tests until they fit. Every other stage fits its budget. Against the runs at 3c3b806 the stages grew with the third corner, slow_cold, which characterisation and signoff's logic, liberty and arcs now run, and with the benches bleeder and views in the spec group, which the datasheet stage runs once more. Against the runs at b75fa2a the signoff and datasheet stages on 2 cores grew from 354 to 463 s and from 77 to 124 s, both of which run the spec group, since the safety bench clocks A at T_min from both resting states.
+The own tests take 440 s on 2 cores, past the plan's 3 minutes, and signoff/pending holds the row plan:budget:own_tests until they fit. Every other stage fits its budget. Against the runs at 79b33ec, where the own tests took 322 s on 2 cores, the datasheet stage on 2 cores grew from 124 to 202 s, since it runs the spec group, whose safety bench now gives A single pulses and whose bleeder bench steps at 40 ps. The qa stage, whose inputs changed only with the cell's layout and the block routed with it, took 213 s where it took 131 s. Against the runs at 3c3b806 the stages grew with the third corner, slow_cold, which characterisation and signoff's logic, liberty and arcs now run, and with the benches bleeder and views in the spec group, which the datasheet stage runs once more. Against the runs at b75fa2a the signoff and datasheet stages on 2 cores grew from 354 to 463 s and from 77 to 124 s, both of which run the spec group, since the safety bench clocks A at T_min from both resting states.
 
 Each stage of `make all` runs once, and again only when its inputs change, so each whole run is the sum of its stages. The signoff stage places and routes the block twice more, once for each of the two fault entries that plant tests/faults/followpin_kept.patch, and builds the cells again for the two that plant tests/faults/middle_rail_vss.patch. Its seven faults took 116 s on 2 cores and 105 s on 8 at 3c3b806. The swarf deck takes about 3 s for each of its three layouts, most of it the start of the klayout binary. At d32ad1b characterisation and the tests took longer on 8 cores than on 2, so a stage's time varies by that much from run to run. On 8 cores at commit dbe0596 the two characterisation jobs took 50.3 s at typ and 65.2 s at slow, 32% and 16% longer than on 2 cores at commit 27c6a26. At those 8-core times, ten cells would take 578 s of characterisation on 2 cores, still within 12 min.
 

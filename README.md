@@ -42,8 +42,8 @@ The tests:
 
 | Command | Time on 8 cores | Time on 2 cores | Run that measured it |
 |---|---|---|---|
-| `make all` in a fresh clone, install included | 580 s | 968 s | `HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones of commit 79b33ec, once alone on this machine's 8 cores and once under `taskset -c 6,7`; both ended SIGNOFF OPEN with exit 0 |
-| `make test` after it | 351 s | 322 s | the same runs, with 969 tests |
+| `make all` in a fresh clone, install included | 739 s | 1108 s | `HOME=$(mktemp -d) CI=true bash .ci/run` in fresh clones, of commit 0f56f56 on this machine's 8 cores and of commit 9acf6e5 under `taskset -c 6,7`; both ended SIGNOFF OPEN with exit 0 |
+| `make test` after it | 430 s | 440 s | the same runs, with 973 tests |
 
 doc/ci_budget.rst gives the time of every stage, and of each simulation of one cell.
 
